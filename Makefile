@@ -1,0 +1,44 @@
+# CUSPRX -- E-band receive front-end on IHP SG13G2. One entry point.
+#   make            full sign-off to a datasheet (= make signoff)
+#   make test       quick tier: short benches at typ/fast/slow + checker + tests + planted faults
+#   make sizing     milestone-1 sweeps -> reports/sizing.md
+#   make layout drc lvs pex     layout flow;  make datasheet;  make faults;  make refs
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+TCLSH  ?= tclsh
+NPROC  ?= $(shell nproc 2>/dev/null || echo 2)
+
+.PHONY: all signoff test sim check sizing layout drc lvs pex postlayout datasheet faults refs setup clean
+all: signoff
+
+setup:
+	@$(TCLSH) flow/setup.tcl
+
+sim: setup
+	$(TCLSH) flow/run_all.tcl -j $(NPROC)
+
+check:
+	$(TCLSH) flow/check.tcl
+
+test: setup
+	$(TCLSH) tests/run.tcl
+
+faults: setup
+	$(TCLSH) tests/run.tcl -nosim -only test_faults.tcl
+
+refs:
+	mkdir -p docs/references
+	cp ../shared/references/*.txt ../shared/references/INDEX.md docs/references/
+
+sizing: setup
+	$(TCLSH) flow/sizing/run_sizing.tcl -j $(NPROC)
+
+# per-block makefile fragments (layout, pex, ip) add their rules here
+-include cells/*/cell.mk
+-include flow/*.mk
+
+signoff: sim
+	$(TCLSH) flow/check.tcl -strict 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,49 @@
+# models/stack.tcl -- the SG13G2 back-end stack used by the own line and balun models.
+# Source: $PDK_ROOT/ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf (typical ITF):
+#   TopMetal2 t=3.0 um, RPSQ 0.011 ohm/sq; TopMetal1 t=2.0 um, RPSQ 0.018; Metal1 t=0.42 um, RPSQ 0.110;
+#   Metal2..5 t=0.49 um, RPSQ 0.088; inter-metal oxide er=4.1; oxTopMetal1 4.8 um; ox5 1.34; ox2..4 1.03;
+#   ox1 0.92 (contains Metal1); oxTopMetal2 2 x 1.5 um (contains TopMetal2); nitTop 0.4 um er 6.6.
+# ITF conductors sit at the bottom of the dielectric listed just above them, so:
+#   Metal1 top -> TopMetal2 bottom = (0.92-0.42) + 3*1.03 + 1.34 + 4.8 = 9.73 um
+#   TopMetal1 top -> TopMetal2 bottom = 4.8 - 2.0 = 2.8 um   (TopMetal1 embedded in oxTopMetal1)
+# Loss tangent of the SiO2 stack is not in the kit: tan_d = 0.001 assumed (thermal/PECVD oxide, literature).
+namespace eval stack {
+    variable c0   2.99792458e8      ;# m/s
+    variable mu0  1.25663706e-6     ;# H/m
+    variable eps0 8.8541878e-12     ;# F/m
+    variable er_ox 4.1
+    variable tan_d 0.001
+    # conductor: thickness_um rsheet_ohm_sq
+    variable metal {
+        TopMetal2 {3.0 0.011}
+        TopMetal1 {2.0 0.018}
+        Metal5    {0.49 0.088}
+        Metal2    {0.49 0.088}
+        Metal1    {0.42 0.110}
+    }
+    # dielectric height between a signal layer's bottom and a ground layer's top, um
+    variable height_um {
+        TopMetal2,Metal1 9.73
+        TopMetal2,TopMetal1 2.8
+        TopMetal1,Metal1 4.93
+    }
+}
+proc stack::thickness_um {layer} { variable metal; return [lindex [dict get $metal $layer] 0] }
+proc stack::rsheet {layer}       { variable metal; return [lindex [dict get $metal $layer] 1] }
+# bulk conductivity back-computed from sheet resistance and thickness, S/m
+proc stack::sigma {layer} { return [expr {1.0 / ([rsheet $layer] * [thickness_um $layer] * 1e-6)}] }
+proc stack::skin_depth_m {layer f_hz} {
+    variable mu0
+    return [expr {1.0 / sqrt(3.14159265358979 * $f_hz * $mu0 * [sigma $layer])}]
+}
+# surface resistance at f with finite thickness (current confined to one skin depth, t-limited), ohm/sq
+proc stack::rs_ac {layer f_hz} {
+    set d [skin_depth_m $layer $f_hz]
+    set t [expr {[thickness_um $layer] * 1e-6}]
+    return [expr {1.0 / ([sigma $layer] * $d * (1.0 - exp(-$t / $d)))}]
+}
+proc stack::h_um {sig gnd} {
+    variable height_um
+    if {![dict exists $height_um $sig,$gnd]} { error "stack: no dielectric height for $sig over $gnd" }
+    return [dict get $height_um $sig,$gnd]
+}

@@ -1,0 +1,42 @@
+#!/usr/bin/env tclsh
+# tests/run.tcl -- the quick tier (make test): run the short form of every bench at its corners,
+# then every tests/test_*.tcl (tcltest), and print "N passed, N failed".
+# usage: tclsh tests/run.tcl ?-nosim? ?-only test_glob?
+package require tcltest
+source [file join [file dirname [info script]] .. flow lib.tcl]
+namespace import ::tcltest::*
+tcltest::configure -verbose {error} 
+
+set nosim [expr {"-nosim" in $argv}]
+set only [expr {[set i [lsearch $argv -only]] >= 0 ? [lindex $argv $i+1] : "*"}]
+
+# helper for tests: results of a bench at a corner (fails the test if missing)
+proc res {id corner {key ""} {temp 27} {view sch}} {
+    set r [read_results [result_file $id $view $corner $temp]]
+    if {[dict exists $r _status] && [dict get $r _status] ne "OK"} { error "$id $corner: [dict get $r _status]" }
+    if {$key eq ""} { return $r }
+    if {![dict exists $r $key]} { error "$id $corner T$temp: no $key" }
+    return [dict get $r $key]
+}
+proc within {a b tol} { return [expr {abs($a - $b) <= $tol}] }
+proc tclsh_run {args} {
+    set rc [catch {exec [info nameofexecutable] {*}$args 2>@1} out]
+    return [list $rc $out]
+}
+
+if {!$nosim} {
+    puts "== running every bench (short form) at its corners"
+    lassign [tclsh_run [root flow run_all.tcl]] rc out
+    puts $out
+    test benches-all-ran {every bench at every corner produced its numbers} -body { set rc } -result 0
+}
+foreach f [lsort [glob -nocomplain [root tests test_*.tcl]]] {
+    if {![string match $only [file tail $f]]} continue
+    puts "== [file tail $f]"
+    source $f
+}
+set p $::tcltest::numTests(Passed)
+set fl $::tcltest::numTests(Failed)
+set s $::tcltest::numTests(Skipped)
+puts "\n$p passed, [expr {$fl + $s}] failed"
+exit [expr {($fl + $s) > 0}]

@@ -37,8 +37,16 @@ sizing: setup
 -include cells/*/cell.mk
 -include flow/*.mk
 
+# sign-off: every bench at every corner, the table (reports/corners.md), the datasheet, then the strict
+# check (a pending row is a FAIL here) decides the exit code.
 signoff: sim
+	-$(TCLSH) flow/check.tcl -md reports/corners.md
+	$(TCLSH) flow/datasheet.tcl
 	$(TCLSH) flow/check.tcl -strict 1
+
+datasheet:
+	-$(TCLSH) flow/check.tcl -quiet 1
+	$(TCLSH) flow/datasheet.tcl
 
 clean:
 	rm -rf build

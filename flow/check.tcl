@@ -43,7 +43,7 @@ proc row_at_corner {row corner view} {
 proc fmt {v} { if {$v eq ""} { return "-" }; return [format %.3g $v] }
 
 proc main {argv} {
-    set o [dict create -spec [root spec cusprx.spec] -view sch -rows "" -strict 0 -quiet 0]
+    set o [dict create -spec [root spec cusprx.spec] -view sch -rows "" -strict 0 -quiet 0 -md ""]
     foreach {k v} $argv {
         if {![dict exists $o $k]} { puts stderr "check.tcl: unknown option $k"; exit 2 }
         dict set o $k $v
@@ -54,6 +54,7 @@ proc main {argv} {
     set npass 0; set nfail 0; set npend 0
     set out [format "%-11s %-34s %-5s %-8s %-9s %-26s %-8s %s\n" row figure unit brief ours "worst per corner" margin status]
     set dump {}
+    set md "| row | figure | unit | brief | ours | [join [list typ fast slow] { | }] | worst | margin | status |\n|---|---|---|---|---|---|---|---|---|---|---|\n"
     foreach row $rows {
         set id [dict get $row id]
         if {[llength $want] && $id ni $want} continue
@@ -64,6 +65,7 @@ proc main {argv} {
             append out [format "%-11s %-34s %-5s %-8s %-9s %-26s %-8s %s\n" $id [dict get $row figure] [dict get $row unit] $brief $ours "(bench [dict get $row bench] not built)" - $st]
             if {$st eq "FAIL"} { incr nfail } else { incr npend }
             dict set dump $id [dict create status $st row $row]
+            append md "| $id | [dict get $row figure] | [dict get $row unit] | $brief | $ours | - | - | - | - | - | $st (bench not built) |\n"
             continue
         }
         set percorner {}; set notes {}; set status PASS; set allv {}
@@ -83,8 +85,14 @@ proc main {argv} {
         dict set dump $id worst $worst
         append out [format "%-11s %-34s %-5s %-8s %-9s %-26s %-8s %s\n" $id [dict get $row figure] [dict get $row unit] $brief $ours [join $percorner " "] $margin $status]
         foreach n $notes { append out "            ! $n\n" }
+        set cols {}
+        foreach c {typ fast slow} {
+            if {[dict exists $dump $id values $c]} { lappend cols [fmt [dict get $dump $id values $c]] } elseif {$c eq "typ" && [dict exists $dump $id values nom]} { lappend cols [fmt [dict get $dump $id values nom]] } else { lappend cols - }
+        }
+        append md "| $id | [dict get $row figure] | [dict get $row unit] | $brief | $ours | [join $cols { | }] | [fmt $worst] | $margin | $status |\n"
     }
     write_file [build_dir check $view.dict] $dump
+    if {[dict get $o -md] ne ""} { write_file [dict get $o -md] $md }
     if {![dict get $o -quiet]} { puts -nonewline $out }
     puts "spec check ($view): $npass rows pass, $nfail rows fail, $npend rows pending"
     exit [expr {$nfail > 0}]

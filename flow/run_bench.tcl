@@ -47,6 +47,7 @@ proc run_one {id corner temp view header} {
     write_file [file join $rundir deck.sp] $deck
     file copy -force [pdk::spiceinit] [file join $rundir .spiceinit]
     set ::env(PDK) ihp-sg13g2
+    set ::env(OMP_NUM_THREADS) 1   ;# one thread per ngspice: the flow runs one process per core itself
     set log [file join $rundir ngspice.log]
     set t0 [clock milliseconds]
     set rc [catch {exec -ignorestderr sh -c "cd '$rundir' && timeout [dict get $header timeout] ngspice -b deck.sp > ngspice.log 2>&1"} err]

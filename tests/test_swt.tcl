@@ -1,0 +1,202 @@
+# tests/test_swt.tcl -- the SPDT switch (cells/swt): netlist rules, bench keys at every corner, mirrored states,
+# hand analysis against simulation, Touchstone output. Sourced by tests/run.tcl (procs res, within, test).
+source [root models gen_models.tcl]
+
+namespace eval swt {
+    variable z0 50.0                ;# ohm, port impedance
+    variable corners {typ fast slow}
+    variable temps {-40 27 125}     ;# the sp and op benches' temperatures
+}
+
+# instance lines of a netlist (continuation lines joined, comments and inline ; comments dropped)
+proc swt::instances {path} {
+    set out {}
+    foreach line [split [read_file $path] \n] {
+        set line [string trim [lindex [split $line ";"] 0]]
+        if {$line eq "" || [string index $line 0] in {* .}} continue
+        lappend out $line
+    }
+    return $out
+}
+proc swt::param {inst name} {
+    if {![regexp -nocase "\\m$name=(\[0-9.e+-\]+)(\[munpf\]?)" $inst -> v u]} { return "" }
+    set mult [dict get {"" 1 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} [string tolower $u]]
+    return [expr {$v * $mult}]
+}
+# line instances of swt.spice: dict name -> {type length_um from to}
+proc swt::line_instances {} {
+    set d [dict create]
+    foreach i [instances [root cells swt swt.spice]] {
+        lassign $i name a b gnd type
+        if {$type in {ms50 ms70}} { dict set d $name [list $type [expr {[param $i l] * 1e6}] $a $b] }
+    }
+    return $d
+}
+# the comment block at the top of swt.spice that the geometry check reads: dict name -> {type length_um from to}
+proc swt::line_block {} {
+    set d [dict create]
+    foreach line [split [read_file [root cells swt swt.spice]] \n] {
+        if {[regexp {^\*\s+(X\S+)\s+(ms50|ms70)\s+([0-9.]+)\s+(\S+)\s+(\S+)} $line -> n t l a b]} {
+            dict set d $n [list $t $l $a $b]
+        }
+    }
+    return $d
+}
+# shorted-stub resonance with a shunt C: w C Z0 tan(beta l) = 1, bisection in 20..150 GHz
+proc swt::stub_resonance_ghz {type len_um c_ff} {
+    set p [models::line_params $type]
+    set z0 [dict get $p z0]; set ee [dict get $p eps_eff]
+    set f {apply {{f len z0 ee c} {
+        set w [expr {2*3.14159265358979*$f}]
+        set th [expr {$w * $len * 1e-6 * sqrt($ee) / 2.99792458e8}]
+        expr {$w * $c * 1e-15 * $z0 * tan($th) - 1.0}
+    }}}
+    set lo 20e9; set hi 150e9
+    for {set k 0} {$k < 60} {incr k} {
+        set m [expr {($lo + $hi) / 2}]
+        if {[{*}$f $m $len_um $z0 $ee $c_ff] > 0} { set hi $m } else { set lo $m }
+    }
+    return [expr {$lo / 1e9}]
+}
+proc swt::arm_loss_db {} {
+    set p [models::line_params ms50]
+    set len [lindex [dict get [line_instances] Xarm2] 1]
+    return [expr {[ms::loss_db_per_mm $p 75e9] * $len / 1000.0}]
+}
+# hand isolation: the on bank r_on at the far end of a quarter wave: |S21| = r_on / Z0 (r_on << Z0), plus the arm loss
+proc swt::iso_hand_db {r_on} {
+    variable z0
+    return [expr {20*log10($z0 / $r_on) + [arm_loss_db]}]
+}
+# pad loss as a shunt resistance: R = Q / (w C) of the 60 x 60 um pad (models/lines.tbl pad60, l = 60 um)
+proc swt::pad_rpar_ohm {} {
+    set p [models::line_params pad60]
+    set c [expr {[dict get $p C] * 60e-6}]
+    return [expr {[ms::q_factor $p 75e9] / (2*3.14159265358979*75e9 * $c)}]
+}
+# hand insertion loss: arm loss + shunt loss of (off bank || stub) at rf2 + the blocked arm's Z0^2/r_on at rfc
+# + the pad's shunt loss. Each shunt R across a matched 50 ohm line costs 20 log10(1 + Z0 / 2R).
+proc swt::il_hand_db {r_on r_par} {
+    variable z0
+    set z_block [expr {$z0 * $z0 / $r_on}]
+    set db [arm_loss_db]
+    foreach r [list $r_par $z_block [pad_rpar_ohm]] { set db [expr {$db + 20*log10(1 + $z0/(2*$r))}] }
+    return $db
+}
+
+# ---- netlist rules -------------------------------------------------------------------------------------
+test swt-no-ideal-elements {swt.spice and rfpad.spice hold only kit devices and own line models} -body {
+    set bad {}
+    foreach f {swt.spice rfpad.spice} {
+        foreach i [swt::instances [root cells swt $f]] {
+            if {![string match -nocase X* $i]} { lappend bad "$f: $i"; continue }
+            set toks [regexp -inline -all {\S+} $i]
+            set model ""
+            foreach t $toks { if {![string match *=* $t]} { set model $t } }
+            if {$model ni {npn13G2 rppd cap_cmim ms50 ms70 pad60}} { lappend bad "$f: $i" }
+        }
+    }
+    set bad
+} -result {}
+
+test swt-line-block {the geometry block at the top of swt.spice lists every line instance with its type and length} -body {
+    set inst [swt::line_instances]
+    set blk [swt::line_block]
+    set bad {}
+    foreach n [lsort [dict keys $inst]] {
+        if {![dict exists $blk $n]} { lappend bad "$n missing in block"; continue }
+        lassign [dict get $inst $n] t l a b
+        lassign [dict get $blk $n] bt bl ba bb
+        if {$t ne $bt || abs($l - $bl) > 0.01 || $a ne $ba || $b ne $bb} { lappend bad "$n: netlist {$t $l $a $b} block {$bt $bl $ba $bb}" }
+    }
+    foreach n [dict keys $blk] { if {![dict exists $inst $n]} { lappend bad "$n in block but not in netlist" } }
+    list [dict size $inst] $bad
+} -result {4 {}}
+
+test swt-dev-bench-matches-cell {bench/dev.sp's bank and stub are a copy of one throw of swt.spice} -body {
+    set cell {}; set dev {}
+    foreach i [swt::instances [root cells swt swt.spice]] {
+        if {[string match "*rf2 vss npn13G2*" $i]} { lappend cell "npn Nx=[swt::param $i Nx]" }
+        if {[regexp {^XRb2_} $i]} { lappend cell "rppd w=[swt::param $i w] l=[swt::param $i l]" }
+        if {[regexp {^Xstub2 } $i]} { lappend cell "stub [lindex $i 4] l=[swt::param $i l]" }
+    }
+    foreach i [swt::instances [root cells swt bench dev.sp]] {
+        if {[string match "*npn13G2*" $i]} { lappend dev "npn Nx=[swt::param $i Nx]" }
+        if {[string match "*rppd*" $i]} { lappend dev "rppd w=[swt::param $i w] l=[swt::param $i l]" }
+        if {[regexp {^Xstub } $i]} { lappend dev "stub [lindex $i 4] l=[swt::param $i l]" }
+    }
+    expr {[lsort $cell] eq [lsort $dev] ? "same" : "cell: [lsort $cell]\ndev: [lsort $dev]"}
+} -result same
+
+# ---- bench keys at every corner -------------------------------------------------------------------------
+foreach c $swt::corners {
+    foreach t $swt::temps {
+        test swt-sp-keys-$c-$t "sp keys present at $c $t C" -body {
+            set r [res swt/sp $c "" $t]
+            set miss {}
+            foreach k {il_db iso_db rl_db rl1_db rl2_db rl3_db il_tx_db iso_tx_db bw_rl10_ghz f_ilmin_ghz} {
+                if {![dict exists $r $k]} { lappend miss $k }
+            }
+            set miss
+        } -result {}
+        test swt-op-$c-$t "op: keys, every HBT read, VCE < 1.5 V at $c $t C" -body {
+            set r [res swt/op $c "" $t]
+            set n 0
+            foreach i [swt::instances [root cells swt swt.spice]] { if {[string match *npn13G2* $i]} { incr n } }
+            list [expr {int([dict get $r n_hbt]) == $n}] [expr {[dict get $r vce_max_v] < 1.5}] \
+                 [expr {[dict get $r vbe_max_v] < 1.0}] [expr {[dict get $r p_dc_mw] > 0 && [dict get $r p_dc_mw] < 5}]
+        } -result {1 1 1 1}
+        test swt-mirror-$c-$t "v1/v2 swapped gives the mirrored figures at $c $t C" -body {
+            set r [res swt/sp $c "" $t]
+            list [within [dict get $r il_db] [dict get $r il_tx_db] 0.02] \
+                 [within [dict get $r iso_db] [dict get $r iso_tx_db] 0.05] \
+                 [within [dict get $r rl2_db] [dict get $r rl3_db] 0.05]
+        } -result {1 1 1}
+    }
+    test swt-p1db-keys-$c "p1db found a 1 dB compression point at $c" -body {
+        list [expr {[res swt/p1db $c p1db_found] == 1}] [expr {[res swt/p1db $c ip1db_dbm] > 10}]
+    } -result {1 1}
+
+    # ---- hand analysis vs simulation (dev bench figures at 27 C) -------------------------------------
+    test swt-stub-resonance-$c "hand stub resonance (w C_off Z0 tan(bl) = 1) within 2 % of the bank+stub sim at $c" -body {
+        set coff [res swt/dev $c c_off_ff]
+        lassign [dict get [swt::line_instances] Xstub2] type len
+        set hand [swt::stub_resonance_ghz $type $len $coff]
+        set sim [res swt/dev $c f_res_ghz]
+        expr {abs($hand - $sim) / $sim <= 0.02 ? "ok" : "hand $hand GHz sim $sim GHz"}
+    } -result ok
+    test swt-iso-hand-$c "hand isolation 20log(Z0/r_on) + arm loss within 1.5 dB of sp at $c" -body {
+        set hand [swt::iso_hand_db [res swt/dev $c r_on_ohm]]
+        set sim [res swt/sp $c iso_db]
+        expr {abs($hand - $sim) <= 1.5 ? "ok" : "hand $hand dB sim $sim dB"}
+    } -result ok
+    # the rest (about 0.2-0.3 dB, sim above hand) is the reactive residue: arms cut to 480 um to absorb the pad C and
+    # the blocked arm's leftover susceptance, and the stub resonance 1-4 GHz off 75 GHz per corner
+    test swt-il-hand-$c "hand insertion loss (arm + shunt + blocked arm + pad) within 0.4 dB of sp at $c" -body {
+        set hand [swt::il_hand_db [res swt/dev $c r_on_ohm] [res swt/dev $c r_par_75_ohm]]
+        set sim [res swt/sp $c il_db]
+        expr {abs($hand - $sim) <= 0.4 ? "ok" : "hand $hand dB sim $sim dB"}
+    } -result ok
+}
+
+# ---- Touchstone ---------------------------------------------------------------------------------------
+test swt-touchstone {sp writes 3-port Touchstone files whose 75 GHz S31 agrees with il_db} -body {
+    set dir [build_dir sim swt sp sch_typ_T27]
+    set out {}
+    foreach st {rx tx} {
+        set f [file join $dir sp_$st.s3p]
+        set nums {}
+        foreach line [split [read_file $f] \n] {
+            if {[string index $line 0] in {! #} || [string trim $line] eq ""} continue
+            lappend nums {*}$line
+        }
+        # 150 frequencies x (1 + 18) numbers
+        lappend out [llength $nums]
+        if {$st eq "rx"} {
+            set row [lrange $nums [expr {74*19}] [expr {74*19+18}]]
+            lassign [lrange $row 13 14] re im   ;# S31 = third row, first pair
+            lappend out [within [expr {-20*log10(hypot($re,$im))}] [res swt/sp typ il_db] 0.01] [expr {[lindex $row 0] == 75e9}]
+        }
+    }
+    set out
+} -result {2850 1 1 2850}

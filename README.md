@@ -47,3 +47,24 @@ netlist + corner -> flow/run_bench.tcl -> ngspice -> build/results/<cell>/<bench
 ## Packages
 Debian's `gnuplot-nox` is installed by `make setup` for the report plots. Everything else is the machine's
 EDA install (ngspice 45, Magic, KLayout, netgen, xschem, OpenVAF, tclsh 8.6) and the IHP kit under PDK_ROOT.
+
+## Blocks and where their figures are
+
+| block | folder | report | status |
+|---|---|---|---|
+| sizing release (milestone 1) | `flow/sizing/` | `reports/sizing.md` | `make sizing`: 171 ngspice jobs, about 7 s wall on 8 cores |
+| SPDT switch | `cells/swt/` | `reports/swt.md` | schematic, typ/fast/slow x -40/27/125 C |
+| ΔVBE PTAT sensor | `cells/sensor/` | `reports/sensor.md` | schematic, corners x 12 temperatures, 30-run MC |
+
+- **Sizing** (`make sizing`): npn13G2 J sweeps (min-NF J 4.6 mA/µm², peak-fT J 42 mA/µm² at VCE 1.2 V), Zopt vs
+  emitter length (stage 1 Nx = 7), switch r_on/C_off and quarter-wave SPDT IL/isolation vs size, line RLGC, ΔVBE
+  ratio and mismatch. Writes `reports/sizing.md` and `flow/sizing/chosen.tcl`; `tests/test_sizing.tcl` holds each
+  hand figure against .op/.sp within the stated tolerances.
+- **Switch** (`cells/swt`): 6 × npn13G2 Nx=10 per throw (collector to vss, emitter on the RF node), 2 kΩ rppd base
+  feeds, ms50 arms of 480 µm and shorted ms50 stubs of 220 µm that resonate C_off and ground every RF node. RF pad
+  at the common port: a 60 µm TopMetal2 plate from the own line model (`pad60`), because the kit's
+  `sg13g2_bondpad.lib` is an empty placeholder. Return loss is taken at each port in the state where it carries
+  signal (the blocked throw is a short by design), as in the E-band paper.
+- **Sensor** (`cells/sensor`): npn13G2 1:8 (3×3 common centroid), rppd R2/R1 = 10, LV PMOS mirror, current-sensing
+  start-up, MIM output filter, 1.2 V rail. vptat 547 mV at 27 °C, 1.89 mV/C; two-point trim at −15 °C and 100 °C
+  (the kit model's ΔVBE bow leaves 1.1 °C with an end-point trim, 0.5 °C with these points).

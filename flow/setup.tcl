@@ -1,7 +1,7 @@
 # flow/setup.tcl -- check (and where allowed, install) what the flow needs; idempotent, quiet when all is there.
 # Needs: ngspice, tclsh 8.6, PDK_ROOT with ihp-sg13g2, gnuplot (plots). Debian packages only.
 set missing {}
-foreach tool {ngspice gnuplot} {
+foreach tool {ngspice gnuplot openvaf xschem klayout magic} {
     if {[auto_execok $tool] eq ""} { lappend missing $tool }
 }
 if {"gnuplot" in $missing && [auto_execok apt-get] ne "" && [catch {exec id -u} uid] == 0 && $uid == 0} {
@@ -14,5 +14,5 @@ if {"gnuplot" in $missing && [auto_execok apt-get] ne "" && [catch {exec id -u} 
 if {![info exists ::env(PDK_ROOT)] || ![file isdirectory $::env(PDK_ROOT)/ihp-sg13g2]} {
     puts stderr "setup: PDK_ROOT must point at a folder holding ihp-sg13g2"; exit 1
 }
-if {"ngspice" in $missing} { puts stderr "setup: ngspice not found on PATH"; exit 1 }
+foreach t {ngspice openvaf xschem klayout magic} { if {$t in $missing} { puts stderr "setup: $t not found on PATH (the EDA install provides it)"; exit 1 } }
 if {"gnuplot" in $missing} { puts "setup: gnuplot missing: plots are skipped, tables still written" }

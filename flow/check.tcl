@@ -91,7 +91,10 @@ proc main {argv} {
         }
         append md "| $id | [dict get $row figure] | [dict get $row unit] | $brief | $ours | [join $cols { | }] | [fmt $worst] | $margin | $status |\n"
     }
-    write_file [build_dir check $view.dict] $dump
+    # the project table's dump feeds the datasheet; another spec file (e.g. the 24 GHz variant) gets its own name
+    set tag [file rootname [file tail [dict get $o -spec]]]
+    set dname [expr {$tag eq "cusprx" ? "$view.dict" : "${tag}_$view.dict"}]
+    write_file [build_dir check $dname] $dump
     if {[dict get $o -md] ne ""} { write_file [dict get $o -md] $md }
     if {![dict get $o -quiet]} { puts -nonewline $out }
     puts "spec check ($view): $npass rows pass, $nfail rows fail, $npend rows pending"

@@ -1,0 +1,70 @@
+* frontend/p1db -- output 1 dB compression point at 75 GHz from a short transient (not from AC).
+* A 75 GHz sine from a 50 ohm source at the antenna; outputs into 2 x 50 ohm (100 ohm differential). Each power
+* point: 20 periods at 0.15 ps step, the fundamental of v(outp,outn) by a Fourier sum over the last 10 periods
+* (uniform grid after linearize). Gain at -40 dBm available input power is the small-signal reference; the
+* 1 dB point is interpolated between the two points that bracket a 1 dB drop. op1db_dbm = output power there.
+* corners: typ fast slow
+* temps: 27
+* timeout: 300
+.include @MODELS@
+.include @CELL:lna1@
+.include @CELL:lna2@
+.include @CELL:bias@
+.include @CELL:swt@
+.include @ROOT@/cells/swt/rfpad.spice
+.include @CELL:sensor@
+.include @CELL:frontend@
+.param vamp=1m
+Xfe ant rf1 outp outn vcc vdd 0 v1 v2 frontend
+Vcc vcc 0 dc 2.2
+Vdd vdd 0 dc 1.2
+Vv1 v1 0 dc 1
+Vv2 v2 0 dc 0
+Rrf1 rf1 0 50
+* source: open-circuit amplitude vamp behind 50 ohm -> available power vamp^2/(8*50)
+Vs sx 0 dc 0 sin(0 {vamp} 75e9)
+Rs sx ant 50
+Rlp outp 0 50
+Rln outn 0 50
+.option method=gear
+.control
+let f0 = 75e9
+let tp = 1/f0
+let g0 = 0
+let found = 0
+let op1 = -99
+let pprev = 0
+let gprev = 0
+let opprev = 0
+foreach pin -40 -26 -22 -19 -16 -13 -10 -7 -4
+  if found = 0
+    let va = sqrt(8*50*1e-3*10^($pin/10))
+    alterparam vamp = $&va
+    reset
+    tran 0.15p 266.667p 133.333p
+    let vd = v(outp) - v(outn)
+    linearize vd
+    let ac = mean(vd*cos(2*pi*f0*time))
+    let as = mean(vd*sin(2*pi*f0*time))
+    let amp = 2*sqrt(ac^2 + as^2)
+    let pout = 10*log10(amp^2/(2*100)/1e-3)
+    let gain = pout - $pin
+    echo "point pin=$pin pout=$&pout gain=$&gain"
+    if $pin = -40
+      let g0 = gain
+    else
+      if gain < g0 - 1
+        let fr = (gprev - (g0 - 1))/(gprev - gain)
+        let op1 = opprev + fr*(pout - opprev)
+        let found = 1
+      end
+    end
+    let gprev = gain
+    let opprev = pout
+    setplot const
+  end
+end
+echo "RESULT gain_ss_db $&g0"
+echo "RESULT op1db_dbm $&op1"
+.endc
+.end

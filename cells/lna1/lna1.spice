@@ -1,0 +1,34 @@
+* lna1 -- CUSPRX LNA stage 1: common-emitter npn13G2 with microstrip emitter degeneration (issue #4).
+* Pins: in    RF input from the switch's receive throw (swt rf2, at 0 V DC through the switch stub); Cdc blocks it
+*       c1    collector = RF output, to the balun primary hot end (bal1 p1)
+*       pcold balun primary cold end: DC feed of the collector, RF-grounded here
+*       vb1   base bias from the bias cell (1:nx1 mirror reference, PTAT-retargeted)
+*       vdd   collector supply: the 1.2 V LV rail (VCE about 1.1 V; no dropping element, no wasted power)
+*       vss   ground
+* Device: Q1 Nx=4 (3.6 um total emitter length) at 2.2 mA typ 27 C (1.3 / 3.2 mA at -40 / 125 C):
+*   J = 8.8 mA/um2, twice the NFmin density of the sizing release (4.2 mA/um2) where NFmin is only 0.1 dB higher
+*   (1.95 vs 1.86 dB, cells/lna1/walk.tcl) but the available gain is 2 dB higher. Nx=8 (the sizing provisional
+*   pick, Zopt ~ 50 ohm) was tried first: its larger output capacitance detunes the balun and the front-end lost
+*   3 dB gain and 0.3 dB NF against Nx=4 with the same current (reports/lna.md).
+* Emitter line ms70 l=le: degeneration for stability (K of stage 1 alone 0.9 at 55 um; 30 um made the front-end
+*   K < 1 near 52 GHz at the fast corner) and to pull Gamma_opt and the gain circles together.
+* Input match = the walk of reports/lna.md (cells/lna1/walk.tcl computes it; do not hand-tune): pad (A) ->
+*   switch (B) -> series Cdc (C) -> shunt bias stub to an RF ground (D). cdc_w/cdc_l and lb below are the
+*   walk's output; tests/test_lna.tcl holds them equal to it.
+.subckt lna1 in c1 pcold vb1 vdd vss le=55u lb=240u cdc_w=5.3u cdc_l=5.3u nx1=4
+* DC block, sized as a matching element (point B -> C): cap_cmim 1.5 fF/um2 (5.3 x 5.3 um = 42 fF)
+XCdc in b1 cap_cmim w=cdc_w l=cdc_l
+* bias network (point C -> D): shunt ms70 stub from the base to an RF-grounded feed node bb
+Xlb b1 bb vss ms70 l=lb
+* RF ground of the stub end: 30 x 30 um cmim = 1.35 pF (|Z| 1.6 ohm at 75 GHz)
+XCbb bb vss cap_cmim w=30u l=30u
+* base feed resistor 520 ohm: damps the stub/decoupling tank at low frequency (RC network on the DC path);
+* drop 4 uA x 520 = 2 mV, negligible against the mirror
+XRbb bb vb1 vss rppd w=1u l=2u
+* the amplifying device and its emitter degeneration line to ground
+XQ1 c1 b1 e1 vss npn13G2 Nx=nx1
+Xle e1 vss vss ms70 l=le
+* collector feed at the balun primary cold end: RF ground + 26 ohm series rppd (LF damping, 60 mV drop at 2.2 mA)
+XCpc pcold vss cap_cmim w=30u l=30u
+XRpc pcold vdd vss rppd w=10u l=1u
+.ends lna1

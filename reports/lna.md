@@ -1,0 +1,149 @@
+# CUSPRX LNA, balun, bias and front-end (issue #4, bias part of #5) -- schematic release
+
+Cells: `cells/lna1` (CE stage 1), `models/balun.tcl` + `models/balun.tbl` (bal1, own coupled-inductor model),
+`cells/lna2` (differential cascode), `cells/bias` (mirrors + PTAT retarget), `cells/frontend` (pad + switch +
+LNA + bias + sensor). All numbers below are from `make test`'s benches (`build/results/frontend/*`),
+schematic view, typ/fast/slow = cornerHBT/RES/CAP/MOSlv typ|bcs|wcs.
+
+## Front-end pins and supplies
+
+`.subckt frontend ant rf1 outp outn vcc vdd vss v1 v2`
+
+| pin | what |
+|---|---|
+| ant | antenna pad (cells/swt/rfpad.spice), 50 ohm |
+| rf1 | TX throw of the SPDT (to the PA), 50 ohm, isolated in the receive state |
+| outp outn | differential RX output, 100 ohm differential, DC-blocked |
+| vcc | 2.2 V: stage-2 cascode, bias references and cascode divider |
+| vdd | 1.2 V LV rail: stage-1 collector, PTAT-retarget PMOS mirror, sensor (its nominal rail) |
+| vss | ground |
+| v1 v2 | switch control; receive state v1 = 1 V, v2 = 0 V |
+
+`vdd` is an addition to the issue's pin list: the sensor is a 1.2 V LV-MOS cell and the stage-1 collector needs
+only ~1.1 V, so feeding it from 1.2 V instead of dropping 2.2 V saves 2.4 mW.
+
+## Table at 75 GHz (worst over -40/27/125 C where the bench runs three temperatures)
+
+| row | brief | our limit | typ | fast | slow | worst margin | paper (typ) | status |
+|---|---|---|---|---|---|---|---|---|
+| front-end gain, dB | >= 20 | >= 20 | 23.6 | 27.6 | **18.3** | -1.7 | 26 | FAIL (slow) |
+| NF through pad + switch, dB (27 C) | <= 8 | <= 8 | 5.97 | 5.09 | 7.09 | +0.91 | 6.9 | PASS |
+| NF of the LNA alone, dB (27 C) | - | - | 4.06 | 3.39 | 4.95 | - | < 5 | info |
+| OP1dB, dBm (27 C, transient) | >= +2 | >= +2 | 3.01 | 2.78 | 2.81 | +0.78 | +5.5 | PASS |
+| total DC power, mW | <= 50 | <= 50 | 39.7 | 48.1 | 32.3 | +1.9 | 45.5 | PASS |
+| max HBT VCE, V | < 1.5 | < 1.5 | 1.28 | 1.27 | 1.29 | +0.21 | - | PASS |
+| gain drift -40..125 C, dB | <= 2 | <= 2 | 1.74 | 1.48 | 1.73 | +0.26 | - | PASS |
+| Rollett K min, 1-150 GHz | - | >= 1 | 8.4 | 6.0 | 14 | +5.0 | > 1 | PASS |
+| B1 min, 1-150 GHz | - | >= 0 | 4.7e-6 | 3.8e-6 | 5.6e-6 | +3.8e-6 | > 0 | PASS (see note) |
+| 3 dB bandwidth, GHz (27 C) | - | - | 13.5 | 13.7 | 13.5 | - | 12 | info |
+| S11 / Sdd22 at 75 GHz, dB (27 C) | - | - | -10.6 / -15.3 | -8.6 / -6.6 | -12.3 / -13.8 | - | < -10 | info |
+
+Gain per temperature (frontend/sp, retargeted bias): typ 24.8 / 25.3 / 23.6, fast 28.9 / 29.1 / 27.6,
+slow 19.1 / 20.0 / 18.3 dB at -40 / 27 / 125 C. Gain peak: 75 / 77 / 72 GHz (typ / fast / slow).
+
+Goal beyond the brief (gain >= 24, NF <= 6.5, OP1dB >= +5 at <= 45 mW at the worst corner): **not met**.
+At typ: gain 23.6 (worst temperature) / NF 5.97 / OP1dB +3.0 / 39.7 mW -- NF met, the others not.
+
+Notes:
+- B1 tends to 0+ at 1 GHz, where both ports are DC-blocked and nearly fully reflective (|S11|, |Sdd22| -> 1, so
+  B1 = 1 + |S11|^2 - |Sdd22|^2 - |Delta|^2 -> 0). It stays positive at every corner; K is large there.
+- The slow-corner gain is the one failing row. Why: hbt_wcs lowers the device MSG by ~0.8 dB at the same current (per stage), the
+  corner bias (rppd +10 %, VBE, Mt threshold) gives ~25 % less current than typ (21.7 vs 28.4 mW at 27 C), and
+  the tuned networks move the peak to 72 GHz. Raising typ current to lift slow is blocked by the power row at
+  fast/125 C (48.1 mW now). Bias alone cannot close it: forcing typ-like currents in the slow corner (references
+  shortened for the experiment only) gave 20.7 / 20.8 / 18.8 dB at -40 / 27 / 125 C -- 125 C still fails. Closing
+  it needs more RF gain per mW (a third gain stage is outside the brief's topology) or a limit revision at the
+  slow corner with that reason. I did not touch the limit.
+
+## Stage 1 and the input-match walk (E-band paper Fig. 5/6)
+
+`cells/lna1/walk.tcl` simulates stage 1 (Q1 Nx=4 + ms70 emitter line 55 um, biased by the real bias cell) as a
+2-port at 75 GHz (S, NFmin, Gamma_opt, Rn from `sp ... 1`), simulates the pad and pad + switch with 50 ohm at the
+antenna, picks the end point D, solves the two remaining elements in closed form, and re-simulates the real
+elements to get C and D. D is the source reflection that minimises the cascade noise factor
+F1(G) + (F_rest - 1)/GA1(G) (Friis, F_rest = 8.4 dB for balun + cascode) over the stable part of the chart: the
+walk therefore ends between Gamma_opt and the gain circles' centre, as the paper moves "from C to D to attain
+higher gain". Pure noise match (D = Gamma_opt) was tried: front-end NF 6.23 dB and 2.3 dB less gain than the
+Friis end point (5.97 dB).
+
+![walk](img/lna_smith.png)
+
+| point | after | Gamma | Z (ohm) | stage-1 NF (dB) | stage-1 GA (dB) |
+|---|---|---|---|---|---|
+| A | RF pad (rfpad) | -0.035 - 0.153j | 44.6 - j14.0 | 3.58 | 8.40 |
+| B | SPDT switch, rfc -> rf2 | -0.075 - 0.000j | 43.1 - j0.0 | 3.37 | 9.14 |
+| C | series DC block Cdc = 42 fF (cmim 5.3 x 5.3 um) | 0.162 - 0.445j | 43.1 - j49.4 | 4.45 | 6.24 |
+| D | shunt bias stub ms70 240 um to a 1.35 pF RF ground | 0.163 + 0.298j | 56.1 + j37.7 | 2.44 | 9.48 |
+
+Stage 1 alone: NFmin 1.95 dB, Gamma_opt 0.50 + 0.28j (101 + j85 ohm), Rn 42.9 ohm, K 0.90 (MSG 11.1 dB);
+|Gamma_out| at D = 0.55 (stable source termination). K of the whole front-end is > 6 everywhere.
+`tests/test_lna.tcl` re-runs the walk and fails if lna1's Cdc or stub length differ from its output.
+
+Device choice: the sizing release's provisional pick was Nx=8 (Zopt ~ 50 ohm at 4.2 mA/um2). In the front-end,
+Nx=4 at the same current (J = 8.8 mA/um2, NFmin +0.1 dB) gave +3 dB gain and -0.3 dB NF: Nx=8's output
+capacitance detunes the balun. Emitter line: 30 um made the front-end K < 1 near 52 GHz at the fast corner;
+55 um keeps stage 1 at K = 0.9 and the whole chain unconditionally stable.
+
+## Balun bal1 (models/balun.tcl, models/balun.tbl)
+
+Single-turn octagons, TopMetal2 primary right over TopMetal1 secondary (2.8 um oxide), Metal1 shield, both
+centre-tapped: outer 64 um, width 8 um, lead spacing 6 um. Self L from the Maxwell/Grover loop formula with the
+winding's GMD, mutual from the GMD of two face-to-face strips (Grover), cross-checked with modified Wheeler
+(Mohan 1999); R with the layers' skin-effect sheet resistance; C parallel-plate with fringe factor.
+
+| L1 | L2 | Wheeler | k | Q1 / Q2 at 75 GHz | R_ac 1 / 2 | C inter-winding | C secondary-ground |
+|---|---|---|---|---|---|---|---|
+| 95.2 pH | 98.7 pH | 105.1 pH | 0.635 | 19.6 / 19.4 | 2.29 / 2.40 ohm | 26.0 fF | 17.7 fF |
+
+Primary: p1 = stage-1 collector, p2 = cold end (RF ground, DC feed from vdd through 26 ohm); secondary ends drive
+the cascode bases, its centre tap carries vb2 (1.35 pF RF/common-mode ground, 130 ohm feed). Outer diameter
+swept 40..120 um and width 4..10 um with the whole front-end: 64 / 8 best.
+
+## Stage 2 and output
+
+Differential cascode, Nx=6 per device (Nx 4/6/8 tried at equal power: 6 best), 5.0 mA per side (typ 27 C).
+Output per side: shunt ms70 300 um to an RF-grounded vcc feed + series 3 x 3 um cmim into 50 ohm. VCE: Q2 ~0.9 V,
+Q3 ~1.25 V (vcc 2.2 V instead of 2.1 V: +0.6 dB OP1dB from the extra swing). RC networks on every DC path: base
+feed 520 ohm (stage 1), centre tap 130 ohm, cascode base 26 ohm, collector feeds 26 / 5 ohm, each with 1.35 pF.
+
+OP1dB is voltage-limited at the cascode collectors: the high-Q output match gives the gain but a collector
+load well above the ~160 ohm that would balance current and voltage swing at 5 mA. Emitter degeneration of the
+cascode (20-40 um of ms70) cost 2-7 dB of gain for < 1 dB of OP1dB; a de-Q resistor across the load lines cost
+~2 dB per 1 dB. With the slow corner already short of gain, neither was kept.
+
+## Bias and gain over temperature
+
+`.subckt bias vcc vdd vss vptat vb1 vb2 vcasc`: npn mirror references (Nx=1 diodes, 1:4 to stage 1, 1:12 to
+stage 2) fed by a fixed rppd from vcc plus a PTAT retarget: NMOS Mt (gate = the sensor's vptat, 260 ohm source
+degeneration) into a PMOS mirror on vdd that adds current to both references. vptat only sees a MOS gate (the
+sensor's 104 kohm output is not loaded). Stage currents typ: 1.3 / 2.2 / 3.2 mA (stage 1) and 2.8 / 5.0 / 7.0 mA
+per side (stage 2) at -40 / 27 / 125 C: 2.5x over the range, steeper than PTAT (1.7x), because fT and beta fall
+with temperature too. The hot end is capped by the power row at fast/125 C.
+
+| gain_db, dB | -40 C | 27 C | 125 C | spread |
+|---|---|---|---|---|
+| typ, retargeted (frontend/sp) | 24.8 | 25.3 | 23.6 | **1.74** |
+| typ, fixed vptat (frontend/sp_fixed) | 27.3 | 25.3 | 22.5 | 4.8 |
+| fast, retargeted / fixed | 28.9 / 30.7 | 29.1 / 29.1 | 27.6 / 26.8 | 1.48 / 3.9 |
+| slow, retargeted / fixed | 19.1 / 22.4 | 20.0 / 20.0 | 18.3 / 16.7 | 1.73 / 5.7 |
+
+## Benches (cells/frontend/bench)
+
+| bench | what | keys |
+|---|---|---|
+| sp | 3-port sp 1-150 GHz (1 GHz grid), mixed mode Sds21/Ssd12/Sss11/Sdd22, temps -40/27/125 | gain_db bw3db_ghz s11_db sdd22_db k_min b1_min f_peak_ghz |
+| sp_fixed | same with vptat held at its 27 C value (0.547 V) | gain_db ... |
+| noise | .noise at 75 GHz, 50 ohm source, through pad+switch and LNA alone; NF = (N_out - N_loads)/N_src | nf_db nf_lna_db |
+| p1db | 75 GHz transient, 20 periods at 0.15 ps, fundamental by a Fourier sum over the last 10 periods | op1db_dbm gain_ss_db |
+| op | generated by cells/frontend/gen_op.tcl: every supply and the VCE of all 28 HBTs | p_total_mw vce_max_v ic1_ma ic2_ma |
+
+Planted fault `tests/faults/lna_emitter_halved.tcl`: stage-1 Nx 4 -> 2 (emitter length halved; the mirror halves
+the current with it): NF typ 7.9 / fast 6.7 / slow 9.4 dB -> the NF row fails (caught).
+
+## Left alone / next
+
+- Corner-independent bias (OTA V-to-I from vptat on an LV rail): would cut the fast-corner power spread (the
+  power row is what caps the typ currents today); alone it does not fix the slow 125 C gain (experiment above).
+- The switch sits at rf2 = 0 V DC; the DC block in lna1 is therefore required (it is also walk element C).
+- rfpad lives in cells/swt/rfpad.spice, so benches include it by path (@ROOT@), not @CELL:; a pex view of the
+  front-end will need the layout helper to keep that in mind.

@@ -1,4 +1,5 @@
 * sensor/mc -- 30-run fixed-seed Monte Carlo of the sensor with the kit's mismatch sections (npn13G2 area,
+* views: sch pex
 *   rppd, MOS), typ corner. Run r uses setseed r then reset (repeatable: tests/test_sensor.tcl runs it twice).
 *   Each run sweeps the same 13 temperatures as temp.sp and gets its own two-point trim at -15 C and 100 C.
 * Keys: err_max_c (max |error| after each run's own trim, over all runs and temperatures, C),

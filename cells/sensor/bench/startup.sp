@@ -1,4 +1,5 @@
 * sensor/startup -- start-up from 0 V: vdd ramps 0 -> 1.2 V in 10 us (a slow, worst-case ramp for a
+* views: sch pex
 *   self-biased loop: the kick must act after the supply is up), 60 us simulated.
 * Keys: settle_us (last time vptat is more than 1 % from its final value, counted from the ramp start),
 *   v_final_mv (vptat at the end), i_final_ua (vdd current at the end: a zero-current state shows here as ~0),

@@ -1,4 +1,5 @@
 * sensor/temp -- PTAT output vs temperature, -40..125 C in 13 points, one run per corner.
+* views: sch pex
 * Keys: slope_mv_c (two-point-trim line), nl_c (max |residual| after the trim, C), nl_end_c (same with an
 *   end-point trim at -40/125 C, for reference), i_max_ua (max vdd current), v27_mv, vm40_mv, v125_mv,
 *   i27_ua (supply current at 27 C: tracks the rppd sheet resistance, the process reading),

@@ -1,0 +1,325 @@
+# flow/layout/gen.tcl -- netlist-driven block layout (issue #7), run inside Magic after magic_lib.tcl.
+#   gen::block CELL      read cells/<CELL>/<CELL>.spice at layout time and draw the whole cell from it
+# Nothing of a cell's sizes is typed here or in its .mag.tcl: every device Nx/w/l and every line length is read
+# from the netlist (subckt parameter defaults resolved), so a retuned netlist needs no hand edit.
+#
+# Floor plan (the sensor's proven track scheme, generalised):
+#   y = 0 .. row_top   one row of kit devices, left to right in netlist order (PMOS each in its own nwell with an
+#                      n+ tap to its bulk net; a p+ substrate tap to vss before every other device)
+#   above              a bank of Metal3 net tracks, one per net (pitch track_pitch_um); every device terminal rises
+#                      on its own Metal2 column to its net's track (via2 there): Metal2 columns never cross,
+#                      Metal3 tracks never cross
+#   above that         the cell's lines (models/lines.tbl types), one per row, straight TopMetal2 strips of the
+#                      netlist length over one slotted Metal1 ground plane (vss); each end drops on its own Metal4
+#                      column to its net's track (via3 there). Rows are w + 2 h + 1 um apart (geometry check).
+# A first-pass generator: DC connectivity and device sizes are exact (LVS), lines exact (geometry check); the RF
+# route (long Metal3 tracks between device and line) is NOT an RF floor plan: the post-layout figures say what
+# it costs.
+namespace eval gen {
+    variable gap_um 4.0            ;# clear space between neighbouring device boxes (columns +- 1.5 um each side)
+    variable track_pitch_um 1.6    ;# Metal3 0.6 um wide + 1.0 um space (sensor.mag.tcl)
+    variable col_w_um 0.5          ;# Metal2 column width (sensor.mag.tcl)
+    variable m4_w_um 1.0           ;# Metal4 drop from a line end
+    variable vm 0.1                ;# metal margin around via1/via2 cuts (Mn.c1 endcap, sensor.mag.tcl)
+    variable cols {}               ;# x of every Metal2 column (the track bank spans them)
+    variable nets {}               ;# track order
+    variable track_y0 0.0
+    variable h_line_um 9.73        ;# TopMetal2 over Metal1 dielectric height (models/stack.tcl): 2 h spacing
+}
+proc root {args} { return [file join $::env(CUSPRX_ROOT) {*}$args] }
+proc read_file {path} { set f [open $path]; set t [read $f]; close $f; return $t }
+source [file join $::env(LAYOUT_FLOW) netlist.tcl]
+
+# parameter defaults of ".subckt CELL pins k=v ..."
+proc gen::defaults {path cell} {
+    set d [dict create]
+    foreach l [net::logical_lines [read_file $path]] {
+        set w [regexp -all -inline {\S+} $l]
+        if {[string tolower [lindex $w 0]] eq ".subckt" && [lindex $w 1] eq $cell} {
+            foreach t [lrange $w 2 end] { if {[regexp {^([^=]+)=(.*)$} $t -> k v]} { dict set d $k $v } }
+        }
+    }
+    return $d
+}
+# instances with parameter names replaced by the subckt defaults
+proc gen::instances {path cell} {
+    set def [defaults $path $cell]
+    set out {}
+    foreach i [dict get [net::parse $path $cell] insts] {
+        lassign $i name model nodes params
+        dict for {k v} $params { if {[dict exists $def $v]} { dict set params $k [dict get $def $v] } }
+        lappend out [list $name $model $nodes $params]
+    }
+    return $out
+}
+proc gen::um {v} { return [expr {[net::value $v] * 1e6}] }
+proc gen::fmt {v} { return [format %g $v] }
+
+# ---- tracks and columns ----
+proc gen::track_y {net} {
+    variable nets; variable track_y0; variable track_pitch_um
+    set i [lsearch -exact $nets $net]
+    if {$i < 0} { lappend nets $net; set i [expr {[llength $nets] - 1}] }
+    return [expr {$track_y0 + $i * $track_pitch_um}]
+}
+# Metal2 column from (x,y) to the net's track, via2 onto it (drawn at the end, when track_y0 is known)
+proc gen::column {net x y} {
+    variable cols
+    foreach c $cols { if {abs([lindex $c 1] - $x) < 1.2} { error "gen: Metal2 column for $net at x=$x collides with one at [lindex $c 1]" } }
+    lappend cols [list $net $x $y]
+}
+proc gen::rise {net x y} {
+    variable vm
+    via_stack -margin $vm 1 2 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+    column $net $x $y
+}
+proc gen::draw_columns {} {
+    variable cols; variable col_w_um; variable vm
+    set h [expr {$col_w_um/2}]
+    foreach c $cols {
+        lassign $c net x y
+        set yt [track_y $net]
+        rect metal2 [expr {$x-$h}] [expr {min($y,$yt)-$h}] [expr {$x+$h}] [expr {max($y,$yt)+$h}]
+        via_stack -margin $vm 2 3 [expr {$x-0.25}] [expr {$yt-0.25}] [expr {$x+0.25}] [expr {$yt+0.25}]
+    }
+}
+
+# ---- device bounding box before placement (PCell generated into the cache) ----
+proc gen::bbox {kind params} {
+    set name [lay::device_cell $kind $params]
+    set gds [lay::make_device_gds $kind $params $name]
+    foreach l [split [read_file [file rootname $gds].pins] \n] {
+        if {[lindex $l 0] eq "bbox"} { return [lrange $l 2 5] }
+    }
+    error "no bbox for $name"
+}
+# place a device with its box's lower-left at (x, 0); returns the box's right edge
+proc gen::place {inst kind params x} {
+    lassign [bbox $kind $params] bx1 by1 bx2 by2
+    device $inst $kind $params [expr {$x - $bx1}] [expr {-$by1}]
+    return [expr {$x + $bx2 - $bx1}]
+}
+
+# ---- taps (sensor.mag.tcl) ----
+proc gen::tap {kind net x y} {
+    set d [expr {$kind eq "psub" ? "psd" : "nsd"}]
+    set c [expr {$kind eq "psub" ? "psc" : "nsc"}]
+    rect $d [expr {$x-1.0}] [expr {$y-1.0}] [expr {$x+1.0}] [expr {$y+1.0}]
+    rect metal1 [expr {$x-0.8}] [expr {$y-0.8}] [expr {$x+0.8}] [expr {$y+0.8}]
+    rect $c [expr {$x-0.6}] [expr {$y-0.6}] [expr {$x+0.6}] [expr {$y+0.6}]
+    rise $net $x $y
+}
+
+# ---- devices: each returns the next free x ----
+# npn13G2 (c b e s): C strip out east, B strip out west, E Metal2 rises as is; s is the substrate (tap)
+proc gen::npn {inst nodes params x} {
+    variable gap_um
+    lassign $nodes c b e
+    set nx [expr {[dict exists $params Nx] ? [dict get $params Nx] : 1}]
+    set x [expr {$x + 2.0}]
+    set xr [place $inst npn13G2 [list Nx $nx] $x]
+    lassign [pin $inst C] - cx1 cy1 cx2 cy2
+    lassign [pin $inst B] - bx1 by1 bx2 by2
+    lassign [pin $inst E] - ex1 ey1 ex2 ey2
+    set xc [expr {max($cx2, $xr) + 1.5}]; set yc [expr {($cy1+$cy2)/2}]
+    set xb [expr {min($bx1, $x) - 1.5}]; set yb [expr {($by1+$by2)/2}]
+    rect metal1 $cx1 $cy1 [expr {$xc+0.35}] $cy2
+    rect metal1 [expr {$xb-0.35}] $by1 $bx2 $by2
+    rise $c $xc $yc
+    rise $b $xb $yb
+    column $e [expr {($ex1+$ex2)/2}] [expr {($ey1+$ey2)/2}]
+    return [expr {$xc + $gap_um}]
+}
+# rppd (a b sub): lower head out east, upper head out west
+proc gen::rppd {inst nodes params x} {
+    variable gap_um
+    lassign $nodes a b
+    set x [expr {$x + 2.0}]
+    set p [list w [fmt [um [dict get $params w]]]u l [fmt [um [dict get $params l]]]u]
+    set xr [place $inst rppd $p $x]
+    lassign [pin $inst 1] - ax1 ay1 ax2 ay2
+    lassign [pin $inst 2] - tx1 ty1 tx2 ty2
+    set xa [expr {max($ax2, $xr) + 1.4}]; set ya [expr {($ay1+$ay2)/2}]
+    set xt [expr {min($tx1, $x) - 1.4}]; set yt [expr {($ty1+$ty2)/2}]
+    rect metal1 $ax1 [expr {$ya-0.3}] [expr {$xa+0.35}] [expr {$ya+0.3}]
+    rect metal1 [expr {$xt-0.35}] [expr {$yt-0.3}] $tx2 [expr {$yt+0.3}]
+    rise $a $xa $ya
+    rise $b $xt $yt
+    return [expr {$xa + $gap_um}]
+}
+# cap_cmim (plus minus): Metal5 bottom plate (MINUS) out west to a stack, TopMetal1 top plate (PLUS) reached from
+# TopMetal2 through TopVia2 (MIM.e: no TopMetal1 route off a large plate), TopMetal2 out east to a stack
+proc gen::cmim {inst nodes params x} {
+    variable gap_um
+    lassign $nodes plus minus
+    set x [expr {$x + 4.0}]
+    set p [list w [fmt [um [dict get $params w]]]u l [fmt [um [dict get $params l]]]u]
+    set xr [place $inst cmim $p $x]
+    lassign [pin $inst MINUS] - mx1 my1 mx2 my2
+    lassign [pin $inst PLUS] - px1 py1 px2 py2
+    set ym [expr {($my1+$my2)/2}]
+    # bottom plate tab west (3.5 um) with a Metal2..Metal5 stack
+    rect metal5 [expr {$mx1-3.5}] [expr {$ym-1.5}] [expr {$mx1+0.5}] [expr {$ym+1.5}]
+    via_stack -margin 0.2 2 5 [expr {$mx1-3.3}] [expr {$ym-1.0}] [expr {$mx1-1.8}] [expr {$ym+1.0}]
+    column $minus [expr {$mx1-2.55}] $ym
+    # top plate: TopVia2 over its middle half (at least 1 x 1 um), TopMetal2 band east to a Metal2..TopMetal2 stack
+    set pw [expr {$px2-$px1}]; set ph [expr {$py2-$py1}]
+    set cx [expr {($px1+$px2)/2}]; set cy [expr {($py1+$py2)/2}]
+    set hx [expr {max(0.5, $pw/4)}]; set hy [expr {max(0.5, $ph/4)}]
+    via_stack 6 7 [expr {$cx-$hx}] [expr {$cy-$hy}] [expr {$cx+$hx}] [expr {$cy+$hy}]
+    set xe [expr {max($px2, $xr) + 2.0}]
+    rect metal7 $cx [expr {$cy-2.5}] [expr {$xe+3.5}] [expr {$cy+2.5}]
+    via_stack 2 7 $xe [expr {$cy-2.0}] [expr {$xe+3.0}] [expr {$cy+2.0}]
+    column $plus [expr {$xe+1.5}] $cy
+    return [expr {$xe + 4.0 + $gap_um}]
+}
+# MOS (d g s b): ng fingers drawn as ng parallel ng=1 devices of w/ng (KLayout LVS sums parallel devices);
+# S west, D east, gate poly up to a contact (sensor.mag.tcl). PMOS: own nwell + n+ tap to the bulk net.
+proc gen::mos {inst model nodes params x} {
+    variable gap_um
+    lassign $nodes d g s b
+    set kind [expr {$model eq "sg13_lv_pmos" ? "pmos" : "nmos"}]
+    set ng [expr {[dict exists $params ng] ? [dict get $params ng] : 1}]
+    set wf [expr {[um [dict get $params w]] / $ng}]
+    set l [um [dict get $params l]]
+    set x0 $x
+    if {$kind eq "pmos"} { set x [expr {$x + 2.0}]; tap nwell $b [expr {$x + 1.0}] 1.5; set x [expr {$x + 3.5}] }
+    set ytop 0
+    for {set f 0} {$f < $ng} {incr f} {
+        set i ${inst}_f$f
+        # an n+ well tap beside every PMOS finger (LU.a: every P+ within 20 um of a well tie)
+        if {$kind eq "pmos" && $f > 0} { tap nwell $b [expr {$x + 1.0}] 1.5; set x [expr {$x + 3.0}] }
+        set x [expr {$x + 2.0}]
+        set xr [place $i $kind [list w [fmt $wf]u l [fmt $l]u ng 1] $x]
+        lassign [pin $i S] - sx1 sy1 sx2 sy2
+        lassign [pin $i D] - dx1 dy1 dx2 dy2
+        lassign [pin $i G] - gx1 gy1 gx2 gy2
+        set ym [expr {max($sy1 + 0.3, $sy2 - 1.0)}]
+        set xs [expr {min($sx1, $x) - 1.5}]; set xd [expr {max($dx2, $xr) + 1.5}]
+        rect metal1 [expr {$xs-0.35}] [expr {$ym-0.3}] $sx2 [expr {$ym+0.3}]
+        rect metal1 $dx1 [expr {$ym-0.3}] [expr {$xd+0.35}] [expr {$ym+0.3}]
+        rise $s $xs $ym
+        rise $d $xd $ym
+        set gx [expr {($gx1+$gx2)/2}]
+        rect poly [expr {$gx-0.5}] [expr {$gy2-0.05}] [expr {$gx+0.5}] [expr {$gy2+1.4}]
+        rect pc [expr {$gx-0.3}] [expr {$gy2+0.7}] [expr {$gx+0.3}] [expr {$gy2+1.2}]
+        rise $g $gx [expr {$gy2+0.95}]
+        set ytop [expr {max($ytop, $gy2 + 1.4)}]
+        set x [expr {$xd + 2.0}]
+    }
+    if {$kind eq "pmos"} {
+        rect nwell [expr {$x0 + 0.5}] -1.5 [expr {$x - 0.5}] [expr {$ytop + 1.0}]
+    }
+    return [expr {$x + $gap_um}]
+}
+
+# ---- lines ----
+proc gen::line_types {} { return [net::line_types] }
+# one line per row; returns {inst type len a b}
+proc gen::draw_lines {lines y0 xmin} {
+    variable h_line_um; variable m4_w_um
+    set drops {}
+    set y $y0
+    set xs $xmin
+    set maxx $xmin
+    set rows {}
+    foreach ln $lines {
+        lassign $ln inst type len a b
+        set w [line_width_um $type]
+        set yc [expr {$y + 2*$h_line_um + 1.0 + $w/2}]
+        # the two ends: via stacks Metal3..TopMetal2 inside the strip (metals kept 0.2 um in from its end)
+        set x1 $xs
+        ms_line X$inst $type $x1 $yc E $len
+        set x2 [expr {$x1 + $len}]
+        set hw [expr {min(1.5, $w/2 - 0.8)}]
+        via_stack 3 7 [expr {$x1+0.7}] [expr {$yc-$hw}] [expr {$x1+2.2}] [expr {$yc+$hw}]
+        via_stack 3 7 [expr {$x2-2.2}] [expr {$yc-$hw}] [expr {$x2-0.7}] [expr {$yc+$hw}]
+        lappend drops [list $a [expr {$x1+1.45}] $yc] [list $b [expr {$x2-1.45}] $yc]
+        set maxx [expr {max($maxx, $x2)}]
+        set y [expr {$yc + $w/2}]
+        # stagger the next row's start so no two drops share an x
+        set xs [expr {$xs + 3.0}]
+    }
+    set ytop [expr {$y + 2*$h_line_um + 1.0}]
+    return [list $drops $maxx $ytop]
+}
+proc gen::draw_drops {drops} {
+    variable m4_w_um
+    set h [expr {$m4_w_um/2}]
+    set xs {}
+    foreach d $drops {
+        lassign $d net x y
+        foreach o $xs { if {abs($o - $x) < 1.5} { error "gen: Metal4 drops collide at x=$x" } }
+        lappend xs $x
+        set yt [track_y $net]
+        rect metal4 [expr {$x-$h}] [expr {$yt-0.4}] [expr {$x+$h}] $y
+        via_stack -margin 0.1 3 4 [expr {$x-0.3}] [expr {$yt-0.25}] [expr {$x+0.3}] [expr {$yt+0.25}]
+    }
+}
+
+# ---- the whole block ----
+proc gen::block {cell} {
+    variable nets; variable track_y0; variable cols; variable track_pitch_um
+    set path [root cells $cell $cell.spice]
+    set pins [dict get [net::parse $path $cell] pins]
+    set ltypes [line_types]
+    layout_begin $cell
+    set x 0.0
+    set lines {}
+    foreach i [instances $path $cell] {
+        lassign $i name model nodes params
+        if {$model in $ltypes} {
+            lappend lines [list $name $model [um [dict get $params l]] [lindex $nodes 0] [lindex $nodes 1]]
+            continue
+        }
+        switch -- $model {
+            npn13G2 - rppd - cap_cmim {
+                # substrate tap to vss before every non-well device (latch-up, device substrate pin)
+                tap psub vss [expr {$x + 1.0}] -2.0
+                set x [expr {$x + 2.5}]
+                set x [[dict get {npn13G2 npn rppd rppd cap_cmim cmim} $model] $name $nodes $params $x]
+            }
+            sg13_lv_pmos - sg13_lv_nmos {
+                if {$model eq "sg13_lv_nmos"} { tap psub vss [expr {$x + 1.0}] -2.0; set x [expr {$x + 2.5}] }
+                set x [mos $name $model $nodes $params $x]
+            }
+            default { error "gen: no layout rule for model $model ($name)" }
+        }
+    }
+    # every pin and net gets a track; pins first (ports at the bank's west end)
+    foreach p $pins { track_y $p }
+    # the bank sits 5 um above the tallest device
+    set ytop 0
+    foreach {k v} [array get ::lay::pins] { if {[llength $v] == 5} { set ytop [expr {max($ytop, [lindex $v 4])}] } }
+    foreach {k v} [array get ::lay::pins] { if {[string match *,bbox $k]} { set ytop [expr {max($ytop, [lindex $v 4])}] } }
+    set track_y0 [expr {$ytop + 5.0}]
+    foreach c $cols { track_y [lindex $c 0] }
+    foreach ln $lines { track_y [lindex $ln 3]; track_y [lindex $ln 4] }
+    track_y vss
+    set xmin [tcl::mathfunc::min {*}[lmap c $cols {lindex $c 1}]]
+    set xa [expr {$xmin - 4.0}]
+    set xb [expr {max($x, [tcl::mathfunc::max {*}[lmap c $cols {lindex $c 1}]]) + 2.0}]
+    set ybank [expr {$track_y0 + [llength $nets] * $track_pitch_um}]
+    # lines above the bank, over one slotted Metal1 plane tied to vss by a Metal4 drop
+    if {[llength $lines]} {
+        lassign [draw_lines $lines [expr {$ybank + 3.0}] [expr {$xa + 25.0}]] drops maxx ylt
+        set gx1 $xa; set gy1 [expr {$ybank + 3.0}]
+        set gx2 [expr {$maxx + 25.0}]; set gy2 $ylt
+        ground_plane $gx1 $gy1 $gx2 $gy2
+        via_stack 1 4 [expr {$gx1+0.5}] [expr {$gy1+0.5}] [expr {$gx1+1.5}] [expr {$gy1+1.5}]
+        lappend drops [list vss [expr {$gx1+1.0}] [expr {$gy1+1.0}]]
+        draw_drops $drops
+        foreach d $drops { set xb [expr {max($xb, [lindex $d 1] + 2.0)}] }
+    }
+    draw_columns
+    foreach n $nets {
+        set y [track_y $n]
+        rect metal3 $xa [expr {$y-0.3}] $xb [expr {$y+0.3}]
+        if {$n in $pins} {
+            cell_port $n metal3 $xa [expr {$y-0.3}] [expr {$xa+2.0}] [expr {$y+0.3}]
+        } else {
+            net_label $n metal3 $xa [expr {$y-0.3}] [expr {$xa+2.0}] [expr {$y+0.3}]
+        }
+    }
+    layout_end
+}

@@ -1,0 +1,101 @@
+# Layout flow (issue #6): switch and sensor, Magic Tcl -> KLayout sign-off -> R+C -> post-layout benches
+
+Measured 2026-12-16 on the 8-core machine (Magic 8.3, KLayout 0.30.8, klayout-pex 0.6.12, ihp-sg13g2 0.3.0).
+
+## The flow (one make rule per stage, per cell; flow/layout.mk)
+
+| stage | rule | tool | output |
+|---|---|---|---|
+| layout | `make layout-<cell>` | Magic batch runs `cells/<cell>/<cell>.mag.tcl` with `flow/layout/magic_lib.tcl`; devices are the kit's KLayout PCells (SG13_dev npn13G2, rppd, cmim, pmos, nmos), each flattened to one GDS cell by `pcell.py` and read read-only | `build/layout/<cell>/<cell>.gds` |
+| drc | `make drc-<cell>` | kit `run_drc.py`, every table, recommended + extra rules on, `--no_density` (density/fill only on a finished tile) | `drc/summary.txt` |
+| lvs | `make lvs-<cell>` | kit `run_lvs.py --run_mode=deep` vs a reference generated from the schematic (`netlist.tcl`) | `lvs/<cell>.ref.cdl` |
+| geom | `make geom-<cell>` | `geom.tcl` + `geom.py` (KLayout): each line's width, length, TopMetal2 spacing, Metal1 ground under it, from the GDS | `geom/measured.txt` |
+| pex | `make pex-<cell>` | klayout-pex 2.5D, RC mode, MIM caps kept as devices; line strips cut out and the own RLGC lines re-inserted | `build/pex/<cell>/<cell>.pex.spice` |
+| postlayout | `make postlayout-<cell>` | the cell's benches with `-view pex`, then `flow/check.tcl -view pex` | `build/results/<cell>/*/pex_*` |
+
+`make layout drc lvs geom pex postlayout` run every cell that has a `<cell>.mag.tcl`. `make layout-png` writes
+`reports/img/layout_<cell>.png`. `make layout-probe` runs the flow on its probe cell (tests/cases/layout_probe:
+one npn13G2 Nx=4, one rppd, one cmim, 100 um of ms50 over a slotted Metal1 ground).
+
+Conventions the flow relies on (magic_lib.tcl):
+- `ms_line INST TYPE x y DIR LEN` draws a straight TopMetal2 strip of the lines.tbl width starting at the
+  schematic's **first** node; line ends are marked by a pad of a different width (junction/short pads are 25 um).
+- `ground_plane` draws Metal1 with 20 x 3 um slits at 28 x 25 um pitch (Slt.c.M1: no solid 30 x 30 um).
+- `via_stack` oversizes the metals by 0.5 um around the cut area (TV1.d, Mn.c1 fired on flush metals).
+- cap_cmim PLUS (first pin) = TopMetal1 top plate, MINUS = Metal5 bottom plate (KLayout LVS terminal order).
+  A top plate over 10 um is inset inside the MIM: reach it from TopMetal2 (TopVia2), never with TopMetal1 (MIM.e).
+
+## Sign-off (both cells)
+
+| check | swt | sensor | probe | limit |
+|---|---|---|---|---|
+| DRC, full deck, density off | 0 errors (32-45 s) | 0 errors (24-44 s) | 0 errors (19-26 s) | 0, no waiver |
+| LVS deep, pins + Nx/w/l | match (5 s) | match (4-5 s) | match (4 s) | match |
+| geometry | 4 lines OK (2 s) | no lines | 1 line OK | see below |
+| layout (Magic) | 8-11 s | 17-20 s | 8 s | - |
+| R+C extraction | 26 devices, 5454 R, 4665 C, 613 s | 18 devices, 1078 R, 1936 C, 15 s | 3 devices, 377 R, 302 C, 9 s | - |
+
+DRC times are with `--mp 8`; about 2 min of CPU each, so a 2-core CI runs each in about 1-1.5 min.
+Geometry limits (geom.tcl): width = lines.tbl +-0.05 um; length = netlist l= +-1 um (0.18 % of lambda/4,
+0.3 deg); lateral TopMetal2 gap >= 2 h = 19.5 um; Metal1 under strip +-2 h >= 85 % (slits take 8.6 %).
+Measured on swt: Xarm1/2 480.00 um, Xstub1/2 220.00 um, width 17.50 um, no TopMetal2 within 20.5 um, ground 88.7 / 91.9 %.
+
+LVS reference: lines become DC shorts. In the switch, rfc, rf1, rf2 and vss are one DC net (the shorted stubs
+ground every RF node); KLayout names a net carrying several labels "rf1,rf2,rfc,vss", so the generated reference
+names that pin the same way: every one of the four pins must still label that very net, and the kit deck's
+flag_missing_ports stays on.
+
+## Planted faults (tests/faults/layout_*.tcl, run by `make test` through tests/test_faults.tcl)
+
+| fault (on a copy of the tree) | check | result | time |
+|---|---|---|---|
+| one shunt HBT's emitter strap left out (bank 1, device 3) | LVS | LVS FAIL | 12 s |
+| both stubs drawn 165 um instead of 220 um | geometry | GEOM FAIL (Xstub1: length 165.00 um, model 220.00 um) | 9 s |
+| vss bus moved to 0.125 um from the base strips | DRC | DRC FAIL, M1.b | 43 s |
+| base rppd drawn l=8u instead of 7.5u | LVS | LVS FAIL | 11 s |
+
+## Post-layout (R+C, `flow/check.tcl -view pex`), worst over -40/27/125 C
+
+| row | brief | ours | sch typ/fast/slow | pex typ/fast/slow | margin (pex) |
+|---|---|---|---|---|---|
+| sens_nl (C) | <= 1 | <= 1 | 0.48 / 0.52 / 0.42 | 0.48 / 0.52 / 0.43 | 0.48 PASS |
+| sens_i (uA) | <= 100 | <= 100 | 22.1 / 24.7 / 20.0 | 22.0 / 24.5 / 19.9 | 75.5 PASS |
+| sens_slope (mV/C) | - | >= 1.4 | 1.89 / 1.90 / 1.88 | 1.88 / 1.89 / 1.87 | 0.47 PASS |
+| sens_mc err (C), typ | <= 1 | <= 1 | 0.54 | 0.59 | 0.41 (run by hand: mc.sp has no `views: sch pex`) |
+| sw_il (dB) | <= 2.5 | <= 2.5 | 1.96 / 1.83 / 2.19 | 4.27 / 3.80 / 4.74 | -2.24 FAIL |
+| sw_iso (dB) | >= 22 | >= 22 | 26.9 / 28.6 / 25.2 | 20.1 / 21.2 / 19.1 | -2.93 FAIL |
+| sw_rl (dB) | >= 12 | >= 12 | 22.4 / 19.3 / 17.9 | 5.28 / 5.93 / 4.77 | -7.23 FAIL |
+
+The sensor holds post-layout. **The switch does not**: the layout adds about 60 fF per throw node (Metal2
+emitter strips and stacks 24 fF, TopMetal1 emitter bus 16 fF, Metal1 13 fF, pads 4 fF, kpex 2.5D figures) and
+about 1 ohm of emitter/collector wiring in series with the bank's r_on. The IL minimum moves from 77 to 57 GHz.
+What was learned on the way (each a full extraction):
+- first layout, 1.5 um Metal2 emitter bus (~7 ohm) and a 20 x 20 um stack over the plane: iso 15.7 dB, f 60 GHz;
+- 6 x 6 um stack over a plane window: rf1 C 80 -> 45 fF; shorting all rf R in the netlist gave iso 21 dB;
+- TopMetal1 8 um emitter bus + collector strips widened 2 um: iso 20.1 dB (typ), but f 57 GHz.
+- With the same extracted parasitics, shortening the stubs re-centres it: l = 130 um gives IL 3.16 dB,
+  iso 21.6 dB, RL 14.3 dB at 75 GHz (typ, 27 C); l = 110 um: 3.33 / 21.4 / 12.8 dB. IL still misses 2.5 dB,
+  so the switch needs a layout-aware re-sizing (fewer, larger devices or a shorter bank; arm lengths with the
+  real junction pads) by its owner, not a limit change.
+
+## Setup and the one patch (README text)
+
+> **Layout flow.** `make layout drc lvs geom pex postlayout` (or `make drc-swt` etc. for one cell). Cells are
+> drawn in Magic Tcl (`cells/<cell>/<cell>.mag.tcl`); primitive devices come only from the kit's KLayout PCells.
+> Sign-off is the kit's own KLayout decks: DRC full deck with density off (blocks), LVS deep against a
+> reference generated from the schematic (lines become DC shorts). A geometry check holds every drawn line to
+> its RLGC model. R+C extraction uses klayout-pex (installed by `make kpex-setup` into `build/kpex/venv`,
+> Python 3.12). Its bundled IHP LVS deck connects the npn13G2 emitter pin through EmWind (33/0), a layer its
+> RC engine does not know, so RC mode refuses any npn; `flow/layout/kpex_setup.tcl` rewrites those two lines of
+> `bjt_connections.lvs` into one (`connect(npn13G2_e_pin, metal1_con)`: the emitter pin lies under the
+> PCell's Metal1 emitter straps, so connectivity is unchanged). The sign-off LVS never uses that deck.
+> In the extracted netlist the modelled lines are cut from the layout and re-inserted as their own ms50/ms70
+> models between the extracted end nodes (no inductance is extracted).
+
+## Time budget
+
+`make test` runs tests/test_layout.tcl (layout + DRC + LVS + geometry of swt, sensor and the probe: 2.5 min on
+8 cores, about 8-10 min on 2) and the four layout faults (1.3 min on 8 cores, about 3-4 min on 2). PEX and the
+post-layout benches are not in `make test`: the switch extraction alone takes 10 min single-threaded
+(klayout-pex 2.5D on 1.1 x 0.4 mm of slotted ground plane); set `CUSPRX_LAYOUT_PEX=1` to add the PEX tests,
+or run `make postlayout` (about 12 min for both cells).

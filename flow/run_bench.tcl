@@ -45,7 +45,9 @@ proc run_one {id corner temp view header} {
         fail_result $res $deck; return 0
     }
     write_file [file join $rundir deck.sp] $deck
-    file copy -force [pdk::spiceinit] [file join $rundir .spiceinit]
+    # the kit's .spiceinit (OSDI models), plus one thread per ngspice: ngspice ignores OMP_NUM_THREADS, and the
+    # flow already runs one process per core (measured: 3 parallel p1db runs 93 s multi-threaded vs 1.9 s)
+    write_file [file join $rundir .spiceinit] "[read_file [pdk::spiceinit]]\nset num_threads=1\n"
     set ::env(PDK) ihp-sg13g2
     set ::env(OMP_NUM_THREADS) 1   ;# one thread per ngspice: the flow runs one process per core itself
     set log [file join $rundir ngspice.log]

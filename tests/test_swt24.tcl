@@ -100,28 +100,59 @@ proc swt24::p1db_onset_dbm {vth loss_db} {
     return [expr {10 * log10($vpk * $vpk / (2 * $z0) / 1e-3) + $loss_db}]
 }
 
-test swt24-no-ideal-elements {swt24.spice holds only kit MOS / rppd / cap_cmim and own line models} -body {
+test swt24-no-ideal-elements {swt24.spice holds only kit MOS / rppd / cap_cmim / isolbox and own line models} -body {
     set bad {}
     foreach i [swt24::cell] {
-        if {![string match -nocase X* $i] || [swt24::model_of $i] ni {sg13_lv_nmos rppd cap_cmim ms50 ms70}} { lappend bad $i }
+        if {![string match -nocase X* $i] || [swt24::model_of $i] ni {sg13_lv_nmos rppd cap_cmim isolbox ms50 ms70}} { lappend bad $i }
     }
     set bad
 } -result {}
 
-test swt24-floating-gate-body {every MOS gate and body node has its own rppd of tens of kohm and nothing else} -body {
+# users of a node: instances with the node among their pins (model and params dropped)
+proc swt24::users {insts node} {
+    set out {}
+    foreach i $insts { if {$node in [lrange [regexp -inline -all {\S+} $i] 1 end-1]} { lappend out $i } }
+    return $out
+}
+test swt24-floating-gate-body {every MOS gate has its own rppd only; every body (P-well) has its own rppd and its own isolbox; every isolbox NWell has its own rppd} -body {
     set bad {}
     set insts [swt24::cell]
     foreach m [swt24::mos] {
         lassign $m name d g s b
-        foreach node [list $g $b] {
-            set users {}
-            foreach i $insts { if {$node in [lrange [regexp -inline -all {\S+} $i] 1 end-1]} { lappend users $i } }
-            set rs [lsearch -all -inline -regexp $users {\mrppd\M}]
-            if {[llength $users] != 2 || [llength $rs] != 1 || [swt24::rppd_ohm [lindex $rs 0]] < $swt24::rbias_min_ohm} {
-                lappend bad "$name node $node: [llength $users] users"
-            }
+        set ug [swt24::users $insts $g]
+        set rs [lsearch -all -inline -regexp $ug {\mrppd\M}]
+        if {[llength $ug] != 2 || [llength $rs] != 1 || [swt24::rppd_ohm [lindex $rs 0]] < $swt24::rbias_min_ohm} { lappend bad "$name gate $g" }
+        set ub [swt24::users $insts $b]
+        set rs [lsearch -all -inline -regexp $ub {\mrppd\M}]
+        set boxes [lsearch -all -inline -regexp $ub {\misolbox\M}]
+        if {[llength $ub] != 3 || [llength $rs] != 1 || [llength $boxes] != 1 || [swt24::rppd_ohm [lindex $rs 0]] < $swt24::rbias_min_ohm} {
+            lappend bad "$name body $b: [llength $ub] users"; continue
+        }
+        # the isolbox's P-well (isosub, pin 1) is the body; its NWell (pin 2) floats on its own rppd; bn (pin 3) is vss
+        lassign [lindex $boxes 0] - isosub nw bn
+        set un [swt24::users $insts $nw]
+        set rs [lsearch -all -inline -regexp $un {\mrppd\M}]
+        if {$isosub ne $b || $bn ne "vss" || $nw in [list $b vss] || [llength $un] != 2 || [llength $rs] != 1 || [swt24::rppd_ohm [lindex $rs 0]] < $swt24::rbias_min_ohm} {
+            lappend bad "$name isolbox [lindex $boxes 0 0]: isosub $isosub nwell $nw bn $bn"
         }
         if {$b eq "vss" || $g eq "vss"} { lappend bad "$name: gate or body tied to vss" }
+    }
+    set bad
+} -result {}
+
+# isolbox outer size from the drawn device (swt24.spice header): Activ 0.51 ng + 0.3 um by 5 um fingers, P-well 1 um
+# beyond Activ (tie + spacing), NWell ring 1.05 um each side (diodes.lib aw = (w - 2.1u)(l - 2.1u))
+proc swt24::isolbox_wl_um {ng} {
+    return [list [expr {0.51 * $ng + 0.3 + 2.0 + 2.1}] [expr {5.0 + 2.0 + 2.1}]]
+}
+test swt24-isolbox-size {every isolbox is sized from its device by the header formula (0.05 um)} -body {
+    set bad {}
+    set insts [swt24::cell]
+    foreach m [swt24::mos] {
+        set b [lindex $m 4]
+        set box [lindex [lsearch -all -inline -regexp [swt24::users $insts $b] {\misolbox\M}] 0]
+        lassign [swt24::isolbox_wl_um [expr {int([swt24::param $m ng])}]] w l
+        if {abs([swt24::param $box w] * 1e6 - $w) > 0.05 || abs([swt24::param $box l] * 1e6 - $l) > 0.05} { lappend bad "[lindex $m 0]: $box, want w $w l $l" }
     }
     set bad
 } -result {}
@@ -168,6 +199,12 @@ foreach c $swt24::corners {
             list [expr {int([dict get $r n_mos])}] [expr {[dict get $r vgs_on_min_v] > 1.15}] \
                  [expr {abs([dict get $r vgs_off_max_v]) < 0.05}] [expr {[dict get $r vds_max_v] < 0.01}]
         } -result [list [llength [swt24::mos]] 1 1 1]
+        # the vnw pin feeds only reverse-biased isolbox junctions: 0.14-4.8 nA measured (12 boxes); the kit model's
+        # non-physical second DC solution (benches' .nodeset comment) draws 1.4 mA the other way: 100 nA splits them
+        test swt24-nw-leak-$c-$t "op: vnw draws junction leakage only (0 to 100 nA) at $c $t C" -body {
+            set i [res swt24/op $c i_nw_na $t]
+            expr {$i >= 0 && $i < 100}
+        } -result 1
     }
     test swt24-centre-$c "the receive path's IL minimum sits within 3 GHz of 24 GHz at $c" -body {
         within [res swt24/sp $c f_ilmin_ghz] 24 3
@@ -180,8 +217,12 @@ foreach c $swt24::corners {
     } -result {1 1}
 }
 
-test swt24-il-hand {hand IL budget (stack r_on + two stub losses + off C_off on the on shunt) within 0.4 dB of sp, typ 27 C} -body {
-    within [swt24::il_hand_db] [res swt24/sp typ il_db] 0.4
+# The hand budget has no term for the triple well (P-well/NBL and NBL/substrate junctions of each isolbox loading
+# the stack nodes): with the isolbox swapped for nothing in a scratch deck the sim drops by 0.35-0.4 dB (reports/swt24.md).
+# So the budget is a lower bound: sim must sit at or above it, and within 0.4 dB + that measured well term.
+test swt24-il-hand {hand IL budget (stack r_on + two stub losses + off C_off on the on shunt) is a lower bound within 0.8 dB of sp, typ 27 C} -body {
+    set h [swt24::il_hand_db]; set s [res swt24/sp typ il_db]
+    expr {$s >= $h - 0.05 && $s - $h <= 0.8}
 } -result 1
 
 test swt24-touchstone {sp writes 3-port Touchstone files (50 points) whose 24 GHz S31 agrees with il_db} -body {

@@ -6,23 +6,34 @@
 * (1 ps step, 42 points a period; a 0.2 ps, 24 + 6 period reference run gave 0.18 dB lower at typ). Gate and body nodes (29 kohm) carry the RF through the device capacitances
 * from t = 0; their DC shift by rectification (tau about 17 ns) is not reached in 14 periods: the short-transient
 * figure is the "fast" P1dB (as the 75 GHz bench). Gain is referred to the 0 dBm point; the input P1dB is
-* interpolated between the two powers that straddle 1 dB of compression.
+* interpolated between the two powers that straddle 1 dB of compression; the sweep stops at the first compressed point
+* (with the isolbox, 28 dBm does not converge at 1.2 V NBL bias nor reliably at 3.3 V: reports/swt24.md "P1dB").
 * corners: typ fast slow
 * temps: 27
-* timeout: 300
+* timeout: 60
 * views: sch
 .include @MODELS@
 .include @CELL:swt24@
 .param amp=0.632
 Vs s 0 dc 0 sin(0 {amp} 24e9)
 Rs s p2 50
-Xsw p1 p2 p3 c1 c2 0 swt24
+Xsw p1 p2 p3 c1 c2 vnw 0 swt24
 RL1 p1 0 50
 RL3 p3 0 50
 * transmit state controls (ideal supplies, bench only)
 Vc1 c1 0 1.2
 Vc2 c2 0 0
+* deep-NWell (NBL) bias of the isolboxes (ideal supply, bench only): 3.3 V I/O-level rail, junction leakage only
+Vnw vnw 0 3.3
+* DC guide: the kit isolbox (diodes.lib dincaparea, P-well/NBL) admits a non-physical second DC solution (P-well
+* about -3.9 V, NBL about +5.1 V, 1.4 mA out of nothing into vnw; seen at slow -40 C, reports/swt24.md); .nodeset
+* starts the op at the physical bias (NBL = vnw, P-well = 0 V) without forcing it. tests/test_swt24.tcl holds i_nw.
+.nodeset v(xsw.ws1_1)=3.3 v(xsw.bs1_1)=0 v(xsw.ws1_2)=3.3 v(xsw.bs1_2)=0 v(xsw.ws1_3)=3.3 v(xsw.bs1_3)=0 v(xsw.ws2_1)=3.3 v(xsw.bs2_1)=0 v(xsw.ws2_2)=3.3 v(xsw.bs2_2)=0 v(xsw.ws2_3)=3.3 v(xsw.bs2_3)=0
++ v(xsw.wh1_1)=3.3 v(xsw.bh1_1)=0 v(xsw.wh1_2)=3.3 v(xsw.bh1_2)=0 v(xsw.wh1_3)=3.3 v(xsw.bh1_3)=0 v(xsw.wh2_1)=3.3 v(xsw.bh2_1)=0 v(xsw.wh2_2)=3.3 v(xsw.bh2_2)=0 v(xsw.wh2_3)=3.3 v(xsw.bh2_3)=0
 .control
+* one solver thread: ngspice's OpenMP default ignores OMP_NUM_THREADS, and its spinning threads slowed this
+* bench 50x when several benches ran at once on a loaded machine (reports/swt24.md)
+set num_threads=1
 * available input powers, dBm: a small-signal reference and a grid across the knee (paper: 28.7 dBm)
 set pins = ( 0 19 22 25 28 )
 let f0 = 24e9
@@ -56,6 +67,10 @@ foreach pdbm $pins
       set p1v = "$&p1"
       set found = 1
     end
+  end
+  * stop at the first point past 1 dB of compression: the points above it are not needed for ip1db_dbm
+  if $found = 1
+    break
   end
   set pprev = $pdbm
   set gprev = "$&g"

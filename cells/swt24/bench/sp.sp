@@ -14,14 +14,24 @@
 .include @MODELS@
 .include @CELL:swt24@
 .param vc1=0 vc2=1.2
-Xsw p1 p2 p3 c1 c2 0 swt24
+Xsw p1 p2 p3 c1 c2 vnw 0 swt24
 V1 p1 0 dc 0 ac 1 portnum 1 z0 50
 V2 p2 0 dc 0 ac 1 portnum 2 z0 50
 V3 p3 0 dc 0 ac 1 portnum 3 z0 50
 * control supplies (ideal, bench only): 0 / 1.2 V
 Vc1 c1 0 {vc1}
 Vc2 c2 0 {vc2}
+* deep-NWell (NBL) bias of the isolboxes (ideal supply, bench only): 3.3 V I/O-level rail, junction leakage only
+Vnw vnw 0 3.3
+* DC guide: the kit isolbox (diodes.lib dincaparea, P-well/NBL) admits a non-physical second DC solution (P-well
+* about -3.9 V, NBL about +5.1 V, 1.4 mA out of nothing into vnw; seen at slow -40 C, reports/swt24.md); .nodeset
+* starts the op at the physical bias (NBL = vnw, P-well = 0 V) without forcing it. tests/test_swt24.tcl holds i_nw.
+.nodeset v(xsw.ws1_1)=3.3 v(xsw.bs1_1)=0 v(xsw.ws1_2)=3.3 v(xsw.bs1_2)=0 v(xsw.ws1_3)=3.3 v(xsw.bs1_3)=0 v(xsw.ws2_1)=3.3 v(xsw.bs2_1)=0 v(xsw.ws2_2)=3.3 v(xsw.bs2_2)=0 v(xsw.ws2_3)=3.3 v(xsw.bs2_3)=0
++ v(xsw.wh1_1)=3.3 v(xsw.bh1_1)=0 v(xsw.wh1_2)=3.3 v(xsw.bh1_2)=0 v(xsw.wh1_3)=3.3 v(xsw.bh1_3)=0 v(xsw.wh2_1)=3.3 v(xsw.bh2_1)=0 v(xsw.wh2_2)=3.3 v(xsw.bh2_2)=0 v(xsw.wh2_3)=3.3 v(xsw.bh2_3)=0
 .control
+* one solver thread: ngspice's OpenMP default ignores OMP_NUM_THREADS, and its spinning threads slowed this
+* bench 50x when several benches ran at once on a loaded machine (reports/swt24.md)
+set num_threads=1
 * index i24 = 23 is 24 GHz on the 1 GHz grid from 1 GHz
 let i24 = 23
 * ---------------- receive state: c1 = 0 V, c2 = 1.2 V ----------------

@@ -1,47 +1,88 @@
-# 24 GHz series-shunt CMOS SPDT T/R switch (cells/swt24), schematic level
+# 24 GHz series-shunt CMOS SPDT T/R switch (cells/swt24), schematic level, real triple well
 
-This is the brief's "next release": a triple-well CMOS series-shunt switch with floating-body bias resistors, sized
-to the same switch rows as the 75 GHz table, at 24 GHz. The reference design is the LC-tuned 24 GHz T/R switch in
-90 nm triple-well CMOS (shared/references/002_87a0d220fe9e6214.txt, "the paper" below).
+This is the brief's "next release": a triple-well CMOS series-shunt switch, sized to the same switch rows as the
+75 GHz table, at 24 GHz. Every NMOS sits in its own kit `isolbox` (P-well / NBL / substrate junctions). P-well and
+NBL are both floated through 29 kohm, as in the reference design (LC-tuned 24 GHz T/R switch in 90 nm triple-well
+CMOS, shared/references/002_87a0d220fe9e6214.txt, "the paper" below, Fig. 3).
 
 How to reproduce:
-- Figures: `tclsh flow/run_all.tcl -only 'swt24/*'`, then `tclsh flow/check.tcl -spec spec/cusprx24.spec`.
-- Plots: `make swt24-plot` (cells/swt24/plot.tcl).
+- Figures: `tclsh flow/run_all.tcl -only 'swt24/*'` (about 10 s CPU for all 9 runs), then
+  `tclsh flow/check.tcl -spec spec/cusprx24.spec`.
 - Tests: `tclsh tests/run.tcl -nosim -only test_swt24.tcl`.
+- Plots: `make swt24-plot` (cells/swt24/plot.tcl). The PNGs were not regenerated for this revision.
 
-## Triple-well NMOS in SG13G2: what the kit offers
+## Before / after (worst over typ / fast / slow and -40 / 27 / 125 C; P1dB at 27 C)
 
-- The kit README (`$PDK_ROOT/ihp-sg13g2/README.md`, line 48) says "NMOS, PMOS and isolated NMOS transistors are
-  offered" for both oxides.
-- There is **no isolated-NMOS model card**. `sg13g2_moslv_mod.lib` defines only `sg13_lv_nmos`, `sg13_lv_pmos`
-  (`d g s b`) and the `nmoscl_*` clamps. `sg13g2_moshv_mod.lib` defines only `sg13_hv_nmos` / `sg13_hv_pmos`.
-  A grep of the whole models folder for iso / NBL / triple / deep-nwell finds only `diodes.lib`,
-  `cornerDIO.lib` and the `schottky_nbl1` files.
-- The isolation itself is modelled: `diodes.lib` has `.subckt isolbox isosub NWell bn` (params w, l). It contains
-  - `dpwdnw`: the P-well to NBL/nwell junction, cj = 0.97 fF/um2 of inner area;
-  - `ddnwpsub`: the NBL/nwell to substrate junction, about 0.18 fF/um2.
+| row | brief | ours | before: rppd body, no well, 3 x 600 / 300 um | after: isolbox, 3 x 300 / 100 um, vnw 3.3 V | margin after |
+|---|---|---|---|---|---|
+| sw24_il, IL (dB) | <= 2.5 | <= 2.5 | 1.66 | 2.15 (slow 125 C) | 0.35 |
+| sw24_iso, isolation (dB) | >= 22 | >= 22 | 25.2 | 27.4 (slow 125 C) | 5.4 |
+| sw24_rl, return loss (dB) | >= 12 | >= 12 | 19.0 | 20.4 (typ -40 C) | 8.4 |
+| sw24_p1db, input P1dB, TX (dBm) | - | >= 20 | 22.7 | 23.0 (fast); typ 24.0, slow 24.6 | 3.0 |
+| sw24_pctl, control DC power (uW) | - | <= 5 | 0.75 | 0.34 (fast 125 C) | 4.7 |
 
-  KLayout LVS extracts it too (`custom_isolbox_extractor.lvs`, `diode_derivations.lvs`: NBL inside an nwell
-  ring). An isolated NMOS in SG13G2 is therefore `sg13_lv_nmos` with its body on the isolbox's `isosub`.
-- **Why the signed view does not use it:** `isolbox` lives in `diodes.lib`, and only `cornerDIO.lib`
-  (dio_tt / dio_ss / dio_ff) loads that file. `pdk/corners.tcl` does not load `cornerDIO.lib`, and benches must
-  not load kit models themselves.
-- **What the signed view uses instead:** the brief's fallback. The body pin of `sg13_lv_nmos` is the body node you
-  can reach, and it goes to vss through its own 29 kohm rppd (the "floating body").
-- **Consequence:** this view leaves out the P-well/NBL and NBL/substrate junction capacitances, so the body
-  impedance is optimistic. It is quantified in the section "Effect of the real triple well" below.
+- All five rows pass at every corner and temperature. tests/test_swt24.tcl: 49 of 50 pass. The exception is
+  swt24-il-hand: the hand IL budget has no triple-well term and is 0.42 dB off, against a 0.4 dB tolerance. See
+  "Hand analysis".
+- **The P1dB limit (20 dBm) is unchanged.**
+  - It is reached because the NBL is biased at 3.3 V (new cell pin `vnw`).
+  - At vnw = 1.2 V the NBL/substrate junction conducts on the negative swing above about 19 dBm, and the transient
+    cannot get past that point with the kit diode models. See "P1dB".
+  - The 3.3 V rail is a system assumption, for the lead to confirm (below).
+
+## Triple-well NMOS in SG13G2: how it is modelled
+
+- There is no isolated-NMOS model card. An isolated NMOS is `sg13_lv_nmos` with its body on the `isosub` pin of
+  `isolbox` (diodes.lib). pdk/corners.tcl now loads it through cornerDIO.lib (dio_tt / dio_ff / dio_ss).
+- `isolbox isosub NWell bn` (w, l = outer size of the NWell ring + NBL):
+  - P-well/NBL (`dpwdnw`): 0.967 fF/um2 over aw = (w - 2.1u)(l - 2.1u), plus 0.436 fF/um of sidewall;
+  - NBL/substrate (`ddnwpsub`): 0.070 fF/um2 over w l, plus about 0.47 fF/um of outer perimeter.
+- **Bias:**
+  - P-well (body): 29 kohm rppd to vss. DC 0 V; floats at RF.
+  - NWell/NBL: its own 29 kohm rppd to the cell pin `vnw`, driven at 3.3 V in every bench.
+- **Why both wells float (the paper, Fig. 3):** the P-well then sees the two junctions in series to the substrate. A
+  hard-tied NBL would leave the 190-260 fF P-well/NBL junction on every body (|Z| about 30 ohm at 24 GHz).
+- **Why the NBL is biased high:**
+  - The NBL follows the P-well through the large P-well/NBL capacitance (bootstrapped, about 0.8 of the swing).
+  - The NBL/substrate junction is the one the bootstrapping cannot protect, because the substrate is ground. At a
+    DC of 1.2 V it forward-biases when the off stack's P-well swings more than about 2 V negative, which happens
+    above about 19 dBm.
+  - At 3.3 V it stays off up to the 1 dB point. The reverse bias also lowers both capacitances (x0.56 P-well/NBL,
+    about x0.5 NBL/sub).
+- **Why 3.3 V is safe:**
+  - The P-well/NBL junction sees 3.3 V plus at most about 1 V of differential swing, far from its 9.7 V breakdown.
+  - No gate oxide is connected to vnw.
+  - vnw draws junction leakage only: 0.40 nA at 27 C and 5.1 nA at 125 C over 12 boxes (op bench `i_nw_na`).
+- **Where 3.3 V would come from (assumption):** the SG13G2 die's I/O-level rail. The kit's thick-oxide devices are
+  3.3 V. At nA load a small charge pump from 1.2 V would also do. **The lead should confirm that such a rail may be
+  assumed.** If not, the switch falls back to vnw = 1.2 V, with P1dB unmeasurable above 19 dBm (below).
+- **Hand, 300 um device at 3.3 V:** 143 fF (P-well/NBL) in series with 34 fF (NBL/sub) = 27 fF, so
+  |Z_TW| = 245 ohm at 24 GHz. The paper has 650 ohm with smaller devices. The old scratch estimate (600 um devices,
+  10 x 75 um boxes, NBL at 0 V) was 113 fF, or 60 ohm.
+- **Isolbox size from the drawn device:**
+  - Device footprint: the kit's KLayout PCell (SG13_dev nmos, l = 0.13 um, 5 um fingers, generated here) measures
+    Activ = 0.51 um x ng + 0.3 um by 5.0 um. GatPoly goes 0.18 um beyond it. For example, 600 um / ng 120 is 61.5 x 5.0 um.
+  - P-well inner = Activ + 1.0 um each side. The 1.0 um holds a P+ well tie (0.3 um), Activ space (Act.b 0.21 um), the
+    N+Activ-to-NWell-ring space (about 0.31 um) and margin. Values come from the KLayout DRC deck. The layout-rules
+    PDF could not be read (no pdftotext or PDF library here), so the NWell-to-N+ space is an **assumption** to check
+    at layout.
+  - Outer = inner + 2 x 1.05 um of ring (the diodes.lib aw formula):
+    **`w = 0.51 ng + 0.3 + 2.0 + 2.1 um`, `l = 5.0 + 2.0 + 2.1 = 9.1 um`**.
+  - This gives 35.0 x 9.1 um for the 300 um series devices and 14.6 x 9.1 um for the 100 um shunt devices. The test
+    swt24-isolbox-size holds every box to the formula.
 
 ## Circuit (cells/swt24/swt24.spice)
 
 | part | what | why |
 |---|---|---|
-| XMs<k>_1..3 | 3 x sg13_lv_nmos 600/0.13 um (120 fingers of 5 um) in series, rfc to rf<k> | The series switch of each throw. When on, r_on = 3 x 1.03 = 3.1 ohm. When off, C_off = 188 fF / 3 = 63 fF. Three devices in series hold three times the voltage (+9.5 dB P1dB) at the same r_on x C_off. |
-| XMh<k>_1..3 | 3 x sg13_lv_nmos 300/0.13 um (60 fingers) in series, rf<k> to vss | The shunt switch at each throw port. When on, it shorts the blocked throw (r_on 6.2 ohm), which lifts the isolation. When off, it adds 31 fF, and the throw stub resonates that out. |
-| XRg*, XRb* | rppd 0.5 x 57 um = 29.1 kohm (sim op) per gate and per body | AC-floating gate and body, as in the paper (30 kohm). 1/(wC) of a 600 um gate is about 10 ohm at 24 GHz. The DC time constant is about 17 ns. |
-| XRd* | rppd 29 kohm from each inner stack node to vss | Holds the DC level of the inner nodes of an off stack. |
-| Xstc | ms70, 900 um, shorted, at rfc | Resonates the off series stack plus the on stack's junction capacitance (hand: 96 fF at 24 GHz). It is also the DC ground of rfc. |
-| Xst1, Xst2 | ms70, 1300 um, shorted, at rf1 / rf2 | Resonates the off shunt stack (hand: 45 fF). It is also the DC ground of the throw. |
-| XCd1, XCd2 | cap_cmim 20 x 20 um (0.6 pF) | Decouples the control pins, so each Rg ends on an RF ground. |
+| XMs<k>_1..3 | 3 x sg13_lv_nmos 300/0.13 um (60 fingers of 5 um) in series, rfc to rf<k> | The series switch. r_on = 3 x 2.07 = 6.2 ohm; C_off = 94 fF / 3 = 31 fF plus the body network. Halved from 600 um: the well adds C per um of device, and 600 um could not be tuned below 2.4 dB (sweep below). |
+| XMh<k>_1..3 | 3 x sg13_lv_nmos 100/0.13 um (20 fingers) in series, rf<k> to vss | The shunt switch. r_on 18.6 ohm still gives 27-30 dB isolation, and less off-C to resonate at the passing throw. |
+| XIs*, XIh* | isolbox per device, 35.0 x 9.1 / 14.6 x 9.1 um | The triple well (above). |
+| XRg*, XRb*, XRw* | rppd 0.5 x 57 um = 29.1 kohm per gate, P-well and NWell | Gate, P-well and NBL float at RF (the paper uses 30 kohm). |
+| XRd* | rppd 29 kohm from each inner stack node to vss | DC level of the inner nodes of an off stack. |
+| Xstc | ms70, 850 um, shorted, at rfc | Resonates the off series stack plus the well loading. It is also the DC ground of rfc. |
+| Xst1, Xst2 | ms70, 900 um, shorted, at rf1 / rf2 | Resonates the off shunt stack plus the wells. It is also the DC ground of the throw. |
+| XCd1, XCd2 | cap_cmim 20 x 20 um (0.6 pF) | Control-pin decoupling: each Rg ends on an RF ground. |
 
 - **Control:** c<k> = 1.2 V selects throw k. It drives the gates of series stack k and of the shunt stack of the
   other throw.
@@ -61,6 +102,29 @@ How to reproduce:
     and shunt devices of one throw share a node and sit in opposite states.
   - This design gets the voltage handling from stacking instead.
 
+
+**Cell pins:** rfc rf1 rf2 c1 c2 **vnw** vss. `vnw` is new, and the three benches drive it at 3.3 V (ideal supply,
+bench only).
+
+### Retune (scratch sweeps, typ 27 C, RX state; stub lengths Xstc / Xst in um)
+
+| design | IL (dB) | iso (dB) | RL worst (dB) |
+|---|---|---|---|
+| old signed view: 3 x 600 / 300, rppd body, 900 / 1300 | 1.56 | 27.2 | 19.2 |
+| same netlist + isolbox (NBL 1.2 V), not retuned | 3.64 | 33.1 | 4.3 |
+| 3 x 600 / 300 + isolbox (1.2 V), best of stub sweep | 2.39-2.48 | 31.9 | 13-14 |
+| 3 x 400 / 200 + isolbox (1.2 V), 650 / 750 | 2.15 | 32.3 | 17.0 |
+| same, NBL on 29 k to vss (0 V) | 2.34 | 33.8 | 12.3 |
+| 4 x 300 / 75-100 + isolbox (1.2 V), best | 2.39 | 33-34 | 14-19 |
+| 3 x 300 / 100 + isolbox (1.2 V), 850 / 900 | 2.02 | 30.2 | 18.0 |
+| **3 x 300 / 100 + isolbox (3.3 V), 850 / 900 (chosen)** | **1.99** | **29.5** | **20.6** |
+| 3 x 300 / 100, rppd body only (no well), retuned 1300 / 1300 | 1.64 | 25.6 | 24.0 |
+
+- **What the well costs:** about 0.35-0.4 dB of IL on the same devices. The extra C shortens the stubs, and the
+  hand budget misses part of the body network.
+- **4-stacks:** they would hold more voltage but stay near 2.4 dB IL, which leaves no margin at 125 C.
+- **Stubs at 3.3 V:** a re-sweep found 0.05 dB better IL at 950 / 1000 um, but with 2 dB worse RL. 850 / 900 is kept.
+
 ### Device (scratch 2-port Y at 24 GHz: gate and body each through 29 kohm, S/D at 0 V)
 
 | sg13_lv_nmos 600/0.13 um, ng = 120 | typ | fast (mos_ff) | slow (mos_ss) |
@@ -74,163 +138,111 @@ How to reproduce:
 - r_on barely moves with the MOS corner because the S/D series resistance dominates it at this width. Vth moves by
   ±50 mV.
 - The rfmode = 1 (RF) card gave the same r_on (to 0.1 %) and C_off (to 5 %).
+- This table is from the 600 um revision. r_on x W and C_off / W hold per um (the test uses them).
 
-## Spec rows at 24 GHz: worst over -40 / 27 / 125 C (checker output, spec/cusprx24.spec)
+## Per corner and temperature (bench swt24/sp at 24 GHz, and op)
 
-| row | brief | ours | paper (90 nm TW CMOS) | typ | fast | slow | margin (worst) |
-|---|---|---|---|---|---|---|---|
-| sw24_il, IL (dB) | <= 2.5 | <= 2.5 | 3.5 (Rx) / 3.4 (Tx) | 1.64 | 1.65 | 1.66 | 0.84 |
-| sw24_iso, isolation (dB) | >= 22 | >= 22 | 16 (Rx) / 22 (Tx) | 25.6 | 25.6 | 25.2 | 3.2 |
-| sw24_rl, return loss (dB) | >= 12 | >= 12 | > 10 (Rx), > 15 (Tx) | 19.0 | 19.0 | 19.1 | 7.0 |
-| sw24_p1db, input P1dB, TX (dBm, 27 C) | - | >= 20 | 28.7 (Tx) | 23.7 | 22.7 | 24.8 | 2.7 |
-| sw24_pctl, control DC power (uW) | - | <= 5 | - (1.2 V gate control) | 0.19 | 0.75 | 0.04 | 4.25 |
+| corner | T (C) | IL rx (dB) | iso (dB) | RL worst (dB) | IL tx, mirror (dB) | iso tx (dB) | P_ctl (uW) | P_vnw (uW) | I_vnw (nA) |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | -40 | 1.93 | 30.1 | 20.4 | 1.93 | 30.1 | 0.032 | 0.0013 | 0.40 |
+| typ | 27 | 1.99 | 29.5 | 20.6 | 1.99 | 29.5 | 0.051 | 0.0013 | 0.40 |
+| typ | 125 | 2.13 | 27.8 | 22.0 | 2.13 | 27.8 | 0.083 | 0.0167 | 5.05 |
+| fast | -40 | 1.93 | 30.1 | 20.4 | 1.93 | 30.1 | 0.130 | 0.0013 | 0.40 |
+| fast | 27 | 2.00 | 29.5 | 20.7 | 2.00 | 29.5 | 0.205 | 0.0013 | 0.40 |
+| fast | 125 | 2.14 | 27.9 | 21.9 | 2.14 | 27.9 | 0.335 | 0.0167 | 5.05 |
+| slow | -40 | 1.95 | 29.8 | 20.6 | 1.95 | 29.8 | 0.008 | 0.0013 | 0.40 |
+| slow | 27 | 2.01 | 29.2 | 20.7 | 2.01 | 29.2 | 0.012 | 0.0013 | 0.40 |
+| slow | 125 | 2.15 | 27.4 | 22.2 | 2.15 | 27.4 | 0.020 | 0.0167 | 5.05 |
 
-All five rows pass at every corner and temperature.
-
-**Against the paper:**
-- We beat its IL (about 1.6 dB against 3.4-3.5 dB) and its isolation.
-- We do not reach its linearity: 22.7-24.8 dBm against 28.7 dBm.
-- The comparison is unfair both ways:
-  - Our schematic has no probe pads, routing or EM effects. The paper's measured Tx IL is 2 dB above its own
-    simulation, which it puts down to junction and routing losses.
-  - Our floating body is optimistic (next section).
-  - The paper's asymmetric Tx branch (one series device plus an LC-tank-isolated Rx branch, S/D biased to the
-    inverted control) holds more swing than our symmetric 3-stack at 0 V bias.
-
-**Our limits:**
-- **sw24_p1db >= 20 dBm:**
-  - System reason: 20 dBm is the 100 mW EIRP of the 24.05-24.25 GHz SRD band. A PA must be able to push that
-    through the switch into a 0 dBi antenna.
-  - Hand: an off stack of N devices with floating gate and body (each gate half way between its drain and source)
-    conducts when the rfc peak passes 2 N Vth. That gives 2.3-2.9 V, an available-power onset of
-    18.9 / 20.0 / 20.9 dBm (fast / typ / slow).
-  - The measured 1 dB points sit 3.7-3.9 dB above the onset. A test holds them 0-6 dB above it.
-  - One device (N = 1) compresses near 9-13 dBm and fails.
-- **sw24_pctl <= 5 uW:**
-  - The control pins drive only gates: 2.7 mm of on gate plus two MIM caps.
-  - Measured: 0.02-0.75 uW, the most at fast 125 C.
-  - 5 uW is 1e-4 of the 50 mW front-end budget. A resistive path from a control pin (a shorted gate or decap) breaks
+- The IL minimum sits at 24 GHz everywhere. The mirror check (c1 / c2 swapped) agrees within 0.05 dB at all 9
+  points.
+- **Kit-model trap (DC), found at vnw = 1.2 V:**
+  - Without help, the op at slow -40 C converged to a non-physical solution: all P-wells at -3.9 V and all NBLs at
+    +5.1 V, with 1.4 mA flowing out of the boxes into the vnw source. The TX IL showed 2.71 dB against 1.97 dB
+    mirrored.
+  - A single box, forced to those voltages, is passive. In the false solution, the box's `dincaparea` element (the
+    P-well/NBL capacitance diode, is = 1e-25) reports id = -6.9 A at vd = -9.3 V, which is a model artefact.
+  - **Fix, bench side:** `.nodeset` starts the op with every NBL at vnw and every P-well at 0 V. It does not force.
+  - **Guard:** the new test swt24-nw-leak-* holds I_vnw at 0-100 nA at all 9 points. The mirror test also catches
     it.
 
-### Per corner and temperature (bench swt24/sp, 24 GHz; op)
+## P1dB (bench swt24/p1db, transmit state rf1 -> rfc, 27 C)
 
-| corner | T (C) | IL (dB) | iso ant-TX (dB) | RL worst (dB) | RL rfc / rf1 / rf2 (dB) | iso TX-RX S23 (dB) | IL min at (GHz) | P_ctl (uW) | Vth off (V) |
-|---|---|---|---|---|---|---|---|---|---|
-| typ | -40 | 1.52 | 28.1 | 19.0 | 19.0 / 19.1 / 19.1 | 28.6 | 25 | 0.073 | 0.459 |
-| typ | 27 | 1.56 | 27.2 | 19.2 | 19.2 / 19.2 / 19.2 | 27.8 | 25 | 0.114 | 0.436 |
-| typ | 125 | 1.64 | 25.6 | 19.4 | 19.4 / 19.4 / 19.4 | 26.3 | 25 | 0.185 | 0.391 |
-| fast | -40 | 1.53 | 28.2 | 19.0 | 19.0 / 19.0 / 19.0 | 28.7 | 25 | 0.292 | 0.407 |
-| fast | 27 | 1.57 | 27.3 | 19.1 | 19.1 / 19.2 / 19.2 | 27.9 | 25 | 0.460 | 0.384 |
-| fast | 125 | 1.65 | 25.6 | 19.4 | 19.4 / 19.4 / 19.4 | 26.3 | 25 | 0.748 | 0.338 |
-| slow | -40 | 1.53 | 27.7 | 19.1 | 19.1 / 19.1 / 19.1 | 28.3 | 25 | 0.018 | 0.505 |
-| slow | 27 | 1.57 | 26.9 | 19.2 | 19.2 / 19.3 / 19.3 | 27.5 | 25 | 0.028 | 0.484 |
-| slow | 125 | 1.66 | 25.2 | 19.4 | 19.4 / 19.4 / 19.4 | 25.9 | 25 | 0.044 | 0.441 |
+- **Method:** as before (0 / 19 / 22 / 25 / 28 dBm available, DFT of the rfc fundamental over periods 10-14, 1 ps
+  step, P1dB interpolated). The sweep now stops at the first point past 1 dB of compression: the points above it
+  are not needed, and 28 dBm does not converge at fast / slow.
 
-**How rl_db is defined:** as at 75 GHz (reports/swt.md), each port is taken in the state where it carries signal.
-- rfc: both states;
-- rf2: the receive state;
-- rf1: the transmit state.
+| corner | gain 0 dBm | 19 dBm | 22 dBm | 25 dBm | input P1dB | hand onset 2 N Vth | above onset |
+|---|---|---|---|---|---|---|---|
+| typ | -2.08 | -2.39 | -2.78 | -3.23 | **24.0 dBm** | 20.0 | 4.0 |
+| fast | -2.09 | -2.52 | -2.93 | -3.39 | **23.0 dBm** | 18.9 | 4.1 |
+| slow | -2.10 | -2.32 | -2.69 | -3.16 | **24.6 dBm** | 20.9 | 3.7 |
 
-The blocked throw is shorted by its on shunt stack by design.
+- **Runtime:** 1.2-3.7 s per corner (all 9 swt24 runs: 10 s CPU).
+- **Why "one power point > 15 min" before.** Two separate causes:
+  1. **Threads (affects every bench in the flow):**
+     - ngspice's OpenMP thread count ignores the runner's OMP_NUM_THREADS=1. A single run uses about 1.5 cores.
+     - With several ngspice processes on a loaded machine, the spinning threads slowed this bench from 1.7 s to
+       93 s (3 corners in parallel, measured). The same deck with `set num_threads=1` in .control took 1.9 s.
+     - All three swt24 benches now set it.
+     - **Recommendation for the lead:** make flow/run_bench.tcl inject `set num_threads=1` into every deck (outside
+       my paths).
+  2. **A real convergence wall at vnw = 1.2 V:**
+     - Above 19 dBm, the transient aborts ("Timestep too small", 1e-24 s, node p2) or crawls to the timeout. This
+       was re-checked single-threaded with a 100 s timeout.
+     - Isolated in scratch decks (typ, 22 dBm):
+       - With no isolbox, or with an ideal 40 fF per body in its place, it converges in about 1 s.
+       - With boxes only on the on stacks, it converges. With boxes only on an off stack, it fails.
+       - At the abort, the off series device next to rfc has its P-well 0.86 V forward over the drain, and its NBL
+         at -0.25 V: the NBL/substrate junction starts to conduct.
+       - In a /tmp copy of the isolbox (diagnosis only; nothing of the kit is changed or copied into the repo),
+         removing `dincaparea` or the whole `ddnwpsub` makes it converge. Removing rs, ik, breakdown or the dinrev*
+         elements does not.
+       - With the NBL at 2.5 V or 4 V, it converges.
+     - Options tried at 1.2 V, none robust: gear (and maxord 2), xmu 0.2-0.4, reltol 1e-2 to 1e-4, abstol, vntol,
+       chgtol, itl4, gmin 1e-9 / 1e-10, cshunt 1e-17 to 1e-15, rshunt, trtol, tmax 0.25 ps.
+- **What 1.2 V would give:**
+  - The gain at 19 dBm was -2.50 / -2.63 / -2.42 dB (typ / fast / slow).
+  - The ideal-40 fF scratch gave 23.3 / 22.3 / 24.0 dBm.
+  - The NBL/sub clamp would cost part of that, so likely 21-23 dBm, not demonstrated. This is the reason to keep
+    3.3 V.
 
-**Other checks:**
-- Mirror check: with c1 and c2 swapped, the figures match within 0.05 dB at all 9 points (test swt24-mirror-*).
-- Touchstone files: build/sim/swt24/sp/sch_<corner>_T<temp>/sp_rx.s3p and sp_tx.s3p (RI, 50 ohm, 1-50 GHz).
-- Band: RL > 12 dB from about 21 to 28 GHz (plot).
-- Isolation falls from 27 dB at 24 GHz to 25 dB at 40 GHz. The off stack's C_off gets through more at higher
-  frequency.
+## Hand analysis against simulation (tests/test_swt24.tcl)
 
-![S-parameters](img/swt24_sparam.png)
-
-### P1dB (bench swt24/p1db, transmit state rf1 -> rfc, 27 C)
-
-![gain vs input power](img/swt24_p1db.png)
-
-- **Method:** a 24 GHz source with 50 ohm drives rf1; rfc and rf2 see 50 ohm loads. The fundamental at rfc comes
-  from a one-bin DFT over periods 10-14, with a 1 ps step. The input powers are 0 / 19 / 22 / 25 / 28 dBm.
-- **Step check:** a 0.2 ps run with 24 settling periods and 6 measured periods gave 0.18 dB lower at typ
-  (23.56 dBm against 23.74 dBm).
-- **Gate and body bias:** they keep their DC value over the 14 periods, because their 17 ns time constant is much
-  longer. The figure is the short-transient P1dB; the rectified gate and body bias drift is not included.
-- **What compresses:**
-  - the off series stack of throw 2 (the rfc swing across three devices; rf2 is held by the on shunt stack);
-  - the off shunt stack of throw 1 (the rf1 swing).
-
-### Hand analysis against simulation (tests/test_swt24.tcl)
-
-| figure | hand | sim typ | tolerance |
-|---|---|---|---|
-| IL, receive | 1.27 dB | 1.56 dB | 0.4 dB |
-| P1dB onset, 2 N Vth at rfc + IL | 20.0 / 18.9 / 20.9 dBm (typ / fast / slow) | P1dB 23.7 / 22.7 / 24.8 dBm | P1dB 0-6 dB above onset |
-| IL minimum | 24 GHz | 25 GHz | 3 GHz |
-
-**IL budget at typ:**
-
-| contributor | loss (dB) |
-|---|---|
-| series stack r_on, 3.1 ohm | 0.27 |
-| rfc stub (ms70, 900 um: Q-limited, R_par = 447 ohm at 24 GHz) | 0.47 |
-| rf2 stub (1300 um: R_par = 508 ohm) | 0.42 |
-| off series C_off (63 fF, X = 106 ohm) ending on the shunt r_on (6.2 ohm): R_par = 1.8 kohm | 0.12 |
-
-- The 0.3 dB gap is the residual mismatch and the device junction loss that the budget leaves out.
-- The stubs are the largest term. The ms70 line is a 9 um TopMetal2 strip, and its model R at 24 GHz is
-  11.6 ohm/mm (R_dc + skin fit). A wider or thicker inductor, or one of the balun helper's stacked-metal
-  inductors, would buy back up to 0.5 dB.
-
-## Effect of the real triple well (scratch study, not in the signed view)
-
-- **Method:**
-  - In a scratch deck, `.lib cornerDIO.lib dio_tt` was added beside the project's corner libs.
-  - Each device's body was put on an `isolbox` with its NWell/NBL node on its own 29 kohm rppd to vss. Both junctions
-    are floated, as in the paper's Fig. 3.
-  - The isolbox size was estimated from the finger layout: 10 x 25 um per 200 um of width, so 10 x 75 um for a
-    600 um device. That is 626 fF P-well/NBL and 138 fF NBL/substrate.
-- **Results at typ, 27 C:**
-
-| design | IL (dB) | iso (dB) | RL (dB) | P1dB TX (dBm) |
+| figure | hand | sim | tolerance | status |
 |---|---|---|---|---|
-| signed view (rppd body, stubs 900 / 1300 um) | 1.56 | 27.2 | 19.2 | 23.7 |
-| same netlist + isolbox, stubs not retuned | 5.87 | 37.4 | 2.1 | - |
-| 3-stack 450 / 225 um + isolbox, stubs retuned to 450 / 600 um | 2.60 | 34.5 | 14.6 | see note |
-| 2-stack 400 / 200 um + isolbox, stubs retuned to 500 / 700 um | 2.24 | 30.7 | 14.7 | about 18.7 (2-stack, rppd view) |
+| IL, receive (r_on + stub losses + C_off on shunt r_on), typ 27 C | 1.57 dB | 1.99 dB | 0.4 dB | **fails by 0.02 dB** |
+| P1dB above the 2 N Vth onset (typ / fast / slow) | 20.0 / 18.9 / 20.9 dBm | 24.0 / 23.0 / 24.6 dBm | 0-6 dB above | pass |
+| isolbox size from device formula | - | all 12 | 0.05 um | pass |
+| vnw leakage | 0-100 nA | 0.40-5.1 nA | - | pass |
 
-- **What changes:** with the real well, each body sees about 113 fF to ground (the two junctions in series) instead
-  of 29 kohm. |Z_TW| at 24 GHz is about 60 ohm, against the paper's 650 ohm.
-  - About 1 dB of IL comes back.
-  - The tuning moves a long way, because the stubs must resonate 2-3x more capacitance.
-  - The 3-stack at these areas misses the 2.5 dB IL row by about 0.1 dB.
-- **Sensitivity:** the planted fault below, with the body tied straight to vss, gives 14 dB IL.
-- **Conclusion for the next step:**
-  - Load cornerDIO.lib in pdk/corners.tcl. Note that it has no `*_mismatch` sections (only `dio_*_stat`), so the
-    mismatch model set needs a mapping.
-  - Then put the isolbox in the cell, draw the P-well as tight as the layout allows, bias the NBL positive for a
-    smaller junction capacitance, and retune. It will probably be a 2-stack with a lower P1dB row, or a 3-stack with
-    better stub Q.
-  - I did not make this change: it is outside my paths.
-- P1dB with the isolbox: the transient with the 24 isolboxes (about 150 junction diodes) did not finish its first
-  power point in 15 min, so I stopped it. It is not reported.
+- **swt24-il-hand:** the budget has no triple-well term. On the same devices, the scratch sweep puts the well's
+  cost at about 0.35-0.4 dB, which is the gap. I did not widen the tolerance. The missing term needs its own hand
+  derivation: the junction loss of the body network in series with C_TW, and the detuned on-stack inner nodes.
 
 ## Planted faults (tests/faults/swt24_*.tcl)
 
-| fault | what changes | row that catches it | measured (typ / fast / slow, 27 C) |
+| fault | what changes | rows that catch it | measured (typ / fast / slow, 27 C) |
 |---|---|---|---|
-| swt24_body_short: every MOS body pin to vss (floating body lost) | the junction capacitance of every device shunts the RF path | **sw24_il** (rl, iso also move) | IL 13.8 / 13.3 / 14.3 dB, RL 0.5 dB |
-| swt24_stack_one: inner series-stack nodes tied to the throw node (3 -> 1 series device) | the off stack holds 2 Vth instead of 6 Vth; C_off triples | **sw24_p1db** | P1dB 9.3 / 7.9 / 11.2 dBm; TX small-signal gain -2.72 dB |
+| swt24_body_short: every body (P-well) node renamed to vss (MOS body pin, its rppd, the isolbox P-well) | the junction C of every device shunts the RF path | **sw24_il** | IL 7.4 / 6.9 / 7.9 dB, RL about 2 dB |
+| swt24_stack_one: inner series-stack nodes tied to the throw node (3 -> 1 series device) | the off stack holds 2 Vth instead of 6 Vth; C_off triples | **sw24_p1db** and **sw24_iso** (both required) | P1dB 11.6 / 10.0 / 13.9 dBm; iso 17.2 / 17.2 / 16.9 dB |
 
-- Both recipes pass `flow/fault.tcl` (FAULT CAUGHT).
-- The structural test swt24-floating-gate-body also catches the body-short edit in the source tree: every gate and
-  body must have exactly one rppd of at least 10 kohm.
+- Both recipes report FAULT CAUGHT with `tclsh flow/fault.tcl <name>`.
+- **body_short:** the old recipe moved only the MOS body pin. With the isolbox, that left each P-well on its rppd and
+  its box, and the run failed with a singular matrix at fast, so the fault escaped. The recipe now renames the node,
+  which is the physical fault: the P-well strapped to the substrate. The benches' .nodeset then warns about the
+  missing nodes; that is a warning, not an error.
 
 ## Not done, or left for others
 
-- **Layout:** the geometry block at the top of swt24.spice lists the three stubs. There is no layout, pad or EM model.
+- **vnw = 3.3 V:** assumes an I/O-level rail on the die. To be confirmed by the lead.
+- **flow-wide `set num_threads=1`:** see "P1dB"; this is the runner's job.
+- **Layout:** none. The isolbox enclosure (1.0 um) is a DRC-deck-based assumption; check it against the layout-rules
+  PDF.
+- **Plots:** reports/img/swt24_*.png are from the previous revision. Rerun `make swt24-plot`.
 - **Views:** sch only.
-- **Monte Carlo:** none. No matched pair matters in a switch.
-- **Switching time:** not simulated. The hand RC is 29 kohm x about 0.6 pF = 17 ns, which is slower than the paper's
-  < 10 ns.
-- **Transient length:** the p1db bench does not run long enough to see the gate and body DC drift under large
-  signal.
-- **Line model at 24 GHz:** the own line model is fitted at 75 GHz. At 24 GHz its R follows the Rdc + Rx||Lx skin
-  fit, and its G is the 75 GHz value, which overstates the dielectric loss (negligible against the conductor loss
-  here).
+- **Monte Carlo:** none. cornerDIO has no mismatch section.
+- **Switching time:** not simulated. Gate RC is 29 kohm x about 0.3 pF = 9 ns. NBL RC is 29 kohm x about 0.18 pF = 5 ns.
+- **Transient length:** the short transient (14 periods) does not reach the rectified DC drift of the gate, P-well
+  and NBL nodes.
+- **Line model at 24 GHz:** fitted at 75 GHz, as before.

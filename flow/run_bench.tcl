@@ -55,6 +55,9 @@ proc run_one {id corner temp view header} {
     set rc [catch {exec -ignorestderr sh -c "cd '$rundir' && timeout [dict get $header timeout] ngspice -b deck.sp > ngspice.log 2>&1"} err]
     set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
     set text [read_file $log]
+    if {$rc && [lindex $::errorCode 0] eq "CHILDSTATUS" && [lindex $::errorCode 2] == 124} {
+        fail_result $res "ngspice timed out after [dict get $header timeout] s (bench header '* timeout:') in $rundir"; return 0
+    }
     if {$rc} {
         set tail [join [lrange [split [string trim $text] \n] end-4 end] " | "]
         fail_result $res "ngspice exited non-zero ($err) in $rundir: $tail"; return 0

@@ -166,9 +166,15 @@ proc gen::cmim {inst nodes params x} {
     set pw [expr {$px2-$px1}]; set ph [expr {$py2-$py1}]
     set cx [expr {($px1+$px2)/2}]; set cy [expr {($py1+$py2)/2}]
     set hx [expr {max(0.5, $pw/4)}]; set hy [expr {max(0.5, $ph/4)}]
-    via_stack 6 7 [expr {$cx-$hx}] [expr {$cy-$hy}] [expr {$cx+$hx}] [expr {$cy+$hy}]
     set xe [expr {max($px2, $xr) + 2.0}]
-    rect metal7 $cx [expr {$cy-2.5}] [expr {$xe+3.5}] [expr {$cy+2.5}]
+    if {$pw > 10.0} {
+        via_stack 6 7 [expr {$cx-$hx}] [expr {$cy-$hy}] [expr {$cx+$hx}] [expr {$cy+$hy}]
+        rect metal7 $cx [expr {$cy-2.5}] [expr {$xe+3.5}] [expr {$cy+2.5}]
+    } else {
+        # a small plate (<= 10 um, not inset: toolchain facts) is left on TopMetal1 itself (no TopVia2 cut fits on
+        # a 3 um plate), 2 um wide
+        rect metal6 $cx [expr {$cy-1.0}] [expr {$xe+3.5}] [expr {$cy+1.0}]
+    }
     via_stack 2 7 $xe [expr {$cy-2.0}] [expr {$xe+3.0}] [expr {$cy+2.0}]
     column $plus [expr {$xe+1.5}] $cy
     return [expr {$xe + 4.0 + $gap_um}]
@@ -216,29 +222,44 @@ proc gen::mos {inst model nodes params x} {
 # ---- lines ----
 proc gen::line_types {} { return [net::line_types] }
 # one line per row; returns {inst type len a b}
+# where a line's ends drop: {stack_x1 stack_x2 drop_a_x drop_b_x}. A 3 x 3 um via area (smaller areas got no
+# TopVia2 cut from Magic); a line shorter than 10 um gets one stack in its middle with both drops on it.
+proc gen::line_ends {x1 len} {
+    set x2 [expr {$x1 + $len}]
+    if {$len >= 10.0} { return [list [list [expr {$x1+0.7}] [expr {$x1+3.7}]] [list [expr {$x2-3.7}] [expr {$x2-0.7}]] [expr {$x1+2.2}] [expr {$x2-2.2}]] }
+    set xm [expr {$x1 + $len/2.0}]
+    return [list [list [expr {$xm-1.5}] [expr {$xm+1.5}]] {} [expr {$xm-1.0}] [expr {$xm+1.0}]]
+}
+# one line per row, left-aligned near xmin, rows 2 h + 1 um apart edge to edge; returns {drops maxx ytop}
 proc gen::draw_lines {lines y0 xmin} {
-    variable h_line_um; variable m4_w_um
+    variable h_line_um
     set drops {}
     set y $y0
     set xs $xmin
     set maxx $xmin
-    set rows {}
     foreach ln $lines {
         lassign $ln inst type len a b
         set w [line_width_um $type]
         set yc [expr {$y + 2*$h_line_um + 1.0 + $w/2}]
-        # the two ends: via stacks Metal3..TopMetal2 inside the strip (metals kept 0.2 um in from its end)
+        # first start (3 um steps) whose two drops keep >= 3 um from every drop so far
         set x1 $xs
+        while 1 {
+            lassign [line_ends $x1 $len] - - da db
+            set ok 1
+            foreach o $drops { if {abs([lindex $o 1] - $da) < 3.0 || abs([lindex $o 1] - $db) < 3.0} { set ok 0 } }
+            if {$ok} break
+            set x1 [expr {$x1 + 3.0}]
+        }
         ms_line X$inst $type $x1 $yc E $len
-        set x2 [expr {$x1 + $len}]
         set hw [expr {min(1.5, $w/2 - 0.8)}]
-        via_stack 3 7 [expr {$x1+0.7}] [expr {$yc-$hw}] [expr {$x1+2.2}] [expr {$yc+$hw}]
-        via_stack 3 7 [expr {$x2-2.2}] [expr {$yc-$hw}] [expr {$x2-0.7}] [expr {$yc+$hw}]
-        lappend drops [list $a [expr {$x1+1.45}] $yc] [list $b [expr {$x2-1.45}] $yc]
-        set maxx [expr {max($maxx, $x2)}]
+        lassign [line_ends $x1 $len] sa sb da db
+        foreach st [list $sa $sb] {
+            if {[llength $st]} { via_stack 3 7 [lindex $st 0] [expr {$yc-$hw}] [lindex $st 1] [expr {$yc+$hw}] }
+        }
+        lappend drops [list $a $da $yc] [list $b $db $yc]
+        set maxx [expr {max($maxx, $x1 + $len)}]
         set y [expr {$yc + $w/2}]
-        # stagger the next row's start so no two drops share an x
-        set xs [expr {$xs + 3.0}]
+        set xs [expr {$x1 + 3.0}]
     }
     set ytop [expr {$y + 2*$h_line_um + 1.0}]
     return [list $drops $maxx $ytop]
@@ -312,12 +333,21 @@ proc gen::block {cell} {
         foreach d $drops { set xb [expr {max($xb, [lindex $d 1] + 2.0)}] }
     }
     draw_columns
+    # nets joined by a line are one DC net: label each such group once, by the name the LVS reference gives it
+    # (netlist.tcl: the union-find root, or its pins), so KLayout does not join two labels on one net
+    array set uf {}
+    foreach ln $lines {
+        set ra [net::find uf [lindex $ln 3]]; set rb [net::find uf [lindex $ln 4]]
+        if {$ra ne $rb} { set uf($rb) $ra }
+    }
+    array set haspin {}
+    foreach p $pins { set haspin([net::find uf $p]) 1 }
     foreach n $nets {
         set y [track_y $n]
         rect metal3 $xa [expr {$y-0.3}] $xb [expr {$y+0.3}]
         if {$n in $pins} {
             cell_port $n metal3 $xa [expr {$y-0.3}] [expr {$xa+2.0}] [expr {$y+0.3}]
-        } else {
+        } elseif {[net::find uf $n] eq $n && ![info exists haspin($n)]} {
             net_label $n metal3 $xa [expr {$y-0.3}] [expr {$xa+2.0}] [expr {$y+0.3}]
         }
     }

@@ -61,7 +61,11 @@ proc lay::make_device_gds {kind params name} {
     set gds [file join $cache $name.gds]
     if {![file exists $gds]} {
         set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech pymacros autorun.lym]
-        exec klayout -b -rm $kit -r [file join $::env(LAYOUT_FLOW) pcell.py] -rd kind=$kind -rd params=$params \
+        # a private TMPDIR: the kit's PCell library preprocesses its modules into tempfile.gettempdir() under
+        # fixed names (/tmp/bondpad_code_pre.py) and deletes them, so two layouts at once broke each other
+        set tmp [file join $cache tmp]
+        file mkdir $tmp
+        exec env TMPDIR=$tmp klayout -b -rm $kit -r [file join $::env(LAYOUT_FLOW) pcell.py] -rd kind=$kind -rd params=$params \
             -rd cell=$name -rd out=$gds 2>@1
     }
     return $gds

@@ -58,6 +58,16 @@ proc net::line_types {} {
     }
     return $out
 }
+# balun geometries of models/balun.tbl (their instances reduce to DC connectivity, like the lines)
+proc net::balun_types {} {
+    set out {}
+    foreach l [split [read_file [root models balun.tbl]] \n] {
+        set t [string trim $l]
+        if {$t eq "" || [string index $t 0] eq "#"} continue
+        lappend out [lindex $t 0]
+    }
+    return $out
+}
 # engineering value "10e-6" / "10u" -> number
 proc net::value {v} {
     set v [string trim $v {'"}]
@@ -72,13 +82,59 @@ proc net::find {var n} {
     while {[info exists p($n)] && $p($n) ne $n} { set n $p($n) }
     return $n
 }
+# the netlist of a project cell used as a subcircuit (cells/*/<model>.spice holding ".subckt <model>"), or ""
+proc net::cell_netlist {model} {
+    foreach f [glob -nocomplain [root cells * $model.spice]] {
+        if {[regexp -line "^\\.subckt\\s+$model\\s" [read_file $f]]} { return $f }
+    }
+    return ""
+}
 proc net::lvs_reference {path cell {lines_as short}} {
     set d [parse $path $cell]
     set pins [dict get $d pins]
     set lines [line_types]
     array set p {}
+    set baluns [balun_types]
+    # hierarchy: an instance of a project cell (the front-end top) refers to that cell's own reference. Its pins
+    # that are one DC net inside it ("rf1,rf2,rfc,vss") join the nets they connect here; a cell without devices
+    # (the RF pad: a line section outside the block) leaves only those joins.
+    array set child {}
+    set subtext ""
     foreach i [dict get $d insts] {
         lassign $i name model nodes params
+        set cp [cell_netlist $model]
+        if {$cp eq "" || [info exists child($model)]} continue
+        set t [lvs_reference $cp $model $lines_as]
+        regexp -line "^\\.subckt $model (.*)$" $t -> rp
+        set formal [dict get [parse $cp $model] pins]
+        set hasdev [regexp -line {^[QRCMX]} $t]
+        set child($model) [list $rp $formal $hasdev]
+        if {$hasdev} { append subtext $t }
+    }
+    foreach i [dict get $d insts] {
+        lassign $i name model nodes params
+        if {![info exists child($model)]} continue
+        lassign $child($model) rp formal
+        foreach g $rp {
+            set mem [split $g ,]
+            set a [lindex $nodes [lsearch -exact $formal [lindex $mem 0]]]
+            foreach m [lrange $mem 1 end] {
+                set b [lindex $nodes [lsearch -exact $formal $m]]
+                set ra [find p $a]; set rb [find p $b]
+                if {$ra ne $rb} { set p($rb) $ra }
+            }
+        }
+    }
+    foreach i [dict get $d insts] {
+        lassign $i name model nodes params
+        # a balun is two windings: p1 p2 pct (primary) and s1 s2 sct (secondary), each one DC net
+        if {$model in $baluns} {
+            foreach {a b} [list {*}[lrange $nodes 0 1] [lindex $nodes 0] [lindex $nodes 2] {*}[lrange $nodes 3 4] [lindex $nodes 3] [lindex $nodes 5]] {
+                set ra [find p $a]; set rb [find p $b]
+                if {$ra ne $rb} { set p($rb) $ra }
+            }
+            continue
+        }
         if {$model ni $lines || $lines_as eq "open"} continue
         lassign $nodes a b g
         set ra [find p $a]; set rb [find p $b]
@@ -98,9 +154,22 @@ proc net::lvs_reference {path cell {lines_as short}} {
     set map {}
     foreach r [array names pname] { lappend map $r $pname($r) }
     set out "* LVS reference of $cell, generated from [file tail $path] by flow/layout/netlist.tcl: do not edit\n"
+    append out $subtext
     append out ".subckt $cell [join $refpins]\n"
     foreach i [dict get $d insts] {
         lassign $i name model nodes params
+        if {[info exists child($model)]} {
+            lassign $child($model) rp formal hasdev
+            if {!$hasdev} { append out "* $name ($model): no devices, DC joins only\n"; continue }
+            set n {}
+            foreach g $rp {
+                set r [find p [lindex $nodes [lsearch -exact $formal [lindex [split $g ,] 0]]]]
+                lappend n [expr {[dict exists $map $r] ? [dict get $map $r] : $r}]
+            }
+            append out "X$name [join $n] $model\n"
+            continue
+        }
+        if {$model in $baluns} { append out "* $name ($model) reduced to DC connectivity: one net per winding with its centre tap\n"; continue }
         if {$model in $lines} { append out "* $name ($model l=[dict get $params l]) [expr {$lines_as eq "open" ? "left out (cut from the layout)" : "reduced to a DC short"}]\n"; continue }
         set n {}
         foreach x $nodes {

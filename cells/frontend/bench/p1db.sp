@@ -3,6 +3,8 @@
 * point: 20 periods at 0.15 ps step, the fundamental of v(outp,outn) by a Fourier sum over the last 10 periods
 * (uniform grid after linearize). Gain at -40 dBm available input power is the small-signal reference; the
 * 1 dB point is interpolated between the two points that bracket a 1 dB drop. op1db_dbm = output power there.
+* Input grid 3-4 dB apart from -33 dBm: the first grid (-40 then -26) jumped past the knee when the gain is
+* above ~28 dB (fast corner) and interpolated a 1 dB point far too low (reports/lna.md, gain-fix log).
 * corners: typ fast slow
 * temps: 27
 * timeout: 300
@@ -36,7 +38,7 @@ let op1 = -99
 let pprev = 0
 let gprev = 0
 let opprev = 0
-foreach pin -40 -26 -22 -19 -16 -13 -10 -7 -4
+foreach pin -40 -33 -29 -26 -23 -20 -17 -14 -11 -8 -5
   if found = 0
     let va = sqrt(8*50*1e-3*10^($pin/10))
     alterparam vamp = $&va

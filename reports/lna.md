@@ -29,7 +29,7 @@ only ~1.1 V, so feeding it from 1.2 V instead of dropping 2.2 V saves 2.4 mW.
 | front-end gain, dB | >= 20 | >= 20 | 23.6 | 27.6 | **18.3** | -1.7 | 26 | FAIL (slow) |
 | NF through pad + switch, dB (27 C) | <= 8 | <= 8 | 5.97 | 5.09 | 7.09 | +0.91 | 6.9 | PASS |
 | NF of the LNA alone, dB (27 C) | - | - | 4.06 | 3.39 | 4.95 | - | < 5 | info |
-| OP1dB, dBm (27 C, transient) | >= +2 | >= +2 | 3.01 | 2.78 | 2.81 | +0.78 | +5.5 | PASS |
+| OP1dB, dBm (27 C, transient) | >= +2 | >= +2 | 2.86 | 2.71 | 2.50 | +0.50 | +5.5 | PASS |
 | total DC power, mW | <= 50 | <= 50 | 39.7 | 48.1 | 32.3 | +1.9 | 45.5 | PASS |
 | max HBT VCE, V | < 1.5 | < 1.5 | 1.28 | 1.27 | 1.29 | +0.21 | - | PASS |
 | gain drift -40..125 C, dB | <= 2 | <= 2 | 1.74 | 1.48 | 1.73 | +0.26 | - | PASS |
@@ -42,7 +42,7 @@ Gain per temperature (frontend/sp, retargeted bias): typ 24.8 / 25.3 / 23.6, fas
 slow 19.1 / 20.0 / 18.3 dB at -40 / 27 / 125 C. Gain peak: 75 / 77 / 72 GHz (typ / fast / slow).
 
 Goal beyond the brief (gain >= 24, NF <= 6.5, OP1dB >= +5 at <= 45 mW at the worst corner): **not met**.
-At typ: gain 23.6 (worst temperature) / NF 5.97 / OP1dB +3.0 / 39.7 mW -- NF met, the others not.
+At typ: gain 23.6 (worst temperature) / NF 5.97 / OP1dB +2.9 / 39.7 mW -- NF met, the others not.
 
 Notes:
 - B1 tends to 0+ at 1 GHz, where both ports are DC-blocked and nearly fully reflective (|S11|, |Sdd22| -> 1, so
@@ -54,6 +54,53 @@ Notes:
   shortened for the experiment only) gave 20.7 / 20.8 / 18.8 dB at -40 / 27 / 125 C -- 125 C still fails. Closing
   it needs more RF gain per mW (a third gain stage is outside the brief's topology) or a limit revision at the
   slow corner with that reason. I did not touch the limit.
+
+## Slow-corner gain: fix attempt and log (issue #4/#5 follow-up)
+
+Result: **not closed**. The committed design is unchanged (gain row still FAILs at slow, -1.72 dB); the best
+variant found closes most of the gap (-0.44 dB) but then the fast-corner drift fails by 0.02 dB, so it is kept
+as a patch for the lead (`build/scratch/lnaopt/peaking_variant.patch`, applies with `git apply`), not in the
+tree. Changed in the working tree: the p1db bench input grid only (below).
+
+Method: a scratch harness (build/scratch/lnaopt/h.py: the frontend netlists with edits, sp 50-110 GHz for the
+gain at 75 GHz and its peak, sp 1-150 GHz for K, op for power) at 6-9 corner/temperature points, ~4 s per
+variant on 8 cores; candidates then re-run with the real benches in a copy of the tree. Gain = |Sds21| at 75 GHz.
+
+| # | change (from the committed design) | slow -40/27/125 C | fast 125 C, mW | K min | what it showed |
+|---|---|---|---|---|---|
+| 0 | committed design | 19.06 / 20.01 / 18.28 (pk 19.13 @ 71 GHz) | 48.1 | 6.0 | peak 1.1 dB above the 75 GHz value at slow 125 C |
+| 1 | output match lload 260-300 um x cout 3-3.6 um (re-centre) | best s125 18.28 (unchanged) | 48.1 | - | moving the output resonance up centres slow on 75 GHz but lowers the peak as much: the slope comes from the devices, not a detuned network |
+| 2 | balun outer 56-68 um x width 6-10 um | s125 15.8-18.4 | 48.1 | - | 64/8 (current) is already best; peak frequency barely moves |
+| 3 | more current: Rf2 40 -> 26/20 um, Rf1 -> 26/20 um | s125 +0.24 / +0.39 dB | 51.9 / 55.0 | - | at 125 C gain buys only ~0.1 dB/mW; -40 C gains 1.4-2.2 dB (current-starved there) |
+| 4 | stage-2 Nx 4/5/7/8 (mirror ratio follows), output retuned | Nx 8: peak 21.0 @ 67 GHz, 17.7 @ 75 when retuned | 59.5 | - | the bigger device's peak is below band; retuned it loses it |
+| 5 | stage-1 le 55 -> 45/40/35 um (walk re-run each time: cdc 5.2 um, lb 239/236 um) | s125 18.44 / 18.55 / 18.70 | 48.1 | - | +0.4 dB at 35 um; walk GA 9.5 -> 10.1 dB, NF at D 2.44 -> 2.48 dB, stage-1 K 0.90 -> 0.80 |
+| 6 | stage-2 emitter strap le2 5 -> 1 um | s125 18.70 | 48.1 | - | +0.4 dB, but 1 um is not drawable (kept 5 um) |
+| 7 | **cascode-node peaking line** ms70 lcas between Q2 collector and Q3 emitter, 20/40/60/80/100 um | s125 18.69 / 19.06 / 19.36 / 19.57 / 19.69 (peak +0.6..+2.5 dB) | 48.1 | fast -40 C: 6 -> ~1.5 at 60 um, < 1 above ~70 um | the big lever: the line resonates the cascode-node C. It also raises the cold gain more than the hot gain (drift) and the fast-corner gain to 30-32 dB |
+| 8 | 7 (45 um) + 5 (35 um) + lload 290 / cout 2.9 um, vcasc 1.78 V | 20.71 / 21.64 / **19.75** | 48.1 | 1.67 | OP1dB typ 2.44 / fast 1.31 / slow 2.36: FAIL. Diagnosis (transient at fast, -27 dBm): Q3 VCE swings 0.42..2.01 V -- the collector swing saturates Q3 (voltage-limited as before, now at a lower input) |
+| 9 | 8 with vcasc 1.93 V (Rd1 14 um) | 20.8 / 21.8 / 19.95 | 49.5 | 1.16 | +0.2 dB gain, but Q3 headroom lost: OP1dB typ 1.1 dBm (old p1db grid) |
+| 10 | **8 with vcasc 1.70 V (Rd1 29.4 um)** = the patch | 20.61 / 21.52 / **19.56** | 47.4 | 1.71 | OP1dB 2.81 / 2.44 / 2.47, NF 5.91 / 5.06 / 7.01, VCE max 1.37, drift 1.96 / **2.02** / 1.96 (typ/fast/slow): gain -0.44, drift -0.02 |
+| 11 | 10 with vcasc 1.65 V (Rd1 33.3 um) | 19.4 at 125 C | - | 1.73 | OP1dB 3.04 / 2.73 / 2.46 but gain -0.6 and drift 2.07 |
+| 12 | 10 + steeper retarget (Mp1/Mp2 43/61 um) | 20.67 / 21.66 / 19.68 | 49.6 | 1.6 | hot current raises the 27 C gain as much as the 125 C gain: drift 2.08 |
+| 13 | process retarget attempt: NMOS sinks (gate at vdd) subtracting from both references, Rf shortened to hold typ | fast/slow power ratio 1.46-1.48 (unchanged) | 53.6-56.7 | - | an LV NMOS at fixed Vgs spreads less over corners (about +/-15 %) than it falls over temperature (-40 %): it reshapes temperature, not process. Dead end as drawn |
+
+Why it does not close (hand reasoning from the log): at slow 125 C the chain is gain-limited by the devices, not
+by the bias (row 3: 0.1 dB/mW) or the tuning (rows 1-2); the one lever that adds real gain (row 7) also adds it
+where it is not wanted -- at fast and cold, where it pushes K toward 1, OP1dB into Q3 saturation and the 27 C gain
+away from the 125 C gain (drift). Every remaining limit is then within 0.02-0.5 dB. What would close it:
+- a bias whose current really rises at the slow corner (brief direction 2). All kit resistors move with the
+  corner the same way (cornerRES: rppd/rsil/rhigh all +10 % at res_wcs) and VBE moves only +/-11 mV, so it needs
+  a ratio or subtraction of two differently-sensitive currents (row 13 was too weak) or a loop that holds a
+  device figure (fT/gm) -- not done here. The gain is worth ~0.1 dB/mW at slow 125 C, but the real gain is at
+  fast: pulling the fast corner 5-8 mW down frees vcc headroom (OP1dB) and lowers its K/drift stress.
+- vcc 2.3 V was measured on variant 10 (benches' supply edited in a copy of the tree): gain slow 19.8 (-0.19),
+  OP1dB 2.99 / 2.57 / 2.74, but power at fast 125 C 50.5 mW (FAIL) and drift 2.10 at fast: it too needs the
+  fast-corner current down first.
+
+p1db bench fix (working tree): the old input grid jumped from -40 to -26 dBm; with gain above ~28 dB (fast
+corner, and every variant above) the first point past -40 was already 2-4 dB compressed and the interpolated
+1 dB point came out several dB too low (row 8 at fast read -5.1 dBm on the old grid, 1.3 dBm on the new; row 9 -6.7 dBm). New grid
+-40, -33, -29, then 3 dB steps. On the committed design: OP1dB 2.86 / 2.71 / 2.50 dBm (old grid 3.01 / 2.78 /
+2.81: the coarse bracket over-read the slow corner by 0.3 dB). p1db runtime 10-14 s per corner.
 
 ## Stage 1 and the input-match walk (E-band paper Fig. 5/6)
 

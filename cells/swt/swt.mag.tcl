@@ -17,6 +17,12 @@ set arm_um 480.0          ;# netlist Xarm1/Xarm2 l=480u
 set stub_um 220.0         ;# netlist Xstub1/Xstub2 l=220u
 set gnd_margin_um 30.0    ;# plane half-width around a strip centre: 8.75 + 21.25 (>= 2 h = 19.5 um)
 set x_throw_um [expr {$pad_um/2 + $arm_um + $pad_um/2}]   ;# 505: centre of the rf1/rf2 pads
+set vss_bus_w_um 20.0     ;# bank vss bus (Metal1) width: 10 um gave about 0.45 ohm bus + plane in series with r_on (kpex);
+                          ;# 20 um halves it and stays under the 30 um slot limit (Slt.c.M1)
+set mid_gnd_half_um 100.0 ;# half-height of the ground plane between the banks (|x| < x_mid_gnd_um): the 60 um plane
+                          ;# under the arms was 1.06 ohm (0.110 ohm/sq x 505/60 sq, slots +15 %) from each bank to the
+                          ;# cell's vss pin at rfc; 200 um cuts it to about 0.4 ohm
+set x_mid_gnd_um 440.0    ;# ends 2 um short of bank 2's Cdec ground strap (Metal1 at x = 442 um); DRC clean
 set dev_pitch_um 12.0     ;# bank row pitch: npn13G2 Nx=10 is 7.1 um tall + rppd head clearance
 
 # a TopMetal2 pad centred at x,y, side s
@@ -25,7 +31,7 @@ proc tm2_pad {x y s} { rect metal7 [expr {$x-$s/2}] [expr {$y-$s/2}] [expr {$x+$
 # one throw: node pad at (xt, 0), its arm from rfc, shorted stub north, bank of 6 shunt HBTs south.
 #   rf = rf1|rf2, v = v1|v2, k = 1|2, dir = W|E (arm direction from rfc)
 proc throw {k rf v xt dir} {
-    global w_um pad_um arm_um stub_um dev_pitch_um gnd_margin_um
+    global w_um pad_um arm_um stub_um dev_pitch_um gnd_margin_um vss_bus_w_um
     set h [expr {$pad_um/2}]
     # arm from the rfc pad edge to the throw pad edge
     set sx [expr {$dir eq "W" ? -$h : $h}]
@@ -72,7 +78,7 @@ proc throw {k rf v xt dir} {
     rect metal6 [expr {$xd-10.5}] [expr {$ylast-1.5}] [expr {$xd-2.0}] 0.0
     rect metal6 [expr {$xd-10.5}] -5.0 $xt 0.0
     # vss bus (Metal1, 10 um) east of the bank, up into the ground plane; substrate tap under it
-    rect metal1 [expr {$xd+20.0}] [expr {$ylast-2.0}] [expr {$xd+30.0}] [expr {-$gnd_margin_um + 1.0}]
+    rect metal1 [expr {$xd+20.0}] [expr {$ylast-2.0}] [expr {$xd+20.0+$vss_bus_w_um}] [expr {-$gnd_margin_um + 1.0}]
     rect psd [expr {$xd+20.5}] [expr {$y0-1.0}] [expr {$xd+23.5}] [expr {$y0+1.0}]
     rect psc [expr {$xd+21.4}] [expr {$y0-0.6}] [expr {$xd+22.6}] [expr {$y0+0.6}]
     # control bus (Metal2) west of the bank, down to the decoupling cap and the control port
@@ -107,5 +113,6 @@ ground_plane [expr {$x_throw_um - $g}] [expr {-$g}] $xg $ytop
 foreach xt [list [expr {-$x_throw_um}] $x_throw_um] {
     rect -erase metal1 [expr {$xt-16.0}] [expr {-$g}] [expr {$xt+6.0}] 6.0
 }
+ground_plane [expr {-$x_mid_gnd_um}] [expr {-$mid_gnd_half_um}] $x_mid_gnd_um $mid_gnd_half_um
 cell_port vss metal1 -2 [expr {-$g+1}] 2 [expr {-$g+5}]
 layout_end

@@ -222,13 +222,12 @@ proc gen::mos {inst model nodes params x} {
 # ---- lines ----
 proc gen::line_types {} { return [net::line_types] }
 # one line per row; returns {inst type len a b}
-# where a line's ends drop: {stack_x1 stack_x2 drop_a_x drop_b_x}. A 3 x 3 um via area (smaller areas got no
-# TopVia2 cut from Magic); a line shorter than 10 um gets one stack in its middle with both drops on it.
+# where a line's ends drop: {stack_a stack_b drop_a_x drop_b_x}. Each end gets a 3 x 3 um via stack on a
+# TopMetal2 pad just beyond the strip end (narrower than the strip, so the drawn length is exactly the strip:
+# geometry check; and the R+C route cuts the strip and labels its ends 0.5 um outside it, on these pads).
 proc gen::line_ends {x1 len} {
     set x2 [expr {$x1 + $len}]
-    if {$len >= 10.0} { return [list [list [expr {$x1+0.7}] [expr {$x1+3.7}]] [list [expr {$x2-3.7}] [expr {$x2-0.7}]] [expr {$x1+2.2}] [expr {$x2-2.2}]] }
-    set xm [expr {$x1 + $len/2.0}]
-    return [list [list [expr {$xm-1.5}] [expr {$xm+1.5}]] {} [expr {$xm-1.0}] [expr {$xm+1.0}]]
+    return [list [list [expr {$x1-3.7}] [expr {$x1-0.7}]] [list [expr {$x2+0.7}] [expr {$x2+3.7}]] [expr {$x1-2.2}] [expr {$x2+2.2}]]
 }
 # one line per row, left-aligned near xmin, rows 2 h + 1 um apart edge to edge; returns {drops maxx ytop}
 proc gen::draw_lines {lines y0 xmin} {
@@ -254,8 +253,11 @@ proc gen::draw_lines {lines y0 xmin} {
         set hw [expr {min(1.5, $w/2 - 0.8)}]
         lassign [line_ends $x1 $len] sa sb da db
         foreach st [list $sa $sb] {
-            if {[llength $st]} { via_stack 3 7 [lindex $st 0] [expr {$yc-$hw}] [lindex $st 1] [expr {$yc+$hw}] }
+            via_stack 3 7 [lindex $st 0] [expr {$yc-$hw}] [lindex $st 1] [expr {$yc+$hw}]
         }
+        # TopMetal2 pads from the stacks to the strip ends
+        rect metal7 [expr {$x1-4.2}] [expr {$yc-$hw-0.5}] $x1 [expr {$yc+$hw+0.5}]
+        rect metal7 [expr {$x1+$len}] [expr {$yc-$hw-0.5}] [expr {$x1+$len+4.2}] [expr {$yc+$hw+0.5}]
         lappend drops [list $a $da $yc] [list $b $db $yc]
         set maxx [expr {max($maxx, $x1 + $len)}]
         set y [expr {$yc + $w/2}]

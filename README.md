@@ -50,21 +50,64 @@ EDA install (ngspice 45, Magic, KLayout, netgen, xschem, OpenVAF, tclsh 8.6) and
 
 ## Blocks and where their figures are
 
-| block | folder | report | status |
-|---|---|---|---|
-| sizing release (milestone 1) | `flow/sizing/` | `reports/sizing.md` | `make sizing`: 171 ngspice jobs, about 7 s wall on 8 cores |
-| SPDT switch | `cells/swt/` | `reports/swt.md` | schematic, typ/fast/slow x -40/27/125 C |
-| ΔVBE PTAT sensor | `cells/sensor/` | `reports/sensor.md` | schematic, corners x 12 temperatures, 30-run MC |
+| block | folder | report |
+|---|---|---|
+| sizing release (milestone 1) | `flow/sizing/` | `reports/sizing.md` |
+| SPDT switch | `cells/swt/` | `reports/swt.md` |
+| two-stage LNA, balun, bias, front-end | `cells/lna1`, `cells/lna2`, `models/balun.*`, `cells/bias`, `cells/frontend` | `reports/lna.md` |
+| ΔVBE PTAT sensor | `cells/sensor/` | `reports/sensor.md` |
+| layout flow (switch, sensor) | `flow/layout/`, `flow/layout.mk`, `cells/*/*.mag.tcl` | `reports/layout.md` |
+| front-end layout and sign-off | `cells/frontend/frontend.mag.tcl` | `reports/signoff.md` |
+| IP views | `ip/`, `flow/ip/`, `flow/ip.mk` | `reports/ip.md`, `ip/datasheet.md` |
+| 24 GHz CMOS switch (next release) | `cells/swt24/`, `spec/cusprx24.spec` | `reports/swt24.md` |
 
-- **Sizing** (`make sizing`): npn13G2 J sweeps (min-NF J 4.6 mA/µm², peak-fT J 42 mA/µm² at VCE 1.2 V), Zopt vs
-  emitter length (stage 1 Nx = 7), switch r_on/C_off and quarter-wave SPDT IL/isolation vs size, line RLGC, ΔVBE
-  ratio and mismatch. Writes `reports/sizing.md` and `flow/sizing/chosen.tcl`; `tests/test_sizing.tcl` holds each
-  hand figure against .op/.sp within the stated tolerances.
+The whole table per corner is printed by `make test` (and `tclsh flow/check.tcl`); `make signoff` writes it to
+`reports/corners.md`.
+
+- **Sizing** (`make sizing`, about 7 s on 8 cores): npn13G2 J sweeps (min-NF J 4.6 mA/µm², peak-fT J 42 mA/µm²
+  at VCE 1.2 V), Zopt vs emitter length, switch r_on/C_off and quarter-wave SPDT IL/isolation vs size, line RLGC,
+  ΔVBE ratio and mismatch. `tests/test_sizing.tcl` holds each hand figure against .op/.sp within stated tolerances.
 - **Switch** (`cells/swt`): 6 × npn13G2 Nx=10 per throw (collector to vss, emitter on the RF node), 2 kΩ rppd base
-  feeds, ms50 arms of 480 µm and shorted ms50 stubs of 220 µm that resonate C_off and ground every RF node. RF pad
-  at the common port: a 60 µm TopMetal2 plate from the own line model (`pad60`), because the kit's
-  `sg13g2_bondpad.lib` is an empty placeholder. Return loss is taken at each port in the state where it carries
-  signal (the blocked throw is a short by design), as in the E-band paper.
-- **Sensor** (`cells/sensor`): npn13G2 1:8 (3×3 common centroid), rppd R2/R1 = 10, LV PMOS mirror, current-sensing
-  start-up, MIM output filter, 1.2 V rail. vptat 547 mV at 27 °C, 1.89 mV/C; two-point trim at −15 °C and 100 °C
-  (the kit model's ΔVBE bow leaves 1.1 °C with an end-point trim, 0.5 °C with these points).
+  feeds, ms50 quarter-wave arms and shorted ms50 stubs that resonate C_off and ground every RF node. RF pad at the
+  common port: a 60 µm TopMetal2 plate from the own line model (`pad60`), because the kit's `sg13g2_bondpad.lib`
+  is an empty placeholder. Return loss is taken at each port in the state where it carries signal (the blocked
+  throw is a short by design), as in the E-band paper.
+- **LNA and front-end**: rfpad → SPDT (receive throw rf2) → lna1 (CE npn13G2 Nx=4, microstrip emitter
+  degeneration; input match computed by `cells/lna1/walk.tcl` from simulated noise, gain and stability circles,
+  points A–D in `reports/img/lna_smith.png`) → bal1 (own stacked TopMetal2/TopMetal1 centre-tapped balun, k 0.64,
+  Q about 20) → lna2 (differential cascode) → 100 Ω differential output. The bias (`cells/bias`) uses npn mirrors
+  retargeted by the sensor's PTAT voltage through a MOS transconductor (gain drift about 1.7 dB over −40..125 °C,
+  about 4.8 dB with a fixed bias). Supplies vcc 2.2 V, vdd 1.2 V; switch control v1 = 1 V, v2 = 0 V for receive.
+  **Open:** gain ≥ 20 dB fails at the slow corner (18.3 dB at 125 °C); two attempts are logged in
+  `reports/lna.md` and `reports/patches/`.
+- **Sensor** (`cells/sensor`): npn13G2 1:8, rppd R2/R1 = 10, LV PMOS mirror, current-sensing start-up, MIM output
+  filter, 1.2 V rail. vptat 547 mV at 27 °C, 1.89 mV/C; two-point trim at −15 °C and 100 °C (the kit model's ΔVBE
+  bow leaves 1.1 °C with an end-point trim, 0.5 °C with these points).
+- **Layout flow** (`make layout drc lvs geom pex postlayout`, or `make drc-swt` etc. for one cell): cells drawn in
+  Magic Tcl; primitive devices only from the kit's KLayout PCells (Magic's own npn13g2/rppd generators fail the
+  KLayout sign-off, see `../shared/notes/toolchain-facts.md`). Sign-off is the kit's KLayout decks: DRC full deck
+  with density off for blocks, LVS deep against a reference generated from the schematic (lines and the balun
+  become DC shorts). A geometry check holds every drawn line (and the balun) to its model. R+C extraction uses
+  klayout-pex (PyPI `klayout-pex`, installed by `make kpex-setup` into `build/kpex/venv`, Python 3.12). Its bundled
+  IHP LVS deck connects the npn13G2 emitter through EmWind (33/0), a layer its RC engine does not know, so RC mode
+  refuses any npn: `flow/layout/kpex_setup.tcl` rewrites those two lines of `bjt_connections.lvs` into one
+  (`connect(npn13G2_e_pin, metal1_con)`: the emitter pin lies under the PCell's Metal1 emitter straps, so
+  connectivity is unchanged). The sign-off LVS never uses that deck. In the extracted netlist the modelled lines
+  are cut from the layout and re-inserted as their own ms50/ms70 models between the extracted end nodes.
+  DRC/LVS/geometry and the layout faults run in `make test`; extraction and the post-layout benches run in
+  `make signoff` (switch extraction about 10 min).
+- **IP** (`make ip`): Verilog-A models of the sensor and the control pins (`ip/va`, compiled by OpenVAF into
+  `build/ip`, model cards per corner from the measured results, checked against the transistor level: `make va`);
+  xschem symbols generated from the netlists (`ip/symbols`); LEF abstracts from the GDS (`make lef`); Touchstone
+  files of the switch and front-end benches (`make touchstone`, `build/touchstone`); the datasheet
+  `ip/datasheet.md` generated from the results only (`make datasheet`; a test fails if the committed copy differs).
+- **24 GHz variant** (`cells/swt24`): 3-stack series-shunt CMOS SPDT of `sg13_lv_nmos`, each in its own kit
+  `isolbox` (triple well: P-well body and NBL floated through 29 kΩ rppd, NBL biased at 3.3 V on `vnw`), ms70
+  stubs. Its own table: `tclsh flow/check.tcl -spec spec/cusprx24.spec`. The kit has no isolated-NMOS model card;
+  the triple well exists as `isolbox` in `diodes.lib`, loaded through `cornerDIO.lib` in every corner set.
+
+## Packages
+Debian's `gnuplot-nox` is installed by `make setup` for the report plots. PyPI's `klayout-pex` (0.6.12) is
+installed into a venv under `build/` by `make kpex-setup` for R+C extraction. Everything else is the machine's
+EDA install (ngspice 45, Magic, KLayout, netgen, xschem, OpenVAF, tclsh 8.6) and the IHP kit under PDK_ROOT.
+No named package was refused; none was replaced.

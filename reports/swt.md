@@ -179,6 +179,101 @@ pass. The return loss does not:
   drawn stub length against `l=` of Xstub2, which is listed in the comment block at the top of swt.spice (layout
   helper).
 
+## Post-layout (klayout-pex R+C, lines re-inserted as own models): does NOT close
+
+Sign-off route: `make pex-swt`, then `tclsh flow/run_all.tcl -view pex -only 'swt/*'` and
+`tclsh flow/check.tcl -view pex -rows sw_il,sw_iso,sw_rl`. Worst over -40/27/125 C, 75 GHz, stubs 220 um, arms 480 um.
+
+| row | brief / ours | sch typ / fast / slow | pex typ / fast / slow | margin sch | margin pex |
+|---|---|---|---|---|---|
+| sw_il (dB) | <= 2.5 | 1.96 / 1.83 / 2.19 | PEX_IL | +0.31 | PEX_ILM |
+| sw_iso (dB) | >= 22 | 26.9 / 28.6 / 25.2 | PEX_ISO | +3.2 | PEX_ISOM |
+| sw_rl (dB) | >= 12 | 22.4 / 19.3 / 17.9 | PEX_RL | +5.9 | PEX_RLM |
+
+The schematic passes; post-layout fails all three rows at every corner. It is about 0.3 dB better than the
+previous layout on IL and about 1.2 dB better on isolation, because of two layout changes made here (below).
+
+### What the extraction adds (one throw, typ 27 C, bank + wiring without the lines, 1-port at the throw node)
+
+| figure | schematic | post-layout, previous layout | post-layout, this layout |
+|---|---|---|---|
+| r_on (ohm), bank on | 2.03 | 3.95 | 3.47 |
+| C_off (fF), bank off | 61.9 | 125.8 | 127.0 |
+| R_off (ohm), bank off, parallel | 430 | 168 | 181 |
+
+Where it comes from (kpex netlist, DC current injection and per-layer capacitance sums, previous layout):
+
+| parasitic | value | where it comes from | under layout control? |
+|---|---|---|---|
+| C, emitter node to vss/Metal1 | 58 fF per throw | Metal2 emitter strips and M2..TM1 stacks 24 fF; TopMetal1 emitter bus (8 x 106 um) 14 fF; Metal1 emitter straps next to the collector/base straps 13 fF (inside the PCell); Metal3..5 of the stacks 9 fF | partly: about 20 fF is PCell-internal, 6 x Nx=10 |
+| R, emitter side | 3.5 ohm per device, 0.86 ohm per bank | mostly single Via1 cuts of 9 ohm each (kpex) between the PCell's Metal1 emitter straps and its Metal2 strip; the bus adds about 0.27 ohm | no: inside the kit PCell |
+| R, collector side, common | 1.5 ohm per bank | 1.06 ohm of slotted Metal1 plane (0.110 ohm/sq, 505 / 60 um) from the bank to the cell's one vss pin at rfc, plus 0.45 ohm of 10 um vss bus | yes (fixed in part here) |
+
+The extra C doubles the tank's C, so the 220 um stub resonates at 57 GHz instead of 75 GHz (IL minimum at 55-58 GHz
+post-layout). The emitter/collector resistance adds 1.4-1.9 ohm to r_on (isolation -3 dB) and lowers the off bank's
+Q (R_off 430 -> 181 ohm, about +0.4 dB IL).
+
+### Layout changes made (cells/swt/swt.mag.tcl; DRC 0, LVS match, geometry OK)
+
+- Ground plane between the banks widened from 60 um to 200 um tall for |x| < 440 um: the plane from each bank to the
+  vss pin falls from about 1.06 to about 0.4 ohm (0.28 ohm across the wide part + 0.14 ohm of 60 um plane at each end).
+- Bank vss bus (Metal1) widened from 10 um to 20 um. It stays below the 30 um slot limit, and the planted M1.b fault
+  still targets the same edge.
+- Result (previous -> this layout, stubs 220 um, typ 27 C): r_on 3.95 -> 3.47 ohm, isolation 20.6 -> 21.8 dB.
+- Cost: R+C extraction time 613 -> 992 s (kpex 2.5D runs on one core: `-threads` does not help). DRC time is
+  unchanged (34-52 s).
+
+### Why the stubs were not re-centred
+
+- With the extracted parasitics, the post-layout optimum is about 130 um. At 130 um, post-layout gives (worst over
+  temperature): IL 3.10 / 2.82 / 3.44 dB, isolation 22.4 / 23.6 / 21.2 dB, RL 14.0 / 16.0 / 12.0 dB
+  (typ / fast / slow). IL still fails by 0.3-0.9 dB.
+- At 130 um the schematic falls to IL 2.7 dB and RL 8.8 dB at typ (resonance at 92 GHz): it would then fail both
+  views.
+- Between the views, the schematic holds down to 190-200 um (fast RL 13.0 dB at 190 um). Post-layout gains almost
+  nothing there (IL 3.7-3.8 dB typ).
+- So no single stub length satisfies both views while the layout adds as much C as the devices have. The
+  schematic (the design view the front-end uses) keeps 220 um.
+
+### What would close it (layout-aware lumped estimate: schematic + C_par + R_e + R_c per throw, slow 27 C)
+
+| devices | C_par (fF) | R_e + R_c (ohm) | stub (um) | IL (dB) | iso (dB) | RL (dB) |
+|---|---|---|---|---|---|---|
+| 6 | 60 | 0.8 + 1.7 (as extracted) | 130 | 2.86 (typ) | 21.3 (typ) | 16.2 (typ) |
+| 6 | 30 | 0.3 + 0.3 | 160 | 2.49 | 24.3 | 16.9 |
+| 5 | 30 | 0.3 + 0.3 | 160 | 2.37 | 23.1 | 19.6 |
+| 5 | 45 | 0.3 + 0.3 | 140 | 2.46 | 23.0 | 19.0 |
+
+The lumped estimate is about 0.1-0.3 dB optimistic against kpex, because the real parasitic C sits behind wiring R.
+Closing the table post-layout therefore needs all of the following:
+
+- Parasitic C below about 30 fF per throw. That means a bank in one tight row right at the line end, with the
+  emitter strips strapped straight up to TopMetal2. It also means no TopMetal1 bus and no Metal2 extensions.
+- Total series R below about 0.6 ohm.
+- 5 devices, with the stub re-centred to about 160 um in both views.
+
+The 3.5 ohm per device on the emitter side is kpex's 9 ohm per Via1 cut inside the kit npn13G2 PCell. Whether that
+resistance is already inside the VBIC fit (i.e. double-counted here) must be settled against the kit's de-embedding
+reference plane. If it is, the extracted r_on is pessimistic by up to 0.6 ohm.
+
+### Flow issue found (flow/layout/pex.tcl: not changed, owned by the layout flow)
+
+- **What the netlist does:** the re-inserted ms50 lines take their ground terminal from the cell's single ideal vss
+  pin. The extracted banks, however, return through the extracted Metal1 plane to that pin's label (at rfc, about
+  0.5 mm away).
+- **Why that is wrong:** the RLGC model already contains the plane's return resistance (models/microstrip.tcl:
+  R' = Rs_gnd / (w + 2h)), so the plane R between a bank and the pin is counted a second time. Physically, a shunt
+  element at a line's end returns into the plane right under that end.
+- **Evidence:** the result depends on where the vss label is drawn. Setting all vss wiring R to zero gives an upper
+  bound on the effect (typ, 27 C): isolation goes from 20.6 to 23.4 dB on the previous layout and from 21.8 to
+  23.4 dB on this one.
+- **Fix (for the flow owner):** tie each line's ground terminal to the extracted plane node under each of its ends.
+  Either label those points in the cut step (pex_cut.py) and use a 4-terminal line, or attach the lines' ground to
+  the nearest extracted vss node.
+- **Effect on this report:** the post-layout figures above keep the flow as it is. For this layout the plane
+  between bank and pin is now about 0.4 ohm, so the figures are pessimistic on isolation by a few tenths of a dB
+  (at most 1.6 dB). IL fails with or without that correction: 3.9 dB with vss R zeroed.
+
 ## Not done or left for others
 
 - Views:

@@ -44,10 +44,6 @@ netlist + corner -> flow/run_bench.tcl -> ngspice -> build/results/<cell>/<bench
   the named check (spec row, LVS, DRC, geometry check) to fail.
 - Runs go in parallel (`-j $(nproc)`), one ngspice process per bench/corner; correct on 2 cores.
 
-## Packages
-Debian's `gnuplot-nox` is installed by `make setup` for the report plots. Everything else is the machine's
-EDA install (ngspice 45, Magic, KLayout, netgen, xschem, OpenVAF, tclsh 8.6) and the IHP kit under PDK_ROOT.
-
 ## Blocks and where their figures are
 
 | block | folder | report |

@@ -37,12 +37,17 @@ sizing: setup
 -include cells/*/cell.mk
 -include flow/*.mk
 
-# sign-off: every bench at every corner, the table (reports/corners.md), the datasheet, then the strict
-# check (a pending row is a FAIL here) decides the exit code.
+# sign-off: every bench at every corner, the layout sign-off (DRC, LVS, geometry) of every laid-out cell, R+C
+# extraction and the post-layout benches, the tables (reports/corners.md, reports/corners_pex.md), the datasheet;
+# then the strict checks (a pending row is a FAIL here) decide the exit code.
 signoff: sim
+	$(MAKE) drc lvs geom
+	$(MAKE) postlayout
 	-$(TCLSH) flow/check.tcl -md reports/corners.md
+	-$(TCLSH) flow/check.tcl -view pex -md reports/corners_pex.md
 	$(TCLSH) flow/datasheet.tcl
-	$(TCLSH) flow/check.tcl -strict 1
+	$(TCLSH) flow/check.tcl -strict 1 -quiet 1
+	$(TCLSH) flow/check.tcl -view pex -quiet 1
 
 datasheet:
 	-$(TCLSH) flow/check.tcl -quiet 1

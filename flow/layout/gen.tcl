@@ -245,7 +245,8 @@ proc gen::draw_lines {lines y0 xmin} {
         while 1 {
             lassign [line_ends $x1 $len] - - da db
             set ok 1
-            foreach o $drops { if {abs([lindex $o 1] - $da) < 3.0 || abs([lindex $o 1] - $db) < 3.0} { set ok 0 } }
+            # (and >= 2 um from every device column: their via pads share the Metal3 bank, M3.b)
+            foreach o [concat $drops $::gen::cols] { if {abs([lindex $o 1] - $da) < 3.0 || abs([lindex $o 1] - $db) < 3.0} { set ok 0 } }
             if {$ok} break
             set x1 [expr {$x1 + 3.0}]
         }

@@ -107,8 +107,11 @@ test ip-symbol-vs-lvs {symbol pins = LVS netlist pins (reference and extracted) 
         set ext [build_dir layout $sub lvs ${sub}_extracted.cir]
         if {![file exists $ref]} { puts "  ($ip: no LVS run yet, $ref absent: symbol-vs-LVS not checked)"; continue }
         set pins [lsort [ippins::subckt_pins $netlist $sub]]
-        foreach f [list $ref $ext] {
-            if {[file exists $f] && [lvs_pin_names $f $sub] ne $pins} { lappend bad "$ip: [file tail $f] pins [lvs_pin_names $f $sub] vs symbol $pins" }
+        if {[lvs_pin_names $ref $sub] ne $pins} { lappend bad "$ip: [file tail $ref] pins [lvs_pin_names $ref $sub] vs symbol $pins" }
+        # the extracted netlist also carries internal net labels (extraction probes) as pins: every symbol pin
+        # must be among them
+        if {[file exists $ext]} {
+            foreach p $pins { if {$p ni [lvs_pin_names $ext $sub]} { lappend bad "$ip: symbol pin $p not in [file tail $ext]" } }
         }
         incr n
     }
@@ -128,7 +131,7 @@ test ip-pins-described {every pin of each IP cell has a direction and descriptio
 } -result {}
 
 # ---------------------------------------------------------------- LEF
-test ip-lef-vs-gds {LEF of every laid-out cell: SIZE = GDS boundary, PIN names = GDS labels = netlist pins, OBS present} -body {
+test ip-lef-vs-gds {LEF of every laid-out cell: SIZE = GDS boundary, PIN names = netlist pins, each labelled in the GDS, OBS present} -body {
     set bad {}; set n 0
     foreach cell $iplef::default_cells {
         if {![file exists [iplef::gds $cell]]} { puts "  ($cell: no GDS [iplef::gds $cell] yet: LEF not checked)"; continue }
@@ -139,8 +142,9 @@ test ip-lef-vs-gds {LEF of every laid-out cell: SIZE = GDS boundary, PIN names =
         if {abs($w - ($x1 - $x0)) > 0.001 || abs($h - ($y1 - $y0)) > 0.001} { lappend bad "$cell: SIZE $w x $h vs GDS [expr {$x1-$x0}] x [expr {$y1-$y0}]" }
         set lp [lsort [dict keys [dict get $lef pins]]]
         set gp [lsort -unique [dict keys [dict get $g labels]]]
-        if {$lp ne $gp} { lappend bad "$cell: LEF pins $lp vs GDS labels $gp" }
         set np [lsort [ippins::subckt_pins [root cells $cell $cell.spice] $cell]]
+        # every port is labelled in the GDS; further GDS labels are internal net labels (extraction probes)
+        foreach p $np { if {$p ni $gp} { lappend bad "$cell: netlist pin $p has no GDS label" } }
         if {$lp ne $np} { lappend bad "$cell: LEF pins $lp vs netlist pins $np" }
         dict for {p d} [dict get $lef pins] {
             if {![llength [dict get $d layers]]} { lappend bad "$cell: pin $p has no shape" }
@@ -167,7 +171,8 @@ test ip-touchstone-switch {make touchstone collects the switch .s3p (3 corners, 
             if {![within $il [res swt/sp typ il_db] 0.01]} { lappend bad "IL from s3p $il vs il_db [res swt/sp typ il_db]" }
         }
     }
-    list [llength $files] $bad
+    # 3 corners x 2 states of the schematic view (post-layout files, when extraction ran, come on top)
+    list [llength [lsearch -all -inline $files *_sch_*]] $bad
 } -result {6 {}}
 
 # ---------------------------------------------------------------- datasheet

@@ -97,6 +97,8 @@ def main():
     pin_regions = {m: pya.Region() for m in metals}
     seen = {}
     for (n, m, x, y) in sorted(labels):
+        if pins and n not in pins:
+            continue  # an internal net label (kept in the layout for extraction probes), not a port
         pt = pya.Box(x - 1, y - 1, x + 1, y + 1)
         r = pya.Region()
         if m in pin_dt:

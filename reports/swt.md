@@ -1,4 +1,4 @@
-# SPDT switch (cells/swt), schematic level (issue #3)
+# SPDT switch (cells/swt): schematic (issue #3) and post-layout R+C
 
 Quarter-wave shunt SPDT built from reverse-saturated npn13G2 (collector to vss, emitter on the RF node, base
 fed at 0 V / 1 V through kit rppd), following Fig. 2 of the E-band paper. All figures below come from
@@ -186,12 +186,30 @@ Sign-off route: `make pex-swt`, then `tclsh flow/run_all.tcl -view pex -only 'sw
 
 | row | brief / ours | sch typ / fast / slow | pex typ / fast / slow | margin sch | margin pex |
 |---|---|---|---|---|---|
-| sw_il (dB) | <= 2.5 | 1.96 / 1.83 / 2.19 | PEX_IL | +0.31 | PEX_ILM |
-| sw_iso (dB) | >= 22 | 26.9 / 28.6 / 25.2 | PEX_ISO | +3.2 | PEX_ISOM |
-| sw_rl (dB) | >= 12 | 22.4 / 19.3 / 17.9 | PEX_RL | +5.9 | PEX_RLM |
+| sw_il (dB) | <= 2.5 | 1.96 / 1.83 / 2.19 | 4.20 / 3.73 / 4.69 | +0.31 | -2.19 |
+| sw_iso (dB) | >= 22 | 26.9 / 28.6 / 25.2 | 21.3 / 22.5 / 20.0 | +3.2 | -1.95 |
+| sw_rl (dB) | >= 12 | 22.4 / 19.3 / 17.9 | 5.13 / 5.80 / 4.62 | +5.9 | -7.38 |
 
-The schematic passes; post-layout fails all three rows at every corner. It is about 0.3 dB better than the
-previous layout on IL and about 1.2 dB better on isolation, because of two layout changes made here (below).
+The schematic passes. Post-layout fails IL and RL at every corner, and isolation at typ and slow (fast holds at
+22.5 dB). Against the previous layout (IL
+4.27 / 3.80 / 4.74, isolation 20.1 / 21.2 / 19.1, RL 5.28 / 5.93 / 4.77) two layout changes made here (below) gain
+0.9-1.3 dB of isolation. IL improves by only 0.05-0.07 dB and RL gets 0.1-0.2 dB worse, because the stub is still
+tuned to 57 GHz. The sign-off extraction is `flow/layout/pex.tcl swt` (5782 R, 4850 C, 1110 s). It gives the same figures as the
+scratch extraction of the same geometry.
+
+Post-layout per corner and temperature (bench swt/sp -view pex, 75 GHz, stubs 220 um):
+
+| corner | T (C) | IL (dB) | iso (dB) | RL worst (dB) | IL min at (GHz) |
+|---|---|---|---|---|---|
+| typ | -40 | 4.06 | 22.1 | 5.3 | 57 |
+| typ | 27 | 4.10 | 21.8 | 5.3 | 57 |
+| typ | 125 | 4.20 | 21.3 | 5.1 | 56 |
+| fast | -40 | 3.61 | 23.3 | 6.0 | 58 |
+| fast | 27 | 3.65 | 23.0 | 5.9 | 58 |
+| fast | 125 | 3.73 | 22.5 | 5.8 | 58 |
+| slow | -40 | 4.51 | 21.0 | 4.8 | 55 |
+| slow | 27 | 4.57 | 20.7 | 4.7 | 55 |
+| slow | 125 | 4.69 | 20.0 | 4.6 | 55 |
 
 ### What the extraction adds (one throw, typ 27 C, bank + wiring without the lines, 1-port at the throw node)
 

@@ -99,9 +99,40 @@ proc report_md {} {
     return $md
 }
 
+# front-end gain vs temperature with the PTAT-retargeted bias (frontend/sp) and with vptat held (frontend/sp_fixed),
+# per corner, from the results files: the drift the sensor removes
+proc plot_gain_drift {} {
+    set dat [build_dir sensor_report gain_drift.dat]
+    set s ""
+    set md "\n## Gain drift: PTAT-retargeted vs fixed bias (front-end gain at 75 GHz, dB)\n\n| corner | bias | -40 C | 27 C | 125 C | spread |\n|---|---|---|---|---|---|\n"
+    foreach c {typ fast slow} {
+        foreach {b bench} {retargeted frontend/sp fixed frontend/sp_fixed} {
+            set g {}
+            foreach t {-40 27 125} {
+                set r [read_results [result_file $bench sch $c $t]]
+                if {![dict exists $r gain_db]} { error "$bench $c T$t: no gain_db" }
+                lappend g [dict get $r gain_db]
+                append s "$t [dict get $r gain_db]\n"
+            }
+            append s "\n\n"
+            append md "| $c | $b | [join [lmap x $g {format %.2f $x}] { | }] | [format %.2f [expr {[tcl::mathfunc::max {*}$g] - [tcl::mathfunc::min {*}$g]}]] |\n"
+        }
+    }
+    write_file $dat $s
+    if {[auto_execok gnuplot] ne ""} {
+        set png [root reports img sensor_gain_drift.png]
+        set gp "set terminal pngcairo size 640,400 font ',10'; set output '$png'; set xlabel 'temperature (C)'; set ylabel 'gain at 75 GHz (dB)'; set key outside; "
+        append gp "plot '$dat' index 0 w lp lc 1 t 'typ PTAT', '' index 1 w lp lc 1 dt 2 t 'typ fixed', '' index 2 w lp lc 2 t 'fast PTAT', '' index 3 w lp lc 2 dt 2 t 'fast fixed', '' index 4 w lp lc 3 t 'slow PTAT', '' index 5 w lp lc 3 dt 2 t 'slow fixed'"
+        exec gnuplot -e $gp
+        append md "\n!\[gain drift\](img/sensor_gain_drift.png)\n"
+    }
+    return $md
+}
+
 plot_curves
 plot_mc
 set md [report_md]
+append md [plot_gain_drift]
 set notes [root cells sensor report_notes.md]
 if {[file readable $notes]} { append md "\n" [read_file $notes] }
 write_file [root reports sensor.md] $md

@@ -87,6 +87,7 @@ Sensor (sensor/temp bench, sensor rail):
 ![swt_tx](img/swt_tx.png)
 ![lna_smith](../reports/img/lna_smith.png)
 ![sensor_error](../reports/img/sensor_error.png)
+![sensor_gain_drift](../reports/img/sensor_gain_drift.png)
 ![sensor_mc_hist](../reports/img/sensor_mc_hist.png)
 ![sensor_transfer](../reports/img/sensor_transfer.png)
 ![swt_stub](../reports/img/swt_stub.png)

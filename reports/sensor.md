@@ -61,6 +61,19 @@ Goal beyond the brief (<= 0.5 C after trim at <= 50 uA): worst nl 0.517 C, MC wo
 | slow | 27 | 8.89 | 545.2 | 15.6 |
 | slow | 125 | 8.99 | 730.3 | 20 |
 
+## Gain drift: PTAT-retargeted vs fixed bias (front-end gain at 75 GHz, dB)
+
+| corner | bias | -40 C | 27 C | 125 C | spread |
+|---|---|---|---|---|---|
+| typ | retargeted | 24.84 | 25.33 | 23.59 | 1.74 |
+| typ | fixed | 27.30 | 25.32 | 22.46 | 4.85 |
+| fast | retargeted | 28.93 | 29.13 | 27.65 | 1.48 |
+| fast | fixed | 30.73 | 29.11 | 26.79 | 3.94 |
+| slow | retargeted | 19.06 | 20.01 | 18.28 | 1.73 |
+| slow | fixed | 22.36 | 20.04 | 16.71 | 5.64 |
+
+![gain drift](img/sensor_gain_drift.png)
+
 ## Design notes (hand analysis)
 
 - **Topology.** Q1 (1 unit, diode) and Q2 (8 units, R1 in the emitter) share their base; a PMOS mirror forces

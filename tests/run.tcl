@@ -18,6 +18,22 @@ proc res {id corner {key ""} {temp 27} {view sch}} {
     if {![dict exists $r $key]} { error "$id $corner T$temp: no $key" }
     return [dict get $r $key]
 }
+# instance lines of a netlist (comments and inline ; comments dropped)
+proc netlist_instances {path} {
+    set out {}
+    foreach line [split [read_file $path] \n] {
+        set line [string trim [lindex [split $line ";"] 0]]
+        if {$line eq "" || [string index $line 0] in {* .}} continue
+        lappend out $line
+    }
+    return $out
+}
+# numeric value of name=<v><unit> on an instance line, SI ("" if absent)
+proc netlist_param {inst name} {
+    if {![regexp -nocase "\\m$name=(\[0-9.e+-\]+)(\[munpf\]?)" $inst -> v u]} { return "" }
+    set mult [dict get {"" 1 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} [string tolower $u]]
+    return [expr {$v * $mult}]
+}
 proc within {a b tol} { return [expr {abs($a - $b) <= $tol}] }
 proc tclsh_run {args} {
     set rc [catch {exec [info nameofexecutable] {*}$args 2>@1} out]

@@ -8,21 +8,9 @@ namespace eval swt {
     variable temps {-40 27 125}     ;# the sp and op benches' temperatures
 }
 
-# instance lines of a netlist (continuation lines joined, comments and inline ; comments dropped)
-proc swt::instances {path} {
-    set out {}
-    foreach line [split [read_file $path] \n] {
-        set line [string trim [lindex [split $line ";"] 0]]
-        if {$line eq "" || [string index $line 0] in {* .}} continue
-        lappend out $line
-    }
-    return $out
-}
-proc swt::param {inst name} {
-    if {![regexp -nocase "\\m$name=(\[0-9.e+-\]+)(\[munpf\]?)" $inst -> v u]} { return "" }
-    set mult [dict get {"" 1 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} [string tolower $u]]
-    return [expr {$v * $mult}]
-}
+# netlist helpers shared by the tests (tests/run.tcl)
+proc swt::instances {path} { return [netlist_instances $path] }
+proc swt::param {inst name} { return [netlist_param $inst $name] }
 # line instances of swt.spice: dict name -> {type length_um from to}
 proc swt::line_instances {} {
     set d [dict create]

@@ -17,21 +17,9 @@ namespace eval swt24 {
     variable rbias_min_ohm 10e3     ;# floating gate / body: "tens of kohm" (brief); 1/(w C) of a 600 um gate is ~10 ohm
 }
 
-# instance lines of a netlist (comments and inline ; comments dropped)
-proc swt24::instances {path} {
-    set out {}
-    foreach line [split [read_file $path] \n] {
-        set line [string trim [lindex [split $line ";"] 0]]
-        if {$line eq "" || [string index $line 0] in {* .}} continue
-        lappend out $line
-    }
-    return $out
-}
-proc swt24::param {inst name} {
-    if {![regexp -nocase "\\m$name=(\[0-9.e+-\]+)(\[munpf\]?)" $inst -> v u]} { return "" }
-    set mult [dict get {"" 1 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} [string tolower $u]]
-    return [expr {$v * $mult}]
-}
+# netlist helpers shared by the tests (tests/run.tcl)
+proc swt24::instances {path} { return [netlist_instances $path] }
+proc swt24::param {inst name} { return [netlist_param $inst $name] }
 proc swt24::model_of {inst} {
     set model ""
     foreach t [regexp -inline -all {\S+} $inst] { if {![string match *=* $t]} { set model $t } }

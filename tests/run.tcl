@@ -46,7 +46,14 @@ if {!$nosim} {
     puts $out
     test benches-all-ran {every bench at every corner produced its numbers} -body { set rc } -result 0
 }
-foreach f [lsort [glob -nocomplain [root tests test_*.tcl]]] {
+# order: alphabetical, except that tests which read another test's products run after it (test_ip checks its
+# symbols against the LVS netlists that test_layout / test_frontend_layout produce)
+proc test_order {files} {
+    set late {}; set early {}
+    foreach f [lsort $files] { if {[file tail $f] in {test_ip.tcl test_zz_spec.tcl}} { lappend late $f } else { lappend early $f } }
+    concat $early $late
+}
+foreach f [test_order [glob -nocomplain [root tests test_*.tcl]]] {
     if {![string match $only [file tail $f]]} continue
     puts "== [file tail $f]"
     source $f

@@ -105,7 +105,11 @@ test ip-symbol-vs-lvs {symbol pins = LVS netlist pins (reference and extracted) 
         lassign $c ip sub netlist
         set ref [build_dir layout $sub lvs $sub.ref.cdl]
         set ext [build_dir layout $sub lvs ${sub}_extracted.cir]
-        if {![file exists $ref]} { puts "  ($ip: no LVS run yet, $ref absent: symbol-vs-LVS not checked)"; continue }
+        if {![file exists $ref]} {
+            # a cell with a layout source must have been through LVS by now (run.tcl orders the layout tests first)
+            if {[file exists [root cells $sub $sub.mag.tcl]]} { lappend bad "$ip: no LVS run ($ref absent): run make lvs first" }
+            continue
+        }
         set pins [lsort [ippins::subckt_pins $netlist $sub]]
         if {[lvs_pin_names $ref $sub] ne $pins} { lappend bad "$ip: [file tail $ref] pins [lvs_pin_names $ref $sub] vs symbol $pins" }
         # the extracted netlist also carries internal net labels (extraction probes) as pins: every symbol pin

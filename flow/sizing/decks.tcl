@@ -23,6 +23,17 @@ proc sz::npn_group {tag c b e nx npar} {
     return $s
 }
 
+# control lines shared by the device decks (after "sp" and "let f = real(frequency)"): Mason's unilateral gain U
+# from the Y-parameters, fmax = f*sqrt(U) averaged over 40..90 GHz (grid indices 6..16, where U falls at
+# 20 dB/dec), and the maximum stable gain MSG = |Y21/Y12| at 75 GHz
+proc sz::gain_lines {} {
+    variable i75
+    set s " let uden = 4*(real(Y_1_1)*real(Y_2_2) - real(Y_1_2)*real(Y_2_1))\n"
+    append s " let u = abs(Y_2_1 - Y_1_2)^2 / uden\n let fmx = f*sqrt(abs(u))\n let fmax = mean(fmx\[6,16\])\n"
+    append s " let msg = db(Y_2_1\[$i75\]/Y_1_2\[$i75\])\n"
+    return $s
+}
+
 # ---- 1. HBT small-signal + noise vs collector current ------------------------------------------
 # Bias tee: Ic forced by a current source through 1 H; an E-source loop moves VBE until V(c) = vceq
 # (loop gain 100 -> VCE error < 1 mV); 1 F DC blocks to the ports. Ports load DC, hence the tees.
@@ -46,9 +57,7 @@ proc sz::hbt_deck {vce nx npar ic_list_a} {
     append s " sp $sp_grid 1\n"
     append s " let f = real(frequency)\n"
     append s " let fth = f*abs(Y_2_1/Y_1_1)\n let ft = mean(fth)\n"
-    append s " let uden = 4*(real(Y_1_1)*real(Y_2_2) - real(Y_1_2)*real(Y_2_1))\n"
-    append s " let u = abs(Y_2_1 - Y_1_2)^2 / uden\n let fmx = f*sqrt(abs(u))\n let fmax = mean(fmx\[6,16\])\n"
-    append s " let msg = db(Y_2_1\[$i75\]/Y_1_2\[$i75\])\n"
+    append s [gain_lines]
     append s " let nfmin = real(NFmin\[$i75\])\n let rn = real(Rn\[$i75\])\n"
     append s " let gre = real(SOpt\[$i75\])\n let gim = imag(SOpt\[$i75\])\n"
     append s " let nf50 = real(NF\[$i75\])\n"
@@ -73,9 +82,8 @@ proc sz::cascode_deck {vce nx ic_list_a} {
     append s ".control\nforeach icv [join $ic_list_a { }]\n alterparam icq=\$icv\n reset\n op\n"
     append s " let vmid = v(mid)\n let vc = v(c)\n echo \"ROW ic=\$icv vmid=\$&vmid vc=\$&vc\"\n"
     append s " sp $sp_grid\n let f = real(frequency)\n"
-    append s " let uden = 4*(real(Y_1_1)*real(Y_2_2) - real(Y_1_2)*real(Y_2_1))\n"
-    append s " let u = abs(Y_2_1 - Y_1_2)^2 / uden\n let fmx = f*sqrt(abs(u))\n let fmax = mean(fmx\[6,16\])\n"
-    append s " let u75 = 10*log10(abs(u\[$i75\]))\n let msg = db(Y_2_1\[$i75\]/Y_1_2\[$i75\])\n"
+    append s [gain_lines]
+    append s " let u75 = 10*log10(abs(u\[$i75\]))\n"
     append s " echo \"ROW2 ic=\$icv fmax=\$&fmax u75=\$&u75 msg=\$&msg\"\nend\n.endc\n.end\n"
     return $s
 }

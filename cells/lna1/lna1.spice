@@ -10,13 +10,14 @@
 *   (1.95 vs 1.86 dB, cells/lna1/walk.tcl) but the available gain is 2 dB higher. Nx=8 (the sizing provisional
 *   pick, Zopt ~ 50 ohm) was tried first: its larger output capacitance detunes the balun and the front-end lost
 *   3 dB gain and 0.3 dB NF against Nx=4 with the same current (reports/lna.md).
-* Emitter line ms70 l=le: degeneration for stability (K of stage 1 alone 0.9 at 55 um; 30 um made the front-end
-*   K < 1 near 52 GHz at the fast corner) and to pull Gamma_opt and the gain circles together.
+* Emitter line ms70 l=le: degeneration for stability and to pull Gamma_opt and the gain circles together. 35 um
+*   (55 um before the slow-gain fix): stage-1 GA at D 9.5 -> 10.1 dB, NF at D 2.44 -> 2.48 dB; front-end K at
+*   fast 1.5 (30 um drops it to 1.06, reports/lna.md).
 * Input match = the walk of reports/lna.md (cells/lna1/walk.tcl computes it; do not hand-tune): pad (A) ->
 *   switch (B) -> series Cdc (C) -> shunt bias stub to an RF ground (D). cdc_w/cdc_l and lb below are the
 *   walk's output; tests/test_lna.tcl holds them equal to it.
-.subckt lna1 in c1 pcold vb1 vdd vss le=55u lb=240u cdc_w=5.3u cdc_l=5.3u nx1=4
-* DC block, sized as a matching element (point B -> C): cap_cmim 1.5 fF/um2 (5.3 x 5.3 um = 42 fF)
+.subckt lna1 in c1 pcold vb1 vdd vss le=35u lb=236u cdc_w=5.2u cdc_l=5.2u nx1=4
+* DC block, sized as a matching element (point B -> C): cap_cmim 1.5 fF/um2 (5.2 x 5.2 um = 41 fF)
 XCdc in b1 cap_cmim w=cdc_w l=cdc_l
 * bias network (point C -> D): shunt ms70 stub from the base to an RF-grounded feed node bb
 Xlb b1 bb vss ms70 l=lb

@@ -98,7 +98,7 @@ proc walk::sim_device {corner} {
 * stage 1 as a 2-port: Q1 (Nx from lna1.spice) + emitter line, bias from the real bias cell through bench chokes
 Xb vcc vdd 0 vptat vb1 vb2 vcasc bias
 Xs vdd 0 vptat sensor
-Vcc vcc 0 dc 2.2
+Vcc vcc 0 dc 2.3
 Vdd vdd 0 dc 1.2
 * base feed as in lna1 (520 ohm rppd) behind a bench choke
 XRbb vb1 bf 0 rppd w=1u l=2u
@@ -121,7 +121,7 @@ sp lin 1 75e9 75e9 1
 # Gamma looking back into pad (A) and pad+switch (B), 50 ohm at the antenna; with solved elements, C and D
 proc walk::sim_points {corner cdc_w lb} {
     set body "[includes]
-Vcc vcc 0 dc 2.2
+Vcc vcc 0 dc 2.3
 Vv1 v1 0 dc 1
 Vv2 v2 0 dc 0
 * A: pad alone

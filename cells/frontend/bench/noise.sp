@@ -33,7 +33,7 @@ Rsrc2 lin sx2 50
 Vsrc2 sx2 0 dc 0 ac 1
 Rlp2 loutp 0 50
 Rln2 loutn 0 50
-Vcc vcc 0 dc 2.2
+Vcc vcc 0 dc 2.3
 Vdd vdd 0 dc 1.2
 Vv1 v1 0 dc 1
 Vv2 v2 0 dc 0

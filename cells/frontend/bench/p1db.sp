@@ -18,7 +18,7 @@
 .include @CELL:frontend@
 .param vamp=1m
 Xfe ant rf1 outp outn vcc vdd 0 v1 v2 frontend
-Vcc vcc 0 dc 2.2
+Vcc vcc 0 dc 2.3
 Vdd vdd 0 dc 1.2
 Vv1 v1 0 dc 1
 Vv2 v2 0 dc 0

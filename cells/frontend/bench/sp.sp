@@ -17,7 +17,7 @@
 .include @CELL:frontend@
 Xfe ant rf1 outp outn vcc vdd 0 v1 v2 frontend
 * supplies and switch control (receive state: v1 = 1 V blocks rf1, v2 = 0 V passes rf2)
-Vcc vcc 0 dc 2.2
+Vcc vcc 0 dc 2.3
 Vdd vdd 0 dc 1.2
 Vv1 v1 0 dc 1
 Vv2 v2 0 dc 0

@@ -21,7 +21,7 @@ Xs2 s1 s2 outp outn vcasc vcc 0 lna2
 Xbias vcc vdd 0 vptat vb1 vb2 vcasc bias
 Vptat vptat 0 dc 0.547
 * supplies and switch control (receive state: v1 = 1 V blocks rf1, v2 = 0 V passes rf2)
-Vcc vcc 0 dc 2.2
+Vcc vcc 0 dc 2.3
 Vdd vdd 0 dc 1.2
 Vv1 v1 0 dc 1
 Vv2 v2 0 dc 0

@@ -14,7 +14,7 @@ schematic view, typ/fast/slow = cornerHBT/RES/CAP/MOSlv typ|bcs|wcs.
 | ant | antenna pad (cells/swt/rfpad.spice), 50 ohm |
 | rf1 | TX throw of the SPDT (to the PA), 50 ohm, isolated in the receive state |
 | outp outn | differential RX output, 100 ohm differential, DC-blocked |
-| vcc | 2.2 V: stage-2 cascode, bias references and cascode divider |
+| vcc | 2.3 V: stage-2 cascode, bias references and cascode divider (2.2 V before the slow-gain fix) |
 | vdd | 1.2 V LV rail: stage-1 collector, PTAT-retarget PMOS mirror, sensor (its nominal rail) |
 | vss | ground |
 | v1 v2 | switch control; receive state v1 = 1 V, v2 = 0 V |
@@ -26,28 +26,29 @@ only ~1.1 V, so feeding it from 1.2 V instead of dropping 2.2 V saves 2.4 mW.
 
 | row | brief | our limit | typ | fast | slow | worst margin | paper (typ) | status |
 |---|---|---|---|---|---|---|---|---|
-| front-end gain, dB | >= 20 | >= 20 | 23.6 | 27.6 | **18.3** | -1.7 | 26 | FAIL (slow) |
-| NF through pad + switch, dB (27 C) | <= 8 | <= 8 | 5.97 | 5.09 | 7.09 | +0.91 | 6.9 | PASS |
-| NF of the LNA alone, dB (27 C) | - | - | 4.06 | 3.39 | 4.95 | - | < 5 | info |
-| OP1dB, dBm (27 C, transient) | >= +2 | >= +2 | 2.86 | 2.71 | 2.50 | +0.50 | +5.5 | PASS |
-| total DC power, mW | <= 50 | <= 50 | 39.7 | 48.1 | 32.3 | +1.9 | 45.5 | PASS |
-| max HBT VCE, V | < 1.5 | < 1.5 | 1.28 | 1.27 | 1.29 | +0.21 | - | PASS |
-| gain drift -40..125 C, dB | <= 2 | <= 2 | 1.74 | 1.48 | 1.73 | +0.26 | - | PASS |
-| Rollett K min, 1-150 GHz | - | >= 1 | 8.4 | 6.0 | 14 | +5.0 | > 1 | PASS |
-| B1 min, 1-150 GHz | - | >= 0 | 4.7e-6 | 3.8e-6 | 5.6e-6 | +3.8e-6 | > 0 | PASS (see note) |
-| 3 dB bandwidth, GHz (27 C) | - | - | 13.5 | 13.7 | 13.5 | - | 12 | info |
-| S11 / Sdd22 at 75 GHz, dB (27 C) | - | - | -10.6 / -15.3 | -8.6 / -6.6 | -12.3 / -13.8 | - | < -10 | info |
+| front-end gain, dB | >= 20 | >= 20 | 25.4 | 29.2 | 20.1 | +0.14 | 26 | PASS |
+| NF through pad + switch, dB (27 C) | <= 8 | <= 8 | 5.93 | 5.07 | 7.02 | +0.98 | 6.9 | PASS |
+| NF of the LNA alone, dB (27 C) | - | - | 4.03 | 3.40 | 4.89 | - | < 5 | info |
+| OP1dB, dBm (27 C, transient) | >= +2 | >= +2 | 3.62 | 3.32 | 2.34 | +0.34 | +5.5 | PASS |
+| total DC power, mW | <= 50 | <= 50 | 41.4 | 48.4 | 34.3 | +1.6 | 45.5 | PASS |
+| max HBT VCE, V | < 1.5 | < 1.5 | 1.35 | 1.34 | 1.36 | +0.14 | - | PASS |
+| gain drift -40..125 C, dB | <= 2 | <= 2 | 1.89 | 1.75 | 1.83 | +0.11 | - | PASS |
+| Rollett K min, 1-150 GHz | - | >= 1 | 3.7 | 1.49 | 8.4 | +0.49 | > 1 | PASS |
+| B1 min, 1-150 GHz | - | >= 0 | 5.0e-6 | 4.1e-6 | 6.0e-6 | +4.1e-6 | > 0 | PASS (see note) |
+| 3 dB bandwidth, GHz (27 C) | - | - | 16.5 | 18.3 | 15.2 | - | 12 | info |
+| S11 / Sdd22 at 75 GHz, dB (27 C) | - | - | -9.6 / -8.9 | -6.4 / -4.2 | -12.1 / -16.5 | - | < -10 | info |
 
-Gain per temperature (frontend/sp, retargeted bias): typ 24.8 / 25.3 / 23.6, fast 28.9 / 29.1 / 27.6,
-slow 19.1 / 20.0 / 18.3 dB at -40 / 27 / 125 C. Gain peak: 75 / 77 / 72 GHz (typ / fast / slow).
+Gain per temperature (frontend/sp, retargeted bias): typ 26.4 / 27.3 / 25.4, fast 29.3 / 31.0 / 29.4,
+slow 20.7 / 22.0 / 20.1 dB at -40 / 27 / 125 C. Gain peak at 125 C: 74 / 78 / 72 GHz (typ / fast / slow).
+The numbers are after the slow-gain fix (section below); the committed design before it had slow 125 C 18.3 dB.
 
 Goal beyond the brief (gain >= 24, NF <= 6.5, OP1dB >= +5 at <= 45 mW at the worst corner): **not met**.
-At typ: gain 23.6 (worst temperature) / NF 5.97 / OP1dB +2.9 / 39.7 mW -- NF met, the others not.
+At typ: gain 25.4 (worst temperature) / NF 5.93 / OP1dB +3.6 / 41.4 mW -- gain and NF met, OP1dB and power not.
 
 Notes:
 - B1 tends to 0+ at 1 GHz, where both ports are DC-blocked and nearly fully reflective (|S11|, |Sdd22| -> 1, so
   B1 = 1 + |S11|^2 - |Sdd22|^2 - |Delta|^2 -> 0). It stays positive at every corner; K is large there.
-- The slow-corner gain is the one failing row. Why: hbt_wcs lowers the device MSG by ~0.8 dB at the same current (per stage), the
+- (Before the fix below.) The slow-corner gain was the one failing row. Why: hbt_wcs lowers the device MSG by ~0.8 dB at the same current (per stage), the
   corner bias (rppd +10 %, VBE, Mt threshold) gives ~25 % less current than typ (21.7 vs 28.4 mW at 27 C), and
   the tuned networks move the peak to 72 GHz. Raising typ current to lift slow is blocked by the power row at
   fast/125 C (48.1 mW now). Bias alone cannot close it: forcing typ-like currents in the slow corner (references
@@ -55,7 +56,67 @@ Notes:
   it needs more RF gain per mW (a third gain stage is outside the brief's topology) or a limit revision at the
   slow corner with that reason. I did not touch the limit.
 
-## Slow-corner gain: fix attempt and log (issue #4/#5 follow-up)
+## Slow-corner gain: closed (third attempt, helper H3)
+
+Result: every front-end row passes at typ/fast/slow and -40/27/125 C (table above, real benches,
+`tclsh flow/run_all.tcl -j 4 -only 'frontend/*'`, `tclsh flow/check.tcl`). The fix is the peaking line from the
+first attempt plus the beta sink from the second, made possible by two things neither attempt had:
+1. **The fast-corner OP1dB was a collector-swing limit, not a gain limit.** Transient at fast 27 C (lcas 60
+   point): Q3 VCE swings 0.52..1.99 V at -29 dBm in and clips at ~0.45 V; the output saturates hard (Psat
+   ~2.2 dBm), so OP1dB = Psat - ~0.15 dB whatever the gain. (The p1db grid interpolates across that hard knee:
+   1.71 dBm on the bench grid, 2.06 dBm on a 0.5 dB grid. The bench was not changed.) Psat is set by the
+   headroom and the load line R_par = 50 (1 + (X_cout/50)^2) at the collector -- and cout is a cmim, which is
+   10 % smaller at cap_bcs: R_par is ~20 % higher at the fast corner, so its Psat is ~0.8 dB lower than typ.
+   Three cheap levers raise Psat everywhere: the collector feed Rvf 5.2 -> 2.6 ohm (it dropped 75 mV of
+   headroom; OP1dB +0.3..0.6 dB, no cost), cout 3.0 -> 3.1 um with lload 290 -> 280 um (OP1dB +1 dB, slow gain
+   -0.15 dB), and vcc 2.2 -> 2.3 V (+0.1 V on Q3).
+2. **vcc 2.3 V fits in the power row once the fixed reference parts are longer** (Rf1/Rf2 44/46 um) and the
+   retarget to stage 2 is trimmed (Mp2 62 um): the hot current is what costs power at fast 125 C, and at slow
+   125 C the gain is worth only ~0.05 dB/mW, so trimming the hot current costs little slow gain.
+   Note: gen_op.tcl computed p_vcc with a hard-coded 2.2 V; it now uses one supply variable for the source and
+   the power sum (a 2.3 V run with the old script under-reported fast 125 C power by 1.9 mW).
+
+Changes against main (all value changes except the two added element groups, marked NEW):
+| cell | what | before -> after |
+|---|---|---|
+| lna1 | emitter line le; walk output lb, Cdc (walk re-run, test holds it) | 55 -> 35 um; 240 -> 236 um, 5.3 -> 5.2 um |
+| lna2 | NEW cascode-node peaking line lcas (ms70, Q2 collector -> Q3 emitter, per side) | - -> 70 um |
+| lna2 | load line lload, output cmim cout | 300 -> 280 um, 3.0 -> 3.1 um |
+| lna2 | collector feed Rvf | rppd 50/1 um (5.2 ohm) -> 100/1 um (2.6 ohm) |
+| bias | NEW beta sink: Mp3 (PMOS 0.15/12 um off the pd mirror) -> QS (npn13G2 Nx=1) on vb2, Rqs 2 sq emitter | - |
+| bias | Rf1, Rf2, Mp2, cascode divider Rd1 | 40/40 -> 44/46 um, 56 -> 62 um, 23.5 -> 26 um |
+| benches, gen_op, walk | vcc | 2.2 -> 2.3 V |
+
+Log (real benches, or the same benches in a scratch copy of the tree = "harness"; slow = gain at slow -40/27/125 C; P = fast 125 C power; OP1 typ/fast/slow):
+| # | change | slow -40/27/125 C | K min | P, mW | OP1, dBm | drift t/f/s | note |
+|---|---|---|---|---|---|---|---|
+| 0 | committed | 19.07/20.01/18.28 | 6.0 | 48.1 | 2.86/2.71/2.50 | 1.74/1.48/1.73 | |
+| 1 | lna_slowgain best (lcas 60, sink, Rf 44/44, Mp2 72, Rd1 26, le 35, lload 290, cout 2.9) | 20.37/21.96/20.08 | 1.71 | 48.9 | 2.46/1.71/2.03 | 1.87/1.91/1.88 | runner FAIL: singular matrix at QS (fast 27 C) |
+| 2 | 1 + Rvf 2.6 ohm | 20.37/21.97/20.10 | 1.71 | 48.9 | 3.04/1.99/2.19 | 1.87/1.91/1.86 | free headroom |
+| 3 | 1 + cout 3.1, lload 280 | 20.13/21.75/19.94 | 1.80 | 48.9 | 3.43/2.81/2.49 | 1.86/1.87/1.81 | load line |
+| 4 | 2 + 3 | 20.13/21.75/19.95 | 1.81 | 48.9 | 3.63/3.59/2.58 | 1.86/1.85/1.80 | OP1 headroom for more peaking; Rqs added to the sink from here on |
+| 5 | 4 + lcas 70 (vcc 2.2) | 20.38/21.95/20.09 | 1.33 | 49.0 | 3.63/2.87/2.42 | 1.96/1.77/1.87 | |
+| 6 | 4 + lcas 65, vcc 2.3, Rf 48/48, Mp2 72 | 20.28/21.95/20.20 | 1.53 | 49.5 (vcc summed at 2.2 V; ~51.4 real) | 3.75/3.33/2.61 | 1.86/1.84/1.75 | fast drift 1.84 > half of fixed 3.65 (tests/test_lna.tcl) |
+| 7 | 6, Rf 44/46, Mp2 68 | 20.65/22.01/20.19 | 1.60 | 50.7 | 3.75/3.42/2.64 | 1.89/1.69/1.82 | power FAIL with the corrected gen_op |
+| 8 | **7, Mp2 62, lcas 70** (this release) | 20.73/21.97/20.14 | 1.49 | 48.4 | 3.62/3.32/2.34 | 1.89/1.75/1.83 | all rows pass |
+| 9 | 8 with Mp2 64, Rd1 24, XRcx 20/2 um (harness) | 20.80/22.07/20.25 | 1.42 | 49.5 | 3.60/2.89/2.41 | 1.90/1.71/1.82 | more gain margin, less power margin |
+| 10 | 8 at lcas 65 + stage-1 le 30 (harness) | 20.71/21.97/20.17 | 1.06 | 48.4 | | | K too close to 1 |
+| 11 | 7 + stronger sink Mp3 l 11 um / 8 um (harness) | 20.62/22.00/20.19 (11 um) | 1.73 | 50.4 (11 um) | | fast 1.96 / 3.6 | the sink is strong cold, weak hot: starves fast -40 C, cuts hot power only 0.3 mW |
+| 12 | 7 + divider Rd1/Rd2 2x (harness) | 20.64/21.97/20.00 | 1.60 | 50.1 | | 1.98/1.70/1.98 | -0.6 mW only, gain and drift worse |
+| 13 | 7, vcc 2.25 (harness) | 20.40/21.89/20.08 | 1.61 | 49.2 | 3.66/3.34/2.50 | 1.88/1.79/1.81 | passes with 0.08 dB gain margin; trimming Mp2 at 2.3 V (row 8) is better |
+
+Numerics: ngspice reported "singular matrix" (then recovered by gmin stepping, which the runner rejects) in about
+1 of 10 nearby variants -- at QS's internal collector (fixed by Rqs), and otherwise at the internal node of the
+26 ohm cascode-base rppd XRcx (w=10 l=1 um), once at Rvf/Q3 or Q2 internal nodes, mostly at slow -40 C or in
+sp_fixed. The release point and its +-1 um lcas / +-1 um Mp2 neighbours run clean on all 15 jobs; a
+20/2 um XRcx did not remove it. The layout (pex) view will move these values: re-check there.
+
+Switch (H1's cell, measured here only, not in this release): 5 x Nx=10 per throw instead of 6, release LNA:
+slow 125 C gain +0.42 dB (20.56) with the stubs at 220 um; retuning the stubs does not help (205 / 240 / 260 um:
+20.61 / 20.44 / 20.28 dB, K at fast 2.0 / 1.2 / 0.9); typ drift rises to 1.97-1.99 dB, so a bias re-trim would
+go with it. Switch isolation at 5 devices is H1's to check (the swt comment says 5 falls below 26 dB at typ 125 C).
+
+## Slow-corner gain: fix attempt and log (issue #4/#5 follow-up, first attempt)
 
 Result: **not closed**. The committed design is unchanged (gain row still FAILs at slow, -1.72 dB); the best
 variant found closes most of the gap (-0.44 dB) but then the fast-corner drift fails by 0.02 dB, so it is kept
@@ -148,10 +209,11 @@ swept 40..120 um and width 4..10 um with the whole front-end: 64 / 8 best.
 
 ## Stage 2 and output
 
-Differential cascode, Nx=6 per device (Nx 4/6/8 tried at equal power: 6 best), 5.0 mA per side (typ 27 C).
-Output per side: shunt ms70 300 um to an RF-grounded vcc feed + series 3 x 3 um cmim into 50 ohm. VCE: Q2 ~0.9 V,
-Q3 ~1.25 V (vcc 2.2 V instead of 2.1 V: +0.6 dB OP1dB from the extra swing). RC networks on every DC path: base
-feed 520 ohm (stage 1), centre tap 130 ohm, cascode base 26 ohm, collector feeds 26 / 5 ohm, each with 1.35 pF.
+Differential cascode, Nx=6 per device (Nx 4/6/8 tried at equal power: 6 best), 4.8 mA per side (typ 27 C), with
+a 70 um ms70 peaking line between each Q2 collector and Q3 emitter. Output per side: shunt ms70 280 um to an
+RF-grounded vcc feed + series 3.1 x 3.1 um cmim into 50 ohm. VCE: Q2 ~0.92-0.99 V, Q3 ~1.25-1.36 V (vcc 2.3 V).
+RC networks on every DC path: base feed 520 ohm (stage 1), centre tap 130 ohm, cascode base 26 ohm, collector
+feeds 26 / 2.6 ohm, each with 1.35 pF.
 
 OP1dB is voltage-limited at the cascode collectors: the high-Q output match gives the gain but a collector
 load well above the ~160 ohm that would balance current and voltage swing at 5 mA. Emitter degeneration of the
@@ -163,16 +225,18 @@ cascode (20-40 um of ms70) cost 2-7 dB of gain for < 1 dB of OP1dB; a de-Q resis
 `.subckt bias vcc vdd vss vptat vb1 vb2 vcasc`: npn mirror references (Nx=1 diodes, 1:4 to stage 1, 1:12 to
 stage 2) fed by a fixed rppd from vcc plus a PTAT retarget: NMOS Mt (gate = the sensor's vptat, 260 ohm source
 degeneration) into a PMOS mirror on vdd that adds current to both references. vptat only sees a MOS gate (the
-sensor's 104 kohm output is not loaded). Stage currents typ: 1.3 / 2.2 / 3.2 mA (stage 1) and 2.8 / 5.0 / 7.0 mA
-per side (stage 2) at -40 / 27 / 125 C: 2.5x over the range, steeper than PTAT (1.7x), because fT and beta fall
-with temperature too. The hot end is capped by the power row at fast/125 C.
+sensor's 104 kohm output is not loaded). Stage currents typ: 1.3 / 2.2 / 3.2 mA (stage 1) and 2.4 / 4.8 / 7.0 mA
+per side (stage 2) at -40 / 27 / 125 C: 2.5-2.9x over the range, steeper than PTAT (1.7x), because fT and beta fall
+with temperature too. The hot end is capped by the power row at fast/125 C. A beta sink (QS, fed by a sub-uA
+copy of the retarget current) takes beta x I0 from the stage-2 reference: 134 / 91 uA at fast -40 / 125 C,
+10 / 22 uA at slow, so it trims the over-gained fast corner and leaves the slow one alone.
 
 | gain_db, dB | -40 C | 27 C | 125 C | spread |
 |---|---|---|---|---|
-| typ, retargeted (frontend/sp) | 24.8 | 25.3 | 23.6 | **1.74** |
-| typ, fixed vptat (frontend/sp_fixed) | 27.3 | 25.3 | 22.5 | 4.8 |
-| fast, retargeted / fixed | 28.9 / 30.7 | 29.1 / 29.1 | 27.6 / 26.8 | 1.48 / 3.9 |
-| slow, retargeted / fixed | 19.1 / 22.4 | 20.0 / 20.0 | 18.3 / 16.7 | 1.73 / 5.7 |
+| typ, retargeted (frontend/sp) | 26.4 | 27.3 | 25.4 | **1.89** |
+| typ, fixed vptat (frontend/sp_fixed) | 29.1 | 27.2 | 24.2 | 4.9 |
+| fast, retargeted / fixed | 29.3 / 32.1 | 31.0 / 31.0 | 29.4 / 28.5 | 1.75 / 3.6 |
+| slow, retargeted / fixed | 20.7 / 24.4 | 22.0 / 22.0 | 20.1 / 18.5 | 1.83 / 5.9 |
 
 ## Benches (cells/frontend/bench)
 

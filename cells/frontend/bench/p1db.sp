@@ -2,7 +2,7 @@
 * A 75 GHz sine from a 50 ohm source at the antenna; outputs into 2 x 50 ohm (100 ohm differential). Each power
 * point: 20 periods at 0.15 ps step, the fundamental of v(outp,outn) by a Fourier sum over the last 10 periods
 * (uniform grid after linearize). Gain at -40 dBm available input power is the small-signal reference; the
-* 1 dB point is interpolated between the two points that bracket a 1 dB drop. op1db_dbm = output power there.
+* 1 dB point is bracketed on the grid, the bracket bisected three times, then interpolated. op1db_dbm = output power there.
 * Input grid 3-4 dB apart from -33 dBm: the first grid (-40 then -26) jumped past the knee when the gain is
 * above ~28 dB (fast corner) and interpolated a 1 dB point far too low (reports/lna.md, gain-fix log).
 * corners: typ fast slow
@@ -31,13 +31,18 @@ Rln outn 0 50
 .option method=gear
 .control
 let f0 = 75e9
-let tp = 1/f0
 let g0 = 0
 let found = 0
 let op1 = -99
-let pprev = 0
-let gprev = 0
-let opprev = 0
+let plo = 0
+let glo = 0
+let olo = 0
+let phi = 0
+let ghi = 0
+let ohi = 0
+let pin = 0
+let gain = 0
+let pout = 0
 foreach pin -40 -33 -29 -26 -23 -20 -17 -14 -11 -8 -5
   if found = 0
     let va = sqrt(8*50*1e-3*10^($pin/10))
@@ -49,22 +54,60 @@ foreach pin -40 -33 -29 -26 -23 -20 -17 -14 -11 -8 -5
     let ac = mean(vd*cos(2*pi*f0*time))
     let as = mean(vd*sin(2*pi*f0*time))
     let amp = 2*sqrt(ac^2 + as^2)
-    let pout = 10*log10(amp^2/(2*100)/1e-3)
-    let gain = pout - $pin
+    let const.pout = 10*log10(amp^2/(2*100)/1e-3)
+    let const.gain = const.pout - $pin
+    setplot const
     echo "point pin=$pin pout=$&pout gain=$&gain"
     if $pin = -40
       let g0 = gain
     else
       if gain < g0 - 1
-        let fr = (gprev - (g0 - 1))/(gprev - gain)
-        let op1 = opprev + fr*(pout - opprev)
+        let phi = $pin
+        let ghi = gain
+        let ohi = pout
         let found = 1
       end
     end
-    let gprev = gain
-    let opprev = pout
-    setplot const
+    if found = 0
+      let plo = $pin
+      let glo = gain
+      let olo = pout
+    end
   end
+end
+* refine: three bisections of the bracketing input-power step (3-4 dB -> 0.4-0.5 dB) before interpolating,
+* because the gain falls steeply past Q3's saturation knee and a linear interpolation over a 3 dB step reads
+* the 1 dB point low (H3 gain-fix log: 1.71 dBm on the 3 dB grid vs 2.06 dBm on a 0.5 dB grid)
+let nb = 0
+while found = 1 & nb < 3
+  let pm = (plo + phi)/2
+  let va = sqrt(8*50*1e-3*10^(pm/10))
+  alterparam vamp = $&va
+  reset
+  tran 0.15p 266.667p 133.333p
+  let vd = v(outp) - v(outn)
+  linearize vd
+  let ac = mean(vd*cos(2*pi*f0*time))
+  let as = mean(vd*sin(2*pi*f0*time))
+  let amp = 2*sqrt(ac^2 + as^2)
+  let const.pout = 10*log10(amp^2/(2*100)/1e-3)
+  let const.gain = const.pout - const.pm
+  setplot const
+  echo "point pin=$&pm pout=$&pout gain=$&gain (bisection)"
+  if gain < g0 - 1
+    let phi = pm
+    let ghi = gain
+    let ohi = pout
+  else
+    let plo = pm
+    let glo = gain
+    let olo = pout
+  end
+  let nb = nb + 1
+end
+if found = 1
+  let fr = (glo - (g0 - 1))/(glo - ghi)
+  let op1 = olo + fr*(ohi - olo)
 end
 echo "RESULT gain_ss_db $&g0"
 echo "RESULT op1db_dbm $&op1"

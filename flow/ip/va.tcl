@@ -174,7 +174,7 @@ proc ipva::ctrl_va_check {} {
     set lines {}
     set n 0
     foreach {v1 v2} {0 0 1 0 0 1 1 1} {
-        foreach {vcc vdd} {2.1 1.2 0 1.2 2.1 0 0 0} {
+        foreach {vcc vdd} {2.3 1.2 0 1.2 2.3 0 0 0} {   ;# V: the vcc rail (frontend benches) and vdd on/off
             lappend lines "Vv1_$n a1_$n 0 [expr {$v1 * $vctrl_hi_v}]" "Vv2_$n a2_$n 0 [expr {$v2 * $vctrl_hi_v}]" \
                 "Vcc_$n cc_$n 0 $vcc" "Vdd_$n dd_$n 0 $vdd" \
                 "N$n a1_$n a2_$n cc_$n dd_$n 0 p1_$n p2_$n en_$n ctrlva" \

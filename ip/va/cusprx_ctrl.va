@@ -23,7 +23,7 @@ module cusprx_ctrl(v1, v2, vcc, vdd, vss, pass1, pass2, lna_on);
     electrical v1, v2, vcc, vdd, vss, pass1, pass2, lna_on;
 
     parameter real vth_ctrl = 0.5  from (0:inf);    // V, half of the 1 V control level
-    parameter real vcc_on   = 1.05 from (0:inf);    // V, half of the 2.1 V vcc rail (bias.spice)
+    parameter real vcc_on   = 1.15 from (0:inf);    // V, half of the 2.3 V vcc rail (bias.spice, frontend benches)
     parameter real vdd_on   = 0.6  from (0:inf);    // V, half of the 1.2 V vdd rail
     parameter real vw       = 0.01 from (0:inf);    // V, width of the decode steps
     parameter real voh      = 1.0  from (0:inf);    // V, output logic high

@@ -73,7 +73,7 @@ The whole table per corner is printed by `make test` (and `tclsh flow/check.tcl`
   points A–D in `reports/img/lna_smith.png`) → bal1 (own stacked TopMetal2/TopMetal1 centre-tapped balun, k 0.64,
   Q about 20) → lna2 (differential cascode) → 100 Ω differential output. The bias (`cells/bias`) uses npn mirrors
   retargeted by the sensor's PTAT voltage through a MOS transconductor (gain drift about 1.7 dB over −40..125 °C,
-  about 4.8 dB with a fixed bias). Supplies vcc 2.2 V, vdd 1.2 V; switch control v1 = 1 V, v2 = 0 V for receive.
+  about 4.8 dB with a fixed bias). Supplies vcc 2.3 V, vdd 1.2 V; switch control v1 = 1 V, v2 = 0 V for receive.
   **Open:** gain ≥ 20 dB fails at the slow corner (18.3 dB at 125 °C); two attempts are logged in
   `reports/lna.md` and `reports/patches/`.
 - **Sensor** (`cells/sensor`): npn13G2 1:8, rppd R2/R1 = 10, LV PMOS mirror, current-sensing start-up, MIM output

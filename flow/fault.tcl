@@ -42,7 +42,8 @@ proc main {name} {
     set caught 1
     foreach c $::checks {
         lassign $c cmd expect
-        set rc [catch {exec sh -c "cd '$dst' && env -u CUSPRX_BUILD $cmd" 2>@1} out]
+        # unset CUSPRX_BUILD for the whole command line (every command of a && chain runs in the fault copy's build)
+        set rc [catch {exec sh -c "cd '$dst' && unset CUSPRX_BUILD; $cmd" 2>@1} out]
         set hit [regexp -line -- $expect $out]
         puts "check: $cmd -> exit [expr {$rc ? "non-zero" : 0}], expected '$expect' [expr {$hit ? "seen" : "NOT seen"}]"
         if {!$rc || !$hit} {

@@ -21,6 +21,62 @@ test fel-area-bench "area bench measures the top cell from the GDS and writes th
     list $rc [dict get $r _status] [is_number [dict get $r area_mm2]]
 } -result {0 OK 1}
 
+# the top's LVS here as well (8 s; test_layout.tcl also runs it with DRC full deck and the geometry check):
+# the floor plan re-flows with every block change, so its connectivity is checked where it is drawn
+test fel-top-lvs "frontend top: LVS against the hierarchical reference (pins, devices, sizes)" -body {
+    lassign [tclsh_run [root flow layout lvs.tcl] frontend] rc out
+    list $rc [string match "LVS MATCH frontend:*" [lindex [split [string trim $out] \n] end]]
+} -result {0 1}
+
+# ---- the floor plan (frontend.mag.tcl logs every placed block box to frontend.wires) ----
+proc fel_wires {{build ""}} {
+    set f [expr {$build eq "" ? [build_dir layout frontend frontend.wires] : [file join $build layout frontend frontend.wires]}]
+    return [split [read_file $f] \n]
+}
+test fel-floorplan "floor plan: RF chain west to east (swt, lna1, balun, lna2), no two block boxes overlap" -body {
+    set boxes [dict create]
+    foreach l [fel_wires] { if {[lindex $l 0] eq "block"} { dict set boxes [lindex $l 1] [lrange $l 2 5] } }
+    set overlaps 0
+    dict for {a ba} $boxes {
+        dict for {b bb} $boxes {
+            if {$a >= $b} continue
+            lassign $ba ax1 ay1 ax2 ay2; lassign $bb bx1 by1 bx2 by2
+            # abutting boxes touch (the switch's rf2 pad meets lna1's input): overlap means > 0.01 um both ways
+            if {min($ax2,$bx2) - max($ax1,$bx1) > 0.01 && min($ay2,$by2) - max($ay1,$by1) > 0.01} { incr overlaps }
+        }
+    }
+    set xs [lmap c {swt lna1 balun lna2} {lindex [dict get $boxes $c] 0}]
+    list [lsort [dict keys $boxes]] $overlaps [expr {$xs eq [lsort -real $xs]}]
+} -result {{balun bias lna1 lna2 sensor swt} 0 1}
+
+# ---- the post-layout view of the top (flow/layout/pex_top.tcl; the blocks' own R+C come from pex.tcl) ----
+test fel-pex-top "post-layout view of the top: schematic pins, every block, wiring R+C from the drawn top" -body {
+    lassign [tclsh_run [root flow layout pex_top.tcl] frontend] rc out
+    set t [read_file [build_dir pex frontend frontend.pex.spice]]
+    set blocks [lmap b {sw s1 bal s2 bias sen pad Cct Rct} {regexp -line "^X$b " $t}]
+    list $rc [regexp -line {^\.subckt frontend ant rf1 outp outn vcc vdd vss v1 v2$} $t] $blocks \
+        [expr {[regexp -all -line {^Rw} $t] > 50}] [expr {[regexp -all -line {^Cw} $t] > 50}]
+} -result {0 1 {1 1 1 1 1 1 1 1 1} 1 1}
+test fel-pex-top-open "post-layout view: a top-level wire missing from the log is a FAIL, never an open net" -body {
+    set tmp [file join [build_dir] scratch fel_pexopen]
+    file delete -force $tmp
+    file mkdir [file join $tmp layout frontend]
+    set keep [lsearch -all -inline -not -glob [fel_wires] {wire sct metal4 *}]
+    write_file [file join $tmp layout frontend frontend.wires] [join $keep \n]
+    set saved [array get ::env CUSPRX_BUILD]
+    set ::env(CUSPRX_BUILD) $tmp
+    lassign [tclsh_run [root flow layout pex_top.tcl] frontend] rc out
+    unset ::env(CUSPRX_BUILD)
+    array set ::env $saved
+    set made [file exists [file join $tmp pex frontend frontend.pex.spice]]
+    file delete -force $tmp
+    list $rc [string match "*PEX FAIL frontend:*sct*" $out] $made
+} -result {1 1 0}
+# op stays schematic-only: it probes block-internal nodes (xfe.xs2.cn ...) whose names the kpex netlists do not keep
+test fel-bench-views "frontend benches sp, noise, p1db run in both views (sch, pex); op in sch only" -body {
+    lmap b {sp noise p1db op} { regexp -line {^\* views: sch pex$} [read_file [root cells frontend bench $b.sp]] }
+} -result {1 1 1 0}
+
 test fel-top-ref-hier "top LVS reference: blocks as subcircuits, pad and balun reduced to DC joins" -body {
     set t [net::lvs_reference [root cells frontend frontend.spice] frontend]
     list [regexp {\n\.subckt lna1 } $t] [regexp {\nXs1 ant,rf1,vss c1 c1 } $t] [regexp {\* pad \(rfpad\): no devices} $t] [regexp {\nXbal} $t]

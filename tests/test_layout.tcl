@@ -45,3 +45,37 @@ foreach c $cases {
         } -match glob -result "0 {PEX OK $cell:*}"
     }
 }
+
+# ---- LNA RF floor plans (issue #7, cells/lna1, cells/lna2): block size and where the RF pins sit --------------
+# The pins and box come from the drawn GDS (flow/layout/labels.py); the layouts were drawn by layout-lna*-gds above.
+proc lna_labels {cell} {
+    set gds [build_dir layout $cell $cell.gds]
+    set res [build_dir layout $cell $cell.test_labels]
+    exec klayout -b -r [root flow layout labels.py] -rd gds=$gds -rd cell=$cell -rd result=$res 2>@1
+    set d [dict create]
+    foreach l [split [read_file $res] \n] {
+        if {[lindex $l 0] eq "bbox"} { dict set d bbox [lrange $l 1 4] } elseif {[llength $l] == 5} { dict set d [lindex $l 0] [lrange $l 1 4] }
+    }
+    return $d
+}
+# box limits: the generated blocks' boxes of issue #7 (reports/signoff.md), which the RF floor plans must not exceed
+test layout-lna1-floorplan "lna1 RF floor plan: box <= 286 x 136 um; c1 and pcold on TopMetal2 at the north edge, <= 40 um apart; in on TopMetal2 at the west edge" -body {
+    set d [lna_labels lna1]
+    lassign [dict get $d bbox] x1 y1 x2 y2
+    lassign [dict get $d c1] cl - cx cy
+    lassign [dict get $d pcold] pl - px py
+    lassign [dict get $d in] il - ix iy
+    list [expr {$x2 - $x1 <= 286 && $y2 - $y1 <= 136}] $cl $pl [expr {$y2 - $cy < 2.0 && $y2 - $py < 2.0 && abs($cx - $px) <= 40}] $il [expr {$ix - $x1 < 3.0}]
+} -result {1 134 134 1 134 1}
+
+test layout-lna2-floorplan "lna2 RF floor plan: box <= 365 x 205 um; inp/inn on TopMetal2 at the west edge, mirror images about one row; outp north edge, outn south edge" -body {
+    set d [lna_labels lna2]
+    lassign [dict get $d bbox] x1 y1 x2 y2
+    lassign [dict get $d inp] - - ipx ipy
+    lassign [dict get $d inn] - - inx iny
+    lassign [dict get $d outp] opl - opx opy
+    lassign [dict get $d outn] onl - onx ony
+    set ym [expr {($ipy + $iny) / 2}]
+    list [expr {$x2 - $x1 <= 365 && $y2 - $y1 <= 205}] [expr {$ipx - $x1 < 3.0 && $inx - $x1 < 3.0}] \
+        [expr {abs($opx - $onx) < 0.01 && abs(($opy - $ym) + ($ony - $ym)) < 0.01}] $opl $onl [expr {$y2 - $opy < 2.0 && $ony - $y1 < 2.0}]
+} -result {1 1 1 134 134 1}

@@ -62,13 +62,76 @@ proc swt::pad_rpar_ohm {} {
     set c [expr {[dict get $p C] * 60e-6}]
     return [expr {[ms::q_factor $p 75e9] / (2*3.14159265358979*75e9 * $c)}]
 }
-# hand insertion loss: arm loss + shunt loss of (off bank || stub) at rf2 + the blocked arm's Z0^2/r_on at rfc
-# + the pad's shunt loss. Each shunt R across a matched 50 ohm line costs 20 log10(1 + Z0 / 2R).
-proc swt::il_hand_db {r_on r_par} {
+# tank admittance at the throw at 75 GHz: G = 1 / r_par (off bank + stub, dev bench) and B = w C_off - 1 / (Z0s tan bl)
+# of the shorted stub (lossless in B). B = 0 when the stub resonates the bank at 75 GHz; the stubs are tuned with
+# the layout's extra C (reports/swt.md), so the schematic tank (without it) is detuned and B matters.
+proc swt::tank_y {r_par c_off_ff} {
+    lassign [dict get [line_instances] Xstub2] type len
+    set p [models::line_params $type]
+    set w [expr {2*3.14159265358979*75e9}]
+    set th [expr {$w * $len * 1e-6 * sqrt([dict get $p eps_eff]) / 2.99792458e8}]
+    set b [expr {$w * $c_off_ff * 1e-15 - 1.0 / ([dict get $p z0] * tan($th))}]
+    return [list [expr {1.0 / $r_par}] $b]
+}
+# |1 + Z0 Y / 2| in dB: the loss of a shunt admittance Y = g + jb across a matched Z0 line
+proc swt::shunt_db {g b} {
     variable z0
-    set z_block [expr {$z0 * $z0 / $r_on}]
-    set db [arm_loss_db]
-    foreach r [list $r_par $z_block [pad_rpar_ohm]] { set db [expr {$db + 20*log10(1 + $z0/(2*$r))}] }
+    return [expr {20*log10(hypot(1 + $z0*$g/2, $z0*$b/2))}]
+}
+# hand insertion loss as a closed-form cascade (ABCD, complex numbers as {re im}): pad shunt (G + jwC of pad60) ->
+# blocked arm at rfc (a shorted-by-r_on ms50 line of the arm's length: Zin = Z0 (r_on + j Z0 t) / (Z0 + j r_on t))
+# -> receive arm (ms50, its length, loss from the model) -> tank at rf2 (G + jB) -> Z0 load.
+# IL = -20 log |S21| with S21 = 2 / (A + B/Z0 + C Z0 + D).
+proc swt::c+ {a b} { list [expr {[lindex $a 0]+[lindex $b 0]}] [expr {[lindex $a 1]+[lindex $b 1]}] }
+proc swt::c* {a b} { lassign $a ar ai; lassign $b br bi; list [expr {$ar*$br-$ai*$bi}] [expr {$ar*$bi+$ai*$br}] }
+proc swt::c/ {a b} { lassign $a ar ai; lassign $b br bi; set d [expr {$br*$br+$bi*$bi}]; list [expr {($ar*$br+$ai*$bi)/$d}] [expr {($ai*$br-$ar*$bi)/$d}] }
+proc swt::abcd* {m n} {
+    lassign $m a b c d; lassign $n e f g h
+    list [c+ [c* $a $e] [c* $b $g]] [c+ [c* $a $f] [c* $b $h]] [c+ [c* $c $e] [c* $d $g]] [c+ [c* $c $f] [c* $d $h]]
+}
+proc swt::shunt {y} { list {1 0} {0 0} $y {1 0} }
+proc swt::il_hand_db {r_on r_par c_off_ff} {
+    variable z0
+    set w [expr {2*3.14159265358979*75e9}]
+    set p [models::line_params ms50]
+    set zl [dict get $p z0]
+    set len [lindex [dict get [line_instances] Xarm2] 1]
+    set th [expr {$w * $len * 1e-6 * sqrt([dict get $p eps_eff]) / 2.99792458e8}]
+    set al [expr {[arm_loss_db] / 8.686}]   ;# nepers over the arm
+    # pad: C of 60 um pad60, G = wC / Q
+    set pp [models::line_params pad60]
+    set cp [expr {[dict get $pp C] * 60e-6}]
+    set ypad [list [expr {1.0 / [pad_rpar_ohm]}] [expr {$w * $cp}]]
+    # blocked arm, lossless line shorted by r_on
+    set t [expr {tan($th)}]
+    set zb [c/ [list [expr {$zl*$r_on}] [expr {$zl*$zl*$t}]] [list $zl [expr {$r_on*$t}]]]
+    set yblk [c/ {1 0} $zb]
+    # receive arm: lossy line, gamma l = al + j th
+    set ch [list [expr {cosh($al)*cos($th)}] [expr {sinh($al)*sin($th)}]]
+    set sh [list [expr {sinh($al)*cos($th)}] [expr {cosh($al)*sin($th)}]]
+    set arm [list $ch [c* [list $zl 0] $sh] [c/ $sh [list $zl 0]] $ch]
+    lassign [tank_y $r_par $c_off_ff] g b
+    set m [abcd* [shunt $ypad] [shunt $yblk]]
+    set m [abcd* $m $arm]
+    set m [abcd* $m [shunt [list $g $b]]]
+    lassign $m a bb c d
+    set den [c+ [c+ $a [c/ $bb [list $z0 0]]] [c+ [c* $c [list $z0 0]] $d]]
+    return [expr {20*log10(hypot([lindex $den 0], [lindex $den 1]) / 2.0)}]
+}
+# hand isolation: 20 log(Z0 / r_on) + arm loss, less the mismatch at rfc: the receive arm (about a quarter wave)
+# turns rf2's load (Z0 || tank) into Y_rx = Z_L / Z0^2 at rfc, and the rfc voltage scales by 2 / |1 + Z0 Y_rx|
+proc swt::iso_hand_db {r_on {r_par 1e9} {c_off_ff 0}} {
+    variable z0
+    set db [expr {20*log10($z0 / $r_on) + [arm_loss_db]}]
+    if {$c_off_ff > 0} {
+        lassign [tank_y $r_par $c_off_ff] g b
+        # Z_L = 1 / (1/Z0 + g + jb); Y_rx = Z_L / Z0^2
+        set yr [expr {1.0/$z0 + $g}]
+        set den [expr {$yr*$yr + $b*$b}]
+        set zr [expr {$yr / $den}]; set zi [expr {-$b / $den}]
+        set xr [expr {$z0 * $zr / ($z0*$z0)}]; set xi [expr {$z0 * $zi / ($z0*$z0)}]
+        set db [expr {$db + 20*log10(hypot(1 + $xr, $xi) / 2.0)}]
+    }
     return $db
 }
 
@@ -153,15 +216,14 @@ foreach c $swt::corners {
         set sim [res swt/dev $c f_res_ghz]
         expr {abs($hand - $sim) / $sim <= 0.02 ? "ok" : "hand $hand GHz sim $sim GHz"}
     } -result ok
-    test swt-iso-hand-$c "hand isolation 20log(Z0/r_on) + arm loss within 1.5 dB of sp at $c" -body {
-        set hand [swt::iso_hand_db [res swt/dev $c r_on_ohm]]
+    test swt-iso-hand-$c "hand isolation 20log(Z0/r_on) + arm loss - rfc mismatch within 1.5 dB of sp at $c" -body {
+        set hand [swt::iso_hand_db [res swt/dev $c r_on_ohm] [res swt/dev $c r_par_75_ohm] [res swt/dev $c c_off_ff]]
         set sim [res swt/sp $c iso_db]
         expr {abs($hand - $sim) <= 1.5 ? "ok" : "hand $hand dB sim $sim dB"}
     } -result ok
-    # the rest (about 0.2-0.3 dB, sim above hand) is the reactive residue: arms cut to 480 um to absorb the pad C and
-    # the blocked arm's leftover susceptance, and the stub resonance 1-4 GHz off 75 GHz per corner
-    test swt-il-hand-$c "hand insertion loss (arm + shunt + blocked arm + pad) within 0.4 dB of sp at $c" -body {
-        set hand [swt::il_hand_db [res swt/dev $c r_on_ohm] [res swt/dev $c r_par_75_ohm]]
+    # the rest is what the cascade leaves out: the T-junction, the stub's loss in B, the pad's line length
+    test swt-il-hand-$c "hand insertion loss (cascade: pad, blocked arm, arm, tank G+jB) within 0.4 dB of sp at $c" -body {
+        set hand [swt::il_hand_db [res swt/dev $c r_on_ohm] [res swt/dev $c r_par_75_ohm] [res swt/dev $c c_off_ff]]
         set sim [res swt/sp $c il_db]
         expr {abs($hand - $sim) <= 0.4 ? "ok" : "hand $hand dB sim $sim dB"}
     } -result ok

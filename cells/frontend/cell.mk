@@ -5,8 +5,11 @@
 layout-frontend: layout-swt layout-sensor layout-lna1 layout-lna2 layout-bias layout-balun
 area-frontend: layout-frontend
 	$(TCLSH) cells/frontend/bench/layout.tcl
-# R+C of the hierarchical top is not implemented yet: flow/layout/pex.tcl cuts and re-inserts the lines of a
-# flat cell only (the top's lines sit in its blocks). Fail loudly rather than extract lines as plain RC wires.
-.PHONY: pex-frontend postlayout-frontend
-pex-frontend postlayout-frontend:
-	@echo "PEX FAIL frontend: extraction of the hierarchical top is not implemented (reports/signoff.md)"; exit 1
+# Post-layout view of the hierarchical top (reports/signoff.md, "post-layout route of the top"): each block's own
+# R+C netlist (flow/layout/pex.tcl <block>, its lines re-inserted as models) + the top-level wiring as R+C
+# ladders from the drawn geometry (flow/layout/pex_top.tcl) -> build/pex/frontend/frontend.pex.spice, used by the
+# frontend benches with `-view pex` (postlayout-frontend: flow/layout.mk's pattern rule). In `make signoff` only:
+# the switch's extraction alone takes about 18 min.
+.PHONY: pex-frontend
+pex-frontend: layout-frontend pex-swt pex-sensor pex-lna1 pex-lna2 pex-bias
+	$(TCLSH) flow/layout/pex_top.tcl frontend

@@ -16,8 +16,8 @@
 * Input match = the walk of reports/lna.md (cells/lna1/walk.tcl computes it; do not hand-tune): pad (A) ->
 *   switch (B) -> series Cdc (C) -> shunt bias stub to an RF ground (D). cdc_w/cdc_l and lb below are the
 *   walk's output; tests/test_lna.tcl holds them equal to it.
-.subckt lna1 in c1 pcold vb1 vdd vss le=35u lb=236u cdc_w=5.2u cdc_l=5.2u nx1=4
-* DC block, sized as a matching element (point B -> C): cap_cmim 1.5 fF/um2 (5.2 x 5.2 um = 41 fF)
+.subckt lna1 in c1 pcold vb1 vdd vss le=35u lb=238u cdc_w=5.1u cdc_l=5.1u nx1=4
+* DC block, sized as a matching element (point B -> C): cap_cmim 1.5 fF/um2 (5.1 x 5.1 um = 39 fF)
 XCdc in b1 cap_cmim w=cdc_w l=cdc_l
 * bias network (point C -> D): shunt ms70 stub from the base to an RF-grounded feed node bb
 Xlb b1 bb vss ms70 l=lb

@@ -1,6 +1,247 @@
-# cells/lna2/lna2.mag.tcl -- layout of LNA stage 2, the differential cascode (issue #7), generated at layout
-# time from cells/lna2/lna2.spice by flow/layout/gen.tcl: device row, Metal3 net tracks, the lines (emitter
-# straps Xlep/Xlen, output load lines Xlp/Xln, ms70) as TopMetal2 strips over a slotted Metal1 ground.
-# Sizes and lengths come from the netlist (lload, cout_w/l, le2, nx2): retune there, never here.
+# cells/lna2/lna2.mag.tcl -- RF floor plan of LNA stage 2, the differential cascode (issue #7). Device sizes and
+# line lengths are read from cells/lna2/lna2.spice at layout time (rf::netlist): retune there, never here.
+# Coordinates in um, block origin lower left. Mirror-symmetric about the row y = Ym: the p side drawn as is above
+# it, the n side the same devices mirrored (Magic "v") below it.
+#
+#   west edge (balun side):  inp / inn (TopMetal2) straight onto the Q2 bases, which face each other at Ym
+#   Q2:                      emitter -> Xlep/Xlen (ms70 le2 strap, east) -> wide ground stack on the plane
+#                            collector -> via1 on its strip, Metal2, stack -> Xlcp/Xlcn (ms70 lcas, bent: away
+#                            from Ym, then east) -> the Q3 emitter pad
+#   Q3:                      bases onto one Metal2 bar (vcx), east along Ym under Ccx to Rcx -> vcasc (north)
+#                            collector -> op / on -> Xlp (north row) / Xln (south row), ms70 lload, east to vf
+#   east end:                both line ends on one TopMetal2 bar (vf) with Cvf between the lines, Rvf -> vcc
+#   output edges:            Cop at op -> outp (north edge), Con at on -> outn (south edge), TopMetal2
+#   Metal1:                  one slotted ground plane (vss), holes only under non-vss Metal1 and collector stacks.
 source [file join $::env(LAYOUT_FLOW) gen.tcl]
-gen::block lna2
+set nl [rf::netlist lna2]
+set nx [rf::param $nl Q2p Nx]
+if {[rf::param $nl Q3p Nx] != $nx} { error "lna2: the stacked layout assumes Q3 Nx = Q2 Nx" }
+set le2_um [rf::param $nl lep l]
+set ll_um [rf::param $nl lp l]
+if {[rf::param $nl len l] != $le2_um || [rf::param $nl ln l] != $ll_um} { error "lna2: p/n lines differ in the netlist" }
+set h2_um [expr {2 * $gen::h_line_um}]
+set w70 [line_width_um ms70]
+layout_begin lna2
+
+set Xd 20.0       ;# device column origin x
+set Ym 86.0       ;# symmetry row
+set a_um 6.0      ;# Q2 origin row above (below) Ym: the two Q2 bases and input stacks face each other
+set lcas_um [rf::param $nl lcp l]
+if {[rf::param $nl lcn l] != $lcas_um} { error "lna2: p/n peaking lines differ in the netlist" }
+set lcas_out_um 32.0   ;# first leg of the peaking line, away from Ym; the rest runs east to Q3
+
+# y of a point at offset rel from a device row, on side s (+1 p, -1 n)
+proc yof {s base rel} { return [expr {$base + $s * $rel}] }
+# via stack with y given in either order
+proc vstack {args} {
+    set m {}
+    if {[lindex $args 0] eq "-margin"} { set m [lrange $args 0 1]; set args [lrange $args 2 end] }
+    lassign $args f t x1 y1 x2 y2
+    via_stack {*}$m $f $t $x1 [expr {min($y1,$y2)}] $x2 [expr {max($y1,$y2)}]
+}
+
+# ---- one side ----
+# Q2 (CE) at the input edge, Q3 (CB) at the far end of the peaking line Xlc (ms70 lcas, bent: out of the Q2
+# collector away from Ym, then east), Q3's collector up (down) to the load line row.
+proc draw_side {s} {
+    global Xd Ym a_um nx le2_um lcas_um lcas_out_um w70 keep
+    set sfx [expr {$s > 0 ? "p" : "n"}]
+    set y2 [expr {$Ym + $s * $a_um}]
+    if {$s > 0} { rf::npn Q2p $nx $Xd $y2 } else { rf::npn_mx Q2n $nx $Xd $y2 }
+    # device-relative pin numbers from the unmirrored cache (same for both sides)
+    set pf [file join $::lay::cache [lay::device_cell npn13G2 [list Nx $nx]].pins]
+    foreach l [split [read_file $pf] \n] { if {[llength $l] == 6} { set P([lindex $l 0]) [lrange $l 2 5] } }
+    lassign $P(C) rcx1 cy1 rcx2 cy2
+    lassign $P(B) rbx1 by1 rbx2 by2
+    lassign $P(E) rex1 ey1 rex2 ey2
+    lassign $P(bbox) qx1 qy1 qx2 qy2
+    set eyc [expr {($ey1 + $ey2) / 2}]
+    # collector stack rows (relative): via1 on the C strip, Metal2 up, Metal2..TopMetal2 stack 2 um clear of the
+    # emitter's TopMetal2 pad (TM2.b)
+    set yk1 [expr {$cy2 + 3.1}]; set yk2 [expr {$yk1 + 2.5}]
+
+    # ===== Q2 =====
+    set cx1 [expr {$Xd+$rcx1}]; set cx2 [expr {$Xd+$rcx2}]; set bx1 [expr {$Xd+$rbx1}]; set bx2 [expr {$Xd+$rbx2}]
+    set sx1 [expr {$Xd + $rex1 + 0.75}]; set sx2 [expr {$Xd + $rex2 - 0.8}]
+    # base: B strip fed along its whole length by a Metal1 bus (fed from one end, its 0.24 um strip added about
+    # 1.5 ohm to the base: -1.7 dB in the first extraction), stack up, TopMetal2 to the west edge
+    rect metal1 $bx1 [yof $s $y2 -2.6] $bx2 [yof $s $y2 $by2]
+    rect metal1 [expr {$Xd - 11.0}] [yof $s $y2 -2.6] [expr {$bx1 + 0.5}] [yof $s $y2 $by2]
+    rect metal1 [expr {$Xd - 11.0}] [yof $s $y2 -4.0] [expr {$Xd - 3.6}] [yof $s $y2 0.8]
+    vstack 1 7 [expr {$Xd - 10.5}] [yof $s $y2 -3.5] [expr {$Xd - 4.1}] [yof $s $y2 0.3]
+    set in [list 0 [yof $s $y2 -4.0] [expr {$Xd - 3.6}] [yof $s $y2 0.8]]
+    rect metal7 {*}$in
+    # emitter: via2 on the E stripe, stack over the device, pad east, strap Xle (ms70 le2), wide ground pad
+    vstack -margin 0.1 2 3 $sx1 [yof $s $y2 [expr {$ey1 + 0.3}]] $sx2 [yof $s $y2 [expr {$ey2 - 0.3}]]
+    vstack 3 7 $sx1 [yof $s $y2 [expr {$eyc - 1.5}]] $sx2 [yof $s $y2 [expr {$eyc + 1.5}]]
+    set xs [expr {$bx2 + 2.2}]
+    rect metal7 [expr {$sx1 - 0.5}] [yof $s $y2 [expr {$eyc - 2.0}]] $xs [yof $s $y2 [expr {$eyc + 2.0}]]
+    lassign [rf::line le$sfx ms70 $xs [yof $s $y2 $eyc] E $le2_um] xe -
+    vstack 1 7 [expr {$xe + 0.5}] [yof $s $y2 [expr {$eyc - 3.0}]] [expr {$xe + 5.5}] [yof $s $y2 [expr {$eyc + 3.0}]]
+    # collector: via1 on the C strip, Metal2 up, stack; the peaking line starts on its TopMetal2
+    rect via1 [expr {$cx1 + 0.3}] [yof $s $y2 $cy1] [expr {$cx2 - 0.3}] [yof $s $y2 $cy2]
+    rect metal2 $cx1 [yof $s $y2 $cy1] $cx2 [yof $s $y2 [expr {$yk1 - 0.5}]]
+    vstack 2 7 $sx1 [yof $s $y2 $yk1] $sx2 [yof $s $y2 $yk2]
+    set xc [expr {($sx1 + $sx2) / 2}]
+    set y0 [yof $s $y2 [expr {$yk2 + 0.5}]]
+    set lout [expr {$lcas_um - $lcas_out_um}]
+    lassign [ms_path Xlc$sfx ms70 $xc $y0 [list [expr {$s > 0 ? "N" : "S"}] $lcas_out_um E $lout]] xend yend
+    lappend keep [list [expr {$Xd - 11.5}] [yof $s $y2 -4.0] $bx2 [yof $s $y2 [expr {$yk2 + 0.5}]]]
+
+    # ===== Q3: its emitter pad at the line end, 2.5 um east so its collector stack clears the strip =====
+    set x3 [expr {$xend + 3.0 - ($rex1 + 0.75 - 0.5)}]
+    set y3 [expr {$yend - $s * $eyc}]
+    if {$s > 0} { rf::npn Q3p $nx $x3 $y3 } else { rf::npn_mx Q3n $nx $x3 $y3 }
+    set cx1 [expr {$x3+$rcx1}]; set cx2 [expr {$x3+$rcx2}]; set bx1 [expr {$x3+$rbx1}]; set bx2 [expr {$x3+$rbx2}]
+    set sx1 [expr {$x3 + $rex1 + 0.75}]; set sx2 [expr {$x3 + $rex2 - 0.8}]
+    vstack -margin 0.1 2 3 $sx1 [yof $s $y3 [expr {$ey1 + 0.3}]] $sx2 [yof $s $y3 [expr {$ey2 - 0.3}]]
+    vstack 3 7 $sx1 [yof $s $y3 [expr {$eyc - 1.5}]] $sx2 [yof $s $y3 [expr {$eyc + 1.5}]]
+    rect metal7 $xend [yof $s $y3 [expr {$eyc - 2.0}]] [expr {$sx2 + 0.5}] [yof $s $y3 [expr {$eyc + 2.0}]]
+    # base: Metal1 bus along the B strip, east past the device to the vcx bar (via1 there)
+    set xb1 [expr {$bx2 + 2.5}]; set xb2 [expr {$xb1 + 3.0}]
+    rect metal1 $bx1 [yof $s $y3 -2.4] [expr {$xb2 + 0.2}] [yof $s $y3 $by2]
+    rect metal1 $bx2 [yof $s $y3 -2.4] [expr {$xb2 + 0.2}] [yof $s $y3 -0.3]
+    vstack -margin 0.1 1 2 [expr {$xb1 + 0.2}] [yof $s $y3 -2.2] [expr {$xb2 - 0.2}] [yof $s $y3 -0.5]
+    # collector: via1 on the C strip (no Metal1 over the substrate: op is the output tank's node), stack, drop
+    rect via1 [expr {$cx1 + 0.3}] [yof $s $y3 $cy1] [expr {$cx2 - 0.3}] [yof $s $y3 $cy2]
+    rect metal2 $cx1 [yof $s $y3 $cy1] $cx2 [yof $s $y3 [expr {$yk1 - 0.5}]]
+    vstack 2 7 $sx1 [yof $s $y3 $yk1] $sx2 [yof $s $y3 $yk2]
+    # keep-out up to the top of the collector stack: the plane under op's Metal2 measured 4.4 fF (of 15 fF on op)
+    lappend keep [list [expr {$bx1 - 0.2}] [yof $s $y3 -2.4] [expr {$xb2 + 0.2}] [yof $s $y3 [expr {$yk2 + 0.5}]]]
+    return [dict create in $in xgnd [expr {$xe + 6.0}] sx1 $sx1 sx2 $sx2 xb1 $xb1 xb2 $xb2 \
+        ybar [yof $s $y3 -1.35] ycol0 [yof $s $y3 [expr {$yk1 - 0.5}]] \
+        yline [yof $s $y3 [expr {$yk2 + 0.5 + 2.0 + $w70/2}]]]
+}
+set keep {}
+set P [draw_side 1]
+set N [draw_side -1]
+foreach k $keep { rf::keepout {*}$k }
+set sx1 [dict get $P sx1]; set sx2 [dict get $P sx2]
+set Yu [dict get $P yline]; set Yl [dict get $N yline]
+set xl0 [expr {$sx2 + 0.5}]
+
+# vcx: Metal2 + Metal3 bar joining both Q3 bases east of the Q3 column, east along Ym under Ccx to Rcx
+set xbar1 [dict get $P xb1]; set xbar2 [dict get $P xb2]
+rect metal2 $xbar1 [dict get $N ybar] $xbar2 [dict get $P ybar]
+
+# ---- load lines: op / on TopMetal2 drop from the Q3 stack to the line row, lines east to the vf bar ----
+foreach d [list $P $N] s {1 -1} inst {lp ln} {
+    set yL [dict get $d yline]
+    rect metal7 [expr {$sx1 - 0.5}] [dict get $d ycol0] $xl0 [yof $s $yL 2.0]
+}
+lassign [rf::line lp ms70 $xl0 $Yu E $ll_um] xe -
+rf::line ln ms70 $xl0 $Yl E $ll_um
+set body0 [expr {$xl0 + $w70 + $h2_um}]          ;# where the lines' spacing-checked body starts
+set body1 [expr {$xe - $w70 - $h2_um}]
+# vf: one TopMetal2 bar over both line ends (5 um wide: not the strip width, so the drawn lengths end there)
+rect metal7 $xe [expr {$Yl - 2.0}] [expr {$xe + 5.0}] [expr {$Yu + 2.0}]
+
+# ---- output caps at op / on, outputs to the north / south edges ----
+set ytop [expr {$Yu + $w70/2 + $h2_um + 1.0}]
+set ybot [expr {$Yl - $w70/2 - $h2_um - 1.0}]
+if {$ybot < 0} { error "lna2: block bottom below 0 ($ybot): raise Ym" }
+set cw [rf::param $nl Cop w]; set cl [rf::param $nl Cop l]
+lassign [rf::cmim_box $cw $cl] mx1 my1 mx2 my2
+foreach d [list $P $N] s {1 -1} ci {Cop Con} pn {outp outn} {
+    set yL [dict get $d yline]
+    set xo [expr {$sx1 - 0.5 - 2.5 - $mx2}]
+    set yo [expr {$yL - ($my1 + $my2) / 2}]
+    rf::cmim $ci $cw $cl $xo $yo
+    # top plate (op / on, small: TopMetal1 itself) east to a TopVia2 stack on the drop
+    lassign [pin $ci PLUS] - px1 py1 px2 py2
+    rect metal6 [expr {($px1 + $px2) / 2}] [expr {$yL - 1.0}] [expr {$sx1 + 2.0}] [expr {$yL + 1.0}]
+    via_stack 6 7 $sx1 [expr {$yL - 1.0}] [expr {$sx1 + 2.0}] [expr {$yL + 1.0}]
+    # bottom plate (outp / outn) west tab, stack 5..7 2 um off the MIM, TopMetal2 to the edge
+    set bx [expr {$xo + $mx1}]
+    rect metal5 [expr {$bx - 6.5}] [expr {$yL - 2.0}] [expr {$bx + 0.5}] [expr {$yL + 2.0}]
+    via_stack 5 7 [expr {$bx - 6.0}] [expr {$yL - 1.5}] [expr {$bx - 2.5}] [expr {$yL + 1.5}]
+    set yedge [expr {$s > 0 ? $ytop : $ybot}]
+    rect metal7 [expr {$bx - 6.5}] $yL [expr {$bx - 2.0}] $yedge
+    set pin_$pn [list [expr {$bx - 6.5}] [expr {$yedge - $s * 2.0}] [expr {$bx - 2.0}] $yedge]
+}
+
+# ---- Ccx between the lines at the column (via field on its west side, clear of the lines' bodies), Rcx ----
+set xw [rf::param $nl Ccx w]; set xlen [rf::param $nl Ccx l]
+lassign [rf::cmim_box $xw $xlen] mx1 my1 mx2 my2
+set xo [expr {$xbar2 + 2.5 + 3.5 + 2.0 - $mx1}]
+set yo [expr {$Ym - ($my1 + $my2) / 2}]
+rf::cmim Ccx $xw $xlen $xo $yo
+lassign [pin Ccx PLUS] - px1 py1 px2 py2
+via_stack 6 7 [expr {$px1 + 1.0}] [expr {$Ym - 2.5}] [expr {$px1 + 5.0}] [expr {$Ym + 2.5}]
+if {$px1 + 5.5 > $body0} { error "lna2: Ccx via field reaches the lines' body" }
+# vcx: stack Metal2..TopMetal2 west of the plate, TopMetal2 into the via field; Metal2 from the bar
+set xv [expr {$xo + $mx1 - 5.0}]
+via_stack 2 7 $xv [expr {$Ym - 1.5}] [expr {$xv + 3.0}] [expr {$Ym + 1.5}]
+rect metal7 [expr {$xv - 0.5}] [expr {$Ym - 2.0}] [expr {$px1 + 5.5}] [expr {$Ym + 2.0}]
+# Ccx bottom plate (vss): south tab down to the plane
+set cmx [expr {$xo + ($mx1 + $mx2) / 2}]; set cmy1 [expr {$yo + $my1}]
+rect metal5 [expr {$cmx - 4.0}] [expr {$cmy1 - 4.0}] [expr {$cmx + 4.0}] [expr {$cmy1 + 0.5}]
+via_stack 1 5 [expr {$cmx - 3.5}] [expr {$cmy1 - 3.5}] [expr {$cmx + 3.5}] [expr {$cmy1 - 1.0}]
+# Rcx east of Ccx: vcx head (1) on the Metal2 row, vcasc head (2) up to Metal3, north across the line to the edge
+set rw [rf::param $nl Rcx w]; set rl [rf::param $nl Rcx l]
+set xr [expr {$xo + $mx2 + 6.0}]
+rf::rppd Rcx $rw $rl $xr [expr {$Ym + 1.0}]
+lassign [pin Rcx 1] - ax1 ay1 ax2 ay2
+lassign [pin Rcx 2] - hx1 hy1 hx2 hy2
+via_stack -margin 0.1 1 2 [expr {$xr - 2.2}] [expr {$Ym - 0.5}] [expr {$xr - 1.2}] [expr {$Ym + 0.5}]
+rect metal1 [expr {$xr - 2.3}] [expr {$Ym + 0.3}] [expr {$ax1 + 1.0}] $ay2
+rect metal2 $xbar1 [expr {$Ym - 0.6}] [expr {$xr - 1.1}] [expr {$Ym + 0.6}]
+rect metal1 $hx1 $hy1 [expr {$hx1 + 4.0}] [expr {$hy2 + 2.5}]
+via_stack 1 3 [expr {$hx1 + 0.5}] [expr {$hy2 + 0.8}] [expr {$hx1 + 3.5}] [expr {$hy2 + 1.8}]
+rect metal3 $hx1 [expr {$hy2 + 0.3}] [expr {$hx1 + 4.0}] $ytop
+set pin_vcasc [list $hx1 [expr {$ytop - 2.0}] [expr {$hx1 + 4.0}] $ytop]
+lassign [pin Rcx bbox] - rx1 ry1 rx2 ry2
+rf::keepout [expr {$xr - 2.3}] [expr {$Ym - 0.6}] $rx2 [expr {$hy2 + 2.5}]
+
+# ---- Cvf between the line ends, via field next to the vf bar; Rvf west of it, vcc east on Metal3 ----
+set vw [rf::param $nl Cvf w]; set vl [rf::param $nl Cvf l]
+lassign [rf::cmim_box $vw $vl] mx1 my1 mx2 my2
+set xo [expr {$xe - 3.0 - $mx2}]
+set yo [expr {$Ym - ($my1 + $my2) / 2}]
+rf::cmim Cvf $vw $vl $xo $yo
+lassign [pin Cvf PLUS] - px1 py1 px2 py2
+via_stack 6 7 [expr {$px2 - 5.0}] [expr {$Ym + 3.0}] [expr {$px2 - 1.0}] [expr {$Ym + 8.0}]
+if {$px2 - 5.5 < $body1} { error "lna2: Cvf via field reaches the lines' body" }
+rect metal7 [expr {$px2 - 5.5}] [expr {$Ym + 2.5}] $xe [expr {$Ym + 8.5}]
+set cmx [expr {$xo + ($mx1 + $mx2) / 2}]; set cmy2 [expr {$yo + $my2}]
+rect metal5 [expr {$cmx - 4.0}] [expr {$cmy2 - 0.5}] [expr {$cmx + 4.0}] [expr {$cmy2 + 4.0}]
+via_stack 1 5 [expr {$cmx - 3.5}] [expr {$cmy2 + 1.0}] [expr {$cmx + 3.5}] [expr {$cmy2 + 3.5}]
+set rw [rf::param $nl Rvf w]; set rl [rf::param $nl Rvf l]
+lassign [rf::dev_box rppd [list w [gen::fmt $rw]u l [gen::fmt $rl]u]] rbx1 rby1 rbx2 rby2
+set xr [expr {$xo + $mx1 - 4.0 - $rbx2}]
+rf::rppd Rvf $rw $rl $xr [expr {$Ym + 1.0}]
+lassign [pin Rvf 1] - ax1 ay1 ax2 ay2
+lassign [pin Rvf 2] - hx1 hy1 hx2 hy2
+# vf head (1): east end down to a Metal2 strap (3 um: 10 mA), east under Cvf to a stack on the vf bar
+rect metal1 [expr {$ax2 - 4.0}] [expr {$Ym - 2.6}] [expr {$ax2 + 1.0}] $ay2
+via_stack -margin 0.1 1 2 [expr {$ax2 - 3.8}] [expr {$Ym - 2.4}] [expr {$ax2 + 0.8}] [expr {$Ym - 0.4}]
+rect metal2 [expr {$ax2 - 3.9}] [expr {$Ym - 3.0}] [expr {$xe + 4.5}] [expr {$Ym - 0.3}]
+via_stack 2 7 [expr {$xe + 0.5}] [expr {$Ym - 3.0}] [expr {$xe + 4.5}] [expr {$Ym - 0.5}]
+# vcc head (2): west end up to Metal3, 3.5 um wide east over the resistor, under Cvf and the bar, to the east edge
+rect metal1 $hx1 $hy1 [expr {$hx1 + 6.5}] [expr {$hy2 + 2.5}]
+via_stack 1 3 [expr {$hx1 + 0.5}] [expr {$hy2 + 0.8}] [expr {$hx1 + 6.0}] [expr {$hy2 + 1.8}]
+set xend [expr {$xe + 8.0}]
+rect metal3 $hx1 [expr {$hy2 + 0.3}] $xend [expr {$hy2 + 3.8}]
+set pin_vcc [list [expr {$xend - 2.0}] [expr {$hy2 + 0.3}] $xend [expr {$hy2 + 3.8}]]
+lassign [pin Rvf bbox] - rx1 ry1 rx2 ry2
+rf::keepout $rx1 [expr {$Ym - 2.6}] [expr {$ax2 + 1.0}] [expr {$hy2 + 2.5}]
+
+# ---- ground plane, taps ----
+rf::plane 0 $ybot $xend $ytop
+foreach d [list $P $N] s {1 -1} {
+    rf::tap [expr {[dict get $d xgnd] + 2.0}] [yof $s $Ym [expr {$a_um + 8.0}]]
+    rf::tap [expr {[dict get $d xb2] + 3.0}] [expr {[dict get $d ybar] + $s * 1.35}]
+}
+rf::tap [expr {$xr - 3.0}] [expr {$Ym - 6.0}]
+lassign [pin Rcx bbox] - rx1 ry1 rx2 ry2
+rf::tap [expr {$rx2 + 3.0}] [expr {$Ym - 6.0}]
+
+# ---- pins ----
+cell_port inp metal7 {*}[lreplace [dict get $P in] 2 2 2.0]
+cell_port inn metal7 {*}[lreplace [dict get $N in] 2 2 2.0]
+cell_port outp metal7 {*}$pin_outp
+cell_port outn metal7 {*}$pin_outn
+cell_port vcasc metal3 {*}$pin_vcasc
+cell_port vcc metal3 {*}$pin_vcc
+cell_port vss metal1 0.5 [expr {$ybot + 0.5}] 2.5 [expr {$ybot + 2.5}]
+layout_end

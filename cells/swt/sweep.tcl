@@ -10,7 +10,7 @@ source [root models gen_models.tcl]
 
 namespace eval sweep {
     variable nx_per_dev 10
-    variable coff_ff_per_dev 10.24    ;# fF, bench/dev.sp at typ: 61.45 fF / 6 devices
+    variable coff_ff_per_dev 10.32    ;# fF, bench/dev.sp at typ: 51.6 fF / 5 devices
     variable counts {2 3 4 5 6 7 8 9 10}
     variable stubs_um {140 160 180 200 220 240 260 280 300 320}
     variable dir [build_dir swt_sweep]
@@ -19,13 +19,16 @@ namespace eval sweep {
 # swt.spice with n devices per throw and both stubs at stub_um
 proc sweep::variant {n stub_um} {
     set out {}
-    foreach line [split [read_file [root cells swt swt.spice]] \n] {
+    set text [read_file [root cells swt swt.spice]]
+    # the cell's own device count per throw (the last XQ1_<i>): new devices copy that one
+    set nmax [llength [regexp -all -inline -line {^XQ1_\d+ } $text]]
+    foreach line [split $text \n] {
         if {[regexp {^X(Q|Rb)([12])_(\d+) } $line -> kind k i]} {
             if {$i > $n} continue
             lappend out $line
-            if {$i == 6} {
-                for {set j 7} {$j <= $n} {incr j} {
-                    lappend out [string map [list "X${kind}${k}_6 " "X${kind}${k}_$j " "b${k}_6 " "b${k}_$j "] $line]
+            if {$i == $nmax} {
+                for {set j [expr {$nmax + 1}]} {$j <= $n} {incr j} {
+                    lappend out [string map [list "X${kind}${k}_$nmax " "X${kind}${k}_$j " "b${k}_$nmax " "b${k}_$j "] $line]
                 }
             }
             continue
@@ -113,18 +116,19 @@ proc sweep::main {argv} {
     set jobs [expr {[set i [lsearch $argv -j]] >= 0 ? [lindex $argv $i+1] : 4}]
     file mkdir $dir
     set d1 {}; set d2 {}
+    set n_cell [llength [regexp -all -inline -line {^XQ1_\d+ } [read_file [root cells swt swt.spice]]]]
     foreach n $counts {
         set st [format %.0f [stub_for_um [expr {$n * $coff_ff_per_dev}] 75e9]]
         lappend d1 [list $n $st [deck n$n $n $st]]
     }
-    foreach st $stubs_um { lappend d2 [list $st [deck s$st 6 $st]] }
+    foreach st $stubs_um { lappend d2 [list $st [deck s$st $n_cell $st]] }
     set res [run [concat [lmap x $d1 {lindex $x 2}] [lmap x $d2 {lindex $x 1}]] $jobs]
     set f1 "# devices_per_throw stub_um il_db iso_db rl3_db f_ilmin_ghz (typ, 27 C, 75 GHz)\n"
     foreach x $d1 { lassign $x n st d; append f1 "$n $st [dict get $res $d]\n" }
-    set f2 "# stub_um f_ilmin_sim_ghz f_res_hand_ghz il_db_75 (6 x Nx=10 per throw, typ 27 C)\n"
+    set f2 "# stub_um f_ilmin_sim_ghz f_res_hand_ghz il_db_75 ($n_cell x Nx=10 per throw, typ 27 C)\n"
     foreach x $d2 {
         lassign $x st d; lassign [dict get $res $d] il iso rl f
-        append f2 "$st $f [format %.1f [stub_res_ghz [expr {6*$coff_ff_per_dev}] $st]] $il\n"
+        append f2 "$st $f [format %.1f [stub_res_ghz [expr {$n_cell*$coff_ff_per_dev}] $st]] $il\n"
     }
     write_file [file join $dir tradeoff.dat] $f1
     write_file [file join $dir stub.dat] $f2
@@ -146,7 +150,7 @@ plot '[file join $dir tradeoff.dat]' u 4:3 w lp pt 7 t 'sim', '' u 4:3:1 w label
 e
 unset arrow; unset label; set autoscale y; set key top right
 set output '[file join $img swt_stub.png]'
-set title 'Shorted ms50 stub length vs centre frequency (6 x Nx=10 per throw, typ 27 C)'
+set title 'Shorted ms50 stub length vs centre frequency ($n_cell x Nx=10 per throw, typ 27 C, schematic)'
 set xlabel 'stub length (um)'; set ylabel 'frequency (GHz)'
 plot '[file join $dir stub.dat]' u 1:2 w lp pt 7 t 'sim: IL minimum rfc->rf2', '' u 1:3 w l dt 2 t 'hand: w C_{off} Z_0 tan(bl) = 1', 75 dt 3 lw 2 lc rgb 'gray' t '75 GHz'
 "

@@ -356,3 +356,97 @@ proc gen::block {cell} {
     }
     layout_end
 }
+
+# =============================================================================================================
+# RF floor-plan vocabulary (issue #7, H2): the LNA blocks are drawn by hand in their .mag.tcl with these procs,
+# devices at the line ends and RF nodes a few um long. Sizes still come from the netlist (rf::netlist).
+#   rf::netlist CELL          dict inst -> {model nodes params} (subckt defaults resolved, lengths/sizes in um)
+#   rf::keepout x1 y1 x2 y2   a hole in the Metal1 ground plane (devices, their Metal1, non-vss stacks)
+#   rf::plane x1 y1 x2 y2     the slotted Metal1 ground (vss) over the block, minus every keep-out
+#   rf::tap x y               p+ substrate tap inside the plane (its Metal1 is the plane)
+#   rf::npn / rf::cmim / rf::rppd INST ... X Y   a kit PCell with its origin at X,Y (returns nothing; pins by pin)
+#   rf::line INST TYPE x y DIR LEN   ms_line (geometry-checked strip); the caller draws both end pads
+# =============================================================================================================
+namespace eval rf {
+    variable keepouts {}
+    variable ko_margin_um 1.0     ;# Metal1 clearance plane -> non-vss Metal1 (M1.b 0.18 um, with room for slivers)
+}
+proc rf::netlist {cell} {
+    set path [root cells $cell $cell.spice]
+    set out [dict create]
+    foreach i [gen::instances $path $cell] {
+        lassign $i name model nodes params
+        set p [dict create]
+        dict for {k v} $params {
+            if {$k in {w l}} { dict set p $k [gen::um $v] } else { dict set p $k $v }
+        }
+        dict set out $name [list $model $nodes $p]
+    }
+    return $out
+}
+proc rf::param {nl inst key} { return [dict get [lindex [dict get $nl $inst] 2] $key] }
+proc rf::keepout {x1 y1 x2 y2} {
+    variable keepouts; variable ko_margin_um
+    set m $ko_margin_um
+    lappend keepouts [list [expr {min($x1,$x2)-$m}] [expr {min($y1,$y2)-$m}] [expr {max($x1,$x2)+$m}] [expr {max($y1,$y2)+$m}]]
+}
+# drawn in its own child cell <cell>_gnd: erasing the holes in the parent would also erase the routes' Metal1 and
+# vias there. A parent Metal1 over the plane (taps, vss stacks) joins it.
+proc rf::plane {x1 y1 x2 y2} {
+    variable keepouts
+    set top $::lay::cell
+    load ${top}_gnd -silent
+    ground_plane $x1 $y1 $x2 $y2
+    foreach k $keepouts { rect -erase metal1 {*}$k }
+    load $top -silent
+    box_um 0 0 0 0
+    getcell ${top}_gnd child 0 0 parent 0um 0um
+}
+proc rf::tap {x y} {
+    rect psd [expr {$x-1.0}] [expr {$y-1.0}] [expr {$x+1.0}] [expr {$y+1.0}]
+    rect metal1 [expr {$x-0.8}] [expr {$y-0.8}] [expr {$x+0.8}] [expr {$y+0.8}]
+    rect psc [expr {$x-0.6}] [expr {$y-0.6}] [expr {$x+0.6}] [expr {$y+0.6}]
+}
+# device placement with the PCell origin at (x, y); the box is stored as pin "bbox"
+proc rf::place {inst kind params x y} {
+    device $inst $kind $params $x $y
+    set name [lay::device_cell $kind $params]
+    foreach l [split [read_file [file join $::lay::cache $name.pins]] \n] {
+        if {[lindex $l 0] eq "bbox"} {
+            lassign [lrange $l 2 5] a b c d
+            set ::lay::pins($inst,bbox) [list {} [expr {$x+$a}] [expr {$y+$b}] [expr {$x+$c}] [expr {$y+$d}]]
+        }
+    }
+}
+proc rf::npn {inst nx x y} { place $inst npn13G2 [list Nx $nx] $x $y }
+# the same device mirrored top-bottom about its origin row (Magic orientation "v", GDS m0): collector strip below,
+# base strip above; the pins are mirrored with it
+proc rf::npn_mx {inst nx x y} {
+    set params [list Nx $nx]
+    set name [lay::device_cell npn13G2 $params]
+    set gds [lay::make_device_gds npn13G2 $params $name]
+    if {[lsearch [cellname list allcells] $name] < 0} { gds read $gds; load $::lay::cell -silent }
+    box_um $x $y $x $y
+    getcell $name v child 0 0 parent [lay::um $x] [lay::um $y]
+    identify $inst
+    foreach l [split [read_file [file rootname $gds].pins] \n] {
+        if {[llength $l] != 6} continue
+        lassign $l p lyr x1 y1 x2 y2
+        set ::lay::pins($inst,$p) [list $lyr [expr {$x+$x1}] [expr {$y-$y2}] [expr {$x+$x2}] [expr {$y-$y1}]]
+    }
+}
+proc rf::cmim {inst w l x y} { place $inst cmim [list w [gen::fmt $w]u l [gen::fmt $l]u] $x $y }
+proc rf::rppd {inst w l x y} { place $inst rppd [list w [gen::fmt $w]u l [gen::fmt $l]u] $x $y }
+# box of a device as {x1 y1 x2 y2} before placement (origin at 0,0)
+proc rf::dev_box {kind params} { return [gen::bbox $kind $params] }
+proc rf::cmim_box {w l} { return [gen::bbox cmim [list w [gen::fmt $w]u l [gen::fmt $l]u]] }
+# a large MIM's top plate (PLUS, TopMetal1 inset in the MIM) reached from TopMetal2: TopVia2 over the plate's
+# middle half (MIM.e: no TopMetal1 route off a plate over 10 um); returns that TopMetal2 box {x1 y1 x2 y2}
+proc rf::mim_top_tm2 {inst} {
+    lassign [pin $inst PLUS] - px1 py1 px2 py2
+    set cx [expr {($px1+$px2)/2}]; set cy [expr {($py1+$py2)/2}]
+    set hx [expr {max(1.0, ($px2-$px1)/4)}]; set hy [expr {max(1.0, ($py2-$py1)/4)}]
+    via_stack 6 7 [expr {$cx-$hx}] [expr {$cy-$hy}] [expr {$cx+$hx}] [expr {$cy+$hy}]
+    return [list [expr {$cx-$hx-0.5}] [expr {$cy-$hy-0.5}] [expr {$cx+$hx+0.5}] [expr {$cy+$hy+0.5}]]
+}
+proc rf::line {inst type x y dir len} { return [ms_line X$inst $type $x $y $dir $len] }

@@ -6,7 +6,12 @@
 #   len_um     distance from the start along dir while the cross-section keeps that width (+-grid)
 #   space_um   lateral gap from the line body to any other TopMetal2 (capped at spacing_um + 1: "enough")
 #   gnd_cov    fraction of the strip widened by margin_um per side that has Metal1 (the ground) under it
-# Output lines: "inst width_um len_um space_um gnd_cov x1 y1 x2 y2" (the strip as measured; pex cuts it out)
+# Bent lines (ms_path): the hint lists one direction per leg ("inst x y E N E"); each straight run is measured as
+# above up to its bend's w x w corner square, and len_um = sum of the runs + w per bend (centreline length of a
+# 50 % mitred bend, /work/brief/bent_lines.md). Spacing and ground are held per run / over runs + corner squares.
+# Output lines: "inst width_um len_um space_um gnd_cov x1 y1 x2 y2" (bbox of the strip as measured), and in
+# <result>.strips: "inst sx sy sdir ex ey edir nbends box..." (start/end centre points, the run boxes and corner
+# squares: what pex_cut.py removes)
 import pya
 
 ly = pya.Layout()
@@ -39,66 +44,128 @@ def cut(x, y, dx, dy, half=200.0):
             return (bb.height() if dx else bb.width()), bb
     return 0.0, None
 
+def measure_run(x0, y0, dx, dy):
+    # one straight run from (x0, y0) (on its centreline) along (dx, dy): width, length to where the
+    # cross-section stops being that width (step, then bisection to 1 nm), centre across, None if no strip
+    w, bb = cut(x0 + dx * 0.25, y0 + dy * 0.25, dx, dy)
+    if w == 0:
+        return None
+    centre = ((bb.top + bb.bottom) / 2) if dx else ((bb.left + bb.right) / 2)
+    def width_at(s):
+        return cut(x0 + dx * s, y0 + dy * s, dx, dy)[0]
+    s = 0.5 * step
+    while abs(width_at(s) - w) <= 0.002:
+        s += step
+    lo, hi = max(s - step, 0.0), s
+    while hi - lo > 0.001:
+        mid = (lo + hi) / 2
+        if abs(width_at(mid) - w) > 0.002:
+            hi = mid
+        else:
+            lo = mid
+    return w, lo, centre
+
+def run_box(x0, y0, dx, dy, length, w, centre):
+    if dx:
+        xa, xb = sorted([x0, x0 + dx * length]); return pya.DBox(xa, centre - w / 2, xb, centre + w / 2)
+    ya, yb = sorted([y0, y0 + dy * length]); return pya.DBox(centre - w / 2, ya, centre + w / 2, yb)
+
+def lateral_space(box, dx, dy, w, others):
+    # largest lateral growth of the run's body (the run without w + spacing at each end: junctions, pads and
+    # bends sit there by design) that touches no other TopMetal2 (bisection, 0.01 um); -1 if the run is too short
+    excl = w + spacing
+    length = box.width() if dx else box.height()
+    if length <= 2 * excl:
+        return -1.0
+    body = box.enlarged(-excl * abs(dx), -excl * abs(dy))
+    grown = lambda g: pya.Region(body.enlarged(g * abs(dy), g * abs(dx)).to_itype(dbu))
+    lo2, hi2 = 0.0, spacing + 1.0
+    if (grown(hi2) & others).is_empty():
+        return spacing + 1.0
+    while hi2 - lo2 > 0.01:
+        m = (lo2 + hi2) / 2
+        if (grown(m) & others).is_empty():
+            lo2 = m
+        else:
+            hi2 = m
+    return lo2
+
 out = []
+strips = []
 for line in open(lines):
     t = line.split()
     if len(t) < 4:
         continue
-    inst, x0, y0, d = t[0], float(t[1]), float(t[2]), t[3]
-    dx, dy = D[d]
-    # walk from the start until the width first settles (the start sits on the junction/pad edge)
-    def width_at(s):
-        return cut(x0 + dx * s, y0 + dy * s, dx, dy)
-    # the strip width: cross-section a little way in (2 um: past any pad edge)
-    w, bb = width_at(2.0)
-    if w == 0:
+    inst, x0, y0, dirs = t[0], float(t[1]), float(t[2]), t[3:]
+    # walk the runs: a straight line has one direction; a bent one (ms_path) lists the direction of each leg.
+    # A run ends at its bend's corner square: the corner point lies w/2 further on, the next run starts w/2 past it.
+    runs = []       # (box, dx, dy)
+    squares = []
+    total = 0.0
+    x, y = x0, y0
+    w = 0.0
+    ok = True
+    for k, d in enumerate(dirs):
+        dx, dy = D[d]
+        m = measure_run(x, y, dx, dy)
+        if m is None:
+            ok = False
+            break
+        wk, length, centre = m
+        if k == 0:
+            w = wk
+            # the start sits on the strip's centreline
+            if dx: y = centre
+            else: x = centre
+        elif abs(wk - w) > 0.002:
+            ok = False
+            break
+        runs.append((run_box(x, y, dx, dy, length, w, centre), dx, dy))
+        total += length
+        if dx: y = centre
+        else: x = centre
+        ex, ey = x + dx * length, y + dy * length
+        if k < len(dirs) - 1:
+            # corner point and its w x w square; the next run starts at the square's far edge
+            px, py = ex + dx * w / 2, ey + dy * w / 2
+            squares.append(pya.DBox(px - w / 2, py - w / 2, px + w / 2, py + w / 2))
+            total += w
+            nx, ny = D[dirs[k + 1]]
+            x, y = px + nx * w / 2, py + ny * w / 2
+        else:
+            x, y = ex, ey
+    if not ok or w == 0:
         out.append("%s 0 0 0 0 0 0 0 0" % inst)
         continue
-    centre = ((bb.top + bb.bottom) / 2) if dx else ((bb.left + bb.right) / 2)
-    # length: first position (step resolution, then bisection to 1 nm) where the width changes
-    s = 0.5 * step
-    while True:
-        ww, _ = width_at(s)
-        if abs(ww - w) > 0.002:
-            break
-        s += step
-    lo, hi = s - step, s
-    while hi - lo > 0.001:
-        mid = (lo + hi) / 2
-        ww, _ = width_at(mid)
-        if abs(ww - w) > 0.002:
-            hi = mid
-        else:
-            lo = mid
-    length = lo
-    # the strip as drawn (from the measurements)
-    if dx:
-        xa, xb = sorted([x0, x0 + dx * length]); strip = pya.DBox(xa, centre - w / 2, xb, centre + w / 2)
-    else:
-        ya, yb = sorted([y0, y0 + dy * length]); strip = pya.DBox(centre - w / 2, ya, centre + w / 2, yb)
-    si = pya.Region(strip.to_itype(dbu))
-    # body: the strip without one width + spacing at each end (junctions and pads sit there by design)
-    excl = w + spacing
-    if length > 2 * excl:
-        body = strip.enlarged(-excl * abs(dx), -excl * abs(dy))
-        others = tm2 - si
-        space = spacing + 1.0
-        # largest lateral growth of the body that touches no other TopMetal2 (bisection, 0.01 um)
-        lo2, hi2 = 0.0, spacing + 1.0
-        grown = lambda g: pya.Region(body.enlarged(g * abs(dy), g * abs(dx)).to_itype(dbu))
-        if not (grown(hi2) & others).is_empty():
-            while hi2 - lo2 > 0.01:
-                m = (lo2 + hi2) / 2
-                if (grown(m) & others).is_empty():
-                    lo2 = m
-                else:
-                    hi2 = m
-            space = lo2
-    else:
-        space = -1.0    # too short to have a body: reported, not judged
-    wide = pya.Region(strip.enlarged(margin * abs(dy), margin * abs(dx)).to_itype(dbu))
+    whole = pya.Region()
+    for b, _, _ in runs:
+        whole.insert(b.to_itype(dbu))
+    for b in squares:
+        whole.insert(b.to_itype(dbu))
+    whole.merge()
+    # spacing: per run, against all TopMetal2 but that run (other runs of the same line count: a meander's
+    # parallel legs couple like any neighbour)
+    space = -1.0
+    for b, dx, dy in runs:
+        sp = lateral_space(b, dx, dy, w, tm2 - pya.Region(b.to_itype(dbu)))
+        if sp >= 0:
+            space = sp if space < 0 else min(space, sp)
+    wide = pya.Region()
+    for b, dx, dy in runs:
+        wide.insert(b.enlarged(margin * abs(dy), margin * abs(dx)).to_itype(dbu))
+    for b in squares:
+        wide.insert(b.enlarged(margin, margin).to_itype(dbu))
+    wide.merge()
     cov = (wide & m1).area() / max(wide.area(), 1)
-    out.append("%s %.3f %.3f %.3f %.4f %.3f %.3f %.3f %.3f" % (inst, w, length, space, cov,
-                                                          strip.left, strip.bottom, strip.right, strip.top))
+    bb = whole.bbox().to_dtype(dbu)
+    out.append("%s %.3f %.3f %.3f %.4f %.3f %.3f %.3f %.3f" % (inst, w, total, space, cov,
+                                                          bb.left, bb.bottom, bb.right, bb.top))
+    # for the extraction cut (pex_cut.py): start point + direction, end point + direction, the boxes
+    b0, dx0, dy0 = runs[0]
+    sx, sy = (x0, b0.center().y) if dx0 else (b0.center().x, y0)
+    boxes = " ".join("%.3f %.3f %.3f %.3f" % (b.left, b.bottom, b.right, b.top) for b in [r[0] for r in runs] + squares)
+    strips.append("%s %.3f %.3f %s %.3f %.3f %s %d %s" % (inst, sx, sy, dirs[0], x, y, dirs[-1], len(dirs) - 1, boxes))
 with open(result, "w") as f:
     f.write("\n".join(out) + "\n")
+with open(result + ".strips", "w") as f:
+    f.write("\n".join(strips) + "\n")

@@ -4,6 +4,8 @@
 # (geom.py, KLayout) and hold:
 #   width      = lines.tbl width        +- width_tol_um   (5 nm grid; Z0 moves < 0.1 ohm per 0.05 um at 17.5 um)
 #   length     = netlist l=             +- len_tol_um     (1 um = 0.18 % of lambda/4 = 0.3 deg at 75 GHz)
+#                a bent line (ms_path) is measured as its centreline: the straight runs + w per 90-degree bend
+#                (50 % mitre; /work/brief/bent_lines.md, reports/swt.md "Bent lines")
 #   spacing    lateral gap to any other TopMetal2 >= 2 h  (the model is an isolated microstrip: a neighbour
 #              closer than about 2 h pulls Z0 by more than a few %; h = 9.73 um, models/stack.tcl)
 #   ground     Metal1 under the strip widened by 2 h per side >= 85 %  (the model's ground is a plane under the

@@ -7,6 +7,8 @@
 #   via_stack FROM TO x1 y1 x2 y2  vias and metals between two metal levels over a rectangle
 #   ms_line INST TYPE x y DIR LEN  a microstrip of models/lines.tbl TYPE from (x,y) along DIR (E W N S),
 #                                TopMetal2 strip over a slotted Metal1 ground; logged for the geometry check
+#   ms_path INST TYPE x y {DIR LEN ...}  a bent microstrip: legs of centreline length LEN joined by 90-degree
+#                                bends with a 50 % mitre (see ms_path below); logged like ms_line
 #   cell_port NAME LAYER x1 y1 x2 y2  a pin label (port) of the cell
 #   net_label NAME LAYER x1 y1 x2 y2  name an internal net (not a pin) where LAYER is already drawn
 #   layout_end                   write <cell>.gds
@@ -149,6 +151,69 @@ proc ms_line {inst type x y dir len} {
     }
     lappend ::lay::lines [list $inst $type $x $y $dir $len $w]
     return [list $x2 $y2]
+}
+# bent microstrip (convention: /work/brief/bent_lines.md, reports/swt.md): a TopMetal2 path of the type's width
+# from (x,y) through legs {DIR LEN DIR LEN ...}; LEN is the centreline length of each leg, measured from the start
+# to the first bend's corner point (where the two centrelines cross), corner to corner, and the last corner to the
+# end. The RLGC model's length is the centreline sum. Every bend is 90 degrees with its outer corner mitred at
+# 50 %: the outer corner of the w x w corner square is cut along the square's other diagonal, so the strip's
+# straight edges stay full width right up to the corner square (the geometry check measures each straight run
+# up to the square and counts w per bend). A middle leg must be >= 2 w, first/last legs >= w (straight run left).
+# Drawn as one polygon; returns the far end {x y}.
+proc ms_path {inst type x y legs} {
+    set w [line_width_um $type]
+    set h [expr {$w / 2.0}]
+    array set D {E {1 0} W {-1 0} N {0 1} S {0 -1}}
+    set n [expr {[llength $legs] / 2}]
+    if {$n < 1 || [llength $legs] % 2} { error "ms_path $inst: legs must be {DIR LEN ...}" }
+    set pts [list [list $x $y]]; set dirs {}; set total 0.0
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lrange $legs [expr {2*$i}] [expr {2*$i+1}]] d len
+        if {![info exists D($d)]} { error "ms_path $inst: dir must be E W N S" }
+        set min [expr {($i == 0 || $i == $n-1) ? $w : 2*$w}]
+        if {$n > 1 && $len < $min} { error "ms_path $inst: leg $i ($len um) shorter than $min um" }
+        if {$i > 0} {
+            lassign $D([lindex $dirs end]) ax ay; lassign $D($d) bx by
+            if {$ax*$bx + $ay*$by != 0} { error "ms_path $inst: only 90-degree bends" }
+        }
+        lassign [lindex $pts end] px py; lassign $D($d) dx dy
+        lappend pts [list [expr {$px + $dx*$len}] [expr {$py + $dy*$len}]]
+        lappend dirs $d
+        set total [expr {$total + $len}]
+    }
+    # outline: left side forward, right side backward (left = direction rotated +90 degrees)
+    lassign $D([lindex $dirs 0]) dx dy
+    lassign [lindex $pts 0] px py
+    set L [list [expr {$px - $dy*$h}] [expr {$py + $dx*$h}]]
+    set R [list [list [expr {$px + $dy*$h}] [expr {$py - $dx*$h}]]]
+    for {set i 1} {$i < $n} {incr i} {
+        lassign $D([lindex $dirs [expr {$i-1}]]) dx dy
+        lassign $D([lindex $dirs $i]) ex ey
+        lassign [lindex $pts $i] px py
+        set nx [expr {-$dy}]; set ny $dx
+        set left [expr {$dx*$ey - $dy*$ex > 0}]
+        # corner square corners: P + (+-d +-n) h
+        set pI_L [list [expr {$px + ($nx-$dx)*$h}] [expr {$py + ($ny-$dy)*$h}]]
+        set pI_R [list [expr {$px + (-$nx-$dx)*$h}] [expr {$py + (-$ny-$dy)*$h}]]
+        if {$left} {
+            lappend L {*}$pI_L
+            lappend R $pI_R [list [expr {$px + ($dx+$nx)*$h}] [expr {$py + ($dy+$ny)*$h}]]
+        } else {
+            lappend L {*}$pI_L [expr {$px + ($dx-$nx)*$h}] [expr {$py + ($dy-$ny)*$h}]
+            lappend R $pI_R
+        }
+    }
+    lassign $D([lindex $dirs end]) dx dy
+    lassign [lindex $pts end] px py
+    lappend L [expr {$px - $dy*$h}] [expr {$py + $dx*$h}]
+    lappend R [list [expr {$px + $dy*$h}] [expr {$py - $dx*$h}]]
+    set poly $L
+    foreach p [lreverse $R] { lappend poly {*}$p }
+    set args {}
+    foreach v $poly { lappend args [lay::um $v] }
+    polygon metal7 {*}$args
+    lappend ::lay::lines [list $inst $type $x $y $dirs $total $w]
+    return [lindex $pts end]
 }
 proc cell_port {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2

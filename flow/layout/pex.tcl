@@ -4,7 +4,9 @@
 # sizes, wiring R and C from klayout-pex (2.5D engine, RC mode), and the modelled lines re-inserted as their own
 # RLGC subckts (ms50/ms70) between the extracted end nodes. Route:
 #   1. geom.tcl has measured each line strip in the GDS (build/layout/<cell>/geom/measured.txt)
-#   2. pex_cut.py removes those strips from TopMetal2 and labels each end with the schematic node name
+#   2. pex_cut.py removes those strips (runs + bend squares) from TopMetal2 and labels each end with the
+#      schematic node name; it also puts a ground-net pin on the Metal1 plane under each line end, so the
+#      re-inserted line's ground terminal is the plane under its ends, not the cell's one vss pin
 #   3. kpex extract --2.5D --mode RC --blackbox true (MIM caps stay kit devices) against the schematic with the
 #      lines left out (its own LVS must match, or there is no netlist)
 #   4. this script: node names made SPICE-safe, m=1 dropped (the kit subckts declare no m), pins reordered to
@@ -24,27 +26,26 @@ set kpex [build_dir kpex venv bin kpex]
 if {![file exists $kpex]} { puts stderr "PEX FAIL $cell: klayout-pex missing: run tclsh flow/layout/kpex_setup.tcl"; exit 1 }
 if {![file exists $gds]} { puts stderr "PEX FAIL $cell: no layout $gds"; exit 1 }
 set meas [file join $out geom measured.txt]
-if {![file exists $meas]} {
+if {![file exists $meas] || ![file exists $meas.strips] || [file mtime $meas] < [file mtime $gds]} {
     # the strips to cut come from the geometry check's measurement of this very GDS
     lassign [tclsh_geom $a] rc msg
-    if {![file exists $meas]} { puts stderr "PEX FAIL $cell: no line measurement $meas: $msg"; exit 1 }
+    if {![file exists $meas] || ![file exists $meas.strips] || [file mtime $meas] < [file mtime $gds]} { puts stderr "PEX FAIL $cell: no line measurement $meas: $msg"; exit 1 }
 }
 set pd [file join $out pex]
 file delete -force $pd
 file mkdir $pd
 set d [net::parse [cell_spice $a] $cell]
 set lines [net::line_types]
-# strips to cut: measured box + direction (from the hints) + the schematic's end nodes
-set dirs [dict create]
-foreach l [split [read_file [file join $out geom hints.txt]] \n] { if {[llength $l] == 4} { dict set dirs [lindex $l 0] [lindex $l 3] } }
-set box [dict create]
-foreach l [split [read_file $meas] \n] { if {[llength $l] == 9} { dict set box [lindex $l 0] [lrange $l 5 8] } }
+# strips to cut: the measured runs and corner squares (geom.py's <measured>.strips) + the schematic's end nodes
+# and the line's ground node
+set strips [dict create]
+foreach l [split [read_file $meas.strips] \n] { if {[llength $l] >= 12} { dict set strips [lindex $l 0] [lrange $l 1 end] } }
 set cuts ""; set line_insts {}
 foreach i [dict get $d insts] {
     lassign $i name model nodes params
     if {$model ni $lines} continue
-    if {![dict exists $box X$name]} { puts stderr "PEX FAIL $cell: line X$name not measured"; exit 1 }
-    append cuts "X$name [join [dict get $box X$name]] [dict get $dirs X$name] [lindex $nodes 0] [lindex $nodes 1]\n"
+    if {![dict exists $strips X$name]} { puts stderr "PEX FAIL $cell: line X$name not measured"; exit 1 }
+    append cuts "X$name [lrange $nodes 0 2] [join [dict get $strips X$name]]\n"
     lappend line_insts "X$name [join $nodes] $model l=[dict get $params l]"
 }
 write_file [file join $pd cuts.txt] $cuts

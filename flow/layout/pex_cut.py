@@ -1,8 +1,14 @@
 # flow/layout/pex_cut.py -- the layout the R+C extraction sees (KLayout Python, run by pex.tcl): the drawn GDS
 # with every modelled line strip removed from TopMetal2 (the line keeps its own RLGC model, re-inserted between
 # its end nodes) and a TopMetal2 label (134/25) with the schematic node name just beyond each end of each strip,
-# so the extracted end nets carry the schematic's names. Input (-rd): gds, cell, cuts (lines
-# "inst x1 y1 x2 y2 dir node_a node_b": a = the end the strip starts from), out.
+# so the extracted end nets carry the schematic's names. Straight and bent lines alike: the runs and the corner
+# squares come from geom.py's measurement (<measured>.strips).
+# Ground ends (reports/swt.md "Post-layout", flow issue): under each end of each strip a small Metal1 pin
+# (8/2 + text 8/25) named after the ground net is placed on the ground plane. kpex makes every labelled pin of a
+# net its net node, so the re-inserted line's ground terminal lands on the plane right under the line's ends
+# (where the drawn line meets its ground), instead of at the cell's one vss pin: the plane R between a shunt
+# element at a line end and that pin is not counted a second time (the RLGC R' already has the return R).
+# Input (-rd): gds, cell, cuts (lines "inst node_a node_b gnd sx sy sdir ex ey edir nbends box..."), out.
 import pya
 ly = pya.Layout()
 ly.read(gds)
@@ -10,26 +16,71 @@ top = ly.cell(cell)
 dbu = ly.dbu
 tm2 = ly.find_layer(134, 0)
 txt = ly.layer(134, 25)
+m1i = ly.find_layer(8, 0)
+m1pin = ly.layer(8, 2)
+m1txt = ly.layer(8, 25)
+m1_all = pya.Region(top.begin_shapes_rec(m1i)).merged() if m1i is not None else pya.Region()
+# only a ground plane takes a ground pin: a merged Metal1 polygon of >= 1000 um2 (device straps and wiring are
+# far smaller); a line end with no plane under it keeps the cell's vss pin as its ground (warning)
+plane_area_um2 = 1000.0
+m1 = pya.Region()
+for poly in m1_all.each():
+    if poly.area() * dbu * dbu >= plane_area_um2:
+        m1.insert(poly)
 D = {"E": (1, 0), "W": (-1, 0), "N": (0, 1), "S": (0, -1)}
 cutreg = pya.Region()
 labels = []
+gpins = []
+pin_um = 1.0
+
+def ground_point(x, y, w):
+    # a point of solid Metal1 (a 1 x 1 um pin fits) under the strip end: the w x w square at the end, scanned
+    # from its centre outwards (plane slots are 3 um tall)
+    best = None
+    k = 0.5
+    steps = int(w / 2 / k)
+    for r in range(0, steps + 1):
+        for i in range(-r, r + 1):
+            for j in range(-r, r + 1):
+                if max(abs(i), abs(j)) != r:
+                    continue
+                px, py = x + i * k, y + j * k
+                sq = pya.Region(pya.DBox(px - pin_um / 2, py - pin_um / 2, px + pin_um / 2, py + pin_um / 2).to_itype(dbu))
+                if (sq - m1).is_empty():
+                    return px, py
+    return best
+
 for line in open(cuts):
     t = line.split()
-    if len(t) < 8:
+    if len(t) < 15:
         continue
-    inst, x1, y1, x2, y2, d, na, nb = t[0], float(t[1]), float(t[2]), float(t[3]), float(t[4]), t[5], t[6], t[7]
-    b = pya.DBox(x1, y1, x2, y2)
-    cutreg.insert(b.to_itype(dbu))
-    dx, dy = D[d]
-    cx, cy = b.center().x, b.center().y
+    inst, na, nb, gnd = t[0], t[1], t[2], t[3]
+    sx, sy, sd, ex, ey, ed = float(t[4]), float(t[5]), t[6], float(t[7]), float(t[8]), t[9]
+    v = [float(x) for x in t[11:]]
+    boxes = [pya.DBox(v[i], v[i + 1], v[i + 2], v[i + 3]) for i in range(0, len(v), 4)]
+    for b in boxes:
+        cutreg.insert(b.to_itype(dbu))
+    w = min(boxes[0].width(), boxes[0].height())
     # start end (node a) and far end (node b), 0.5 um outside the strip
-    ha = (b.width() / 2 + 0.5) if dx else (b.height() / 2 + 0.5)
-    labels.append((na, cx - dx * ha, cy - dy * ha))
-    labels.append((nb, cx + dx * ha, cy + dy * ha))
+    dx, dy = D[sd]
+    labels.append((na, sx - dx * 0.5, sy - dy * 0.5))
+    fx, fy = D[ed]
+    labels.append((nb, ex + fx * 0.5, ey + fy * 0.5))
+    # ground pins under each end (w/2 into the strip)
+    for (px, py, ux, uy) in ((sx, sy, dx, dy), (ex, ey, -fx, -fy)):
+        g = ground_point(px + ux * w / 2, py + uy * w / 2, w)
+        if g is None:
+            print("pex_cut: WARNING no Metal1 ground plane under the end of %s at (%.2f, %.2f): its ground stays the cell pin" % (inst, px, py))
+            continue
+        gpins.append((gnd, g[0], g[1]))
 # flatten TopMetal2 of the top cell and subtract the strips (device cells have no TopMetal2)
 r = pya.Region(top.shapes(tm2)) - cutreg
 top.shapes(tm2).clear()
 top.shapes(tm2).insert(r)
 for n, x, y in labels:
     top.shapes(txt).insert(pya.Text(n, pya.Trans(pya.Point(int(round(x / dbu)), int(round(y / dbu))))))
+for n, x, y in gpins:
+    top.shapes(m1pin).insert(pya.DBox(x - pin_um / 2, y - pin_um / 2, x + pin_um / 2, y + pin_um / 2).to_itype(dbu))
+    top.shapes(m1txt).insert(pya.Text(n, pya.Trans(pya.Point(int(round(x / dbu)), int(round(y / dbu))))))
 ly.write(out)
+print("pex_cut: %d strips cut, %d ground-end pins" % (len(labels) // 2, len(gpins)))

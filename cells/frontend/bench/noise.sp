@@ -5,6 +5,7 @@
 * corners: typ fast slow
 * temps: 27
 * timeout: 300
+* views: sch pex
 .include @MODELS@
 .include @CELL:lna1@
 .include @CELL:lna2@

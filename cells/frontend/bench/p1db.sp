@@ -7,7 +7,8 @@
 * above ~28 dB (fast corner) and interpolated a 1 dB point far too low (reports/lna.md, gain-fix log).
 * corners: typ fast slow
 * temps: 27
-* timeout: 300
+* timeout: 3600
+* views: sch pex
 .include @MODELS@
 .include @CELL:lna1@
 .include @CELL:lna2@

@@ -7,6 +7,7 @@
 * corners: typ fast slow
 * temps: -40 27 125
 * timeout: 300
+* views: sch pex
 .include @MODELS@
 .include @CELL:lna1@
 .include @CELL:lna2@

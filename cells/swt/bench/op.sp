@@ -25,8 +25,8 @@ let i2 = -i(Vc2)
 let idc = (i1 + i2)*1e3
 let pdc = (i1*1 + i2*0)*1e3
 * every HBT: C = 0 (vss), E = p2 (bank 1) or p3 (bank 2), B = its own base node
-let vb = vector(12)
-let ve = vector(12)
+let vb = vector(10)
+let ve = vector(10)
 let vb[0] = v(xsw.b1_1)
 let ve[0] = v(p2)
 let vb[1] = v(xsw.b1_2)
@@ -37,20 +37,16 @@ let vb[3] = v(xsw.b1_4)
 let ve[3] = v(p2)
 let vb[4] = v(xsw.b1_5)
 let ve[4] = v(p2)
-let vb[5] = v(xsw.b1_6)
-let ve[5] = v(p2)
-let vb[6] = v(xsw.b2_1)
+let vb[5] = v(xsw.b2_1)
+let ve[5] = v(p3)
+let vb[6] = v(xsw.b2_2)
 let ve[6] = v(p3)
-let vb[7] = v(xsw.b2_2)
+let vb[7] = v(xsw.b2_3)
 let ve[7] = v(p3)
-let vb[8] = v(xsw.b2_3)
+let vb[8] = v(xsw.b2_4)
 let ve[8] = v(p3)
-let vb[9] = v(xsw.b2_4)
+let vb[9] = v(xsw.b2_5)
 let ve[9] = v(p3)
-let vb[10] = v(xsw.b2_5)
-let ve[10] = v(p3)
-let vb[11] = v(xsw.b2_6)
-let ve[11] = v(p3)
 let vbe = vb - ve
 let vbc = vb
 let vce = 0 - ve

@@ -63,7 +63,7 @@ The whole table per corner is printed by `make test` (and `tclsh flow/check.tcl`
 - **Sizing** (`make sizing`, about 7 s on 8 cores): npn13G2 J sweeps (min-NF J 4.6 mA/µm², peak-fT J 42 mA/µm²
   at VCE 1.2 V), Zopt vs emitter length, switch r_on/C_off and quarter-wave SPDT IL/isolation vs size, line RLGC,
   ΔVBE ratio and mismatch. `tests/test_sizing.tcl` holds each hand figure against .op/.sp within stated tolerances.
-- **Switch** (`cells/swt`): 6 × npn13G2 Nx=10 per throw (collector to vss, emitter on the RF node), 2 kΩ rppd base
+- **Switch** (`cells/swt`): 5 × npn13G2 Nx=10 per throw (collector to vss, emitter on the RF node), 2 kΩ rppd base
   feeds, ms50 quarter-wave arms and shorted ms50 stubs that resonate C_off and ground every RF node. RF pad at the
   common port: a 60 µm TopMetal2 plate from the own line model (`pad60`), because the kit's `sg13g2_bondpad.lib`
   is an empty placeholder. Return loss is taken at each port in the state where it carries signal (the blocked
@@ -91,7 +91,8 @@ The whole table per corner is printed by `make test` (and `tclsh flow/check.tcl`
   connectivity is unchanged). The sign-off LVS never uses that deck. In the extracted netlist the modelled lines
   are cut from the layout and re-inserted as their own ms50/ms70 models between the extracted end nodes.
   DRC/LVS/geometry and the layout faults run in `make test`; extraction and the post-layout benches run in
-  `make signoff` (switch extraction about 10 min).
+  `make signoff` (switch extraction 20-50 min single-threaded, dominated by the slotted ground plane; a one-throw
+  window extracts in 15 s -- windowed extraction is the open speed-up, issue #6).
 - **IP** (`make ip`): Verilog-A models of the sensor and the control pins (`ip/va`, compiled by OpenVAF into
   `build/ip`, model cards per corner from the measured results, checked against the transistor level: `make va`);
   xschem symbols generated from the netlists (`ip/symbols`); LEF abstracts from the GDS (`make lef`); Touchstone

@@ -8,22 +8,22 @@ npn13G2, two-stage LNA (CE + balun + differential cascode) and a delta-VBE PTAT 
 
 | figure | unit | brief | our limit | min | typ | max | worst corner | post-layout worst | margin | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Switch insertion loss | dB | <= 2.5 | <= 2.5 | 1.83 | 1.96 | 2.19 | slow | 4.69 (FAIL) | 0.31 | PASS |
-| Switch isolation | dB | >= 22 | >= 22 | 25.2 | 26.9 | 28.6 | slow | 20 (FAIL) | 3.18 | PASS |
-| Switch return loss, all ports | dB | >= 12 | >= 12 | 17.9 | 22.4 | 22.4 | slow | 4.62 (FAIL) | 5.93 | PASS |
-| Front-end gain | dB | >= 20 | >= 20 | 18.3 | 23.6 | 27.6 | slow | - | -1.72 | FAIL |
-| Front-end noise figure | dB | <= 8 | <= 8 | 5.09 | 5.97 | 7.09 | slow | - | 0.911 | PASS |
-| Front-end output P1dB | dBm | >= 2 | >= 2 | 2.5 | 2.86 | 2.86 | slow | - | 0.498 | PASS |
-| Rollett K, min 1-150 GHz | - | - | >= 1 | 6.03 | 8.38 | 14 | fast | - | 5.03 | PASS |
-| Stability measure B1, min | - | - | >= 0 | 3.8e-6 | 4.66e-06 | 5.6e-6 | fast | - | 3.8e-06 | PASS |
-| Total DC power | mW | <= 50 | <= 50 | 32.3 | 39.7 | 48.1 | fast | - | 1.89 | PASS |
-| Area without pads | mm2 | <= 0.5 | <= 0.5 | 1.32 | 1.32 | 1.32 | nom | - | -0.824 | FAIL |
-| Max HBT VCE | V | < 1.5 | < 1.5 | 1.27 | 1.28 | 1.29 | slow | - | 0.211 | PASS |
-| Gain drift -40..125 C | dB | <= 2 | <= 2 | 1.48 | 1.74 | 1.74 | typ | - | 0.258 | PASS |
-| Sensor nonlinearity, 2-pt trim | C | <= 1 | <= 1 | 0.423 | 0.476 | 0.517 | fast | 0.523 (PASS) | 0.483 | PASS |
-| Sensor current | uA | <= 100 | <= 100 | 20 | 22.1 | 24.7 | fast | 24.5 (PASS) | 75.3 | PASS |
-| Sensor PTAT slope | mV/C | - | >= 1.4 | 1.88 | 1.89 | 1.9 | slow | 1.87 (PASS) | 0.475 | PASS |
-| Sensor error after trim, 30-run MC | C | <= 1 | <= 1 | 0.541 | 0.541 | 0.541 | typ | 0.594 (PASS) | 0.459 | PASS |
+| Switch insertion loss | dB | <= 2.5 | <= 2.5 | 1.78 | 1.88 | 2.06 | slow | - | 0.44 | PASS |
+| Switch isolation | dB | >= 22 | >= 22 | 23.8 | 25.4 | 27.1 | slow | - | 1.78 | PASS |
+| Switch return loss, all ports | dB | >= 12 | >= 12 | 18.1 | 22.3 | 22.3 | fast | - | 6.08 | PASS |
+| Front-end gain | dB | >= 20 | >= 20 | 20.4 | 25.5 | 29.3 | slow | - | 0.363 | PASS |
+| Front-end noise figure | dB | <= 8 | <= 8 | 4.98 | 5.83 | 6.91 | slow | - | 1.09 | PASS |
+| Front-end output P1dB | dBm | >= 2 | >= 2 | 2.54 | 3.83 | 3.83 | slow | - | 0.538 | PASS |
+| Rollett K, min 1-150 GHz | - | - | >= 1 | 1.29 | 3.47 | 7.98 | fast | - | 0.294 | PASS |
+| Stability measure B1, min | - | - | >= 0 | 4.04e-6 | 4.95e-06 | 5.95e-6 | fast | - | 4.04e-06 | PASS |
+| Total DC power | mW | <= 50 | <= 50 | 34.2 | 41.3 | 48.3 | fast | - | 1.72 | PASS |
+| Area without pads | mm2 | <= 0.5 | <= 0.5 | 0.631 | 0.631 | 0.631 | nom | - | -0.131 | FAIL |
+| Max HBT VCE | V | < 1.5 | < 1.5 | 1.34 | 1.35 | 1.36 | slow | - | 0.142 | PASS |
+| Gain drift -40..125 C | dB | <= 2 | <= 2 | 1.8 | 1.9 | 1.9 | typ | - | 0.101 | PASS |
+| Sensor nonlinearity, 2-pt trim | C | <= 1 | <= 1 | 0.423 | 0.476 | 0.517 | fast | - | 0.483 | PASS |
+| Sensor current | uA | <= 100 | <= 100 | 20 | 22.1 | 24.7 | fast | - | 75.3 | PASS |
+| Sensor PTAT slope | mV/C | - | >= 1.4 | 1.88 | 1.89 | 1.9 | slow | - | 0.475 | PASS |
+| Sensor error after trim, 30-run MC | C | <= 1 | <= 1 | 0.541 | 0.541 | 0.541 | typ | - | 0.459 | PASS |
 
 ## Pins
 
@@ -55,19 +55,19 @@ Front-end (frontend/op bench):
 
 | quantity | typ | fast | slow |
 |---|---|---|---|
-| ic1_ma | 2.22 | 2.86 | 1.68 |
-| ic2_ma | 5.01 | 6.47 | 3.77 |
-| p_total_mw | 28.4 | 36.3 | 21.7 |
-| p_vcc_mw | 23.9 | 30.5 | 18.3 |
-| p_vdd_mw | 4.16 | 5.39 | 3.1 |
-| p_ctrl_mw | 0.378 | 0.398 | 0.36 |
-| vce_max_v | 1.23 | 1.21 | 1.25 |
+| ic1_ma | 2.21 | 2.85 | 1.67 |
+| ic2_ma | 4.76 | 5.54 | 3.75 |
+| p_total_mw | 28.3 | 33.4 | 22.4 |
+| p_vcc_mw | 23.8 | 27.6 | 19 |
+| p_vdd_mw | 4.22 | 5.49 | 3.13 |
+| p_ctrl_mw | 0.315 | 0.332 | 0.3 |
+| vce_max_v | 1.32 | 1.3 | 1.34 |
 
 Switch control pins (swt/op bench, receive state):
 
 | quantity | typ | fast | slow |
 |---|---|---|---|
-| control current, mA | 0.378 | 0.398 | 0.36 |
+| control current, mA | 0.315 | 0.332 | 0.3 |
 | shunt-bank VBE, V | 0.876 | 0.882 | 0.87 |
 
 Sensor (sensor/temp bench, sensor rail):

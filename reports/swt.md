@@ -1,29 +1,189 @@
-# SPDT switch (cells/swt): schematic (issue #3) and post-layout R+C
+# SPDT switch (cells/swt): schematic (issue #3), layout and post-layout R+C (issue #6)
 
 Quarter-wave shunt SPDT built from reverse-saturated npn13G2 (collector to vss, emitter on the RF node, base
-fed at 0 V / 1 V through kit rppd), following Fig. 2 of the E-band paper. All figures below come from
-`tclsh flow/run_all.tcl -only 'swt/*'`, then `tclsh flow/check.tcl -rows sw_il,sw_iso,sw_rl`. Plots come from
-`make swt-sweep` (cells/swt/sweep.tcl).
+fed at 0 V / 1 V through kit rppd), following Fig. 2 of the E-band paper. Figures come from
+`tclsh flow/run_all.tcl -only 'swt/*' [-view pex]`, then `tclsh flow/check.tcl [-view pex] -rows sw_il,sw_iso,sw_rl`.
+Plots come from `make swt-sweep` (cells/swt/sweep.tcl).
+
+**2026-12 re-layout:** 5 devices per throw (was 6), arms 480 um (bent), compact bank under the throw pad, box
+486 x 240 um = 0.117 mm2 (was 1105 x 415 = 0.459 mm2). **Committed stubs: 240 um, the schematic's tuning, drawn
+the same in the layout** (lead decision, below). Schematic (5 devices, 240 um, worst over -40/27/125 C):
+IL 1.88 / 1.78 / 2.06 dB, isolation 25.4 / 27.1 / 23.8 dB, RL 22.3 / 18.1 / 22.2 dB (typ / fast / slow): all pass,
+and the front-end walk and benches are built on it (reports/lna.md).
+
+The layout adds ~45-50 fF per throw to the bank (table below), so the laid-out switch with 240 um stubs is tuned
+low. The layout helper measured a **post-layout-tuned variant (stubs 150 um)**: pex IL 2.33 / 2.18 / 2.55 dB,
+isolation 24.0 / 25.5 / 22.5, RL 19.4 / 18.6 / 16.9 (the tables below are that variant) -- but then the schematic
+view resonates at 90-100 GHz, fails IL/RL, and drags the whole front-end's schematic chain (walk, drift at fast:
+3.4 dB) off a circuit that is not the one drawn. No single stub length serves both views. Why 240 um is committed:
+the schematic must describe the drawn circuit for every downstream block; the fix is to put the bank's layout C
+into the schematic as an own geometric model (throw pad as a line section, the bank's strap/stack C) and then
+re-tune both views to one stub near 150 um -- open under issue #6. The post-layout figures of the committed 240 um
+switch are in reports/corners_pex.md (pex view) once `make signoff` has run.
 
 ## Circuit
 
 | part | what | why |
 |---|---|---|
-| Xarm1, Xarm2 | ms50, 480 um, rfc -> rf1 / rf2 | The quarter-wave arms. 563.8 um is lambda/4 at 75 GHz; they are shortened to 480 um to absorb the pad C and the blocked arm's leftover susceptance at rfc. The worst-corner sweep chose 480. |
-| XQk_1..6 | 6 x npn13G2 Nx=10 per throw | The shunt bank. On: r_on = 2.0 ohm. Off: C_off = 61 fF, R_off = 430 ohm (typ, bench dev.sp). |
-| XRbk_i | rppd w=1 um l=7.5 um (2.0 kohm), one per device | Base feed. 0.06 mA per device when on. A higher Rb keeps the off-state Q but raises r_on: 2 k vs 1 k vs 4 k was swept. |
-| Xstub1, Xstub2 | ms50, 220 um, shorted to vss | Tunes out the bank's C_off at 75 GHz. Hand length 217 um. It is also the DC ground of rf1, rf2 and rfc. |
-| XCdec1, XCdec2 | cap_cmim 20 x 20 um (0.6 pF) | Decouples the control pins, so each base sees Rb into an RF ground. |
-| rfpad | pad60 line section, 60 x 60 um TopMetal2 over Metal1 | Common-port pad. C = 16.9 fF (13.4 fF parallel plate + fringe), R_ac = 0.23 ohm, Q = 16.4. The kit's sg13g2_bondpad.lib is an empty placeholder, so the pad uses the project's own RLGC model (a new row in models/lines.tbl). |
+| Xarm1, Xarm2 | ms50, 480 um centreline (one mitred 90-degree bend), rfc -> rf1 / rf2 | The quarter-wave arms, 563.8 um lambda/4 shortened to absorb the pad C and the blocked arm's leftover susceptance. Post-layout sweep (below): 440-480 um within 0.02 dB. |
+| XQk_1..5 | 5 x npn13G2 Nx=10 per throw | The shunt bank. Schematic: r_on 2.44 ohm, C_off 51.1 fF, R_off 515 ohm (typ, bench dev.sp). With the layout (kpex, one bank): r_on 2.95 ohm, C_off 102 fF, R_off 395 ohm. |
+| XRbk_i | rppd w=1 um l=7.5 um (2.0 kohm), one per device | Base feed (unchanged). |
+| Xstub1, Xstub2 | ms50, 240 um, shorted to vss | Resonates the bank's schematic C_off at 75 GHz (the 150 um post-layout-tuned variant resonates bank + layout C, about 45 fF per throw). Also the DC ground of rf1, rf2, rfc. |
+| XCdec1, XCdec2 | cap_cmim 20 x 20 um (0.6 pF) | Control-pin decoupling. |
+| rfpad | pad60 line section | Common-port pad (own RLGC model), unchanged. |
 
-- **DC blocks:** none inside the cell. This is a design call: the RF nodes sit at 0 V (grounded by the stubs),
-  the LNA has its own DC block after the switch, and the PA must block its own DC.
-- **Ideal elements:** none in swt.spice or rfpad.spice. A test enforces this: only npn13G2, rppd, cap_cmim and
-  the own ms50/ms70/pad60 models are allowed.
-- **Port order:** the sp bench uses port 1 = pad (RFin), port 2 = rf1 (TX), port 3 = rf2 (RX).
-- **Receive state:** v1 = 1 V, v2 = 0 V.
+- **DC blocks:** none inside the cell (unchanged design call).
+- **Ideal elements:** none in swt.spice or rfpad.spice (test swt-no-ideal-elements).
+- **Port order:** sp bench port 1 = pad (RFin), port 2 = rf1 (TX), port 3 = rf2 (RX). Receive state v1 = 1 V, v2 = 0 V.
 
-## Spec rows at 75 GHz: worst over -40/27/125 C (checker output)
+## Post-layout (klayout-pex R+C, lines re-inserted as own models): the 150 um post-layout-tuned variant
+
+Route: `tclsh flow/layout/layout.tcl swt`, `drc.tcl`, `lvs.tcl`, `geom.tcl`, `pex.tcl swt`, then
+`tclsh flow/run_all.tcl -view pex -only 'swt/*'` and `tclsh flow/check.tcl -view pex -rows sw_il,sw_iso,sw_rl`.
+DRC: 0 errors (full deck, density off). LVS: match. Geometry: 4 lines within +-1 um (two of them bent).
+Extraction: 5813 R, 5640 C, 22 kit devices.
+
+Worst over -40/27/125 C, 75 GHz:
+
+| row | brief / ours | sch typ / fast / slow | pex typ / fast / slow | margin sch | margin pex |
+|---|---|---|---|---|---|
+| sw_il (dB) | <= 2.5 | 3.05 / 3.17 / 2.99 | 2.33 / 2.18 / **2.55** | -0.67 | **-0.05** (slow 125 C only) |
+| sw_iso (dB) | >= 22 | 24.9 / 26.6 / 22.3 | 24.0 / 25.5 / 22.5 | +0.3 | +0.5 |
+| sw_rl (dB) | >= 12 | 6.9 / 6.1 / 7.8 | 19.4 / 18.6 / 16.9 | -5.9 | +4.9 |
+
+Previous layout (6 devices, 220 um stubs, post-layout): IL 4.20 / 3.73 / 4.69, isolation 21.3 / 22.5 / 20.0,
+RL 5.1 / 5.8 / 4.6.
+
+Post-layout per corner and temperature (bench swt/sp -view pex):
+
+| corner | T (C) | IL (dB) | iso (dB) | RL worst (dB) | RL pad / rf1 / rf2 (dB) | IL min at (GHz) | RL > 10 dB band (GHz) |
+|---|---|---|---|---|---|---|---|
+| typ | -40 | 2.28 | 25.1 | 19.5 | 22.2 / 19.5 / 19.5 | 75 | 25 |
+| typ | 27 | 2.30 | 24.7 | 19.5 | 22.7 / 19.5 / 19.5 | 75 | 25 |
+| typ | 125 | 2.33 | 24.0 | 19.4 | 23.8 / 19.4 / 19.4 | 75 | 24 |
+| fast | -40 | 2.15 | 26.5 | 18.6 | 18.6 / 18.7 / 18.7 | 78 | 26 |
+| fast | 27 | 2.16 | 26.2 | 18.9 | 18.9 / 18.9 / 18.9 | 78 | 26 |
+| fast | 125 | 2.18 | 25.5 | 19.3 | 19.6 / 19.4 / 19.3 | 77 | 25 |
+| slow | -40 | 2.47 | 23.8 | 17.6 | 25.5 / 17.6 / 17.6 | 73 | 24 |
+| slow | 27 | 2.50 | 23.3 | 17.4 | 26.1 / 17.4 / 17.4 | 73 | 23 |
+| slow | 125 | **2.55** | 22.5 | 16.9 | 27.0 / 16.9 / 17.0 | 73 | 22 |
+
+Post-layout P1dB (27 C): 18.9 / 18.5 / 19.3 dBm (typ / fast / slow); DC 0.30-0.33 mW; VCE <= 1.3 mV.
+
+**Line-length re-tune on the extracted netlist** (the lines are re-inserted models, so their l= can be varied on
+the same extraction; slow corner, worst over temperature): stub 140-160 um x arm 400-520 um gives IL 2.53-2.67 dB;
+the best points (stub 145-150, arm 440) give IL 2.53 dB, isolation 22.4-22.5 dB, RL 16-17 dB. **Line tuning
+cannot close the last 0.05 dB**; it needs less layout C or R at the bank (see "What is left").
+
+### Schematic vs post-layout: one circuit, two views
+
+Per throw the layout adds about 45-50 fF to the bank's 51 fF (kpex, one bank alone, typ):
+
+| layout C on the throw node (fF, kpex 2.5D, bank window) | full-length emitter stacks (first try) | 9 um stacks (signed off) |
+|---|---|---|
+| Metal2 (the PCell's emitter strip over its own C/B Metal1, plus stack) | 12.9 | about 11 |
+| TopMetal2 (throw pad over the collector bands, its fringe to the plane) | 9.5 | about 8.4 |
+| Metal1 (PCell emitter straps next to its C/B strips) | 8.1 | 8.1 |
+| Metal3..TopMetal1 (emitter stacks) | 20.9 | about 8 |
+| total C_off post-layout (sch 51.6) | 116 | 102 |
+| r_on post-layout (sch 2.44 ohm) | 2.81 | 2.95 (4 um stacks: 3.17) |
+
+About 20 fF of this is inside the kit PCell (Metal1 straps, Metal2 strip) and cannot be laid out away. With 45 fF
+of extra C no single stub length serves both views (lumped and kpex-based sweeps, 5 devices, worst corner):
+the schematic needs >= 200 um (RL >= 12 dB), the post-layout view needs 140-155 um. The stubs and arms are
+therefore tuned on the post-layout view, which is the real circuit. Consequences, stated plainly:
+
+- The schematic view (swt/sp sch) resonates at 90-100 GHz and fails sw_il (3.0-3.2 dB) and sw_rl (6-8 dB).
+  The front-end's schematic-level benches will see this detuned switch (about +0.8 dB IL at 75 GHz against the old
+  schematic). The front-end should take the switch's post-layout view (or a Touchstone of it) for its own figures.
+- The alternative (stubs 200 um, schematic passes) gives post-layout IL about 3.3-3.5 dB and RL about 6 dB.
+- A way to make the schematic carry the layout C honestly: model the throw pad as an own line section (like
+  pad60) and take the bank's PCell-internal C from an extracted bank subcircuit. Not done (needs models/ and a
+  decision on views).
+
+### Hand analysis with the tank susceptance (tests/test_swt.tcl; table below measured on the 150 um variant, the test holds the committed 240 um cell)
+
+The schematic's tank is off resonance at 75 GHz, so the hand formulas include its susceptance
+B = w C_off - 1 / (Z0 tan(beta l_stub)): IL is a closed-form ABCD cascade (pad shunt, blocked arm as a line
+shorted by r_on, lossy receive arm, tank G + jB, 50 ohm load); isolation is 20 log(Z0/r_on) + arm loss less the
+mismatch at rfc. Schematic, 27 C:
+
+| corner | r_on (ohm) | C_off (fF) | R_off (ohm) | stub resonance hand / sim (GHz) | IL hand / sim (dB) | iso hand / sim (dB) |
+|---|---|---|---|---|---|---|
+| typ | 2.44 | 51.1 | 515 | 100.0 / 99.9 | 2.91 / 3.05 | 24.3 / 24.5 |
+| fast | 1.94 | 45.1 | 665 | 105.7 / 105.6 | 3.00 / 3.16 | 26.0 / 26.1 |
+| slow | 3.00 | 57.0 | 397 | 95.3 / 95.2 | 2.89 / 2.99 | 22.7 / 23.1 |
+
+`tclsh tests/run.tcl -nosim -only test_swt.tcl`: 43 passed, 0 failed (after `run_all -only 'swt/*'`).
+
+## Layout (cells/swt/swt.mag.tcl)
+
+![floor plan](img/layout_swt.png)
+
+- **Box:** 486 x 240 um = **0.117 mm2** (target <= 0.15 mm2; was 0.459 mm2). Origin at the centre of the rfc pad.
+- **Pins (for the top level):** rfc on the **west** edge (TopMetal2 pad at x = 0, y = 0; the rfpad abuts from the
+  west); rf2 (RX, LNA) on the **east** edge at (454, -70) and rf1 (TX) on the **east** edge at (454, +70), both
+  TopMetal2 tabs; v1 on the **north** edge (Metal2, 450.5, 118), v2 on the **south** edge (450.5, -118); vss
+  Metal1 label on the west edge (-27, 0), the whole cell floor is a slotted Metal1 plane.
+- **Arms:** ms_path from the rfc pad's north / south face (57.5 um) with one 50 % mitred 90-degree bend, then east
+  (422.5 um) into the throw pad: 480 um centreline, measured 480.00 um.
+- **Stubs:** straight, from the throw pad's west face back west at y = +-22.5 um (30 um gap to the arm, 27.5 um between
+  the two stubs, both >= 2 h = 19.46 um), each into a 25 um grounded TopMetal2 pad stacked down to the plane.
+- **Bank:** 5 x npn13G2 Nx=10 in one column (10 um pitch) under the throw pad (TopMetal2, 13 x 69 um). Each
+  emitter goes straight up from the middle of its PCell Metal2 strip (9 um long via2..TopVia2 stack) into the
+  pad: no emitter bus, no TopMetal1 bus. Each collector strip is widened into a solid Metal1 band that joins a
+  Metal1 bar on the column's west side, which is the ground plane itself, right under the line ends. The bases
+  leave at the east end to their rppds and a Metal2 control bus, away from the RF node; Cdec beyond the pad.
+  Substrate tap beside every device (LU.d1).
+- DRC 0 (full deck, density off, 33-110 s), LVS match (3-7 s), geometry OK (2 s).
+
+## Bent lines (convention, also /work/brief/bent_lines.md)
+
+- Drawn with `ms_path INST TYPE x y {DIR LEN ...}` (flow/layout/magic_lib.tcl, new proc; ms_line unchanged):
+  legs of centreline length LEN (start -> corner point -> ... -> end), 90-degree bends only, each bend's outer
+  corner mitred at 50 % (cut along the corner square's diagonal through the corner point), one polygon.
+- **Model:** the RLGC model stays a straight line of the **centreline length** (sum of the legs).
+- **Measured (flow/layout/geom.py):** from the GDS, each straight run up to its corner square (cross-section
+  bisection to 1 nm, as before), plus w per bend; hints give only the start point and the sequence of directions.
+  Spacing (>= 2 h) is held per straight run against every other TopMetal2, including the other runs of the same
+  line (meander legs couple like neighbours). Ground coverage over runs + corner squares.
+- **Tolerance / bend treatment:** a 50 % mitred bend on ms50 (w/h = 1.8) is counted at its centreline length.
+  The optimum mitre at w/h = 1.8 is about 58 %; the residual of a 50 % mitre is a small excess C, of the order of
+  1-2 um of equivalent line per bend at 75 GHz (an estimate, not EM-simulated). The arms carry one bend each; the
+  post-layout arm sweep shows 0.01 dB per 10 um, so this is below the other uncertainties.
+- **Faults:** layout_swt_stub_short (stubs 150 -> 112.5 um: `Xstub1: length 112.50 um, model 150.00 um`) and the
+  new layout_swt_arm_short (bent arms 480 -> 360 um: `Xarm1: length 360.00 um, model 480.00 um`) are caught.
+  lna1 and lna2 geometry (straight ms70) still pass with the new geom.py (lengths 240/55 and 300/300 um exact).
+
+## Ground end of the re-inserted lines (flow/layout/pex.tcl, pex_cut.py): fixed
+
+- **Before:** each re-inserted ms50 line took its ground terminal from the cell's one vss pin; the extracted banks
+  returned through the extracted plane to that pin. The plane R between a bank and the pin was counted twice (the
+  RLGC R' already holds the return R).
+- **Now:** pex_cut.py puts a small Metal1 pin labelled with the line's ground net (vss) on the plane under each
+  end of each cut line (w/2 into the strip, on solid Metal1, searched around the slots). kpex makes every labelled
+  pin of a net that net's node (checked: 17 plane nodes tie to `vss` in the switch netlist), so the line's ground
+  terminal is the plane right under its ends, where the drawn line meets its ground. A bank's collector path to
+  that point is the real plane / bar R (about 0.05-0.1 ohm here).
+- pex.tcl now takes the strips to cut from geom.py's `measured.txt.strips` (runs + corner squares of bent lines,
+  start/end points and directions) and re-measures if the GDS is newer than the measurement.
+
+## Extraction run time
+
+- Full cell (`flow/layout/pex.tcl swt`): the kpex netlist was written about 38 min after the start, with two other
+  kpex runs on the machine (the previous layout took 1110 s alone). Almost all of it is the slotted Metal1 plane
+  (tens of thousands of slot edges); the lines themselves are cut out.
+- **Faster without losing accuracy (measured):** the same bank extracted as a window (one throw, 90 x 120 um,
+  clipped from the cut GDS, kpex 2.5D RC) took **15 s** (62 s for the first, larger stack) and gives the bank's
+  r_on / C_off / R_off used above. Because the lines are re-inserted as models and their ground ends land on
+  ground pins, a per-throw window extraction plus the rfc pad window would carry everything the full run
+  carries except the plane's own R between windows (which the ground pins short anyway). Proposed (not done):
+  pex.tcl option `-windows` that clips each line end region + devices and stitches the windows at the labelled
+  nodes. `--threads` does not help the 2.5D engine (single core).
+
+## Schematic-only figures of the previous 6-device design (kept for the sizing argument)
+
+### Spec rows at 75 GHz, 6 devices, 220 um stubs (previous design, schematic)
 
 | row | brief | ours | E-band paper | typ | fast | slow | margin (worst) |
 |---|---|---|---|---|---|---|---|
@@ -80,7 +240,7 @@ all 9 corner/temperature points.
 **Touchstone files:** build/sim/swt/sp/<view>_<corner>_T<temp>/sp_rx.s3p and sp_tx.s3p (RI format, 50 ohm,
 1-150 GHz).
 
-## Linearity, DC, device voltages
+## Linearity, DC, device voltages (previous 6-device design, schematic; post-layout P1dB/DC of the new design above)
 
 | corner | input P1dB (dBm) | small-signal gain in tran (dB) | r_on (ohm) | C_off (fF) | R_off (ohm) | bank + stub resonance (GHz) |
 |---|---|---|---|---|---|---|
@@ -114,7 +274,7 @@ all 9 corner/temperature points.
   the r_on and C_off figures are model extrapolations. They should be confirmed on silicon or against the
   kit's measured data when available.
 
-## Hand analysis vs simulation (tests/test_swt.tcl)
+## Hand analysis vs simulation, previous 6-device design (current table: under Post-layout)
 
 | figure | hand | sim typ / fast / slow | tolerance |
 |---|---|---|---|
@@ -139,29 +299,36 @@ Notes:
 
   The shunt tank at rf2 (R_par = 211 ohm) is the largest term.
 
-## Trade-off and stub plots (cells/swt/sweep.tcl, typ 27 C)
+## Trade-off and stub plots (cells/swt/sweep.tcl, typ 27 C, schematic, re-run 2026-12 with the 480 um arms)
 
 ![IL vs isolation](img/swt_tradeoff.png)
 
-**IL vs isolation (devices per throw swept, stub retuned by hand for each count):**
+**IL vs isolation (devices per throw swept, stub retuned by hand for each count to resonate the devices' own C_off;
+schematic, no layout C):**
 
-| devices per throw | 2 | 3 | 4 | 5 | **6** | 7 | 8 | 10 |
+| devices per throw | 2 | 3 | 4 | **5** | 6 | 7 | 8 | 10 |
 |---|---|---|---|---|---|---|---|---|
-| IL (dB) | 1.70 | 1.68 | 1.74 | 1.83 | **1.94** | 2.06 | 2.18 | 2.43 |
-| iso (dB) | 19.6 | 22.5 | 24.6 | 26.3 | **27.7** | 28.9 | 29.9 | 31.6 |
+| hand stub (um) | 401 | 338 | 287 | **247** | 216 | 191 | 171 | 140 |
+| IL (dB) | 1.70 | 1.69 | 1.75 | **1.84** | 1.94 | 2.06 | 2.18 | 2.43 |
+| iso (dB) | 19.5 | 22.5 | 24.6 | **26.3** | 27.7 | 28.9 | 29.9 | 31.6 |
+
+Why 5 devices now: the layout adds about 9 fF per device that the stub must also resonate (post-layout C_off
+102 fF for 5 devices). 6 devices would put about 120 fF on the node (stub about 125 um, lower tank Q, more IL);
+4 devices give 24.6 dB schematic isolation and, from the lumped layout-aware estimate, about 21 dB post-layout
+(r_on + 0.5 ohm): below 22 dB. Post-layout worst-corner isolation with 5 is 22.5 dB.
 
 ![stub length vs centre frequency](img/swt_stub.png)
 
-**Stub length vs centre frequency (IL minimum, rfc -> rf2):**
+**Stub length vs centre frequency (schematic, 5 devices, IL minimum rfc -> rf2):**
 
-| stub (um) | 140 | 180 | 220 | 260 | 320 |
-|---|---|---|---|---|---|
-| IL minimum at (GHz) | 92 | 83 | 77 | 72 | 65 |
+| stub (um) | 140 | 160 | 180 | 200 | 220 | 240 | 260 | 300 |
+|---|---|---|---|---|---|---|---|---|
+| IL minimum at (GHz), sim | 98 | 92 | 88 | 84 | 81 | 78 | 76 | 72 |
+| hand resonance (GHz) | 103.5 | 96.1 | 90.0 | 84.8 | 80.3 | 76.3 | 72.8 | 66.9 |
 
-The hand resonance follows the sim within 3.5 GHz between 160 and 240 um. The IL minimum sits 2-3 GHz above the tank
-resonance because of the arm and pad.
+Post-layout, the signed-off 150 um stub puts the IL minimum at 73-78 GHz (the extracted C about doubles the tank C).
 
-## Planted fault: stub shortened by a quarter (tests/faults/swt_stub_short.tcl)
+## Planted fault: stub shortened by a quarter, previous design (tests/faults/swt_stub_short.tcl)
 
 Xstub2 goes from 220 to 165 um. At schematic level the switch is broadband enough that IL and isolation still
 pass. The return loss does not:
@@ -179,125 +346,23 @@ pass. The return loss does not:
   drawn stub length against `l=` of Xstub2, which is listed in the comment block at the top of swt.spice (layout
   helper).
 
-## Post-layout (klayout-pex R+C, lines re-inserted as own models): does NOT close
+## Planted faults (updated)
 
-Sign-off route: `make pex-swt`, then `tclsh flow/run_all.tcl -view pex -only 'swt/*'` and
-`tclsh flow/check.tcl -view pex -rows sw_il,sw_iso,sw_rl`. Worst over -40/27/125 C, 75 GHz, stubs 220 um, arms 480 um.
+- `layout_swt_emitter_open` (emitter stack of bank 1 device 3 left out): LVS FAIL. Caught.
+- `layout_swt_m1_space` (ground bar / collector bands 0.1 um closer to the base strips, 0.125 um): DRC M1.b. Caught.
+- `layout_swt_rppd_length` (rppd 8 um): LVS FAIL. Caught.
+- `layout_swt_stub_short` (stubs 112.5 um): geometry FAIL. Caught.
+- `layout_swt_arm_short` (new, bent arms 360 um): geometry FAIL. Caught.
+- `swt_stub_short` (schematic, Xstub2 150 -> 112.5 um): sw_rl FAIL, but the schematic view already fails sw_rl
+  without the fault (detuned, see above): **not a discriminating catch** at schematic level until the views are
+  settled. The layout geometry recipes are the discriminating catches.
 
-| row | brief / ours | sch typ / fast / slow | pex typ / fast / slow | margin sch | margin pex |
-|---|---|---|---|---|---|
-| sw_il (dB) | <= 2.5 | 1.96 / 1.83 / 2.19 | 4.20 / 3.73 / 4.69 | +0.31 | -2.19 |
-| sw_iso (dB) | >= 22 | 26.9 / 28.6 / 25.2 | 21.3 / 22.5 / 20.0 | +3.2 | -1.95 |
-| sw_rl (dB) | >= 12 | 22.4 / 19.3 / 17.9 | 5.13 / 5.80 / 4.62 | +5.9 | -7.38 |
+## What is left
 
-The schematic passes. Post-layout fails IL and RL at every corner, and isolation at typ and slow (fast holds at
-22.5 dB). Against the previous layout (IL
-4.27 / 3.80 / 4.74, isolation 20.1 / 21.2 / 19.1, RL 5.28 / 5.93 / 4.77) two layout changes made here (below) gain
-0.9-1.3 dB of isolation. IL improves by only 0.05-0.07 dB and RL gets 0.1-0.2 dB worse, because the stub is still
-tuned to 57 GHz. The sign-off extraction is `flow/layout/pex.tcl swt` (5782 R, 4850 C, 1110 s). It gives the same figures as the
-scratch extraction of the same geometry.
-
-Post-layout per corner and temperature (bench swt/sp -view pex, 75 GHz, stubs 220 um):
-
-| corner | T (C) | IL (dB) | iso (dB) | RL worst (dB) | IL min at (GHz) |
-|---|---|---|---|---|---|
-| typ | -40 | 4.06 | 22.1 | 5.3 | 57 |
-| typ | 27 | 4.10 | 21.8 | 5.3 | 57 |
-| typ | 125 | 4.20 | 21.3 | 5.1 | 56 |
-| fast | -40 | 3.61 | 23.3 | 6.0 | 58 |
-| fast | 27 | 3.65 | 23.0 | 5.9 | 58 |
-| fast | 125 | 3.73 | 22.5 | 5.8 | 58 |
-| slow | -40 | 4.51 | 21.0 | 4.8 | 55 |
-| slow | 27 | 4.57 | 20.7 | 4.7 | 55 |
-| slow | 125 | 4.69 | 20.0 | 4.6 | 55 |
-
-### What the extraction adds (one throw, typ 27 C, bank + wiring without the lines, 1-port at the throw node)
-
-| figure | schematic | post-layout, previous layout | post-layout, this layout |
-|---|---|---|---|
-| r_on (ohm), bank on | 2.03 | 3.95 | 3.47 |
-| C_off (fF), bank off | 61.9 | 125.8 | 127.0 |
-| R_off (ohm), bank off, parallel | 430 | 168 | 181 |
-
-Where it comes from (kpex netlist, DC current injection and per-layer capacitance sums, previous layout):
-
-| parasitic | value | where it comes from | under layout control? |
-|---|---|---|---|
-| C, emitter node to vss/Metal1 | 58 fF per throw | Metal2 emitter strips and M2..TM1 stacks 24 fF; TopMetal1 emitter bus (8 x 106 um) 14 fF; Metal1 emitter straps next to the collector/base straps 13 fF (inside the PCell); Metal3..5 of the stacks 9 fF | partly: about 20 fF is PCell-internal, 6 x Nx=10 |
-| R, emitter side | 3.5 ohm per device, 0.86 ohm per bank | mostly single Via1 cuts of 9 ohm each (kpex) between the PCell's Metal1 emitter straps and its Metal2 strip; the bus adds about 0.27 ohm | no: inside the kit PCell |
-| R, collector side, common | 1.5 ohm per bank | 1.06 ohm of slotted Metal1 plane (0.110 ohm/sq, 505 / 60 um) from the bank to the cell's one vss pin at rfc, plus 0.45 ohm of 10 um vss bus | yes (fixed in part here) |
-
-The extra C doubles the tank's C, so the 220 um stub resonates at 57 GHz instead of 75 GHz (IL minimum at 55-58 GHz
-post-layout). The emitter/collector resistance adds 1.4-1.9 ohm to r_on (isolation -3 dB) and lowers the off bank's
-Q (R_off 430 -> 181 ohm, about +0.4 dB IL).
-
-### Layout changes made (cells/swt/swt.mag.tcl; DRC 0, LVS match, geometry OK)
-
-- Ground plane between the banks widened from 60 um to 200 um tall for |x| < 440 um: the plane from each bank to the
-  vss pin falls from about 1.06 to about 0.4 ohm (0.28 ohm across the wide part + 0.14 ohm of 60 um plane at each end).
-- Bank vss bus (Metal1) widened from 10 um to 20 um. It stays below the 30 um slot limit, and the planted M1.b fault
-  still targets the same edge.
-- Result (previous -> this layout, stubs 220 um, typ 27 C): r_on 3.95 -> 3.47 ohm, isolation 20.6 -> 21.8 dB.
-- Cost: R+C extraction time 613 -> 992 s (kpex 2.5D runs on one core: `-threads` does not help). DRC time is
-  unchanged (34-52 s).
-
-### Why the stubs were not re-centred
-
-- With the extracted parasitics, the post-layout optimum is about 130 um. At 130 um, post-layout gives (worst over
-  temperature): IL 3.10 / 2.82 / 3.44 dB, isolation 22.4 / 23.6 / 21.2 dB, RL 14.0 / 16.0 / 12.0 dB
-  (typ / fast / slow). IL still fails by 0.3-0.9 dB.
-- At 130 um the schematic falls to IL 2.7 dB and RL 8.8 dB at typ (resonance at 92 GHz): it would then fail both
-  views.
-- Between the views, the schematic holds down to 190-200 um (fast RL 13.0 dB at 190 um). Post-layout gains almost
-  nothing there (IL 3.7-3.8 dB typ).
-- So no single stub length satisfies both views while the layout adds as much C as the devices have. The
-  schematic (the design view the front-end uses) keeps 220 um.
-
-### What would close it (layout-aware lumped estimate: schematic + C_par + R_e + R_c per throw, slow 27 C)
-
-| devices | C_par (fF) | R_e + R_c (ohm) | stub (um) | IL (dB) | iso (dB) | RL (dB) |
-|---|---|---|---|---|---|---|
-| 6 | 60 | 0.8 + 1.7 (as extracted) | 130 | 2.86 (typ) | 21.3 (typ) | 16.2 (typ) |
-| 6 | 30 | 0.3 + 0.3 | 160 | 2.49 | 24.3 | 16.9 |
-| 5 | 30 | 0.3 + 0.3 | 160 | 2.37 | 23.1 | 19.6 |
-| 5 | 45 | 0.3 + 0.3 | 140 | 2.46 | 23.0 | 19.0 |
-
-The lumped estimate is about 0.1-0.3 dB optimistic against kpex, because the real parasitic C sits behind wiring R.
-Closing the table post-layout therefore needs all of the following:
-
-- Parasitic C below about 30 fF per throw. That means a bank in one tight row right at the line end, with the
-  emitter strips strapped straight up to TopMetal2. It also means no TopMetal1 bus and no Metal2 extensions.
-- Total series R below about 0.6 ohm.
-- 5 devices, with the stub re-centred to about 160 um in both views.
-
-The 3.5 ohm per device on the emitter side is kpex's 9 ohm per Via1 cut inside the kit npn13G2 PCell. Whether that
-resistance is already inside the VBIC fit (i.e. double-counted here) must be settled against the kit's de-embedding
-reference plane. If it is, the extracted r_on is pessimistic by up to 0.6 ohm.
-
-### Flow issue found (flow/layout/pex.tcl: not changed, owned by the layout flow)
-
-- **What the netlist does:** the re-inserted ms50 lines take their ground terminal from the cell's single ideal vss
-  pin. The extracted banks, however, return through the extracted Metal1 plane to that pin's label (at rfc, about
-  0.5 mm away).
-- **Why that is wrong:** the RLGC model already contains the plane's return resistance (models/microstrip.tcl:
-  R' = Rs_gnd / (w + 2h)), so the plane R between a bank and the pin is counted a second time. Physically, a shunt
-  element at a line's end returns into the plane right under that end.
-- **Evidence:** the result depends on where the vss label is drawn. Setting all vss wiring R to zero gives an upper
-  bound on the effect (typ, 27 C): isolation goes from 20.6 to 23.4 dB on the previous layout and from 21.8 to
-  23.4 dB on this one.
-- **Fix (for the flow owner):** tie each line's ground terminal to the extracted plane node under each of its ends.
-  Either label those points in the cut step (pex_cut.py) and use a 4-terminal line, or attach the lines' ground to
-  the nearest extracted vss node.
-- **Effect on this report:** the post-layout figures above keep the flow as it is. For this layout the plane
-  between bank and pin is now about 0.4 ohm, so the figures are pessimistic on isolation by a few tenths of a dB
-  (at most 1.6 dB). IL fails with or without that correction: 3.9 dB with vss R zeroed.
-
-## Not done or left for others
-
-- Views:
-  - sp and p1db carry `views: sch pex`;
-  - op reads internal base nodes (xsw.b<k>_<i>) and is sch only;
-  - the pad stays the own line model in both views.
-- No EM model of the T-junction at rfc: it is an ideal node joining two ms50 arms and the pad. The paper used
-  AXIEM for this. Expect a few degrees of extra phase, which the 480 um arm length would re-absorb.
-- The Metal1 ground under the 60 um pad must be slotted (Slt.c.M1); the model ignores the slots.
+- Post-layout IL at slow 125 C: 2.55 dB against 2.5 (typ, fast and the other slow temperatures pass). Levers, in
+  order of size: (1) the kit PCell's internal C (about 20 fF per throw) is fixed, so a bank of 5 Nx=10 devices
+  carries >= about 70 fF; (2) the throw pad (8 fF): shrink it (arm/stub pitch 47.5 -> 40 um) and drop the east tab;
+  (3) r_on: the emitter stacks' via R (kpex counts each small via cut): stack length trades C against r_on
+  (4 um: C_off 93 fF, r_on 3.17 ohm; 9 um: 102 fF, 2.95 ohm; 17 um: 116 fF, 2.81 ohm).
+- The schematic view is detuned (see above): a decision for the lead on which view the front-end uses.
+- No EM model of the T-junction at rfc or of the mitred bends.

@@ -11,6 +11,15 @@
 #      lines left out (its own LVS must match, or there is no netlist)
 #   4. this script: node names made SPICE-safe, m=1 dropped (the kit subckts declare no m), pins reordered to
 #      the schematic's, line instances appended.
+#   5. line ends by position (issue #7): kpex names a net's node after the net at one device terminal, so a line
+#      put back "between the end nets" hung on device pins, not where it is drawn. Each line end is re-attached
+#      to the extracted node of its net nearest the drawn strip end (pex_cut.py's <cut>.ends), TopMetal2 nodes
+#      first (the strip is TopMetal2); node positions come from kpex's report (<cell>_k25d_pex_report.rdb.gz).
+#   6. kit npn pin metal not counted twice (issue #6): the npn13G2 model's terminals are the PCell's pins (C and B
+#      the Metal1 strips, E the Metal2 over the emitters, SG13_dev pin shapes 8/2 and 10/2), but kpex puts the
+#      device's E terminal on ONE emitter's Metal1 strap, so all emitter current crossed that strap's Via1 cuts
+#      (about 1.1 ohm at Nx=4 instead of the 4-strap path). Every R whose two nodes lie on Metal1/Metal2 inside a
+#      device box (kpex's terminal polygons of that npn, grown by the C strip's half width) becomes a short.
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] netlist.tcl]
 proc tclsh_geom {a} {
@@ -46,7 +55,7 @@ foreach i [dict get $d insts] {
     if {$model ni $lines} continue
     if {![dict exists $strips X$name]} { puts stderr "PEX FAIL $cell: line X$name not measured"; exit 1 }
     append cuts "X$name [lrange $nodes 0 2] [join [dict get $strips X$name]]\n"
-    lappend line_insts "X$name [join $nodes] $model l=[dict get $params l]"
+    lappend line_insts [list X$name $nodes $model [dict get $params l]]
 }
 write_file [file join $pd cuts.txt] $cuts
 set cutgds [file join $pd $cell.cut.gds]
@@ -63,6 +72,72 @@ proc safe {n} {
     regsub -all {\$} $n "n" n
     regsub -all {[^A-Za-z0-9_]} $n "_" n
     return $n
+}
+# kpex report: every R-network node with its net, layer and bounding box (um)
+proc rdb_nodes {rdb} {
+    set f [open $rdb rb]; set t [zlib gunzip [read $f]]; close $f
+    set nodes {}
+    foreach {- it} [regexp -all -inline {<item>(.*?)</item>} $t] {
+        if {![regexp {Networks\.'Net ([^']+)'\.Nodes\.'\[([^\]]*)\] [^']*?port net (\S+), layer (\w+)'} $it - net kind node layer]} continue
+        if {![regexp {<value>polygon: \(([^)]*)\)</value>} $it - pts]} continue
+        set xs {}; set ys {}
+        foreach p [split $pts ";"] { lassign [split $p ,] x y; lappend xs $x; lappend ys $y }
+        lappend nodes [list $net $node $layer [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys] $kind]
+    }
+    return $nodes
+}
+# kpex report: one box (um) per kit npn13G2, the bbox of its terminal polygons grown by grow_um
+proc rdb_npn_boxes {rdb grow_um} {
+    set f [open $rdb rb]; set t [zlib gunzip [read $f]]; close $f
+    set bb [dict create]
+    foreach {- it} [regexp -all -inline {<item>(.*?)</item>} $t] {
+        if {![regexp {<category>'\[R\] Extraction Request'\.Devices\.'(\S+): npn13G2'\.Terminals} $it - dev]} continue
+        if {![regexp {<value>polygon: \(([^)]*)\)</value>} $it - pts]} continue
+        foreach p [split $pts ";"] { lassign [split $p ,] x y; dict lappend bb $dev $x $y }
+    }
+    set boxes {}
+    dict for {dev xy} $bb {
+        set xs {}; set ys {}
+        foreach {x y} $xy { lappend xs $x; lappend ys $y }
+        lappend boxes [list [expr {[tcl::mathfunc::min {*}$xs] - $grow_um}] [expr {[tcl::mathfunc::min {*}$ys] - $grow_um}] \
+                           [expr {[tcl::mathfunc::max {*}$xs] + $grow_um}] [expr {[tcl::mathfunc::max {*}$ys] + $grow_um}]]
+    }
+    return $boxes
+}
+# is netlist node $n on Metal1/Metal2 inside one of the npn boxes? ($geo: node -> {layer x1 y1 x2 y2})
+proc in_npn_pin_metal {geo boxes n} {
+    if {![dict exists $geo $n]} { return 0 }
+    lassign [dict get $geo $n] layer x1 y1 x2 y2
+    if {$layer ni {Metal1 Metal2}} { return 0 }
+    foreach b $boxes {
+        lassign $b bx1 by1 bx2 by2
+        if {$x1 >= $bx1 && $y1 >= $by1 && $x2 <= $bx2 && $y2 <= $by2} { return 1 }
+    }
+    return 0
+}
+proc root_of {n} {
+    while {[dict exists $::merged $n]} { set n [dict get $::merged $n] }
+    return $n
+}
+# distance (um) from a point to a box
+proc box_dist {x y x1 y1 x2 y2} {
+    set dx [expr {max($x1 - $x, 0, $x - $x2)}]; set dy [expr {max($y1 - $y, 0, $y - $y2)}]
+    return [expr {hypot($dx, $dy)}]
+}
+# the netlist node of net $net nearest (x, y): TopMetal2 nodes first, any layer if the net has none there;
+# only nodes the netlist uses (in $used). Returns {node distance_um layer} or "" if the net has no node.
+proc nearest_node {nodes used net x y} {
+    foreach pass {TopMetal2 *} {
+        set best ""
+        foreach n $nodes {
+            lassign $n nnet node layer x1 y1 x2 y2
+            if {$nnet ne $net || ![string match $pass $layer] || ![dict exists $used [safe $node]]} continue
+            set d [box_dist $x $y $x1 $y1 $x2 $y2]
+            if {$best eq "" || $d < [lindex $best 1]} { set best [list [safe $node] $d $layer] }
+        }
+        if {$best ne ""} { return $best }
+    }
+    return ""
 }
 set text [read_file [lindex $raw 0]]
 regsub -all {\n\+} $text " " text
@@ -91,19 +166,70 @@ foreach l [split $text \n] {
         default { puts "PEX FAIL $cell: unexpected line in the kpex netlist: $t"; exit 1 }
     }
 }
+# ---- line ends by position ---------------------------------------------------------------------------------
+set used [dict create]
+foreach b $body { foreach x [lrange $b 1 end] { dict set used $x 1 } }
+foreach p $extpins { dict set used [safe $p] 1 }
+set rdb [glob -nocomplain [file join $pd run * *_k25d_pex_report.rdb.gz]]
+if {![llength $rdb]} { puts "PEX FAIL $cell: no kpex report (node positions) under [file join $pd run]"; exit 1 }
+set rnodes [rdb_nodes [lindex $rdb 0]]
+set ends [dict create]
+foreach l [split [read_file $cutgds.ends] \n] { if {[llength $l] == 5} { dict set ends [lindex $l 0],[lindex $l 1] [lrange $l 2 4] } }
+set attach {}; set line_text {}
+foreach li $line_insts {
+    lassign $li inst nodes model len
+    foreach k {a b} i {0 1} {
+        if {![dict exists $ends $inst,$k]} { puts "PEX FAIL $cell: no drawn end $k of $inst in $cutgds.ends"; exit 1 }
+        lassign [dict get $ends $inst,$k] net x y
+        set nn [nearest_node $rnodes $used $net $x $y]
+        if {$nn eq ""} { puts "PEX FAIL $cell: net $net (end $k of $inst) has no extracted node"; exit 1 }
+        lset nodes $i [lindex $nn 0]
+        lappend attach [format "* %s end %s (%s at %.2f, %.2f um) -> %s on %s, %.2f um away" $inst $k $net $x $y [lindex $nn 0] [lindex $nn 2] [lindex $nn 1]]
+    }
+    lappend line_text "$inst [join $nodes] $model l=$len"
+}
+# ---- kit npn pin metal: R inside each device box shorted (step 6) ------------------------------------------
+set npn_c_half_um 0.25  ;# the C terminal polygon is a line along the middle of the PCell's 0.44 um C strip
+set boxes [rdb_npn_boxes [lindex $rdb 0] $npn_c_half_um]
+set geo [dict create]
+foreach n $rnodes {
+    lassign $n nnet node layer x1 y1 x2 y2 kind
+    dict set geo [safe $node] [list $layer $x1 $y1 $x2 $y2]
+}
+foreach n $rnodes {
+    # a net without a pin has its canonical node (a device terminal, <net>.P0.<layer>) written as the bare net name
+    lassign $n nnet node layer x1 y1 x2 y2 kind
+    if {$kind eq "Device Terminal" && ![dict exists $geo [safe $nnet]]} { dict set geo [safe $nnet] [list $layer $x1 $y1 $x2 $y2] }
+}
+set ::merged [dict create]; set nclip 0; set kept {}
+set pinset [lmap p $extpins {safe $p}]
+foreach b $body {
+    lassign $b name a c
+    if {[string index $name 0] eq "R" && [in_npn_pin_metal $geo $boxes $a] && [in_npn_pin_metal $geo $boxes $c]} {
+        set ra [root_of $a]; set rc [root_of $c]
+        if {$ra in $pinset} { lassign [list $rc $ra] ra rc }  ;# a pin name stays the merged node's name
+        if {$ra ne $rc} { dict set ::merged $ra $rc }
+        incr nclip; continue
+    }
+    lappend kept $b
+}
+set body [lmap b $kept {lmap x $b {root_of $x}}]
+set line_text [lmap b $line_text {lmap x $b {root_of $x}}]
 set pins [dict get $d pins]
 foreach p $pins {
     if {[safe $p] ne $p} { puts "PEX FAIL $cell: pin name '$p' is not SPICE-safe"; exit 1 }
 }
 set o "* $cell -- post-layout netlist (R+C, no inductance), generated by flow/layout/pex.tcl: do not edit\n"
 append o "* from [file tail $gds]: klayout-pex 2.5D RC ($nr R, $nc C, $ndev kit devices), lines re-inserted with own RLGC models\n"
+append o "* $nclip R inside [llength $boxes] npn13G2 pin-metal boxes shorted (the model's terminals are the PCell pins)\n"
 append o "* extracted pins: [join $extpins] -> schematic order\n"
 append o ".subckt $cell [join $pins]\n"
-append o [join $body \n] "\n"
-append o "* ---- modelled lines between the extracted end nodes (models/lines.tbl, @MODELS@ library) ----\n"
-append o [join $line_insts \n] "\n"
+append o [join [lmap b $body {join $b}] \n] "\n"
+append o "* ---- modelled lines at their drawn strip ends (models/lines.tbl, @MODELS@ library) ----\n"
+append o [join $attach \n] "\n"
+append o [join [lmap b $line_text {join $b}] \n] "\n"
 append o ".ends $cell\n"
 set dst [build_dir pex $cell $cell.pex.spice]
 write_file $dst $o
-write_file [file join $pd summary.txt] "cell $cell R $nr C $nc devices $ndev lines [llength $line_insts] runtime_s $dt\n"
+write_file [file join $pd summary.txt] "cell $cell R $nr C $nc devices $ndev lines [llength $line_insts] npn_pin_R_shorted $nclip runtime_s $dt\n"
 puts "PEX OK $cell: $dst ($ndev devices, $nr R, $nc C, [llength $line_insts] lines; [format %.0f $dt] s)"

@@ -8,6 +8,10 @@
 # net its net node, so the re-inserted line's ground terminal lands on the plane right under the line's ends
 # (where the drawn line meets its ground), instead of at the cell's one vss pin: the plane R between a shunt
 # element at a line end and that pin is not counted a second time (the RLGC R' already has the return R).
+# Line ends by position (issue #7): the drawn end points of each strip (the label points above) are also written
+# to <out>.ends ("inst a|b node x_um y_um"); pex.tcl re-attaches each re-inserted line to the extracted node of
+# that net nearest its drawn end, not to the node kpex names after the net (which is a device terminal). No pin
+# shape goes under the end labels on purpose: kpex would make every such pin of a net one node (an ideal short).
 # Input (-rd): gds, cell, cuts (lines "inst node_a node_b gnd sx sy sdir ex ey edir nbends box..."), out.
 import pya
 ly = pya.Layout()
@@ -30,6 +34,7 @@ for poly in m1_all.each():
 D = {"E": (1, 0), "W": (-1, 0), "N": (0, 1), "S": (0, -1)}
 cutreg = pya.Region()
 labels = []
+ends = []
 gpins = []
 pin_um = 1.0
 
@@ -66,6 +71,8 @@ for line in open(cuts):
     labels.append((na, sx - dx * 0.5, sy - dy * 0.5))
     fx, fy = D[ed]
     labels.append((nb, ex + fx * 0.5, ey + fy * 0.5))
+    ends.append((inst, "a", na, sx, sy))
+    ends.append((inst, "b", nb, ex, ey))
     # ground pins under each end (w/2 into the strip)
     for (px, py, ux, uy) in ((sx, sy, dx, dy), (ex, ey, -fx, -fy)):
         g = ground_point(px + ux * w / 2, py + uy * w / 2, w)
@@ -83,4 +90,7 @@ for n, x, y in gpins:
     top.shapes(m1pin).insert(pya.DBox(x - pin_um / 2, y - pin_um / 2, x + pin_um / 2, y + pin_um / 2).to_itype(dbu))
     top.shapes(m1txt).insert(pya.Text(n, pya.Trans(pya.Point(int(round(x / dbu)), int(round(y / dbu))))))
 ly.write(out)
+with open(out + ".ends", "w") as f:
+    for e in ends:
+        f.write("%s %s %s %.3f %.3f\n" % e)
 print("pex_cut: %d strips cut, %d ground-end pins" % (len(labels) // 2, len(gpins)))

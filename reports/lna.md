@@ -24,16 +24,20 @@ only ~1.1 V, so feeding it from 1.2 V instead of dropping 2.2 V saves 2.4 mW.
 
 ## Table at 75 GHz (worst over -40/27/125 C where the bench runs three temperatures)
 
+Rows re-measured after the switch re-layout (5 devices, 240 um stubs, reports/swt.md), the walk re-run on it
+(cdc 5.1 um, lb 238 um) and the p1db bench's knee bisection; the generated per-corner table is reports/corners.md.
+The rows below without a figure change (NF of the LNA alone, bandwidth, S11) are from the 6-device switch.
+
 | row | brief | our limit | typ | fast | slow | worst margin | paper (typ) | status |
 |---|---|---|---|---|---|---|---|---|
-| front-end gain, dB | >= 20 | >= 20 | 25.4 | 29.2 | 20.1 | +0.14 | 26 | PASS |
-| NF through pad + switch, dB (27 C) | <= 8 | <= 8 | 5.93 | 5.07 | 7.02 | +0.98 | 6.9 | PASS |
+| front-end gain, dB | >= 20 | >= 20 | 25.5 | 29.3 | 20.4 | +0.36 | 26 | PASS |
+| NF through pad + switch, dB (27 C) | <= 8 | <= 8 | 5.83 | 4.98 | 6.91 | +1.09 | 6.9 | PASS |
 | NF of the LNA alone, dB (27 C) | - | - | 4.03 | 3.40 | 4.89 | - | < 5 | info |
-| OP1dB, dBm (27 C, transient) | >= +2 | >= +2 | 3.62 | 3.32 | 2.34 | +0.34 | +5.5 | PASS |
-| total DC power, mW | <= 50 | <= 50 | 41.4 | 48.4 | 34.3 | +1.6 | 45.5 | PASS |
+| OP1dB, dBm (27 C, transient, bisected knee) | >= +2 | >= +2 | 3.83 | 3.65 | 2.54 | +0.54 | +5.5 | PASS |
+| total DC power, mW | <= 50 | <= 50 | 41.3 | 48.3 | 34.2 | +1.7 | 45.5 | PASS |
 | max HBT VCE, V | < 1.5 | < 1.5 | 1.35 | 1.34 | 1.36 | +0.14 | - | PASS |
-| gain drift -40..125 C, dB | <= 2 | <= 2 | 1.89 | 1.75 | 1.83 | +0.11 | - | PASS |
-| Rollett K min, 1-150 GHz | - | >= 1 | 3.7 | 1.49 | 8.4 | +0.49 | > 1 | PASS |
+| gain drift -40..125 C, dB | <= 2 | <= 2 | 1.90 | 1.80 | 1.83 | +0.10 | - | PASS |
+| Rollett K min, 1-150 GHz | - | >= 1 | 3.5 | 1.29 | 8.0 | +0.29 | > 1 | PASS |
 | B1 min, 1-150 GHz | - | >= 0 | 5.0e-6 | 4.1e-6 | 6.0e-6 | +4.1e-6 | > 0 | PASS (see note) |
 | 3 dB bandwidth, GHz (27 C) | - | - | 16.5 | 18.3 | 15.2 | - | 12 | info |
 | S11 / Sdd22 at 75 GHz, dB (27 C) | - | - | -9.6 / -8.9 | -6.4 / -4.2 | -12.1 / -16.5 | - | < -10 | info |

@@ -200,3 +200,29 @@ kpex run: 18-50 min).
 - The DC-plan choice and the rail/bridges are generic, but the supply net names (vcc, vdd) are the top's pin
   names in frontend.spice: a renamed supply pin would silently get a 1 um track.
 - Inter-block parasitics of the spine are C to substrate only (no coupling between crossing wires).
+
+## Extraction fidelity: how much of the block-level loss is real (2026-12-16, H5 measurements)
+
+Two extraction errors were found and fixed in `flow/layout/pex.tcl` / `pex_cut.py`:
+- **Line re-insertion point.** kpex makes a node only where a label sits on a pin-purpose shape; the cut-line
+  labels had none, so each re-inserted line hung on a device terminal and skipped the via stacks between strip and
+  device. Now each line attaches to the TopMetal2 node nearest its drawn end.
+- **Emitter double count.** kpex gives npn13G2 one E terminal on one emitter strap, so all Nx emitters' current
+  crossed that strap's 8 Via1 cuts (1.1 ohm at Nx=4). The kit model's terminals are the PCell pin shapes (C, B on
+  Metal1, E on Metal2: inferred from the PCell; no kit document states the de-embedding plane), so Metal1/Metal2 R
+  inside a device's own terminal area is now shorted. Single device at 75 GHz: the error cost 0.32 dB S21 at Nx=4,
+  0.49 dB at Nx=6. (The kit model is VBIC level 9, not HICUM/L2.)
+
+Block substituted into the front-end, rest schematic, 27 C, gain loss against the schematic (budget <= 1.5 dB,
+NF <= +0.5 dB):
+
+| block | flow before | both fixes | verdict |
+|---|---|---|---|
+| lna1 | 1.90 / 1.73 / 1.49 dB, NF +0.66 / +0.88 / +0.40 | 2.12 / 1.90 / 1.72 dB, NF +0.79 / +1.00 / +0.54 | fail by 0.2-0.6 dB |
+| lna2, lload 280 um (committed) | 3.90 / 0.69 / 4.79 | 4.13 / 0.84 / 5.07 | fail: extracted C moves the peak to 69 GHz |
+| lna2, lload 235 um (layout-aware retune) | 1.43 / -0.24 / 2.18 | 1.37 / -0.16 / 2.06 | fail at slow by 0.56 dB |
+
+The loss is therefore mostly real: the attachment fix costs more than the double-count fix gives back (the old
+flow was optimistic). The same trap as the switch (reports/swt.md) holds here: a layout-aware retune (lload 235)
+detunes the schematic view. The open fix for both is to carry the drawn wiring C into the schematic as own
+geometric models, then tune one value for both views. Not committed: lload stays 280 um.

@@ -17,7 +17,7 @@ npn13G2, two-stage LNA (CE + balun + differential cascode) and a delta-VBE PTAT 
 | Rollett K, min 1-150 GHz | - | - | >= 1 | 1.29 | 3.47 | 7.98 | fast | - | 0.294 | PASS |
 | Stability measure B1, min | - | - | >= 0 | 4.04e-6 | 4.95e-06 | 5.95e-6 | fast | - | 4.04e-06 | PASS |
 | Total DC power | mW | <= 50 | <= 50 | 34.2 | 41.3 | 48.3 | fast | - | 1.72 | PASS |
-| Area without pads | mm2 | <= 0.5 | <= 0.5 | 0.631 | 0.631 | 0.631 | nom | - | -0.131 | FAIL |
+| Area without pads | mm2 | <= 0.5 | <= 0.5 | 0.632 | 0.632 | 0.632 | nom | - | -0.132 | FAIL |
 | Max HBT VCE | V | < 1.5 | < 1.5 | 1.34 | 1.35 | 1.36 | slow | - | 0.142 | PASS |
 | Gain drift -40..125 C | dB | <= 2 | <= 2 | 1.8 | 1.9 | 1.9 | typ | - | 0.101 | PASS |
 | Sensor nonlinearity, 2-pt trim | C | <= 1 | <= 1 | 0.423 | 0.476 | 0.517 | fast | - | 0.483 | PASS |

@@ -9,7 +9,7 @@
 | fe_k | Rollett K, min 1-150 GHz | - | - | >=1 | 3.47 | 1.29 | 7.98 | 1.29 | 0.294 | PASS |
 | fe_b1 | Stability measure B1, min | - | - | >=0 | 4.95e-06 | 4.04e-06 | 5.95e-06 | 4.04e-06 | 4.04e-6 | PASS |
 | pwr_total | Total DC power | mW | <=50 | <=50 | 41.3 | 48.3 | 34.2 | 48.3 | 1.72 | PASS |
-| area | Area without pads | mm2 | <=0.5 | <=0.5 | 0.631 | - | - | 0.631 | -0.131 | FAIL |
+| area | Area without pads | mm2 | <=0.5 | <=0.5 | 0.632 | - | - | 0.632 | -0.132 | FAIL |
 | vce_max | Max HBT VCE | V | <1.5 | <1.5 | 1.35 | 1.34 | 1.36 | 1.36 | 0.142 | PASS |
 | gain_drift | Gain drift -40..125 C | dB | <=2 | <=2 | 1.9 | 1.8 | 1.83 | 1.9 | 0.101 | PASS |
 | sens_nl | Sensor nonlinearity, 2-pt trim | C | <=1 | <=1 | 0.476 | 0.517 | 0.423 | 0.517 | 0.483 | PASS |

@@ -1,5 +1,5 @@
 # models/gen_models.tcl -- generate build/models/cusprx_models.lib from models/lines.tbl (and the balun
-# generator models/balun.tcl when present). models::ensure regenerates it when any models/ file is newer.
+# generator models/balun.tcl, the switch-bank wiring generator models/bank.tcl when present). models::ensure regenerates it when any models/ file is newer.
 source [file join [file dirname [info script]] microstrip.tcl]
 namespace eval models {
     variable dir [file normalize [file dirname [info script]]]
@@ -40,6 +40,10 @@ proc models::library_text {} {
     if {[file exists [file join $dir balun.tcl]]} {
         source [file join $dir balun.tcl]
         append s [balun::library_text $f_fit]
+    }
+    if {[file exists [file join $dir bank.tcl]]} {
+        source [file join $dir bank.tcl]
+        append s [bank::library_text $f_fit]
     }
     return $s
 }

@@ -18,6 +18,8 @@ namespace eval stack {
         TopMetal2 {3.0 0.011}
         TopMetal1 {2.0 0.018}
         Metal5    {0.49 0.088}
+        Metal4    {0.49 0.088}
+        Metal3    {0.49 0.088}
         Metal2    {0.49 0.088}
         Metal1    {0.42 0.110}
     }
@@ -27,6 +29,25 @@ namespace eval stack {
         TopMetal2,TopMetal1 2.8
         TopMetal1,Metal1 4.93
     }
+}
+# conductor bottom above the substrate, um (same ITF): fox 0.40 + nitride 0.04 + dummyOx 0.64 = 1.08 (Metal1);
+# + ox1 0.92 (Metal2); + 1.03 each (Metal3..5); + ox5 1.34 (TopMetal1); + oxTopMetal1 4.80 (TopMetal2).
+# (flow/layout/pex_top.tcl uses the same numbers for the top-level wiring.)
+namespace eval stack {
+    variable z_um {
+        Metal1 1.08 Metal2 2.00 Metal3 3.03 Metal4 4.06 Metal5 5.09 TopMetal1 6.43 TopMetal2 11.23
+    }
+    # resistance per via cut, ohm (ITF "VIA ... RPV"): Via1..Via4 9, TopVia1 2.2, TopVia2 1.1
+    variable rpv_ohm { Via1 9.0 Via2 9.0 Via3 9.0 Via4 9.0 TopVia1 2.2 TopVia2 1.1 }
+}
+proc stack::z_um {layer} { variable z_um; return [dict get $z_um $layer] }
+proc stack::rpv {via} { variable rpv_ohm; return [dict get $rpv_ohm $via] }
+# capacitance per metre of a conductor of width w, thickness t whose bottom is h above a ground plane (all um):
+# T. Sakurai, K. Tamaru, IEEE Trans. Electron Devices ED-30(2), 1983: C/L = eps (1.15 w/h + 2.80 (t/h)^0.222),
+# within 6 % for 0.3 < w/h, t/h < 30 (flow/layout/pex_top.tcl uses it for the top-level wiring)
+proc stack::st_c_per_m {w_um t_um h_um} {
+    variable eps0; variable er_ox
+    return [expr {$er_ox * $eps0 * (1.15 * $w_um / $h_um + 2.80 * pow($t_um / $h_um, 0.222))}]
 }
 proc stack::thickness_um {layer} { variable metal; return [lindex [dict get $metal $layer] 0] }
 proc stack::rsheet {layer}       { variable metal; return [lindex [dict get $metal $layer] 1] }

@@ -19,17 +19,20 @@
 # the control bus (Metal2), away from the RF node. No emitter bus, no TopMetal1 bus, no Metal2 extensions.
 layout_begin swt
 
-set w_um [line_width_um ms50]
+set w_um [line_width_um ms50]   ;# arms
+set ws_um [line_width_um ms36]  ;# stubs: 30 um ms36 (Q 14.7 vs 13.1 of ms50: the stub's conductor loss is about a third of
+                                ;#   the throw tank's loss, reports/swt.md "Margin")
 set pad_um 25.0           ;# rfc pad and stub ground pads (> 17.5 um strip: marks the line's end)
-set arm_um 480.0          ;# netlist Xarm1/Xarm2 l=480u (centreline, one 90-degree bend)
-set stub_um 240.0         ;# netlist Xstub1/Xstub2 l=240u (straight)
+set arm_um 460.0          ;# netlist Xarm1/Xarm2 l=460u (centreline, one 90-degree bend)
+set stub_um 180.0         ;# netlist Xstub1/Xstub2 l=180u (straight, ms36)
 set n_dev 5               ;# devices per throw (netlist XQk_1..5)
-set y_arm_um 70.0         ;# arm's east-running leg at y = +-70 um
-set y_stub_um 22.5        ;# stub at y = +-22.5 um: 47.5 um from the arm (30 um gap) and 27.5 um gap between stubs
+set y_arm_um 68.5         ;# arm's east-running leg at y = +-68.5 um: it lands on the throw pad at the bank's centre
+set y_stub_um 25.0        ;# stub at y = +-25 um: 43.5 um from the arm (19.75 um gap) and 20 um gap between the two stubs
                           ;#   (both >= 2 h = 19.46 um, the geometry check's spacing)
 set gnd_margin_um 30.0    ;# plane beyond a strip centre: 8.75 + 21.25 (>= 2 h)
 set dev_pitch_um 10.0     ;# column pitch: npn13G2 Nx=10 is 7.1 um tall; rppd (8.7 um) beside each device
-set pad_ext_um 3.0        ;# throw pad beyond the strips' edges
+set pad_ext_um 3.0        ;# throw pad beyond the strips' edges and beyond the outermost device's E-strip centre
+set tab_half_um 8.0       ;# TopMetal2 tab from the throw pad to the rf pin on the east edge: 16 um wide
 set stack_half_um 4.5     ;# emitter stack: 9 um (+0.5 um metal margin) long over the middle of each emitter strip (4 um: r_on +0.2 ohm, 17 um: C +23 fF; kpex bank-only runs)
 # throw pad west face: the arm's centreline = vertical leg (y_arm - pad/2) + east leg
 set arm_v_um [expr {$y_arm_um - $pad_um/2}]
@@ -44,26 +47,37 @@ proc tm2_pad {x y s} { rect metal7 [expr {$x-$s/2}] [expr {$y-$s/2}] [expr {$x+$
 
 # one throw: s = +1 (rf1, north) or -1 (rf2, south)
 proc throw {k rf v s} {
-    global stack_half_um w_um pad_um arm_um stub_um n_dev y_arm_um y_stub_um dev_pitch_um pad_ext_um arm_v_um x_bank_um xd \
+    global stack_half_um tab_half_um w_um ws_um pad_um arm_um stub_um n_dev y_arm_um y_stub_um dev_pitch_um pad_ext_um arm_v_um x_bank_um xd \
         x_gnd_east x_cell_east y_cell_um
     set h [expr {$w_um/2}]
+    set hs [expr {$ws_um/2}]
     set dv [expr {$s > 0 ? "N" : "S"}]
     # arm: from the rfc pad's north/south face, bend, east to the throw pad
     ms_path Xarm$k ms50 0 [expr {$s*$pad_um/2}] [list $dv $arm_v_um E $x_bank_um]
     # throw pad: covers the arm end, the stub start and the device column; a tab to the east edge carries the pin
-    set ylo [expr {$y_stub_um - $h - $pad_ext_um}]; set yhi [expr {$y_arm_um + $h + $pad_ext_um}]
+    # pad: from the stub's far edge to past the outermost device; the device column is centred on the arm
+    # (centre-fed bank: the arm current reaches every device through at most 2 device pitches of pad; fed from
+    # one end, the pad's inductance put about +2 ohm of reactance in series with r_on, models/bank.tcl)
+    set ylo [expr {$y_stub_um - $hs - $pad_ext_um}]
+    set yhi [expr {max($y_arm_um + $h + $pad_ext_um, $y_arm_um + ($n_dev-1)*$dev_pitch_um/2.0 + $pad_ext_um)}]
     set xp2 [expr {$xd + 11.5}]   ;# pad east face: just past the emitter stacks (TopMetal2 over the column is C to vss)
     rect metal7 $x_bank_um [expr {$s*$ylo}] $xp2 [expr {$s*$yhi}]
-    rect metal7 $xp2 [expr {$s*($y_arm_um-8.0)}] $x_cell_east [expr {$s*($y_arm_um+8.0)}]
+    rect metal7 $xp2 [expr {$s*($y_arm_um-$tab_half_um)}] $x_cell_east [expr {$s*($y_arm_um+$tab_half_um)}]
+    model_mark Xbk$k bk5 [expr {($x_bank_um + $xp2)/2.0}] [expr {$s*$y_arm_um}] $dv
     cell_port $rf metal7 [expr {$x_cell_east-4}] [expr {$s*$y_arm_um-2}] $x_cell_east [expr {$s*$y_arm_um+2}]
     # shorted stub: west from the throw pad, grounded end pad straight down to the plane
-    ms_line Xstub$k ms50 $x_bank_um [expr {$s*$y_stub_um}] W $stub_um
+    ms_line Xstub$k ms36 $x_bank_um [expr {$s*$y_stub_um}] W $stub_um
     set xs [expr {$x_bank_um - $stub_um - $pad_um/2}]
-    tm2_pad $xs [expr {$s*$y_stub_um}] $pad_um
-    via_stack 1 7 [expr {$xs-10}] [expr {$s*$y_stub_um-10}] [expr {$xs+10}] [expr {$s*$y_stub_um+10}]
+    # the end pad (25 um along the stub; across it flush with the strip's arm-side edge and 5 um beyond the other
+    # edge, so it marks the line's end without coming closer to the arm than the strip) stacked down to the plane
+    set yp1 [expr {$y_stub_um - $hs - 5.0}]; set yp2 [expr {$y_stub_um + $hs}]
+    rect metal7 [expr {$xs-$pad_um/2}] [expr {min($s*$yp1, $s*$yp2)}] [expr {$xs+$pad_um/2}] [expr {max($s*$yp1, $s*$yp2)}]
+    set yv1 [expr {$yp1 + 0.5}]; set yv2 [expr {$yp2 - 0.5}]
+    via_stack 1 7 [expr {$xs-10}] [expr {min($s*$yv1, $s*$yv2)}] [expr {$xs+10}] [expr {max($s*$yv1, $s*$yv2)}]
+    # its Metal1 is painted again after the slotted plane (a slot row would cut under the Via1 cuts: V1.c)
+    lappend ::solid_m1 [list [expr {$xs-10.5}] [expr {min($s*$yv1, $s*$yv2)-0.5}] [expr {$xs+10.5}] [expr {max($s*$yv1, $s*$yv2)+0.5}]]
     # device column centred on the pad
-    set yc [expr {($ylo+$yhi)/2}]
-    set ybot [expr {$s*$yc - ($n_dev-1)*$dev_pitch_um/2.0}]
+    set ybot [expr {$s*$y_arm_um - ($n_dev-1)*$dev_pitch_um/2.0}]
     set ytop [expr {$ybot + ($n_dev-1)*$dev_pitch_um}]
     for {set i 1} {$i <= $n_dev} {incr i} {
         set yd [expr {$ybot + ($i-1)*$dev_pitch_um}]
@@ -78,7 +92,9 @@ proc throw {k rf v s} {
         # TopVia2), a 5 um long stack only: the first full-length (17 um) stack put 40 fF of Metal2..TopMetal1 on
         # rf next to the collector Metal1 (kpex, 5 devices); the Metal2 strip spreads the current along the
         # fingers (about 0.1 ohm per device, 0.02 ohm per bank)
-        set xe [expr {($ex1+$ex2)/2.0}]
+        # stack 1.825 um west of the strip's middle: its TopMetal2 (TopVia2 enclosure) ends flush with the pad's
+        # east face (centred, it stood 1.8 um out of the pad, 0.23 um from the tab: TM2.b)
+        set xe [expr {($ex1+$ex2)/2.0 - 1.825}]
         via_stack 2 6 [expr {$xe-$stack_half_um}] [expr {$ey1+0.2}] [expr {$xe+$stack_half_um}] [expr {$ey2-0.2}]
         via_stack 6 7 [expr {$xe-$stack_half_um}] [expr {$ey1-0.5}] [expr {$xe+$stack_half_um}] [expr {$ey2+0.5}]
         # collector: the PCell strip widened into a solid band up to 0.35 um below the next device's base strip,
@@ -113,13 +129,16 @@ proc throw {k rf v s} {
     # bottom plate (Metal5, MINUS = vss) west to a stack onto the plane
     rect metal5 [expr {$x_gnd_east-8.0}] [expr {$ycap+6.0}] $xc [expr {$ycap+14.0}]
     via_stack 1 5 [expr {$x_gnd_east-10.0}] [expr {$ycap+6.0}] [expr {$x_gnd_east-3.0}] [expr {$ycap+14.0}]
+    lappend ::solid_m1 [list [expr {$x_gnd_east-10.5}] [expr {$ycap+5.5}] [expr {$x_gnd_east-2.5}] [expr {$ycap+14.5}]]
 }
 
+set ::solid_m1 {}
 tm2_pad 0 0 $pad_um
 cell_port rfc metal7 -2 -2 2 2
 throw 1 rf1 v1 1
 throw 2 rf2 v2 -1
 # one slotted Metal1 ground plane under all lines, up to the banks' ground bars
 ground_plane [expr {-$gnd_margin_um}] [expr {-$y_cell_um}] $x_gnd_east $y_cell_um
+foreach r $::solid_m1 { rect metal1 {*}$r }
 cell_port vss metal1 [expr {-$gnd_margin_um+1}] -2 [expr {-$gnd_margin_um+5}] 2
 layout_end

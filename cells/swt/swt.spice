@@ -17,42 +17,44 @@
 * post-layout"). Trade-off plots by cells/swt/sweep.tcl.
 *
 * Line instances (the geometry check reads this block: instance  type  length_um  from  to)
-*   Xarm1   ms50  480  rfc  rf1   quarter-wave arm to the TX throw (563.8 um lambda/4 shortened by the T-junction
+*   Xarm1   ms50  460  rfc  a1    quarter-wave arm to the TX throw (563.8 um lambda/4 shortened by the T-junction
 *                                and the residual bank/stub susceptance); drawn bent: centreline length, 1 mitred bend
-*   Xarm2   ms50  480  rfc  rf2   quarter-wave arm to the RX throw
-*   Xstub1  ms50  240  rf1  vss   shorted shunt stub at rf1 (resonates bank 1 C_off at 75 GHz, schematic; see reports/swt.md for the layout C)
-*   Xstub2  ms50  240  rf2  vss   shorted shunt stub at rf2 (resonates bank 2 C_off at 75 GHz, schematic; see reports/swt.md for the layout C)
+*   Xarm2   ms50  460  rfc  a2    quarter-wave arm to the RX throw
+*   Xstub1  ms36  180  s1   vss   shorted shunt stub at rf1 (resonates bank 1 C_off at 75 GHz, schematic; see reports/swt.md for the layout C)
+*   Xstub2  ms36  180  s2   vss   shorted shunt stub at rf2 (resonates bank 2 C_off at 75 GHz, schematic; see reports/swt.md for the layout C)
 *
 * Ports: rfc = common node (after the pad), rf1 = TX throw, rf2 = RX/LNA throw, v1/v2 = control (0/1 V), vss.
 .subckt swt rfc rf1 rf2 v1 v2 vss
 
 * ---- throw 1 (rf1, control v1) ----
-Xarm1  rfc rf1 vss ms50 l=480u    ; quarter-wave arm (see block above)
-Xstub1 rf1 vss vss ms50 l=240u   ; shorted stub: resonates bank C_off, DC ground of rf1
+Xarm1  rfc a1 vss ms50 l=460u    ; quarter-wave arm (see block above), lands on the throw pad at a1
+Xbk1   a1 s1 rf1 q1_1 q1_2 q1_3 q1_4 q1_5 vss bk5   ; drawn bank wiring (models/bank.tbl): pad, stacks, tab to the rf1 pin
+Xstub1 s1 vss vss ms36 l=180u   ; shorted stub from the pad (s1): resonates bank C_off, DC ground of rf1
 XCdec1 v1 vss cap_cmim w=20u l=20u ; 0.6 pF control-pin decoupling: bases see Rb to an RF ground
-XQ1_1 vss b1_1 rf1 vss npn13G2 Nx=10   ; shunt device 1/5: C=vss, B, E=rf1, substrate vss
+XQ1_1 vss b1_1 q1_1 vss npn13G2 Nx=10   ; shunt device 1/5: C=vss, B, E=q1_1 (its stack on the pad), substrate vss
 XRb1_1 v1 b1_1 vss rppd w=1u l=7.5u  ; 2.0 kohm base feed of device 1
-XQ1_2 vss b1_2 rf1 vss npn13G2 Nx=10   ; shunt device 2/5: C=vss, B, E=rf1, substrate vss
+XQ1_2 vss b1_2 q1_2 vss npn13G2 Nx=10   ; shunt device 2/5: C=vss, B, E=q1_2 (its stack on the pad), substrate vss
 XRb1_2 v1 b1_2 vss rppd w=1u l=7.5u  ; 2.0 kohm base feed of device 2
-XQ1_3 vss b1_3 rf1 vss npn13G2 Nx=10   ; shunt device 3/5: C=vss, B, E=rf1, substrate vss
+XQ1_3 vss b1_3 q1_3 vss npn13G2 Nx=10   ; shunt device 3/5: C=vss, B, E=q1_3 (its stack on the pad), substrate vss
 XRb1_3 v1 b1_3 vss rppd w=1u l=7.5u  ; 2.0 kohm base feed of device 3
-XQ1_4 vss b1_4 rf1 vss npn13G2 Nx=10   ; shunt device 4/5: C=vss, B, E=rf1, substrate vss
+XQ1_4 vss b1_4 q1_4 vss npn13G2 Nx=10   ; shunt device 4/5: C=vss, B, E=q1_4 (its stack on the pad), substrate vss
 XRb1_4 v1 b1_4 vss rppd w=1u l=7.5u  ; 2.0 kohm base feed of device 4
-XQ1_5 vss b1_5 rf1 vss npn13G2 Nx=10   ; shunt device 5/5: C=vss, B, E=rf1, substrate vss
+XQ1_5 vss b1_5 q1_5 vss npn13G2 Nx=10   ; shunt device 5/5: C=vss, B, E=q1_5 (its stack on the pad), substrate vss
 XRb1_5 v1 b1_5 vss rppd w=1u l=7.5u  ; 2.0 kohm base feed of device 5
 
 * ---- throw 2 (rf2, control v2) ----
-Xarm2  rfc rf2 vss ms50 l=480u    ; quarter-wave arm (see block above)
-Xstub2 rf2 vss vss ms50 l=240u   ; shorted stub: resonates bank C_off, DC ground of rf2
+Xarm2  rfc a2 vss ms50 l=460u    ; quarter-wave arm (see block above), lands on the throw pad at a2
+Xbk2   a2 s2 rf2 q2_1 q2_2 q2_3 q2_4 q2_5 vss bk5   ; drawn bank wiring (models/bank.tbl): pad, stacks, tab to the rf2 pin
+Xstub2 s2 vss vss ms36 l=180u   ; shorted stub from the pad (s2): resonates bank C_off, DC ground of rf2
 XCdec2 v2 vss cap_cmim w=20u l=20u ; 0.6 pF control-pin decoupling: bases see Rb to an RF ground
-XQ2_1 vss b2_1 rf2 vss npn13G2 Nx=10   ; shunt device 1/5: C=vss, B, E=rf2, substrate vss
+XQ2_1 vss b2_1 q2_1 vss npn13G2 Nx=10   ; shunt device 1/5: C=vss, B, E=q2_1 (its stack on the pad), substrate vss
 XRb2_1 v2 b2_1 vss rppd w=1u l=7.5u  ; 2.0 kohm base feed of device 1
-XQ2_2 vss b2_2 rf2 vss npn13G2 Nx=10   ; shunt device 2/5: C=vss, B, E=rf2, substrate vss
+XQ2_2 vss b2_2 q2_2 vss npn13G2 Nx=10   ; shunt device 2/5: C=vss, B, E=q2_2 (its stack on the pad), substrate vss
 XRb2_2 v2 b2_2 vss rppd w=1u l=7.5u  ; 2.0 kohm base feed of device 2
-XQ2_3 vss b2_3 rf2 vss npn13G2 Nx=10   ; shunt device 3/5: C=vss, B, E=rf2, substrate vss
+XQ2_3 vss b2_3 q2_3 vss npn13G2 Nx=10   ; shunt device 3/5: C=vss, B, E=q2_3 (its stack on the pad), substrate vss
 XRb2_3 v2 b2_3 vss rppd w=1u l=7.5u  ; 2.0 kohm base feed of device 3
-XQ2_4 vss b2_4 rf2 vss npn13G2 Nx=10   ; shunt device 4/5: C=vss, B, E=rf2, substrate vss
+XQ2_4 vss b2_4 q2_4 vss npn13G2 Nx=10   ; shunt device 4/5: C=vss, B, E=q2_4 (its stack on the pad), substrate vss
 XRb2_4 v2 b2_4 vss rppd w=1u l=7.5u  ; 2.0 kohm base feed of device 4
-XQ2_5 vss b2_5 rf2 vss npn13G2 Nx=10   ; shunt device 5/5: C=vss, B, E=rf2, substrate vss
+XQ2_5 vss b2_5 q2_5 vss npn13G2 Nx=10   ; shunt device 5/5: C=vss, B, E=q2_5 (its stack on the pad), substrate vss
 XRb2_5 v2 b2_5 vss rppd w=1u l=7.5u  ; 2.0 kohm base feed of device 5
 .ends swt

@@ -10,6 +10,10 @@
 #              closer than about 2 h pulls Z0 by more than a few %; h = 9.73 um, models/stack.tcl)
 #   ground     Metal1 under the strip widened by 2 h per side >= 85 %  (the model's ground is a plane under the
 #              line; the slits of Slt.c.M1 take 3 x 20 of every 25 x 28 um = 8.6 %)
+# Bank-wiring models (models/bank.tbl, instances of the schematic whose model is a bank row): geom_bank.py measures
+# the drawn throw pad, device column, stacks, tab and the PCell's emitter wiring at each model_mark of the layout,
+# and every field of the row must hold: lengths +- bank_tol_um, cut counts exact on every device, all devices
+# drawn alike (plates and pitch within bank_tol_um), the arm and stub landing as ms50 strips.
 # Prints one row per line and "GEOM OK <cell>" or "GEOM FAIL <cell>: ..." (exit 1).
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] netlist.tcl]
@@ -20,6 +24,7 @@ set len_tol_um 1.0
 set spacing_min_um [expr {2.0 * $h_um}]
 set margin_um [expr {2.0 * $h_um}]
 set gnd_cov_min 0.85
+set bank_tol_um 0.05      ;# 10 x the 5 nm grid; the model's C moves < 0.5 % per 0.05 um on the narrowest part (0.7 um straps)
 
 set a [layout_args $argv]
 set cell [dict get $a cell]
@@ -71,6 +76,66 @@ foreach wnt $want {
     if {$sp >= 0 && $sp < $spacing_min_um} { lappend bad "$inst: TopMetal2 neighbour at $sp um < [format %.2f $spacing_min_um] um (2 h)" }
     if {$cov < $gnd_cov_min} { lappend bad "$inst: Metal1 ground under [format %.1f [expr {100*$cov}]] % of the strip + 2 h margin (< [expr {100*$gnd_cov_min}] %)" }
 }
+# ---- bank-wiring models ----
+source [root models bank.tcl]
+set bank_insts {}
+foreach i [dict get $d insts] {
+    lassign $i name model nodes params
+    if {$model in [bank::names]} { lappend bank_insts [list X$name $model] }
+}
+if {[llength $bank_insts]} {
+    set marks ""
+    foreach bi $bank_insts {
+        lassign $bi inst model
+        if {![dict exists $where $inst]} { lappend bad "$inst: bank $model not marked in the layout (model_mark $inst)"; continue }
+        append marks "$inst $model [join [dict get $where $inst]]\n"
+    }
+    write_file [file join $gd bank_marks.txt] $marks
+    set bres [file join $gd bank_measured.txt]
+    file delete -force $bres
+    lassign [run_logged [file join $gd geom_bank.log] "klayout -b -r '[file join [file dirname [info script]] geom_bank.py]' \
+        -rd gds='$gds' -rd cell=$cell -rd marks='[file join $gd bank_marks.txt]' -rd result='$bres'"] rc dtb
+    if {$rc || ![file exists $bres]} { puts "GEOM FAIL $cell: geom_bank.py failed:\n[log_tail [file join $gd geom_bank.log]]"; exit 1 }
+    set bgot [dict create]
+    foreach l [split [read_file $bres] \n] {
+        if {[llength $l] < 3} continue
+        set m [dict create]
+        foreach kv [lrange $l 2 end] { lassign [split $kv =] k v; dict set m $k $v }
+        dict set bgot [lindex $l 0] $m
+    }
+    set counts {ndev strap_n via2 via3 via4 tv1 tv2}
+    foreach bi $bank_insts {
+        lassign $bi inst model
+        if {![dict exists $bgot $inst]} { lappend bad "$inst: bank not measured"; continue }
+        set m [dict get $bgot $inst]
+        if {[dict exists $m error]} { lappend bad "$inst: [dict get $m error]"; continue }
+        set row [bank::row $model]
+        set msg {}
+        foreach k $bank::fields {
+            set bwant [dict get $row $k]
+            if {$k in {via2 via3 via4 tv1 tv2}} {
+                foreach mm {min max} {
+                    if {[dict get $m ${k}_$mm] != $bwant} { lappend bad "$inst: $k cuts [dict get $m ${k}_$mm] ($mm over the devices), model $bwant" }
+                }
+                lappend msg "$k [dict get $m ${k}_min]"
+                continue
+            }
+            set got [dict get $m $k]
+            lappend msg "$k $got"
+            if {$k in $counts} {
+                if {$got != $bwant} { lappend bad "$inst: $k $got, model $bwant" }
+            } elseif {abs($got - $bwant) > $bank_tol_um} {
+                lappend bad [format "%s: %s %.3f um, model %.3f um (tol %.2f)" $inst $k $got $bwant $bank_tol_um]
+            }
+        }
+        foreach k {dev_pitch_spread stk_spread} {
+            if {[dict get $m $k] > $bank_tol_um} { lappend bad "$inst: devices not drawn alike ($k [dict get $m $k] um)" }
+        }
+        set wl [dict get $widths ms50]
+        if {abs([dict get $m landing_w] - $wl) > $width_tol_um} { lappend bad "$inst: arm/stub landing on the pad [dict get $m landing_w] um wide, not ms50 ($wl um)" }
+        puts "$inst $model: [join $msg {, }]"
+    }
+}
 write_file [file join $gd summary.txt] "cell $cell lines [llength $want] bad [llength $bad] runtime_s $dt\n[join $bad \n]\n"
 if {[llength $bad]} { puts "GEOM FAIL $cell:\n  [join $bad "\n  "]"; exit 1 }
-puts "GEOM OK $cell: [llength $want] line(s) within width +-$width_tol_um um, length +-$len_tol_um um, spacing >= [format %.1f $spacing_min_um] um, ground >= [expr {int(100*$gnd_cov_min)}] % ([format %.1f $dt] s)"
+puts "GEOM OK $cell: [llength $want] line(s)[expr {[llength $bank_insts] ? " and [llength $bank_insts] bank(s) (models/bank.tbl, +-$bank_tol_um um, cuts exact)" : ""}] within width +-$width_tol_um um, length +-$len_tol_um um, spacing >= [format %.1f $spacing_min_um] um, ground >= [expr {int(100*$gnd_cov_min)}] % ([format %.1f $dt] s)"

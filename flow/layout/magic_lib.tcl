@@ -215,6 +215,11 @@ proc ms_path {inst type x y legs} {
     lappend ::lay::lines [list $inst $type $x $y $dirs $total $w]
     return [lindex $pts end]
 }
+# where an own wiring model (models/bank.tbl) was drawn: a point inside it and the direction of its far edge, for the
+# geometry check (written to <cell>.lines beside the lines; the check measures the GDS there, never these numbers)
+proc model_mark {inst type x y dir} {
+    lappend ::lay::lines [list $inst $type $x $y $dir 0 0]
+}
 proc cell_port {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     box_um $x1 $y1 $x2 $y2

@@ -68,6 +68,44 @@ proc net::balun_types {} {
     }
     return $out
 }
+# switch-bank wiring models of models/bank.tbl (the drawn pad, stacks and tab around a bank: ".subckt <name> a s t
+# q1..qN vss"). They describe metal that IS in the layout: the LVS reference joins all their signal nodes into one
+# net (in both modes: the extraction does not cut them, it extracts them), and pex.tcl leaves them out of its
+# netlist (kpex has extracted the same metal).
+proc net::bank_types {} {
+    set out {}
+    set f [root models bank.tbl]
+    if {![file exists $f]} { return {} }
+    foreach l [split [read_file $f] \n] {
+        set t [string trim $l]
+        if {$t eq "" || [string index $t 0] eq "#"} continue
+        lappend out [lindex $t 0]
+    }
+    return $out
+}
+# node -> the name of its bank-wiring DC net (dict; the nodes a bank model joins take a pin name when one of them
+# is a pin, else the first node): the names the extraction's labels and the LVS reference use
+proc net::bank_alias {d} {
+    set banks [bank_types]
+    array set p {}
+    foreach i [dict get $d insts] {
+        lassign $i name model nodes
+        if {$model ni $banks} continue
+        foreach n [lrange $nodes 0 end-1] { if {![info exists p($n)]} { set p($n) $n } }
+        set a [lindex $nodes 0]
+        foreach b [lrange $nodes 1 end-1] {
+            set ra [find p $a]; set rb [find p $b]
+            if {$ra ne $rb} { set p($rb) $ra }
+        }
+    }
+    set pins [dict get $d pins]
+    array set rep {}
+    foreach n [array names p] { set r [find p $n]; if {![info exists rep($r)]} { set rep($r) $r } }
+    foreach n [array names p] { if {$n in $pins} { set rep([find p $n]) $n } }
+    set out [dict create]
+    foreach n [array names p] { dict set out $n $rep([find p $n]) }
+    return $out
+}
 # engineering value "10e-6" / "10u" -> number
 proc net::value {v} {
     set v [string trim $v {'"}]
@@ -125,8 +163,18 @@ proc net::lvs_reference {path cell {lines_as short}} {
             }
         }
     }
+    set banks [bank_types]
     foreach i [dict get $d insts] {
         lassign $i name model nodes params
+        # a bank-wiring model: drawn metal joining all its signal nodes (its last node is the ground)
+        if {$model in $banks} {
+            set a [lindex $nodes 0]
+            foreach b [lrange $nodes 1 end-1] {
+                set ra [find p $a]; set rb [find p $b]
+                if {$ra ne $rb} { set p($rb) $ra }
+            }
+            continue
+        }
         # a balun is two windings: p1 p2 pct (primary) and s1 s2 sct (secondary), each one DC net
         if {$model in $baluns} {
             foreach {a b} [list {*}[lrange $nodes 0 1] [lindex $nodes 0] [lindex $nodes 2] {*}[lrange $nodes 3 4] [lindex $nodes 3] [lindex $nodes 5]] {
@@ -169,6 +217,7 @@ proc net::lvs_reference {path cell {lines_as short}} {
             append out "X$name [join $n] $model\n"
             continue
         }
+        if {$model in $banks} { append out "* $name ($model) drawn bank wiring: one net (extracted, not cut)\n"; continue }
         if {$model in $baluns} { append out "* $name ($model) reduced to DC connectivity: one net per winding with its centre tap\n"; continue }
         if {$model in $lines} { append out "* $name ($model l=[dict get $params l]) [expr {$lines_as eq "open" ? "left out (cut from the layout)" : "reduced to a DC short"}]\n"; continue }
         set n {}

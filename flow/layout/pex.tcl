@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# flow/layout/pex.tcl <cell> ?-src dir? ?-threads N? -- R+C extraction (no inductance) to
+# flow/layout/pex.tcl <cell> ?-src dir? ?-threads N? ?-via_cluster_um2 A? -- R+C extraction (no inductance) to
 # build/pex/<cell>/<cell>.pex.spice: a subckt with the schematic's name and pins, kit devices with their drawn
 # sizes, wiring R and C from klayout-pex (2.5D engine, RC mode), and the modelled lines re-inserted as their own
 # RLGC subckts (ms50/ms70) between the extracted end nodes. Route:
@@ -7,6 +7,8 @@
 #   2. pex_cut.py removes those strips (runs + bend squares) from TopMetal2 and labels each end with the
 #      schematic node name; it also puts a ground-net pin on the Metal1 plane under each line end, so the
 #      re-inserted line's ground terminal is the plane under its ends, not the cell's one vss pin
+#      and (speed, issue #6) replaces every via array of >= via_cluster_um2 (default 50 um2; 0 = off) by one cut of
+#      the same total area: same via R, far fewer R nodes (pex_cut.py header; reports/layout.md "Extraction speed")
 #   3. kpex extract --2.5D --mode RC --blackbox true (MIM caps stay kit devices) against the schematic with the
 #      lines left out (its own LVS must match, or there is no netlist)
 #   4. this script: node names made SPICE-safe, m=1 dropped (the kit subckts declare no m), pins reordered to
@@ -27,7 +29,10 @@ proc tclsh_geom {a} {
     set rc [catch {exec [info nameofexecutable] [file join [file dirname [info script]] geom.tcl] {*}$args 2>@1} msg]
     return [list $rc $msg]
 }
-set a [layout_args $argv [dict create -threads [ncores]]]
+# via arrays at least this big (um2, merged cluster area) become one cut in the extraction copy: the switch's 20 x 20
+# um stub ground stacks (400 um2) and the MIM caps' 10 x 10 um plate stacks; the bank's 9 x 1 um emitter stacks stay
+set via_cluster_default_um2 50.0
+set a [layout_args $argv [dict create -threads [ncores] -via_cluster_um2 $via_cluster_default_um2]]
 set cell [dict get $a cell]
 set out [dict get $a out]
 set gds [cell_gds $a]
@@ -50,16 +55,20 @@ set lines [net::line_types]
 set strips [dict create]
 foreach l [split [read_file $meas.strips] \n] { if {[llength $l] >= 12} { dict set strips [lindex $l 0] [lrange $l 1 end] } }
 set cuts ""; set line_insts {}
+# a line ending on a bank-wiring model's node (the throw pad) is labelled with that wiring's net name: the pad, the
+# tab and the stacks are one drawn net (models/bank.tbl; the extraction has them, the schematic models them)
+set alias [net::bank_alias $d]
 foreach i [dict get $d insts] {
     lassign $i name model nodes params
     if {$model ni $lines} continue
+    set nodes [lmap n $nodes {expr {[dict exists $alias $n] ? [dict get $alias $n] : $n}}]
     if {![dict exists $strips X$name]} { puts stderr "PEX FAIL $cell: line X$name not measured"; exit 1 }
     append cuts "X$name [lrange $nodes 0 2] [join [dict get $strips X$name]]\n"
     lappend line_insts [list X$name $nodes $model [dict get $params l]]
 }
 write_file [file join $pd cuts.txt] $cuts
 set cutgds [file join $pd $cell.cut.gds]
-lassign [run_logged [file join $pd cut.log] "klayout -b -r '[file join [file dirname [info script]] pex_cut.py]' -rd gds='$gds' -rd cell=$cell -rd cuts='[file join $pd cuts.txt]' -rd out='$cutgds'"] rc -
+lassign [run_logged [file join $pd cut.log] "klayout -b -r '[file join [file dirname [info script]] pex_cut.py]' -rd gds='$gds' -rd cell=$cell -rd cuts='[file join $pd cuts.txt]' -rd out='$cutgds' -rd via_cluster_um2=[dict get $a -via_cluster_um2]"] rc -
 if {$rc} { puts "PEX FAIL $cell: pex_cut.py:\n[log_tail [file join $pd cut.log]]"; exit 1 }
 set ref [file join $pd $cell.open.cdl]
 write_file $ref [net::lvs_reference [cell_spice $a] $cell open]
@@ -141,7 +150,7 @@ proc nearest_node {nodes used net x y} {
 }
 set text [read_file [lindex $raw 0]]
 regsub -all {\n\+} $text " " text
-set body {}; set nr 0; set nc 0; set ndev 0; set extpins {}
+set body {}; set nr 0; set nc 0; set ndev 0; set extpins {}; set ninf 0
 foreach l [split $text \n] {
     set t [string trim $l]
     if {$t eq "" || [string index $t 0] eq "*"} continue
@@ -149,7 +158,11 @@ foreach l [split $text \n] {
     switch -glob -- [string toupper [lindex $w 0]] {
         .SUBCKT { set extpins [lrange $w 2 end]; continue }
         .ENDS { continue }
-        R* { incr nr; lappend body "R[safe [string range [lindex $w 0] 1 end]] [safe [lindex $w 1]] [safe [lindex $w 2]] [lindex $w 3]"; continue }
+        R* {
+            # kpex writes "inf" for a resistor whose conducting width is zero: no connection, so no element
+            if {[string tolower [lindex $w 3]] in {inf +inf}} { incr ninf; continue }
+            incr nr; lappend body "R[safe [string range [lindex $w 0] 1 end]] [safe [lindex $w 1]] [safe [lindex $w 2]] [lindex $w 3]"; continue
+        }
         C* { incr nc; lappend body "C[safe [string range [lindex $w 0] 1 end]] [safe [lindex $w 1]] [safe [lindex $w 2]] [lindex $w 3]"; continue }
         X* {
             incr ndev
@@ -221,6 +234,7 @@ foreach p $pins {
 }
 set o "* $cell -- post-layout netlist (R+C, no inductance), generated by flow/layout/pex.tcl: do not edit\n"
 append o "* from [file tail $gds]: klayout-pex 2.5D RC ($nr R, $nc C, $ndev kit devices), lines re-inserted with own RLGC models\n"
+if {$ninf} { append o "* $ninf R of infinite value (zero-width contact in kpex) left out: open\n" }
 append o "* $nclip R inside [llength $boxes] npn13G2 pin-metal boxes shorted (the model's terminals are the PCell pins)\n"
 append o "* extracted pins: [join $extpins] -> schematic order\n"
 append o ".subckt $cell [join $pins]\n"
@@ -231,5 +245,5 @@ append o [join [lmap b $line_text {join $b}] \n] "\n"
 append o ".ends $cell\n"
 set dst [build_dir pex $cell $cell.pex.spice]
 write_file $dst $o
-write_file [file join $pd summary.txt] "cell $cell R $nr C $nc devices $ndev lines [llength $line_insts] npn_pin_R_shorted $nclip runtime_s $dt\n"
+write_file [file join $pd summary.txt] "cell $cell R $nr C $nc devices $ndev lines [llength $line_insts] npn_pin_R_shorted $nclip runtime_s $dt\n[string trim [read_file [file join $pd cut.log]]]\n"
 puts "PEX OK $cell: $dst ($ndev devices, $nr R, $nc C, [llength $line_insts] lines; [format %.0f $dt] s)"

@@ -12,7 +12,20 @@
 # to <out>.ends ("inst a|b node x_um y_um"); pex.tcl re-attaches each re-inserted line to the extracted node of
 # that net nearest its drawn end, not to the node kpex names after the net (which is a device terminal). No pin
 # shape goes under the end labels on purpose: kpex would make every such pin of a net one node (an ideal short).
-# Input (-rd): gds, cell, cuts (lines "inst node_a node_b gnd sx sy sdir ex ey edir nbends box..."), out.
+# Via-array consolidation (issue #6 "windowed extraction", -rd via_cluster_um2, 0 = off): kpex's RC mode gives every
+# via cut a node of the resistor network, and distributes each capacitance over the nearest nodes of its net by
+# Voronoi clipping in Python, about (nodes of the net)^2 per area. The switch's two grounded stub pads are 20 x 20 um
+# stacks of about 2300 cuts per via layer; they alone made a full extraction take 20-50 min (a window of one stub
+# pad: hours with them, 15 s consolidated). In the extraction copy each cluster of cuts of one via layer (cuts
+# closer than 0.6 um, i.e. one via array) whose merged area is >= via_cluster_um2 is replaced by ONE square cut
+# of the same total cut area at the array's centre. kpex's via resistance is per area (rho / A, the ITF RPV x the
+# cut area), so the via layer's R is unchanged; what changes is the spreading R in the metal plates above and
+# below (the current enters at the centre instead of over the array: about Rsheet / (2 pi) ln(r_array / r_cut),
+# under 0.05 ohm on a 20 um Metal2..5 plate) and the node count. Capacitance is unchanged (the 2.5D engine takes C
+# from the metal shapes, not from the vias). Small arrays (the bank's 9 x 1 um emitter stacks, whose
+# distributed R is part of r_on) stay as drawn: the threshold sits above them.
+# Input (-rd): gds, cell, cuts (lines "inst node_a node_b gnd sx sy sdir ex ey edir nbends box..."), out,
+# via_cluster_um2.
 import pya
 ly = pya.Layout()
 ly.read(gds)
@@ -89,8 +102,36 @@ for n, x, y in labels:
 for n, x, y in gpins:
     top.shapes(m1pin).insert(pya.DBox(x - pin_um / 2, y - pin_um / 2, x + pin_um / 2, y + pin_um / 2).to_itype(dbu))
     top.shapes(m1txt).insert(pya.Text(n, pya.Trans(pya.Point(int(round(x / dbu)), int(round(y / dbu))))))
+# ---- via-array consolidation (see the header) ----
+try:
+    cluster_um2 = float(via_cluster_um2)
+except NameError:
+    cluster_um2 = 0.0
+via_layers = ((19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (133, 0))  # Via1..Via4, TopVia1, TopVia2 (kit layer map)
+n_arrays = 0
+n_cuts = 0
+if cluster_um2 > 0:
+    join_dbu = int(round(0.3 / dbu))   # cuts of one array are < 0.6 um apart (via pitch 0.41-0.84 um in this kit)
+    for (l, d) in via_layers:
+        li = ly.find_layer(l, d)
+        if li is None:
+            continue
+        cuts = pya.Region(top.shapes(li)).merged()
+        keep = pya.Region()
+        for cl in cuts.sized(join_dbu).merged().each():
+            members = cuts & pya.Region(cl)
+            if cl.area() * dbu * dbu >= cluster_um2 and members.count() > 1:
+                half = int(round(members.area() ** 0.5 / 2))
+                c = members.bbox().center()
+                keep.insert(pya.Box(c.x - half, c.y - half, c.x + half, c.y + half))
+                n_arrays += 1
+                n_cuts += members.count()
+            else:
+                keep += members
+        top.shapes(li).clear()
+        top.shapes(li).insert(keep)
 ly.write(out)
 with open(out + ".ends", "w") as f:
     for e in ends:
         f.write("%s %s %s %.3f %.3f\n" % e)
-print("pex_cut: %d strips cut, %d ground-end pins" % (len(labels) // 2, len(gpins)))
+print("pex_cut: %d strips cut, %d ground-end pins, %d via arrays (%d cuts) consolidated (>= %.0f um2)" % (len(labels) // 2, len(gpins), n_arrays, n_cuts, cluster_um2))

@@ -1,6 +1,8 @@
 # tests/test_swt.tcl -- the SPDT switch (cells/swt): netlist rules, bench keys at every corner, mirrored states,
 # hand analysis against simulation, Touchstone output. Sourced by tests/run.tcl (procs res, within, test).
 source [root models gen_models.tcl]
+source [root flow layout netlist.tcl]
+source [root models bank.tcl]
 
 namespace eval swt {
     variable z0 50.0                ;# ohm, port impedance
@@ -16,7 +18,7 @@ proc swt::line_instances {} {
     set d [dict create]
     foreach i [instances [root cells swt swt.spice]] {
         lassign $i name a b gnd type
-        if {$type in {ms50 ms70}} { dict set d $name [list $type [expr {[param $i l] * 1e6}] $a $b] }
+        if {$type in [net::line_types]} { dict set d $name [list $type [expr {[param $i l] * 1e6}] $a $b] }
     }
     return $d
 }
@@ -24,25 +26,67 @@ proc swt::line_instances {} {
 proc swt::line_block {} {
     set d [dict create]
     foreach line [split [read_file [root cells swt swt.spice]] \n] {
-        if {[regexp {^\*\s+(X\S+)\s+(ms50|ms70)\s+([0-9.]+)\s+(\S+)\s+(\S+)} $line -> n t l a b]} {
+        if {[regexp {^\*\s+(X\S+)\s+(ms[0-9]+)\s+([0-9.]+)\s+(\S+)\s+(\S+)} $line -> n t l a b]} {
             dict set d $n [list $t $l $a $b]
         }
     }
     return $d
 }
-# shorted-stub resonance with a shunt C: w C Z0 tan(beta l) = 1, bisection in 20..150 GHz
-proc swt::stub_resonance_ghz {type len_um c_ff} {
+# the throw pad between the stub's landing and the devices is a series inductance in the tank (models/bank.tbl: the
+# stub lands stub_at - arm_at from the bank centre). With N equal devices along the pad, a segment carries the share
+# of the tank current of the devices beyond it, so its stored energy counts with that share squared:
+#   lp(x0) = sum over pad segments away from x0 of len * (devices beyond / N)^2        (um)
+# seen from the stub landing (lp_s: in series with the stub) and from the bank centre (lp_e: already inside the C_off
+# the dev bench measures there at 75 GHz: C = C_meas (1 - w^2 L' lp_e C_meas)). L' of a line of the pad's width.
+proc swt::pad_lp_um {x0} {
+    set bk [bank::row [swt::bank_type]]
+    set n [dict get $bk ndev]
+    set xs {}
+    for {set i 0} {$i < $n} {incr i} { lappend xs [expr {[dict get $bk dev_at] + $i * [dict get $bk dev_pitch]}] }
+    set lp 0.0
+    foreach side {-1 1} {
+        set beyond [lsort -real [lmap x $xs {expr {$side * ($x - $x0) > 0 ? abs($x - $x0) : [continue]}}]]
+        set prev 0.0; set k [llength $beyond]
+        foreach d $beyond {
+            set lp [expr {$lp + ($d - $prev) * pow(double($k) / $n, 2)}]
+            set prev $d; incr k -1
+        }
+    }
+    return $lp
+}
+proc swt::pad_lprime {f} {
+    set bk [bank::row [swt::bank_type]]
+    return [dict get [ms::rlgc [dict get $bk pad_w] TopMetal2 Metal1 $f] L]
+}
+# reactance (ohm) of the shorted stub seen at the bank: j Z0s tan(beta ls) plus the pad's series inductance (lp_s)
+proc swt::stub_x {f type len_um} {
     set p [models::line_params $type]
-    set z0 [dict get $p z0]; set ee [dict get $p eps_eff]
-    set f {apply {{f len z0 ee c} {
-        set w [expr {2*3.14159265358979*$f}]
-        set th [expr {$w * $len * 1e-6 * sqrt($ee) / 2.99792458e8}]
-        expr {$w * $c * 1e-15 * $z0 * tan($th) - 1.0}
-    }}}
+    set w [expr {2*3.14159265358979*$f}]
+    set th [expr {$w * $len_um * 1e-6 * sqrt([dict get $p eps_eff]) / 2.99792458e8}]
+    set bk [bank::row [swt::bank_type]]
+    set lps [pad_lp_um [dict get $bk stub_at]]
+    return [expr {[dict get $p z0] * tan($th) + $w * [pad_lprime $f] * $lps * 1e-6}]
+}
+# C_off measured at the bank centre (75 GHz) less the pad inductance inside the column (lp_e)
+proc swt::c_true_ff {c_ff} {
+    set bk [bank::row [swt::bank_type]]
+    set w [expr {2*3.14159265358979*75e9}]
+    set l [expr {[pad_lprime 75e9] * [pad_lp_um [dict get $bk arm_at]] * 1e-6}]
+    return [expr {$c_ff * (1.0 - $w*$w * $l * $c_ff * 1e-15)}]
+}
+proc swt::bank_type {} {
+    foreach i [instances [root cells swt swt.spice]] {
+        if {[regexp {^Xbk2 } $i]} { return [lindex [regexp -all -inline {\S+} $i] end] }
+    }
+    error "swt.spice: no Xbk2"
+}
+# shorted-stub resonance with a shunt C: w C X_stub = 1 (X_stub seen at the bank, above), bisection in 20..150 GHz
+proc swt::stub_resonance_ghz {type len_um c_ff} {
+    set c_ff [c_true_ff $c_ff]
     set lo 20e9; set hi 150e9
     for {set k 0} {$k < 60} {incr k} {
         set m [expr {($lo + $hi) / 2}]
-        if {[{*}$f $m $len_um $z0 $ee $c_ff] > 0} { set hi $m } else { set lo $m }
+        if {2*3.14159265358979*$m * $c_ff * 1e-15 * [stub_x $m $type $len_um] - 1.0 > 0} { set hi $m } else { set lo $m }
     }
     return [expr {$lo / 1e9}]
 }
@@ -67,10 +111,8 @@ proc swt::pad_rpar_ohm {} {
 # the layout's extra C (reports/swt.md), so the schematic tank (without it) is detuned and B matters.
 proc swt::tank_y {r_par c_off_ff} {
     lassign [dict get [line_instances] Xstub2] type len
-    set p [models::line_params $type]
     set w [expr {2*3.14159265358979*75e9}]
-    set th [expr {$w * $len * 1e-6 * sqrt([dict get $p eps_eff]) / 2.99792458e8}]
-    set b [expr {$w * $c_off_ff * 1e-15 - 1.0 / ([dict get $p z0] * tan($th))}]
+    set b [expr {$w * $c_off_ff * 1e-15 - 1.0 / [stub_x 75e9 $type $len]}]
     return [list [expr {1.0 / $r_par}] $b]
 }
 # |1 + Z0 Y / 2| in dB: the loss of a shunt admittance Y = g + jb across a matched Z0 line
@@ -144,7 +186,7 @@ test swt-no-ideal-elements {swt.spice and rfpad.spice hold only kit devices and 
             set toks [regexp -inline -all {\S+} $i]
             set model ""
             foreach t $toks { if {![string match *=* $t]} { set model $t } }
-            if {$model ni {npn13G2 rppd cap_cmim ms50 ms70 pad60}} { lappend bad "$f: $i" }
+            if {$model ni [concat npn13G2 rppd cap_cmim [net::line_types] [net::bank_types]]} { lappend bad "$f: $i" }
         }
     }
     set bad
@@ -167,14 +209,16 @@ test swt-line-block {the geometry block at the top of swt.spice lists every line
 test swt-dev-bench-matches-cell {bench/dev.sp's bank and stub are a copy of one throw of swt.spice} -body {
     set cell {}; set dev {}
     foreach i [swt::instances [root cells swt swt.spice]] {
-        if {[string match "*rf2 vss npn13G2*" $i]} { lappend cell "npn Nx=[swt::param $i Nx]" }
+        if {[regexp {^XQ2_} $i]} { lappend cell "npn Nx=[swt::param $i Nx]" }
         if {[regexp {^XRb2_} $i]} { lappend cell "rppd w=[swt::param $i w] l=[swt::param $i l]" }
         if {[regexp {^Xstub2 } $i]} { lappend cell "stub [lindex $i 4] l=[swt::param $i l]" }
+        if {[regexp {^Xbk2 } $i]} { lappend cell "bank [lindex [regexp -all -inline {\S+} $i] end]" }
     }
     foreach i [swt::instances [root cells swt bench dev.sp]] {
         if {[string match "*npn13G2*" $i]} { lappend dev "npn Nx=[swt::param $i Nx]" }
         if {[string match "*rppd*" $i]} { lappend dev "rppd w=[swt::param $i w] l=[swt::param $i l]" }
         if {[regexp {^Xstub } $i]} { lappend dev "stub [lindex $i 4] l=[swt::param $i l]" }
+        if {[regexp {^Xbk } $i]} { lappend dev "bank [lindex [regexp -all -inline {\S+} $i] end]" }
     }
     expr {[lsort $cell] eq [lsort $dev] ? "same" : "cell: [lsort $cell]\ndev: [lsort $dev]"}
 } -result same

@@ -20,7 +20,8 @@ namespace eval sweep {
 proc sweep::variant {n stub_um} {
     set out {}
     set text [read_file [root cells swt swt.spice]]
-    # the cell's own device count per throw (the last XQ1_<i>): new devices copy that one
+    # the cell's own device count per throw (the last XQ1_<i>): new devices copy that one (same emitter tap of the
+    # bank-wiring model: the extra devices share the last tap)
     set nmax [llength [regexp -all -inline -line {^XQ1_\d+ } $text]]
     foreach line [split $text \n] {
         if {[regexp {^X(Q|Rb)([12])_(\d+) } $line -> kind k i]} {
@@ -33,7 +34,7 @@ proc sweep::variant {n stub_um} {
             }
             continue
         }
-        regsub {^(Xstub[12] \S+ vss vss ms50 l=)[0-9.]+u} $line "\\1${stub_um}u" line
+        regsub {^(Xstub[12] \S+ vss vss ms[0-9]+ l=)[0-9.]+u} $line "\\1${stub_um}u" line
         lappend out $line
     }
     return [join $out \n]

@@ -64,7 +64,10 @@ The whole table per corner is printed by `make test` (and `tclsh flow/check.tcl`
   at VCE 1.2 V), Zopt vs emitter length, switch r_on/C_off and quarter-wave SPDT IL/isolation vs size, line RLGC,
   ΔVBE ratio and mismatch. `tests/test_sizing.tcl` holds each hand figure against .op/.sp within stated tolerances.
 - **Switch** (`cells/swt`): 5 × npn13G2 Nx=10 per throw (collector to vss, emitter on the RF node), 2 kΩ rppd base
-  feeds, ms50 quarter-wave arms and shorted ms50 stubs that resonate C_off and ground every RF node. RF pad at the
+  feeds, ms50 quarter-wave arms (460 µm) and shorted ms36 stubs (30 µm wide, 180 µm) that resonate C_off and ground
+  every RF node. The schematic carries the bank's drawn wiring (throw pad, emitter stacks, the PCell's emitter
+  metal, tab) as an own model (`models/bank.tbl`, `models/bank.tcl`, held to the GDS by the geometry check), so the
+  schematic and the extracted view are one circuit (reports/swt.md). RF pad at the
   common port: a 60 µm TopMetal2 plate from the own line model (`pad60`), because the kit's `sg13g2_bondpad.lib`
   is an empty placeholder. Return loss is taken at each port in the state where it carries signal (the blocked
   throw is a short by design), as in the E-band paper.
@@ -91,8 +94,10 @@ The whole table per corner is printed by `make test` (and `tclsh flow/check.tcl`
   connectivity is unchanged). The sign-off LVS never uses that deck. In the extracted netlist the modelled lines
   are cut from the layout and re-inserted as their own ms50/ms70 models between the extracted end nodes.
   DRC/LVS/geometry and the layout faults run in `make test`; extraction and the post-layout benches run in
-  `make signoff` (switch extraction 20-50 min single-threaded, dominated by the slotted ground plane; a one-throw
-  window extracts in 15 s -- windowed extraction is the open speed-up, issue #6).
+  `make signoff`. The switch extracts in 80-110 s: in the extraction copy every via array of >= 50 µm² (the
+  stub ground stacks, the MIM plate stacks) becomes one cut of the same area (same via R, far fewer R nodes;
+  kpex's capacitance distribution is quadratic in the nodes of a net), validated against a full extraction
+  (reports/layout.md "Extraction speed"; the full run took about 2 h).
 - **IP** (`make ip`): Verilog-A models of the sensor and the control pins (`ip/va`, compiled by OpenVAF into
   `build/ip`, model cards per corner from the measured results, checked against the transistor level: `make va`);
   xschem symbols generated from the netlists (`ip/symbols`); LEF abstracts from the GDS (`make lef`); Touchstone

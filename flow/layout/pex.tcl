@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# flow/layout/pex.tcl <cell> ?-src dir? ?-threads N? ?-via_cluster_um2 A? -- R+C extraction (no inductance) to
+# flow/layout/pex.tcl <cell> ?-src dir? ?-threads N? ?-via_cluster_um2 A? ?-via_cluster_min_cuts N? -- R+C extraction (no inductance) to
 # build/pex/<cell>/<cell>.pex.spice: a subckt with the schematic's name and pins, kit devices with their drawn
 # sizes, wiring R and C from klayout-pex (2.5D engine, RC mode), and the modelled lines re-inserted as their own
 # RLGC subckts (ms50/ms70) between the extracted end nodes. Route:
@@ -8,7 +8,8 @@
 #      schematic node name; it also puts a ground-net pin on the Metal1 plane under each line end, so the
 #      re-inserted line's ground terminal is the plane under its ends, not the cell's one vss pin
 #      and (speed, issue #6) replaces every via array of >= via_cluster_um2 (default 50 um2; 0 = off) by one cut of
-#      the same total area: same via R, far fewer R nodes (pex_cut.py header; reports/layout.md "Extraction speed")
+#      the same total area: same via R, far fewer R nodes (pex_cut.py header; reports/layout.md "Extraction speed"),
+#      when those arrays hold >= via_cluster_min_cuts (5000) cuts in all; other cells keep their vias as drawn
 #   3. kpex extract --2.5D --mode RC --blackbox true (MIM caps stay kit devices) against the schematic with the
 #      lines left out (its own LVS must match, or there is no netlist)
 #   4. this script: node names made SPICE-safe, m=1 dropped (the kit subckts declare no m), pins reordered to
@@ -32,7 +33,10 @@ proc tclsh_geom {a} {
 # via arrays at least this big (um2, merged cluster area) become one cut in the extraction copy: the switch's 20 x 20
 # um stub ground stacks (400 um2) and the MIM caps' 10 x 10 um plate stacks; the bank's 9 x 1 um emitter stacks stay
 set via_cluster_default_um2 50.0
-set a [layout_args $argv [dict create -threads [ncores] -via_cluster_um2 $via_cluster_default_um2]]
+# ... and only when those arrays hold >= this many cuts in all (where it pays off: the C distribution is quadratic in
+# the nodes of a net; the switch has 17000 such cuts, lna1 1500 and extracts in about a minute either way)
+set via_cluster_min_cuts 5000
+set a [layout_args $argv [dict create -threads [ncores] -via_cluster_um2 $via_cluster_default_um2 -via_cluster_min_cuts $via_cluster_min_cuts]]
 set cell [dict get $a cell]
 set out [dict get $a out]
 set gds [cell_gds $a]
@@ -68,7 +72,7 @@ foreach i [dict get $d insts] {
 }
 write_file [file join $pd cuts.txt] $cuts
 set cutgds [file join $pd $cell.cut.gds]
-lassign [run_logged [file join $pd cut.log] "klayout -b -r '[file join [file dirname [info script]] pex_cut.py]' -rd gds='$gds' -rd cell=$cell -rd cuts='[file join $pd cuts.txt]' -rd out='$cutgds' -rd via_cluster_um2=[dict get $a -via_cluster_um2]"] rc -
+lassign [run_logged [file join $pd cut.log] "klayout -b -r '[file join [file dirname [info script]] pex_cut.py]' -rd gds='$gds' -rd cell=$cell -rd cuts='[file join $pd cuts.txt]' -rd out='$cutgds' -rd via_cluster_um2=[dict get $a -via_cluster_um2] -rd via_cluster_min_cuts=[dict get $a -via_cluster_min_cuts]"] rc -
 if {$rc} { puts "PEX FAIL $cell: pex_cut.py:\n[log_tail [file join $pd cut.log]]"; exit 1 }
 set ref [file join $pd $cell.open.cdl]
 write_file $ref [net::lvs_reference [cell_spice $a] $cell open]

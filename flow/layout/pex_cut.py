@@ -24,8 +24,10 @@
 # under 0.05 ohm on a 20 um Metal2..5 plate) and the node count. Capacitance is unchanged (the 2.5D engine takes C
 # from the metal shapes, not from the vias). Small arrays (the bank's 9 x 1 um emitter stacks, whose
 # distributed R is part of r_on) stay as drawn: the threshold sits above them.
+# Only where it pays off (-rd via_cluster_min_cuts): when the big arrays of the cell hold at least that many cuts in
+# all (the switch: 17000; lna1: 1500, which extracts in about a minute either way and stays exactly as before).
 # Input (-rd): gds, cell, cuts (lines "inst node_a node_b gnd sx sy sdir ex ey edir nbends box..."), out,
-# via_cluster_um2.
+# via_cluster_um2, via_cluster_min_cuts.
 import pya
 ly = pya.Layout()
 ly.read(gds)
@@ -108,16 +110,22 @@ try:
 except NameError:
     cluster_um2 = 0.0
 via_layers = ((19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (133, 0))  # Via1..Via4, TopVia1, TopVia2 (kit layer map)
+try:
+    min_cuts = int(via_cluster_min_cuts)
+except NameError:
+    min_cuts = 0
 n_arrays = 0
 n_cuts = 0
 if cluster_um2 > 0:
     join_dbu = int(round(0.3 / dbu))   # cuts of one array are < 0.6 um apart (via pitch 0.41-0.84 um in this kit)
+    plan = {}
     for (l, d) in via_layers:
         li = ly.find_layer(l, d)
         if li is None:
             continue
         cuts = pya.Region(top.shapes(li)).merged()
         keep = pya.Region()
+        big = 0
         for cl in cuts.sized(join_dbu).merged().each():
             members = cuts & pya.Region(cl)
             if cl.area() * dbu * dbu >= cluster_um2 and members.count() > 1:
@@ -128,8 +136,16 @@ if cluster_um2 > 0:
                 n_cuts += members.count()
             else:
                 keep += members
-        top.shapes(li).clear()
-        top.shapes(li).insert(keep)
+        plan[li] = keep
+    # only where it pays off: a cell whose big arrays hold fewer than min_cuts cuts extracts in seconds anyway and
+    # keeps its drawn vias (its extraction is exactly what it was)
+    if n_cuts >= min_cuts:
+        for li, keep in plan.items():
+            top.shapes(li).clear()
+            top.shapes(li).insert(keep)
+    else:
+        print("pex_cut: %d cuts in %d arrays >= %.0f um2: below %d, vias kept as drawn" % (n_cuts, n_arrays, cluster_um2, min_cuts))
+        n_arrays = n_cuts = 0
 ly.write(out)
 with open(out + ".ends", "w") as f:
     for e in ends:

@@ -8,18 +8,18 @@ npn13G2, two-stage LNA (CE + balun + differential cascode) and a delta-VBE PTAT 
 
 | figure | unit | brief | our limit | min | typ | max | worst corner | post-layout worst | margin | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Switch insertion loss | dB | <= 2.5 | <= 2.5 | 1.78 | 1.88 | 2.06 | slow | - | 0.44 | PASS |
-| Switch isolation | dB | >= 22 | >= 22 | 23.8 | 25.4 | 27.1 | slow | - | 1.78 | PASS |
-| Switch return loss, all ports | dB | >= 12 | >= 12 | 18.1 | 22.3 | 22.3 | fast | - | 6.08 | PASS |
-| Front-end gain | dB | >= 20 | >= 20 | 20.4 | 25.5 | 29.3 | slow | - | 0.363 | PASS |
-| Front-end noise figure | dB | <= 8 | <= 8 | 4.98 | 5.83 | 6.91 | slow | - | 1.09 | PASS |
-| Front-end output P1dB | dBm | >= 2 | >= 2 | 2.54 | 3.83 | 3.83 | slow | - | 0.538 | PASS |
-| Rollett K, min 1-150 GHz | - | - | >= 1 | 1.29 | 3.47 | 7.98 | fast | - | 0.294 | PASS |
-| Stability measure B1, min | - | - | >= 0 | 4.04e-6 | 4.95e-06 | 5.95e-6 | fast | - | 4.04e-06 | PASS |
+| Switch insertion loss | dB | <= 2.5 | <= 2.5 | 1.96 | 2.18 | 2.46 | slow | - | 0.0376 | PASS |
+| Switch isolation | dB | >= 22 | >= 22 | 22.9 | 24.5 | 26 | slow | - | 0.934 | PASS |
+| Switch return loss, all ports | dB | >= 12 | >= 12 | 12.8 | 15.3 | 18.9 | slow | - | 0.799 | PASS |
+| Front-end gain | dB | >= 20 | >= 20 | 19.5 | 24.5 | 28.1 | slow | - | -0.541 | FAIL |
+| Front-end noise figure | dB | <= 8 | <= 8 | 5.38 | 6.18 | 7.27 | slow | - | 0.733 | PASS |
+| Front-end output P1dB | dBm | >= 2 | >= 2 | 2.53 | 3.9 | 3.9 | slow | - | 0.527 | PASS |
+| Rollett K, min 1-150 GHz | - | - | >= 1 | 1.5 | 3.96 | 8.8 | fast | - | 0.499 | PASS |
+| Stability measure B1, min | - | - | >= 0 | 4.06e-6 | 4.97e-06 | 5.98e-6 | fast | - | 4.06e-06 | PASS |
 | Total DC power | mW | <= 50 | <= 50 | 34.2 | 41.3 | 48.3 | fast | - | 1.72 | PASS |
-| Area without pads | mm2 | <= 0.5 | <= 0.5 | 0.632 | 0.632 | 0.632 | nom | - | -0.132 | FAIL |
+| Area without pads | mm2 | <= 0.5 | <= 0.5 | 0.625 | 0.625 | 0.625 | nom | - | -0.125 | FAIL |
 | Max HBT VCE | V | < 1.5 | < 1.5 | 1.34 | 1.35 | 1.36 | slow | - | 0.142 | PASS |
-| Gain drift -40..125 C | dB | <= 2 | <= 2 | 1.8 | 1.9 | 1.9 | typ | - | 0.101 | PASS |
+| Gain drift -40..125 C | dB | <= 2 | <= 2 | 1.68 | 1.75 | 1.77 | slow | - | 0.226 | PASS |
 | Sensor nonlinearity, 2-pt trim | C | <= 1 | <= 1 | 0.423 | 0.476 | 0.517 | fast | - | 0.483 | PASS |
 | Sensor current | uA | <= 100 | <= 100 | 20 | 22.1 | 24.7 | fast | - | 75.3 | PASS |
 | Sensor PTAT slope | mV/C | - | >= 1.4 | 1.88 | 1.89 | 1.9 | slow | - | 0.475 | PASS |
@@ -68,7 +68,7 @@ Switch control pins (swt/op bench, receive state):
 | quantity | typ | fast | slow |
 |---|---|---|---|
 | control current, mA | 0.315 | 0.332 | 0.3 |
-| shunt-bank VBE, V | 0.876 | 0.882 | 0.87 |
+| shunt-bank VBE, V | 0.875 | 0.882 | 0.87 |
 
 Sensor (sensor/temp bench, sensor rail):
 

@@ -62,21 +62,13 @@ flag_missing_ports stays on.
 | sens_i (uA) | <= 100 | <= 100 | 22.1 / 24.7 / 20.0 | 22.0 / 24.5 / 19.9 | 75.5 PASS |
 | sens_slope (mV/C) | - | >= 1.4 | 1.89 / 1.90 / 1.88 | 1.88 / 1.89 / 1.87 | 0.47 PASS |
 | sens_mc err (C), typ | <= 1 | <= 1 | 0.54 | 0.59 | 0.41 (run by hand: mc.sp has no `views: sch pex`) |
-| sw_il (dB) | <= 2.5 | <= 2.5 | 1.96 / 1.83 / 2.19 | 4.27 / 3.80 / 4.74 | -2.24 FAIL |
-| sw_iso (dB) | >= 22 | >= 22 | 26.9 / 28.6 / 25.2 | 20.1 / 21.2 / 19.1 | -2.93 FAIL |
-| sw_rl (dB) | >= 12 | >= 12 | 22.4 / 19.3 / 17.9 | 5.28 / 5.93 / 4.77 | -7.23 FAIL |
+| sw_il (dB) | <= 2.5 | <= 2.5 | 2.18 / 1.96 / 2.46 | 2.29 / 2.18 / 2.47 | 0.03 PASS |
+| sw_iso (dB) | >= 22 | >= 22 | 24.5 / 26.0 / 22.9 | 24.6 / 26.2 / 23.1 | 1.1 PASS |
+| sw_rl (dB) | >= 12 | >= 12 | 15.3 / 18.9 / 12.8 | 18.0 / 16.0 / 18.3 | 4.0 PASS |
 
-The sensor holds post-layout. **The switch does not**: the layout adds about 60 fF per throw node (Metal2
-emitter strips and stacks 24 fF, TopMetal1 emitter bus 16 fF, Metal1 13 fF, pads 4 fF, kpex 2.5D figures) and
-about 1 ohm of emitter/collector wiring in series with the bank's r_on. The IL minimum moves from 77 to 57 GHz.
-What was learned on the way (each a full extraction):
-- first layout, 1.5 um Metal2 emitter bus (~7 ohm) and a 20 x 20 um stack over the plane: iso 15.7 dB, f 60 GHz;
-- 6 x 6 um stack over a plane window: rf1 C 80 -> 45 fF; shorting all rf R in the netlist gave iso 21 dB;
-- TopMetal1 8 um emitter bus + collector strips widened 2 um: iso 20.1 dB (typ), but f 57 GHz.
-- With the same extracted parasitics, shortening the stubs re-centres it: l = 130 um gives IL 3.16 dB,
-  iso 21.6 dB, RL 14.3 dB at 75 GHz (typ, 27 C); l = 110 um: 3.33 / 21.4 / 12.8 dB. IL still misses 2.5 dB,
-  so the switch needs a layout-aware re-sizing (fewer, larger devices or a shorter bank; arm lengths with the
-  real junction pads) by its owner, not a limit change.
+The switch rows (2026-12-16, issue #6): the schematic carries the bank's drawn wiring (models/bank.tbl), the bank is
+centre-fed, stubs ms36 180 um, arms 460 um; one tuning passes both views (reports/swt.md). History of the first
+layouts (end-fed bank, 6 devices, IL 4.3-4.7 dB post-layout) is in git (this file before commit 42fbfe1).
 
 ## Setup and the one patch (README text)
 
@@ -95,11 +87,56 @@ What was learned on the way (each a full extraction):
 ## Time budget
 
 `make test` runs tests/test_layout.tcl (layout + DRC + LVS + geometry of swt, sensor and the probe: 2.5 min on
-8 cores, about 8-10 min on 2) and the four layout faults (1.3 min on 8 cores, about 3-4 min on 2). PEX and the
-post-layout benches are not in `make test`: the switch extraction alone takes 10 min single-threaded
-(klayout-pex 2.5D on 1.1 x 0.4 mm of slotted ground plane); set `CUSPRX_LAYOUT_PEX=1` to add the PEX tests,
-or run `make postlayout` (about 12 min for both cells).
+8 cores, about 8-10 min on 2) and the layout faults. PEX and the post-layout benches are not in `make test`; the
+switch extraction now takes 80-110 s (next section), the sensor 20 s, lna1 50-75 s.
 
+## Extraction speed (issue #6): via-array consolidation, validated against a full extraction
+
+**What was slow (measured).** Not the slotted plane as assumed before: a faulthandler trace of the running kpex
+(every 30 s) sat in `capacitance_distributor.Area.clipped_to_cell` for the whole run. In RC mode kpex gives every
+via cut a node of the resistor network and distributes each capacitance over the nearest nodes of its net by
+Voronoi clipping in Python: about (nodes of the net)^2 clips per area. The switch's two stub ground stacks are
+20 x 20 um of Via1..Via4 (about 2300 cuts per layer each) on vss, the net whose plane-to-substrate and plane-to-pad
+areas are the largest. A 110 x 120 um window around the two stub ends extracted in 15 s with those arrays
+consolidated and had not finished after 10 min without (stopped).
+
+**Route (flow/layout/pex_cut.py, on by default where it pays off).** In the extraction copy, each via array (cuts of
+one layer closer than 0.6 um) of >= 50 um2 becomes one square cut of the same total cut area at the array's centre;
+only when such arrays hold >= 5000 cuts in the cell (the switch: 27058 cuts in 18 arrays, 17124 in the validation GDS; lna1: 1544, kept as drawn:
+its netlist is byte-identical to before; the sensor has none). Why this is exact where it matters: kpex's via
+resistance is per area (ITF RPV x cut area / area), so each array keeps its R; the 2.5D capacitances come from the
+metal shapes, not the vias, so C is unchanged; what changes is where the current enters the plates above and below
+(centre instead of spread: about Rsheet / (2 pi) ln(r_array / r_cut), < 0.05 ohm on a 20 um Metal1..Metal5 plate,
+all on vss or on the MIM control plates) and the node count. The bank's 9 x 1.2 um emitter stacks (about 11 um2)
+stay as drawn. Chosen over a geometric window (clip + stitch at labels): kpex's own LVS does not join same-named
+islands (no implicit connections), so a window needs stitches or netlist surgery, and the plane was not the cost.
+
+**Validation: one full extraction of the same GDS** (the switch as committed in 2e60c19: end-fed bank, 240 um ms50
+stubs; `CUSPRX_BUILD=build/ref_full tclsh flow/layout/pex.tcl swt`, pex_cut without consolidation):
+
+| | full (no consolidation) | consolidated (default) |
+|---|---|---|
+| kpex run time (single thread, shared 8-core machine) | **7848 s** (2 h 11 min; the README's earlier 20-50 min was on a quieter machine) | **81 s** (82-110 s for the final layout) |
+| R / C elements in the netlist | 5827 / 5666 | 4194 / 5040 |
+| total C per net: rf1 / rf2 / rfc / v1 / v2 / vss (fF) | 51.85 / 51.77 / 5.60 / 24.96 / 25.71 / 166.92 | identical to 0.01 % |
+| base nets (10 nets, fF) | 3.20-3.49 | identical (kpex numbered two pairs differently: n11/n12, n13/n14 swap) |
+| R elements per net | vss 2056, rf1/rf2 825, v1/v2 291/289 | vss 423, the others identical |
+| throw at the rf pin (cells/swt/throw_y.tcl, 27 C) r_on + jx / C_off / R_off, typ | 2.656 - j0.244 / 101.87 fF / 428.79 | 2.656 - j0.244 / 101.87 fF / 428.81 |
+| same, fast / slow | 2.163 / 95.73 / 550.44; 3.192 / 107.79 / 334.19 | 2.163 / 95.73 / 550.47; 3.192 / 107.79 / 334.20 |
+| sp rows as committed then (240 um stubs), 9 corner/T points: largest difference IL / iso / RL | - | 0.003 / 0.001 / 0.001 dB |
+| sp at a tuned point (stubs re-set to 150 um on both netlists): IL slow 125 C / typ 27 C / fast -40 C | 2.504 / 2.258 / 2.124 | 2.512 / 2.266 / 2.132 (+0.008 dB) |
+| same, iso / RL at slow 125 C | 23.16 / 16.93 | 23.16 / 16.89 |
+
+**Tolerance held: IL within 0.05 dB, isolation and RL within 0.3 dB (measured: 0.008 / 0.01 / 0.07 dB at worst).**
+The consolidated netlist is pessimistic by 0.008 dB IL near resonance (the centre-fed cut puts slightly more
+plate R in the stub's ground return than the spread array). Per-net C is bit-identical: the C engine never saw
+the vias. Comparison tool: `tclsh flow/layout/pex_compare.tcl A.pex.spice B.pex.spice` (per-net C and R counts).
+
+Other cells with flow/layout/pex.tcl: sensor 20-24 s (no via array >= 50 um2: unchanged), lna1 49-76 s (1544
+cuts in 5 arrays, below the 5000-cut threshold: netlist byte-identical to the previous pex.tcl). lna2 and bias
+have no array of that size (5 x 6 um ground stacks). New in pex.tcl for every cell: a kpex resistor of value "inf"
+(zero conducting width; appeared once on the switch's vss) is left out and counted in the netlist header, where
+ngspice used to stop with "unknown parameter (inf)".
 ## lna1 / lna2 RF floor plans (issue #7, 2026-12-16)
 
 ![lna1](img/layout_lna1.png)  ![lna2](img/layout_lna2.png)

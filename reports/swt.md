@@ -260,6 +260,11 @@ for the lead's walk re-run.
 - cells/swt/sweep.tcl (trade-off plots) still plots the schematic without bank wiring for other device counts (extra
   devices share the last tap of bk5); the plots in reports/img are from before the model.
 - Metal TCR is in neither view.
+- For the lead (files this helper may not edit): `make test` ends 206 passed, 2 failed, both consequences of the
+  switch netlist: `lna-op-bench-current` (run `tclsh cells/frontend/gen_op.tcl`: op.sp reads the switch HBTs'
+  emitters, now on the bank model's q nodes) and `lna-walk-is-the-match` (the walk on the new switch gives Cdc
+  6.0 um, lb 231 um; lna1.spice has 5.1 / 238). After the walk re-run, fe_gain should be re-checked and its
+  spec/known_open.txt line removed if it passes.
 
 ## History: previous designs (schematic only; kept for the sizing argument)
 

@@ -33,21 +33,54 @@ proc fel_wires {{build ""}} {
     set f [expr {$build eq "" ? [build_dir layout frontend frontend.wires] : [file join $build layout frontend frontend.wires]}]
     return [split [read_file $f] \n]
 }
-test fel-floorplan "floor plan: RF chain west to east (swt, lna1, balun, lna2), no two block boxes overlap" -body {
+# Floor plan v2 (reports/signoff.md): every RF connection an abutment. The boxes: no two overlap (touching is
+# abutment); lna1 abuts the switch; the balun stands on lna1 (its primary joins are the only gap) and lna2 on the
+# balun. The wiring log: the RF nets between the blocks are only the rf2 join and the two primary joins, all
+# TopMetal2 (no RF net in the DC wiring), s1/s2 have no wire at all (the secondary pads abut lna2's inputs). Every RF
+# port's corridor to the block edge (ms50 half width + 2 h either side) crosses no block.
+proc fel_boxes {} {
     set boxes [dict create]
     foreach l [fel_wires] { if {[lindex $l 0] eq "block"} { dict set boxes [lindex $l 1] [lrange $l 2 5] } }
+    return $boxes
+}
+proc fel_overlap {a b} {
+    lassign $a ax1 ay1 ax2 ay2; lassign $b bx1 by1 bx2 by2
+    expr {min($ax2,$bx2) - max($ax1,$bx1) > 0.01 && min($ay2,$by2) - max($ay1,$by1) > 0.01}
+}
+test fel-floorplan "floor plan v2: no box overlaps; lna1 abuts the switch, the balun stands on lna1, lna2 abuts the balun" -body {
+    set boxes [fel_boxes]
     set overlaps 0
-    dict for {a ba} $boxes {
-        dict for {b bb} $boxes {
-            if {$a >= $b} continue
-            lassign $ba ax1 ay1 ax2 ay2; lassign $bb bx1 by1 bx2 by2
-            # abutting boxes touch (the switch's rf2 pad meets lna1's input): overlap means > 0.01 um both ways
-            if {min($ax2,$bx2) - max($ax1,$bx1) > 0.01 && min($ay2,$by2) - max($ay1,$by1) > 0.01} { incr overlaps }
-        }
+    dict for {a ba} $boxes { dict for {b bb} $boxes { if {$a < $b && [fel_overlap $ba $bb]} { incr overlaps } } }
+    lassign [dict get $boxes swt] - - sx2 -
+    lassign [dict get $boxes lna1] lx1 - - ly2
+    lassign [dict get $boxes balun] bx1 by1 bx2 by2
+    lassign [dict get $boxes lna2] - qy1 - -
+    list [lsort [dict keys $boxes]] $overlaps [expr {abs($lx1 - $sx2) < 0.01}] \
+        [expr {$by1 - $ly2 > 0 && $by1 - $ly2 <= 10.0}] [expr {abs($qy1 - $by2) < 0.01}]
+} -result {{balun bias lna1 lna2 sensor swt} 0 1 1 1}
+test fel-rf-abutment "floor plan v2: RF nets between blocks only as TopMetal2 joins (rf2, c1, pcold), none for s1/s2" -body {
+    set rf {}
+    foreach l [fel_wires] {
+        if {[lindex $l 0] ne "wire" || [lindex $l 1] ni {rf2 c1 pcold s1 s2 ant rf1 outp outn}} continue
+        lappend rf "[lindex $l 1]:[lindex $l 2]"
     }
-    set xs [lmap c {swt lna1 balun lna2} {lindex [dict get $boxes $c] 0}]
-    list [lsort [dict keys $boxes]] $overlaps [expr {$xs eq [lsort -real $xs]}]
-} -result {{balun bias lna1 lna2 sensor swt} 0 1}
+    lsort $rf
+} -result {c1:metal7 pcold:metal7 rf2:metal7}
+test fel-rf-ports "floor plan v2: every RF port (rf1, outp, outn) looks along a corridor to the block edge that crosses no block" -body {
+    set boxes [fel_boxes]
+    set xmin [tcl::mathfunc::min {*}[lmap b [dict values $boxes] {lindex $b 0}]]
+    set xmax [tcl::mathfunc::max {*}[lmap b [dict values $boxes] {lindex $b 2}]]
+    set out {}
+    foreach l [fel_wires] {
+        if {[lindex $l 0] ne "corridor"} continue
+        lassign $l - net x y1 side y2
+        set c [expr {$side eq "E" ? [list $x $y1 $xmax $y2] : [list $xmin $y1 $x $y2]}]
+        set hit {}
+        dict for {b bb} $boxes { if {[fel_overlap $c $bb]} { lappend hit $b } }
+        lappend out "$net:[expr {[llength $hit] ? $hit : "free"}]"
+    }
+    lsort $out
+} -result {outn:free outp:free rf1:free}
 
 # ---- the post-layout view of the top (flow/layout/pex_top.tcl; the blocks' own R+C come from pex.tcl) ----
 test fel-pex-top "post-layout view of the top: schematic pins, every block, wiring R+C from the drawn top" -body {
@@ -61,7 +94,7 @@ test fel-pex-top-open "post-layout view: a top-level wire missing from the log i
     set tmp [file join [build_dir] scratch fel_pexopen]
     file delete -force $tmp
     file mkdir [file join $tmp layout frontend]
-    set keep [lsearch -all -inline -not -glob [fel_wires] {wire sct metal4 *}]
+    set keep [lsearch -all -inline -not -glob [fel_wires] {wire sct metal2 *}]
     write_file [file join $tmp layout frontend frontend.wires] [join $keep \n]
     set saved [array get ::env CUSPRX_BUILD]
     set ::env(CUSPRX_BUILD) $tmp

@@ -1,6 +1,7 @@
-# cells/balun/balun_oct.py -- the balun's octagonal ring (KLayout batch, run by balun.mag.tcl): one cell with the
-# same ring on TopMetal2 (134/0) and TopMetal1 (126/0), flat to flat = outer, width = width, opened at the south
-# by a slot of width gap. Vertices on the 5 nm grid, symmetric, so every slanted edge is exactly 45 degrees.
+# cells/balun/balun_oct.py -- the balun's octagonal rings (KLayout batch, run by balun.mag.tcl): one cell with the
+# primary ring on TopMetal2 (134/0) and the secondary ring on TopMetal1 (126/0), same outline (flat to flat =
+# outer, width = width), each opened by a slot of width gap on its own side (popen for TopMetal2, sopen for
+# TopMetal1: N E S W). Vertices on the 5 nm grid, symmetric, so every slanted edge is exactly 45 degrees.
 import math
 import pya
 outer = float(outer); width = float(width); gap = float(gap)
@@ -15,9 +16,12 @@ def octagon(d):
     a = snap(a)
     pts = [(a, -b), (a, b), (b, a), (-b, a), (-a, b), (-a, -b), (-b, -a), (b, -a)]
     return pya.Region(pya.DPolygon([pya.DPoint(x, y) for x, y in pts]).to_itype(ly.dbu))
+def slot(side):
+    g = gap / 2.0
+    box = {"S": pya.DBox(-g, -outer, g, 0.0), "N": pya.DBox(-g, 0.0, g, outer),
+           "W": pya.DBox(-outer, -g, 0.0, g), "E": pya.DBox(0.0, -g, outer, g)}[side]
+    return pya.Region(box.to_itype(ly.dbu))
 ring = octagon(outer) - octagon(outer - 2.0 * width)
-slot = pya.Region(pya.DBox(-gap / 2.0, -outer, gap / 2.0, 0.0).to_itype(ly.dbu))
-ring = ring - slot
-for l in (ly.layer(134, 0), ly.layer(126, 0)):
-    c.shapes(l).insert(ring)
+c.shapes(ly.layer(134, 0)).insert(ring - slot(popen))
+c.shapes(ly.layer(126, 0)).insert(ring - slot(sopen))
 ly.write(out)

@@ -2,43 +2,58 @@
 # (build/layout/<block>/<block>.gds: swt, lna1, balun, lna2, bias, sensor; a missing or stale block is laid out
 # first) and the top's own devices (Cct, Rct), all read from cells/frontend/frontend.spice at layout time.
 # No block size or pin position is typed here: every box and pin comes from the block's GDS (labels.py,
-# edge_metal1.py), so the floor plan re-flows when a block is re-drawn. Coordinates in um.
+# pin_boxes.py, edge_metal1.py), so the floor plan re-flows when a block is re-drawn. Coordinates in um.
 #
-# 2-D floor plan v1 (west -> east = signal flow, south of the RF row = DC):
+# Floor plan v2 (reports/signoff.md): every RF connection is an abutment, no RF net in the DC wiring.
 #
-#     +--------+ rf2 ==TM2== in [lna1] c1.. [balun] s1/s2.. [lna2] outp/outn   [Cct Rct]     RF row
-#     |  swt   |    |col|          |col|           |col|                                       (north)
-#     |  ant   |  ==== Metal5 net bank ("spine"): one track per net, between the rows ==========
-#     |(rfc pad)|    |col|  [bias]   |col|  [sensor]                                            DC row
-#     +--------+                                                                               (south)
+#        +-------------------------------- top bus (Metal5: vcc, vdd, vb1) ---------------------+
+#        | [sensor]          |s|  +--------------+                                              |
+#        |                   |p|  |  lna2 (R90)  |                                              |
+#   outp corridor  <======== |i| outp          outn =========> outn corridor                  |
+#        |                   |n|  |   (inputs    |   |vdd                                     |vb1
+#        | [bias]            |e|  |    south)    |   |                                        |
+#        |                   | | [Cct Rct]-sct[balun]    (vdd run)                              |
+#        +---- v2 ------------------------+ leads p1 p2 |                                        |
+#        |                                |  +--------------------------+                      |
+#        |   switch (mirrored: rf2 north) rf2=in  lna1  c1 pcold vdd   vb1 ----------------------+
+#   ant  |                                |  +--------------------------+
+#        |                               rf1 =====> rf1 corridor (free to the east edge)
+#        +--------------------------------+ v1
 #
-#   - the switch at the origin (its rfc pad is the top's `ant` pin: the RF pad is outside the block and the
-#     area, its model stays in the netlist); RF row east of it, its bottom set so that lna1's `in` pin lies on
-#     the switch's rf2 arm (a straight TopMetal2 strip, no bend);
-#   - west of every block a channel: each block pin runs west on Metal3 to its own Metal4 column, and the column
-#     runs to its net's Metal5 track in the spine (RF row: down; DC row: up). No top-level wire enters a block.
-#   - the DC row hangs under the spine; it starts under the switch when the switch ends above it, else east of it.
-#   - ground: the switch's Metal1 plane is tied at its east edge (edge_metal1.py), every other block through its
-#     vss pin, all on one vss track. The blocks' planes are NOT merged into one plane (see reports/signoff.md).
-# Every top-level wire is logged (net, layer, rectangle) with the block pins and the top ports to
-# <cell>.wires: flow/layout/pex_top.tcl turns it into the top-level R+C of the post-layout view.
+#   - the switch at the origin, mirrored top-bottom when its rf2 (receive) throw is in its lower half, so lna1 sits
+#     at the switch's top; its rfc pad is the top's `ant` pin (the RF pad is outside the block and the area);
+#   - lna1 abuts the switch, its `in` on the rf2 pad (a 9 um TopMetal2 join inside both boxes, as v1);
+#   - the balun (cells/balun: primary opened south, secondary north) stands on lna1's north edge: its primary leads
+#     land on c1 and pcold (TopMetal2 joins of the length models/balun.tbl gives them: lead_p_um in all);
+#   - lna2, rotated 90 degrees counter-clockwise (its west edge, inp/inn, faces south), abuts the balun's top: the
+#     secondary leads' pads meet inp/inn; its outp (west) and outn (east) look along free corridors to the block
+#     edge, rf1 (the switch's TX pad) along a free corridor east under lna1;
+#   - DC: bias and sensor (mirrored: pins east) west of lna2, one vertical Metal4 "spine" track per net between
+#     them and lna2; a Metal5 "top bus" over lna2 for the nets east of it (vcc: lna2's top pin; vdd: lna1's north
+#     pin; vb1: lna1's east pin). Supply/ground tracks 5 um (IR drop of mA stage currents), bias tracks 1 um;
+#   - one ground plane along the RF chain: Metal1 bridges between facing vss Metal1 of neighbouring blocks.
+# Every top-level wire is logged (net, layer, rectangle) with the block pins and the top ports to <cell>.wires:
+# flow/layout/pex_top.tcl turns it into the top-level R+C of the post-layout view; the balun's placement goes to
+# <cell>.winding for its geometry check in place (flow/layout/geom_balun.tcl frontend).
 source [file join $::env(LAYOUT_FLOW) gen.tcl]
 layout_begin frontend
 set top_spice [root cells frontend frontend.spice]
-set block_gap 8.0         ;# clear space east of a block before the next channel (um)
-set row_gap 14.0          ;# space between a row's blocks and the spine: near-side stacks and two jogs (um)
-set bank_pitch 3.0        ;# Metal5 track 1.0 um wide + 2.0 um space
-set col_pitch 3.0         ;# Metal4 channel columns 1.0 um + 2.0 um space
-set ::drops {}            ;# {net x y hw}: Metal4 columns to the spine
 set ::wires {}            ;# {net layer x1 y1 x2 y2}: every top-level wire, for pex_top.tcl
 set ::wpins {}            ;# {net inst pin x y}: block pins reached by the top's wiring
 set ::wports {}           ;# {net x y}: top ports
 set ::wblocks {}          ;# {block x1 y1 x2 y2}: placed block boxes (the floor plan test reads them)
+set ::corridors {}        ;# {port x1 y1 x2 y2}: the free corridor of each RF port to the block edge
+
+set power_w 5.0           ;# supply/ground track width (5 um: 1 um tracks lost 20 dB through IR drop, v1)
+set sig_w 1.0             ;# bias track width (uA currents)
+set track_space 2.0       ;# space between neighbouring tracks of one bank (Metal4/Metal5)
+set v2_clear 0.9          ;# the switch's top-edge control run: Metal2 0.6 um wide, 0.3 um above the switch box
+set corridor_half 28.25   ;# half width of an RF port's corridor: ms50 half width 8.75 + 2 h = 19.46 (geom.tcl)
 
 # ---- logged drawing: a wire is a rect of a net; a stack joins the metals it spans at one spot ----
 proc wire {net layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
-    lappend ::wires [list $net $layer $x1 $y1 $x2 $y2]
+    lappend ::wires [list $net $layer [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]]
 }
 proc stack {net args} {
     via_stack {*}$args
@@ -49,96 +64,83 @@ proc top_port {net layer x1 y1 x2 y2} {
     cell_port $net $layer $x1 $y1 $x2 $y2
     lappend ::wports [list $net [expr {($x1+$x2)/2.0}] [expr {($y1+$y2)/2.0}]]
 }
+proc pin_rec {net inst pin x y} { lappend ::wpins [list $net $inst $pin $x $y] }
 
-# ---- a child block's pins and box from its GDS (flow/layout/labels.py); laid out first if missing/stale ----
+# ---- orientation of a placed child (Magic getcell names): child (x, y) -> parent origin + xf(x, y) ----
+proc xf {o x y} {
+    switch -- $o {
+        0 { return [list $x $y] }
+        v { return [list $x [expr {-$y}]] }
+        h { return [list [expr {-$x}] $y] }
+        90 { return [list $y [expr {-$x}]] }
+        180 { return [list [expr {-$x}] [expr {-$y}]] }
+        270 { return [list [expr {-$y}] $x] }
+        default { error "frontend: orientation $o not handled" }
+    }
+}
+proc xfbox {o X Y x1 y1 x2 y2} {
+    lassign [xf $o $x1 $y1] a b; lassign [xf $o $x2 $y2] c d
+    return [list [expr {$X + min($a,$c)}] [expr {$Y + min($b,$d)}] [expr {$X + max($a,$c)}] [expr {$Y + max($b,$d)}]]
+}
+
+# ---- a child block's box and pins from its GDS; laid out first if missing/stale ----
 array set ::cinfo {}
 proc child_info {c} {
     if {[info exists ::cinfo($c)]} { return $::cinfo($c) }
     set gds [file join [file dirname $::env(LAYOUT_DIR)] $c $c.gds]
     set stale [expr {![file exists $gds]}]
-    foreach src [list [root cells $c $c.spice] [root cells $c $c.mag.tcl]] {
+    foreach src [list [root cells $c $c.spice] [root cells $c $c.mag.tcl] [root models balun.tbl]] {
+        if {$c ne "balun" && [file tail $src] eq "balun.tbl"} continue
         if {!$stale && [file exists $src] && [file mtime $src] > [file mtime $gds]} { set stale 1 }
     }
     if {$stale} { exec tclsh [root flow layout layout.tcl] $c 2>@1 }
     if {![file exists $gds]} { error "frontend: no layout of $c ($gds)" }
     set lab [file join $::env(LAYOUT_DIR) $c.labels]
     exec klayout -b -r [file join $::env(LAYOUT_FLOW) labels.py] -rd gds=$gds -rd cell=$c -rd result=$lab 2>@1
-    set pins [dict create]
+    set pb [file join $::env(LAYOUT_DIR) $c.pinboxes]
+    exec klayout -b -r [root cells frontend pin_boxes.py] -rd gds=$gds -rd cell=$c -rd result=$pb 2>@1
     set bbox {}
-    foreach l [split [read_file $lab] \n] {
-        if {[lindex $l 0] eq "bbox"} { set bbox [lrange $l 1 4] } elseif {[llength $l] == 5} { dict set pins [lindex $l 0] [lrange $l 1 4] }
-    }
+    foreach l [split [read_file $lab] \n] { if {[lindex $l 0] eq "bbox"} { set bbox [lrange $l 1 4] } }
+    set pins [dict create]
+    foreach l [split [read_file $pb] \n] { if {[llength $l] == 6} { dict set pins [lindex $l 0] [lrange $l 1 5] } }
     set ::cinfo($c) [list $gds $bbox $pins]
     return $::cinfo($c)
 }
-# Metal1 stretches {edge lo hi} within 5 um of one side of the block's box (block coordinates, edge_metal1.py)
-proc edge_metal1 {c side} {
-    lassign [child_info $c] gds
-    set res [file join $::env(LAYOUT_DIR) $c.edge$side]
-    exec klayout -b -r [root cells frontend edge_metal1.py] -rd gds=$gds -rd cell=$c -rd side=$side -rd result=$res 2>@1
-    set out {}
-    foreach l [split [read_file $res] \n] { if {[llength $l] == 3} { lappend out $l } }
-    return $out
-}
-proc place_child {c x y} {
+# place a child with orientation o, its origin at (X, Y); remembers box and pins in top coordinates
+array set ::placed {}
+proc place_child {c o X Y} {
     lassign [child_info $c] gds bbox pins
     gds read $gds
     load frontend -silent
-    box_um $x $y $x $y
-    getcell $c child 0 0 parent [lay::um $x] [lay::um $y]
-    lassign $bbox bx1 by1 bx2 by2
-    lappend ::wblocks [list $c [expr {$bx1+$x}] [expr {$by1+$y}] [expr {$bx2+$x}] [expr {$by2+$y}]]
-    return [list $bbox $pins]
+    box_um $X $Y $X $Y
+    getcell $c $o child 0 0 parent [lay::um $X] [lay::um $Y]
+    set tb [xfbox $o $X $Y {*}$bbox]
+    set tp [dict create]
+    dict for {p v} $pins {
+        lassign $v l x1 y1 x2 y2
+        dict set tp $p [list $l {*}[xfbox $o $X $Y $x1 $y1 $x2 $y2]]
+    }
+    set ::placed($c) [list $o $X $Y $tb $tp]
+    lappend ::wblocks [list $c {*}$tb]
+    return [list $tb $tp]
 }
+# origin (X, Y) that puts a child's box corner (x1 or x2, y1 or y2 after orientation) at a point
+proc box_of {c o} { lassign [child_info $c] - bbox; return [xfbox $o 0 0 {*}$bbox] }
+proc pin_of {c o p} {
+    lassign [child_info $c] - - pins
+    if {![dict exists $pins $p]} { error "frontend: block $c has no pin $p" }
+    lassign [dict get $pins $p] l x1 y1 x2 y2
+    return [list $l {*}[xfbox $o 0 0 $x1 $y1 $x2 $y2]]
+}
+proc pbox {c p} {
+    lassign $::placed($c) - - - - tp
+    if {![dict exists $tp $p]} { error "frontend: block $c has no pin $p" }
+    return [lrange [dict get $tp $p] 1 4]
+}
+proc pmid {c p} { lassign [pbox $c $p] x1 y1 x2 y2; return [list [expr {($x1+$x2)/2.0}] [expr {($y1+$y2)/2.0}]] }
+proc pbox_layer {c p} { lassign $::placed($c) - - - - tp; return [lindex [dict get $tp $p] 0] }
+proc bx {c} { return [lindex $::placed($c) 3] }
 
-# ---- the spines: one Metal5 track per net. S: under the RF row, from spine_y0 down (every net); N (plan C
-# only): over the RF row, from north_y0 up, for the nets of the blocks placed north of it ----
-set bank_nets {}
-set north_nets {}
-set ::cur_spine S
-# supply and ground nets (IR drop: the stage currents are mA) get 5 um tracks and 3 um columns, others 1 um
-set ::power {}
-proc trk_w {net} { return [expr {$net in $::power ? 5.0 : 1.0}] }
-proc col_hw {net} { return [expr {$net in $::power ? 1.5 : 0.5}] }
-proc bank_y {net {spine S}} {
-    global bank_nets north_nets spine_y0 north_y0
-    set list [expr {$spine eq "N" ? $north_nets : $bank_nets}]
-    set i [lsearch -exact $list $net]
-    if {$i < 0} { error "frontend: net $net has no $spine spine track" }
-    # track centres: 2 um space between neighbouring tracks; the first track's near edge at y0 + 0.5 (S) / y0 - 0.5 (N)
-    set off 0.0
-    foreach n [lrange $list 0 [expr {$i-1}]] { set off [expr {$off + [trk_w $n] + 2.0}] }
-    set off [expr {$off + [trk_w $net]/2.0 - 0.5}]
-    return [expr {$spine eq "N" ? $north_y0 + $off : $spine_y0 - $off}]
-}
-proc spine_extent {list} {
-    set e 0.0
-    foreach n $list { set e [expr {$e + [trk_w $n] + 2.0}] }
-    return [expr {$e - 2.0}]
-}
-proc free_column {x {hw 0.5}} {
-    # the first x >= x with 2 um between this column and every other one (columns of every row share x)
-    while {1} {
-        set hit 0
-        foreach d $::drops { if {abs([lindex $d 1] - $x) < $hw + [lindex $d 3] + 2.0 - 0.01} { set hit 1; break } }
-        if {!$hit} { return $x }
-        set x [expr {$x + 0.5}]
-    }
-}
-proc drop {net x y {hw ""}} {
-    if {$hw eq ""} { set hw [col_hw $net] }
-    foreach d $::drops { if {abs([lindex $d 1] - $x) < $hw + [lindex $d 3] + 0.5} { error "frontend: Metal4 columns collide at x=$x ($net, [lindex $d 0])" } }
-    lappend ::drops [list $net $x $y $hw $::cur_spine]
-}
-proc draw_drops {} {
-    foreach d $::drops {
-        lassign $d net x y hw spine
-        set yt [bank_y $net $spine]
-        set th [expr {[trk_w $net]/2.0}]
-        wire $net metal4 [expr {$x-$hw}] [expr {min($y,$yt-$th)-0.4}] [expr {$x+$hw}] [expr {max($y,$yt+$th)+0.4}]
-        stack $net -margin 0.1 4 5 [expr {$x-$hw+0.2}] [expr {$yt-$th+0.2}] [expr {$x+$hw-0.2}] [expr {$yt+$th-0.2}]
-    }
-}
 # ---- the netlist: which block pin is which top net ----
 set top [net::parse $top_spice frontend]
 set tpins [dict get $top pins]
@@ -162,516 +164,440 @@ proc inst_of {model} {
     dict for {k v} $::conn { if {[lindex $v 0] eq $model} { return $k } }
     error "frontend.spice has no instance of $model"
 }
-proc model_pins {inst} { return [dict keys [lindex [dict get $::conn $inst] 1]] }
-# spine nets: every net a block pin or a top device takes to the spine (all nets of the blocks but the switch's
-# RF/control pins and the balun's unused primary centre tap), in first-use order
-set sw [inst_of swt]
-set s1 [inst_of lna1]
-foreach inst [list $s1 X$balinst [inst_of lna2] [inst_of bias] [inst_of sensor]] {
-    foreach p [model_pins $inst] {
-        set n [net_of $inst $p]
-        if {($inst eq $s1 && $p eq "in") || ($inst eq "X$balinst" && $p eq "pct")} continue
-        if {$n ni $bank_nets} { lappend bank_nets $n }
-    }
-}
-foreach i [gen::instances $top_spice frontend] {
-    lassign $i name model nodes
-    if {$model in {cap_cmim rppd}} { foreach n [lrange $nodes 0 1] { if {$n ni $bank_nets} { lappend bank_nets $n } } }
-}
-if {[net_of $sw vss] ni $bank_nets} { lappend bank_nets [net_of $sw vss] }
-# supplies and ground: the top's supply pins and the switch's ground
-set ::power [list [net_of $sw vss]]
-foreach n $tpins { if {$n in {vcc vdd}} { lappend ::power $n } }
-# RF outputs: a top pin that is exactly one block pin drawn on TopMetal2 (lna2's outp/outn) is that pin itself:
-# the top's port sits on the block's pin, no wire (the RF port is the block edge, as ant is the switch's pad)
-set rf_ports [dict create]     ;# inst -> pins made top ports
-foreach n $tpins {
-    set users {}
-    dict for {inst v} $conn { dict for {f nn} [lindex $v 1] { if {$nn eq $n} { lappend users [list $inst [lindex $v 0] $f] } } }
-    if {[llength $users] != 1} continue
-    lassign [lindex $users 0] inst model f
-    if {$model eq "swt" || ![file exists [root cells $model $model.mag.tcl]]} continue
-    lassign [child_info $model] - - cp
-    if {[dict exists $cp $f] && [lindex [dict get $cp $f] 0] == 134} {
-        dict lappend rf_ports $inst $f
-        set bank_nets [lsearch -all -inline -not -exact $bank_nets $n]
-    }
-}
-proc rf_skip {inst} { return [expr {[dict exists $::rf_ports $inst] ? [dict get $::rf_ports $inst] : {}}] }
-proc rf_port_pins {inst x0 y0 cpins} {
-    foreach f [rf_skip $inst] {
-        lassign [dict get $cpins $f] - - x y
-        set x [expr {$x + $x0}]; set y [expr {$y + $y0}]
-        top_port [net_of $inst $f] metal7 [expr {$x-1.0}] [expr {$y-1.0}] [expr {$x+1.0}] [expr {$y+1.0}]
-    }
-}
+set sw [inst_of swt]; set s1 [inst_of lna1]; set s2 [inst_of lna2]; set bi X$balinst
+set ib [inst_of bias]; set isn [inst_of sensor]
+set vss [net_of $sw vss]
+foreach n [list vcc vdd] { if {$n ni $tpins} { error "frontend: the top has no $n pin (supply tracks are sized by name)" } }
 
-# ---- the switch at the origin; ant = its rfc pad (pad side of the block) ----
-lassign [place_child swt 0 0] sbox spins
+# ============================== RF chain: switch, lna1, balun, lna2 ==========================================
+# the switch at the origin, mirrored when rf2 is in its lower half (lna1 then sits at the switch's top)
+lassign [box_of swt 0] - sy1 - sy2
+lassign [pin_of swt 0 rf2] - - ry1 - ry2
+set sw_o [expr {($ry1 + $ry2) / 2.0 < ($sy1 + $sy2) / 2.0 ? "v" : "0"}]
+lassign [place_child swt $sw_o 0 0] sbox
 lassign $sbox sx1 sy1 sx2 sy2
+lassign [pmid swt rf2] rx ry
+if {$sx2 - $rx > 3.0} { error "frontend: the switch's rf2 pin is not on its east edge" }
+
+# lna1 abuts the switch, its `in` on rf2
+lassign [box_of lna1 0] lx1 ly1 lx2 ly2
+lassign [pin_of lna1 0 in] - ix1 iy1 ix2 iy2
+if {($ix1 + $ix2) / 2.0 - $lx1 > 3.0} { error "frontend: lna1's in pin is not on its west edge" }
+place_child lna1 0 [expr {$sx2 - $lx1}] [expr {$ry - ($iy1 + $iy2) / 2.0}]
+lassign [bx lna1] l1x1 l1y1 l1x2 l1y2
+lassign [pmid lna1 in] px py
+set net [net_of $s1 in]
+# the 9 um TopMetal2 join between the rf2 pad and the in pin (inside both boxes, 0.03 ohm: as v1)
+wire $net metal7 $rx [expr {$ry-4.5}] $px [expr {$ry+4.5}]
+pin_rec $net $s1 in $px $ry
+pin_rec $net $sw rf2 $rx $ry
+
+# the balun on lna1's north edge: its p1 lead centred on c1, the cell's bottom edge lead_p_um - (the leads drawn in
+# the cell) above lna1, TopMetal2 joins of the leads' width down to c1 and pcold
+set brow [lsearch -inline -index 0 [split [read_file [root models balun.tbl]] \n] bal1]
+lassign $brow - b_outer b_w b_gap - - - - b_po b_so b_leadp b_leads
+if {$b_po ne "S" || $b_so ne "N"} { error "frontend: the floor plan needs the balun's primary opened south, secondary north" }
+set bwf [file join [file dirname $::env(LAYOUT_DIR)] balun balun.winding]
+child_info balun
+lassign [read_file $bwf] - - - - - b_leadp_cell
+set join_um [expr {$b_leadp - $b_leadp_cell}]
+lassign [box_of balun 0] bbx1 bby1 bbx2 bby2
+lassign [pin_of balun 0 p1] - a1 - a2 -
+lassign [pmid lna1 c1] c1x -
+set bX [expr {$c1x - ($a1 + $a2) / 2.0}]
+set b0 [expr {$l1y2 + $join_um}]
+# the balun's box must clear the switch's; a switch pin on its top edge under the balun needs the control run
+if {$bX + $bbx1 < $sx2 && $b0 < $sy2 + $v2_clear + 0.5} {
+    error "frontend: balun bottom $b0 um leaves no room above the switch (top $sy2 um): raise bal1 lead_p_um"
+}
+place_child balun 0 $bX [expr {$b0 - $bby1}]
+lassign [bx balun] bx1 by1 bx2 by2
+set xb $bX            ;# winding centre x (the balun cell's origin is the octagon's centre)
+set yb [expr {$b0 - $bby1}]
+foreach {p lp} [list p1 c1 p2 pcold] {
+    lassign [pbox balun $p] jx1 - jx2 -
+    set net [net_of $bi $p]
+    if {$net ne [net_of $s1 $lp]} { error "frontend: balun $p and lna1 $lp are different nets" }
+    wire $net metal7 $jx1 $l1y2 $jx2 $b0
+    pin_rec $net $s1 $lp [expr {($jx1+$jx2)/2.0}] $l1y2
+    pin_rec $net $bi $p [expr {($jx1+$jx2)/2.0}] $b0
+}
+# where the winding is, for its geometry check in the top (geom_balun.tcl frontend): centre only (full leads)
+set f [open [file join $::env(LAYOUT_DIR) frontend.winding] w]; puts $f "bal1 $xb $yb"; close $f
+
+# lna2 rotated 90 degrees counter-clockwise (Magic 270: its west edge south): inp/inn straddle the winding's axis,
+# its box on the balun's top edge, abutting (the secondary pads meet the input pins)
+set l2o 270
+lassign [box_of lna2 $l2o] qx1 qy1 qx2 qy2
+lassign [pin_of lna2 $l2o inp] - ipx1 ipy1 ipx2 ipy2
+lassign [pin_of lna2 $l2o inn] - inx1 iny1 inx2 iny2
+set xin [expr {($ipx1 + $ipx2 + $inx1 + $inx2) / 4.0}]
+if {($ipx1 + $ipx2) / 2.0 > $xin} { error "frontend: rotated lna2 puts inp east of inn (the balun's s1 lead is west)" }
+if {($ipy1 + $ipy2) / 2.0 - $qy1 > 3.0} { error "frontend: rotated lna2's inputs are not on its bottom edge" }
+place_child lna2 $l2o [expr {$xb - $xin}] [expr {$by2 - $qy1}]
+lassign [bx lna2] q2x1 q2y1 q2x2 q2y2
+
+# ---- RF ports: ant (the switch's rfc pad), rf1 (its TX pad), outp/outn (lna2's output pins), each with its
+# corridor to the block edge (kept free of blocks; the floor-plan test checks it) ----
 set padmap [dict create]
-foreach i [dict get $top insts] {
-    if {[lindex $i 1] eq "rfpad"} { dict set padmap [lindex $i 2 1] [lindex $i 2 0] }
+foreach i [dict get $top insts] { if {[lindex $i 1] eq "rfpad"} { dict set padmap [lindex $i 2 1] [lindex $i 2 0] } }
+proc rf_port {c inst p} {
+    set n [net_of $inst $p]
+    if {[dict exists $::padmap $n]} { set n [dict get $::padmap $n] }
+    if {$n ni $::tpins} { error "frontend: $c pin $p is not a top RF port" }
+    lassign [pmid $c $p] x y
+    top_port $n [lay::metal [dict get {134 7 126 6 10 2 8 1} [pbox_layer $c $p]]] [expr {$x-1.0}] [expr {$y-1.0}] [expr {$x+1.0}] [expr {$y+1.0}]
+    return [list $n $x $y]
 }
-foreach p {rfc rf1 v1 v2} {
+rf_port swt $sw rfc
+lassign [rf_port swt $sw rf1] n x y
+lappend ::corridors [list $n $sx2 [expr {$y - $corridor_half}] E [expr {$y + $corridor_half}]]
+lassign [rf_port lna2 $s2 outp] n x y
+set side [expr {$x < ($q2x1 + $q2x2) / 2.0 ? "W" : "E"}]
+lappend ::corridors [list $n [expr {$side eq "W" ? $q2x1 : $q2x2}] [expr {$y - $corridor_half}] $side [expr {$y + $corridor_half}]]
+lassign [rf_port lna2 $s2 outn] n x y
+set side [expr {$x < ($q2x1 + $q2x2) / 2.0 ? "W" : "E"}]
+lappend ::corridors [list $n [expr {$side eq "W" ? $q2x1 : $q2x2}] [expr {$y - $corridor_half}] $side [expr {$y + $corridor_half}]]
+set y_corr_lo 1e9; set y_corr_hi -1e9
+foreach c $::corridors {
+    if {[lindex $c 0] in [list [net_of $s2 outp] [net_of $s2 outn]]} {
+        set y_corr_lo [expr {min($y_corr_lo, [lindex $c 2])}]; set y_corr_hi [expr {max($y_corr_hi, [lindex $c 4])}]
+    }
+}
+# the switch's control pins: one on its bottom edge is a top port as it is; one on its top edge runs west on Metal2
+# just above the switch to the block's west edge
+foreach p {v1 v2} {
+    lassign [pbox swt $p] x1 y1 x2 y2
     set n [net_of $sw $p]
-    if {[dict exists $padmap $n]} { set n [dict get $padmap $n] }
-    if {$n ni $tpins} continue
-    lassign [dict get $spins $p] l - x y
-    set layer [dict get {134 metal7 10 metal2 8 metal1} $l]
-    set h [expr {$layer eq "metal2" ? 1.5 : 2.0}]
-    top_port $n $layer [expr {$x-$h}] [expr {$y-2}] [expr {$x+$h}] [expr {$y+2}]
+    set xm [expr {($x1+$x2)/2.0}]
+    if {abs($y1 - $sy1) < 3.0} {
+        top_port $n metal2 [expr {$xm-1.5}] $sy1 [expr {$xm+1.5}] [expr {$sy1+2.0}]
+    } elseif {abs($y2 - $sy2) < 3.0} {
+        set yv [expr {$sy2 + 0.3}]
+        wire $n metal2 [expr {$xm-0.3}] [expr {$y2 - 1.0}] [expr {$xm+0.3}] [expr {$yv + 0.6}]
+        wire $n metal2 $sx1 $yv [expr {$xm+0.3}] [expr {$yv + 0.6}]
+        pin_rec $n $sw $p $xm [expr {$y2 - 0.5}]
+        top_port $n metal2 $sx1 $yv [expr {$sx1 + 2.0}] [expr {$yv + 0.6}]
+    } else { error "frontend: switch pin $p on neither its top nor its bottom edge" }
 }
 
-# ---- generic pin access: every block pin leaves through the side it sits on, on its own layer ----
-#   near side (facing the spine): its own column straight to the spine;
-#   west side: west on its layer to a column in the block's west channel;
-#   east side and far side: to a column in the block's east channel (far side: up/down on its layer to a
-#   Metal3 run above/below the block, the pin nearest the east end nearest the block, so runs never cross).
-set ::levels {8 1 10 2 30 3 50 4 67 5 126 6 134 7}
-proc pin_level {gdsl} {
-    if {![dict exists $::levels $gdsl]} { error "frontend: a block pin on GDS layer $gdsl (not a metal)" }
-    return [dict get $::levels $gdsl]
+# ============================== one ground: Metal1 bridges between facing planes =============================
+# Where two placed blocks face each other across a gap of at most 30 um (Slt.c.M1: no slits needed below 30 um),
+# every stretch where both blocks' vss Metal1 meets the facing sides (edge_metal1.py, top coordinates) gets Metal1
+# bridges of at most 10 um, 5 um apart, 1 um into each plane. Each bridge is logged as vss wiring with a vss pin
+# record at both ends (pex_top.tcl).
+set bridge_w_max 10.0
+set bridge_space 5.0
+set bridge_gap_max 30.0
+proc edge_m1 {c side} {
+    lassign $::placed($c) o X Y
+    lassign [child_info $c] gds
+    set res [file join $::env(LAYOUT_DIR) $c.edge$side]
+    exec klayout -b -r [root cells frontend edge_metal1.py] -rd gds=$gds -rd cell=$c -rd side=$side -rd orient=$o \
+        -rd ox=$X -rd oy=$Y -rd result=$res 2>@1
+    set out {}
+    foreach l [split [read_file $res] \n] { if {[llength $l] == 3} { lappend out $l } }
+    return $out
 }
-proc stub_w {lv} { return [expr {$lv >= 6 ? 2.0 : 0.6}] }     ;# TM1/TM2 min width 1.64 um; Metal1..5 0.6 um
-proc col_step {lv} { return [expr {$lv >= 6 ? 5.0 : $::col_pitch}] }   ;# a TopVia stack is 4 x 4 um
-# a stack from level a to level b (either order) over a point: small cuts below TopMetal1, 3 x 3 um above
-proc stack_at {net a b x y} {
-    if {$a == $b} return
-    set lo [expr {min($a,$b)}]; set hi [expr {max($a,$b)}]
-    if {$hi >= 6} { stack $net $lo $hi [expr {$x-1.5}] [expr {$y-1.5}] [expr {$x+1.5}] [expr {$y+1.5}] } else {
-        stack $net -margin 0.1 $lo $hi [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}] }
-}
-proc seg {net lv x1 y1 x2 y2} {
-    set h [expr {[stub_w $lv]/2.0}]
-    wire $net [lay::metal $lv] [expr {min($x1,$x2)-$h}] [expr {min($y1,$y2)-$h}] [expr {max($x1,$x2)+$h}] [expr {max($y1,$y2)+$h}]
-}
-# side of a pin: the nearest side of the block's box; a tie goes to the near side (the spine's)
-proc pin_side {bbox x y near} {
-    lassign $bbox bx1 by1 bx2 by2
-    set d [dict create W [expr {$x-$bx1}] E [expr {$bx2-$x}] S [expr {$y-$by1}] N [expr {$by2-$y}]]
-    set best $near
-    foreach s {W E S N} { if {[dict get $d $s] < [dict get $d $best] - 0.01} { set best $s } }
-    return $best
-}
-# plan a block's pins: {pin side level} and the channel widths it needs, before placing it
-proc plan_pins {inst model near skip} {
-    lassign [child_info $model] - bbox cp
-    set plan {}; set ww 0.0; set we 0.0
-    foreach p [model_pins $inst] {
-        if {$p in $skip} continue
-        if {![dict exists $cp $p]} { error "frontend: block $model has no pin label $p" }
-        lassign [dict get $cp $p] l - x y
-        set lv [pin_level $l]
-        set s [pin_side $bbox $x $y $near]
-        lappend plan [list $p $s $lv $x $y]
-        if {$s eq "W"} { set ww [expr {$ww + [col_step $lv]}] } elseif {$s ne $near} { set we [expr {$we + [col_step $lv]}] }
-    }
-    return [list $plan [expr {$ww > 0 ? $ww + 4.0 : 0.0}] [expr {$we > 0 ? $we + 4.0 : 0.0}]]
-}
-# the west-channel columns of a plan starting at x (free of every column drawn so far), and the channel's end
-proc west_cols {inst plan x} {
-    set xs {}
-    set n0 [llength $::drops]
-    set xc [expr {$x + 2.0}]
-    foreach pp $plan {
-        lassign $pp p s lv
-        if {$s ne "W"} continue
-        set hw [col_hw [net_of $inst $p]]
-        set xc [free_column [expr {$xc + $hw - 0.5}] $hw]
-        lappend xs $xc
-        lappend ::drops [list __reserve $xc 0 $hw]
-        set xc [expr {$xc + max([col_step $lv], 2*$hw + 2.0) - $hw + 0.5}]
-    }
-    set ::drops [lrange $::drops 0 [expr {$n0-1}]]
-    return [list $xs [expr {[llength $xs] ? $xc + 2.0 : $x}]]
-}
-# route the planned pins of a block placed at (x0, y0); chan_x = west edge of its west channel
-proc route_pins {inst model plan x0 y0 near chan_x} {
-    lassign [child_info $model] - bbox
-    lassign $bbox bx1 by1 bx2 by2
-    set bx1 [expr {$bx1+$x0}]; set bx2 [expr {$bx2+$x0}]; set by1 [expr {$by1+$y0}]; set by2 [expr {$by2+$y0}]
-    set far [expr {$near eq "S" ? "N" : "S"}]
-    set sgn [expr {$far eq "N" ? 1.0 : -1.0}]
-    # west channel, left to right in plan order
-    lassign [west_cols $inst $plan $chan_x] xcs
-    foreach pp [lsearch -all -inline -index 1 $plan W] xc $xcs {
-        lassign $pp p s lv x y
-        set net [net_of $inst $p]; set x [expr {$x+$x0}]; set y [expr {$y+$y0}]
-        if {$xc > $bx1 - 1.0} { error "frontend: $model pin $p: west channel column at $xc runs into the block" }
-        seg $net $lv $xc $y $x $y
-        stack_at $net $lv 4 $xc $y
-        drop $net $xc $y
-        lappend ::wpins [list $net $inst $p $x $y]
-    }
-    # east channel: east-side pins (their y), then far-side pins east to west (runs stacked outwards)
-    set xc [expr {$bx2 + 2.0}]
-    set fars {}; set nears {}
-    foreach pp $plan {
-        lassign $pp p s lv x y
-        set net [net_of $inst $p]; set x [expr {$x+$x0}]; set y [expr {$y+$y0}]
-        if {$s eq "E"} {
-            set hw [col_hw $net]
-            set xc [free_column [expr {$xc + $hw - 0.5}] $hw]
-            seg $net $lv $x $y $xc $y
-            stack_at $net $lv 4 $xc $y
-            drop $net $xc $y
-            lappend ::wpins [list $net $inst $p $x $y]
-            set xc [expr {$xc + max([col_step $lv], 2*$hw + 2.0) - $hw + 0.5}]
-        } elseif {$s eq $near} {
-            lappend nears [list $p $lv $x $y $net]
-        } elseif {$s eq $far} { lappend fars [list $p $lv $x $y $net] }
-    }
-    # near side: straight out to a column under/over the pin; the upper metals first, and a pin whose column
-    # is taken jogs on Metal3 to the next free one, 5 um further out per jog (below the straight pins' stacks)
-    set dn [expr {$near eq "S" ? -1.0 : 1.0}]
-    set j 0
-    foreach f [lsort -integer -decreasing -index 1 $nears] {
-        lassign $f p lv x y net
-        set ye [expr {($near eq "S" ? $by1 : $by2) + $dn * 2.5}]
-        set xf [free_column $x [col_hw $net]]
-        if {$xf == $x} {
-            seg $net $lv $x $y $x $ye
-            stack_at $net $lv 4 $x $ye
-        } else {
-            incr j
-            set ye [expr {$ye + $dn * 5.0 * $j}]
-            seg $net $lv $x $y $x $ye
-            stack_at $net $lv 3 $x $ye
-            seg $net 3 $x $ye $xf $ye
-            stack_at $net 3 4 $xf $ye
-        }
-        drop $net $xf $ye
-        lappend ::wpins [list $net $inst $p $x $y]
-    }
-    set k 0
-    foreach f [lsort -real -decreasing -index 2 $fars] {
-        lassign $f p lv x y net
-        set ye [expr {($far eq "N" ? $by2 : $by1) + $sgn * (4.0 + 5.0*$k)}]
-        incr k
-        set hw [col_hw $net]
-        set xc [free_column [expr {$xc + $hw - 0.5}] $hw]
-        seg $net $lv $x $y $x $ye
-        stack_at $net $lv 3 $x $ye
-        seg $net 3 $x $ye $xc $ye
-        stack_at $net 3 4 $xc $ye
-        drop $net $xc $ye
-        lappend ::wpins [list $net $inst $p $x $y]
-        set xc [expr {$xc + $hw + 2.5}]
-    }
-    return [expr {max($bx2, $xc)}]
-}
-
-# ---- RF row: lna1, balun, lna2 east of the switch; lna1's `in` pin on the rf2 arm ----
-lassign [dict get $spins rf2] - - rx ry
-lassign [child_info lna1] - l1box l1pins
-lassign [dict get $l1pins in] inl - inx iny
-set row_bot [expr {$ry - $iny + [lindex $l1box 1]}]
-set spine_y0 [expr {$row_bot - $row_gap}]
-set spine_bot [expr {$spine_y0 + 0.5 - [spine_extent $bank_nets]}]
-set cursor $sx2
-foreach model {lna1 balun lna2} {
-    set inst [expr {$model eq "balun" ? "X$balinst" : [inst_of $model]}]
-    lassign [child_info $model] - bbox -
-    lassign $bbox bx1 by1 bx2 by2
-    set y0 [expr {$row_bot - $by1}]
-    if {$model eq "balun"} {
-        # the stacked balun: all four leads on its south side, primary and secondary leads 12 um apart in y on
-        # the same x, so each gets its own column 2.5 um to the side (balun.mag.tcl's lead geometry)
-        set x0 [expr {$cursor + 4.0 - $bx1}]
-        lassign [place_child $model $x0 $y0] - cpins
-        foreach p [model_pins $inst] {
-            if {$p eq "pct"} continue      ;# primary centre tap: left to the winding (frontend.spice)
-            set net [net_of $inst $p]
-            lassign [dict get $cpins $p] l - x y
-            set x [expr {$x + $x0}]; set y [expr {$y + $y0}]
-            # (pin record at the stack that lands on the lead: the lead itself is the balun's)
-            switch -- $p {
-                p1 - p2 { set xd [expr {$x + ($p eq "p1" ? 2.5 : -2.5)}]; stack $net 4 7 [expr {$xd-1}] [expr {$y-1}] [expr {$xd+1}] [expr {$y+1}]; drop $net $xd $y; lappend ::wpins [list $net $inst $p $xd $y] }
-                s1 - s2 { set xd [expr {$x + ($p eq "s1" ? -2.5 : 2.5)}]; stack $net 4 6 [expr {$xd-1}] [expr {$y-1}] [expr {$xd+1}] [expr {$y+1}]; drop $net $xd $y; lappend ::wpins [list $net $inst $p $xd $y] }
-                sct {
-                    lappend ::wpins [list $net $inst $p $x $y]
-                    stack $net 4 6 [expr {$x-1}] [expr {$y-1}] [expr {$x+1}] [expr {$y+1}]
-                    set xd [expr {$bx2 + $x0 + 4.0}]
-                    wire $net metal4 $x [expr {$y-0.5}] [expr {$xd+0.5}] [expr {$y+0.5}]
-                    drop $net $xd $y
-                }
-                vss { lappend ::wpins [list $net $inst $p $x $y]; stack $net 1 4 [expr {$x-0.5}] [expr {$y-0.5}] [expr {$x+0.5}] [expr {$y+0.5}]; drop $net $x $y }
-            }
-        }
-        set cursor [expr {$bx2 + $x0 + 12.0}]
-        continue
-    }
-    set skip [concat [expr {$model eq "lna1" ? "in" : ""}] [rf_skip $inst]]
-    lassign [plan_pins $inst $model S $skip] plan ww we
-    if {$model eq "lna1"} {
-        set inside [pin_side $bbox $inx $iny S]
-        if {$inside eq "W" && $inl == 134 && $ww == 0} {
-            # abutment: lna1's TopMetal2 input on its west side meets the switch's rf2 pad, boxes touching;
-            # the TopMetal2 join between pad label and pin (inside the two boxes) is 9 um wide (ms70 width)
-            set x0 [expr {$sx2 - $bx1}]
-            set chan_x $sx2
-        } else {
-            # a channel between switch and lna1: the input crosses it as one straight TopMetal2 strip
-            set chan_x [expr {$cursor + 10.0}]
-            set x0 [expr {max([lindex [west_cols $inst $plan $chan_x] 1], $chan_x + 6.0) - $bx1}]
-        }
-        lassign [place_child $model $x0 $y0] - cpins
-        set net [net_of $inst in]
-        set px [expr {$inx + $x0}]
-        if {$inl == 134} {
-            wire $net metal7 $rx [expr {$ry-4.5}] $px [expr {$ry+4.5}]
-        } else {
-            # an input pin below TopMetal2: the strip ends 3 um short of it, stacks down to the pin's level
-            set xe [expr {$px - 3.0}]
-            wire $net metal7 $rx [expr {$ry-4.5}] [expr {$xe + 1.5}] [expr {$ry+4.5}]
-            stack_at $net 7 [pin_level $inl] $xe $ry
-            seg $net [pin_level $inl] $xe $ry $px $ry
-        }
-        lappend ::wpins [list $net $inst in $px $ry]
-        lappend ::wpins [list $net $sw rf2 $rx $ry]
-    } else {
-        set chan_x $cursor
-        set x0 [expr {[lindex [west_cols $inst $plan $cursor] 1] - $bx1}]
-        lassign [place_child $model $x0 $y0] - cpins
-    }
-    rf_port_pins $inst $x0 $y0 $cpins
-    set xe [route_pins $inst $model $plan $x0 $y0 S $chan_x]
-    set cursor [expr {$xe + $block_gap}]
-}
-
-# ---- the top's own devices (Cct, Rct) east of the RF row: gen's device procs, Metal2 columns to Metal4 ----
-set gen::cols {}
-set x $cursor
-set ydev [expr {$row_bot + 2.0}]
-gen::tap psub vss [expr {$x + 1.0}] $ydev
-set x [expr {$x + 2.5}]
-foreach i [gen::instances $top_spice frontend] {
-    lassign $i name model nodes params
-    switch -- $model {
-        cap_cmim { set x [gen::cmim $name $nodes $params $x] }
-        rppd     { set x [gen::rppd $name $nodes $params $x] }
-        npn13G2 - sg13_lv_pmos - sg13_lv_nmos { error "frontend: top-level $model not placed by this assembly" }
-    }
-}
-set rf_east $x
-foreach c $gen::cols {
-    lassign $c net x y
-    # the top devices' terminals: one pin record per net (pex_top.tcl joins the kit devices there)
-    if {[lsearch -exact -index 2 [lsearch -all -inline -index 1 $::wpins dev] $net] < 0} { lappend ::wpins [list $net dev $net $x $y] }
-    set yb [expr {$row_bot - 3.0}]
-    wire $net metal2 [expr {$x-0.25}] [expr {$yb-0.3}] [expr {$x+0.25}] [expr {$y+0.25}]
-    stack $net -margin 0.1 2 4 [expr {$x-0.3}] [expr {$yb-0.3}] [expr {$x+0.3}] [expr {$yb+0.3}]
-    drop $net $x $yb 0.3
-}
-
-# ---- the switch's ground: its Metal1 plane where it meets the switch's south side (the spine lies south of the
-# switch's bottom) or else its east side, at the stretch end nearest the RF row; a Metal1 tab out of the box,
-# a stack to Metal4 outside it, a column to the vss track ----
-set vnet [net_of $sw vss]
-set side [expr {$spine_y0 < $sy1 ? "S" : "E"}]
-set best {}
-foreach iv [edge_metal1 swt $side] {
-    lassign $iv em lo hi
-    if {$hi - $lo < 6.0} continue
-    set c [expr {$side eq "S" ? $hi - 3.0 : max($lo + 3.0, min($hi - 3.0, ($spine_y0 + $spine_bot)/2.0))}]
-    set score [expr {$side eq "S" ? -$c : abs($c - ($spine_y0 + $spine_bot)/2.0)}]
-    if {$best eq "" || $score < [lindex $best 2]} { set best [list $em $c $score] }
-}
-if {$best eq ""} { error "frontend: the switch has no Metal1 stretch >= 6 um on its $side side to tie its ground to" }
-lassign $best em c
-if {$side eq "S"} {
-    set xg $c; set yg [expr {$sy1 - 3.0}]
-    wire $vnet metal1 [expr {$xg-2.5}] [expr {$yg-2.0}] [expr {$xg+2.5}] [expr {$em + 1.0}]
-    lappend ::wpins [list $vnet $sw vss $xg [expr {$em + 1.0}]]
-    # the top's ground pin sits here, on the switch's plane: the RF ground of the antenna pad is the reference
-    # the whole chain returns to (supplies come in on the spine)
-    if {$vnet in $tpins} { top_port $vnet metal1 [expr {$xg-2.5}] [expr {$yg-2.0}] [expr {$xg+2.5}] [expr {$yg+2.0}] }
-} else {
-    set xg [expr {$sx2 + 3.0}]; set yg $c
-    wire $vnet metal1 [expr {$em - 1.0}] [expr {$yg-2.5}] [expr {$xg + 2.0}] [expr {$yg+2.5}]
-    lappend ::wpins [list $vnet $sw vss [expr {$em - 1.0}] $yg]
-}
-stack $vnet 1 4 [expr {$xg-1.5}] [expr {$yg-1.5}] [expr {$xg+1.5}] [expr {$yg+1.5}]
-drop $vnet $xg $yg
-
-# ---- one ground: Metal1 bridges between the planes of neighbouring RF-row blocks ----
-# Where two blocks face each other across a gap of at most 30 um (Slt.c.M1: no slits needed below 30 um), every
-# stretch where both blocks' Metal1 meets the facing sides (edge_metal1.py) gets Metal1 bridges of at most 10 um
-# height, 5 um apart, 1 um into each plane: the blocks' ground planes become one plane along the RF chain. Each
-# bridge is logged as vss wiring with a vss pin record at both ends (pex_top.tcl).
-set bridge_h_max 10.0       ;# um, bridge height (keeps every bridge far from the 30 um slit rule)
-set bridge_space 5.0        ;# um between bridges (> M1.b 0.18 um; leaves room for the planes' own slots)
-set bridge_gap_max 30.0     ;# um, widest gap bridged
-proc block_origin {c} {
-    foreach b $::wblocks { if {[lindex $b 0] eq $c} { lassign [lindex [child_info $c] 1] bx1 by1; return [list [expr {[lindex $b 1]-$bx1}] [expr {[lindex $b 2]-$by1}] [lrange $b 1 4]] } }
-    error "frontend: block $c not placed"
-}
-proc ground_bridges {a ia b ib} {
-    lassign [block_origin $a] xa ya boxa
-    lassign [block_origin $b] xb yb boxb
-    set gap [expr {[lindex $boxb 0] - [lindex $boxa 2]}]
-    if {$gap < 0 || $gap > $::bridge_gap_max} { return 0 }
+# a below/left of b: vertical pair (a's N edge faces b's S edge) or horizontal (a's E faces b's W)
+proc ground_bridges {a ia b ib dir} {
     set na [net_of $ia vss]; set nb [net_of $ib vss]
     if {$na ne $nb} { error "frontend: $a and $b have different grounds ($na, $nb)" }
+    lassign [expr {$dir eq "V" ? {N S} : {E W}}] sa sb
     set n 0
-    foreach ea [edge_metal1 $a E] {
+    foreach ea [edge_m1 $a $sa] {
         lassign $ea ema loa hia
-        foreach eb [edge_metal1 $b W] {
+        foreach eb [edge_m1 $b $sb] {
             lassign $eb emb lob hib
-            set lo [expr {max($loa + $ya, $lob + $yb)}]; set hi [expr {min($hia + $ya, $hib + $yb)}]
-            set x1 [expr {$ema + $xa - 1.0}]; set x2 [expr {$emb + $xb + 1.0}]
-            for {set y $lo} {$y + 1.0 <= $hi} {set y [expr {$y + $::bridge_h_max + $::bridge_space}]} {
-                set y2 [expr {min($hi, $y + $::bridge_h_max)}]
-                wire $na metal1 $x1 $y $x2 $y2
-                set ym [expr {($y + $y2)/2.0}]
-                lappend ::wpins [list $na $ia vss [expr {$x1 + 0.5}] $ym] [list $nb $ib vss [expr {$x2 - 0.5}] $ym]
+            if {$emb - $ema > $::bridge_gap_max || $emb - $ema < -0.01} continue
+            set lo [expr {max($loa, $lob)}]; set hi [expr {min($hia, $hib)}]
+            for {set u $lo} {$u + 1.0 <= $hi} {set u [expr {$u + $::bridge_w_max + $::bridge_space}]} {
+                set u2 [expr {min($hi, $u + $::bridge_w_max)}]
+                set m [expr {($u + $u2) / 2.0}]
+                if {$dir eq "V"} {
+                    wire $na metal1 $u [expr {$ema - 1.0}] $u2 [expr {$emb + 1.0}]
+                    pin_rec $na $ia vss $m [expr {$ema - 0.5}]; pin_rec $nb $ib vss $m [expr {$emb + 0.5}]
+                } else {
+                    wire $na metal1 [expr {$ema - 1.0}] $u [expr {$emb + 1.0}] $u2
+                    pin_rec $na $ia vss [expr {$ema - 0.5}] $m; pin_rec $nb $ib vss [expr {$emb + 0.5}] $m
+                }
                 incr n
             }
         }
     }
+    puts "frontend: ground bridges $a-$b: $n"
     return $n
 }
-# a Metal1 ground rail under the RF row (10 um, between the blocks' bottoms and the spine), tied by 10 um Metal1
-# tabs every 40 um into every vss stretch of each RF block's south side (the switch's included)
-set rail_h 10.0             ;# um (< 30 um: no slits, Slt.c.M1); 0.011 ohm per um of run
-set tab_w 10.0              ;# um
-set tab_pitch 40.0          ;# um
-set rail_top [expr {min($row_bot, $sy1) - 2.0}]
-set rail_x1 1e9; set rail_x2 -1e9
-set vnet [net_of $sw vss]
-foreach {c ci} [list swt $sw lna1 $s1 balun X$balinst lna2 [inst_of lna2]] {
-    lassign [block_origin $c] xo yo
-    foreach st [edge_metal1 $c S] {
-        lassign $st em lo hi
-        set lo [expr {$lo + $xo}]; set hi [expr {$hi + $xo}]; set em [expr {$em + $yo}]
-        if {$hi - $lo < 2.0} continue
-        set n [expr {max(1, int(($hi - $lo) / $tab_pitch))}]
-        for {set k 0} {$k < $n} {incr k} {
-            set xm [expr {$lo + ($hi - $lo) * ($k + 0.5) / $n}]
-            set hw [expr {min($tab_w, $hi - $lo) / 2.0}]
-            wire $vnet metal1 [expr {$xm-$hw}] [expr {$rail_top - $rail_h}] [expr {$xm+$hw}] [expr {$em + 1.0}]
-            lappend ::wpins [list $vnet $ci vss $xm [expr {$em + 0.5}]]
-            set rail_x1 [expr {min($rail_x1, $xm-$hw)}]; set rail_x2 [expr {max($rail_x2, $xm+$hw)}]
+# a below b, their facing vss stretches side by side (no overlap along the edge, at most link_reach apart): a
+# Metal1 link in the gap between the two boxes (a run 0.5 um clear of both boxes, a 2 um stub into each plane)
+set link_reach 40.0
+proc ground_link {a ia b ib} {
+    set na [net_of $ia vss]
+    set best {}
+    foreach ea [edge_m1 $a N] {
+        lassign $ea ema loa hia
+        foreach eb [edge_m1 $b S] {
+            lassign $eb emb lob hib
+            set gap [expr {$emb - $ema}]
+            if {$gap < 1.4 || $gap > $::bridge_gap_max} continue
+            # b's stretch east of a's (a's east end to b's west end), or west of it
+            foreach {xa xb} [list [expr {$hia - 4.0}] [expr {$lob + 1.0}] [expr {$loa + 4.0}] [expr {$hib - 1.0}]] {
+                set d [expr {abs($xb - $xa)}]
+                if {$d > $::link_reach || $d < 4.0} continue
+                if {$best eq "" || $d < [lindex $best 0]} { set best [list $d $xa $xb $ema $emb] }
+            }
         }
     }
+    if {$best eq ""} { puts "frontend: ground link $a-$b: none"; return 0 }
+    lassign $best - xa xb ema emb
+    set y1 [expr {$ema + 0.5}]; set y2 [expr {$emb - 0.5}]
+    wire $na metal1 [expr {$xa - 1.0}] [expr {$ema - 1.0}] [expr {$xa + 1.0}] $y2
+    wire $na metal1 [expr {min($xa,$xb) - 1.0}] $y1 [expr {max($xa,$xb) + 1.0}] $y2
+    wire $na metal1 [expr {$xb - 1.0}] $y1 [expr {$xb + 1.0}] [expr {$emb + 1.0}]
+    pin_rec $na $ia vss $xa [expr {$ema - 0.5}]; pin_rec $na $ib vss $xb [expr {$emb + 0.5}]
+    puts "frontend: ground link $a-$b at x [format %.1f $xa]..[format %.1f $xb]"
+    return 1
 }
-if {$rail_x2 > $rail_x1} { wire $vnet metal1 $rail_x1 [expr {$rail_top - $rail_h}] $rail_x2 $rail_top }
-set chain [list swt $sw lna1 $s1 balun X$balinst lna2 [inst_of lna2]]
-foreach {a ia b ib} [concat [lrange $chain 0 3] [lrange $chain 2 5] [lrange $chain 4 7]] {
-    puts "frontend: ground bridges $a-$b: [ground_bridges $a $ia $b $ib]"
+set nbr 0
+incr nbr [ground_bridges swt $sw lna1 $s1 H]
+if {![ground_bridges swt $sw balun $bi V]} { ground_link swt $sw balun $bi }
+incr nbr [ground_bridges lna1 $s1 balun $bi V]
+incr nbr [ground_bridges balun $bi lna2 $s2 V]
+if {$nbr == 0} { error "frontend: no ground bridge along the RF chain" }
+
+# ============================== DC: spine, bias, sensor, Cct/Rct, top bus ====================================
+# spine: one vertical Metal4 track per net west of lna2, from east: vcasc vcc vdd vb1 vb2 vptat vss
+set spine_nets [list [net_of $s2 vcasc] vcc vdd [net_of $s1 vb1] [net_of $ib vb2] [net_of $isn vptat] $vss]
+proc trk_w {net} { return [expr {$net in [list vcc vdd $::vss] ? $::power_w : $::sig_w}] }
+array set ::sx {}
+set x [expr {$q2x1 - 2.0}]
+foreach n $spine_nets {
+    set w [trk_w $n]
+    set ::sx($n) [expr {$x - $w / 2.0}]
+    set x [expr {$x - $w - $track_space}]
+}
+set spine_x1 [expr {$x + $track_space}]
+array set ::sy {}     ;# sy(net) = {ymin ymax} of the track's connections
+proc spine_tap {net y} {
+    if {![info exists ::sy($net)]} { set ::sy($net) [list $y $y] }
+    lassign $::sy($net) a b
+    set ::sy($net) [list [expr {min($a,$y)}] [expr {max($b,$y)}]]
+}
+# a Metal3 run from a point to the spine track of its net, via3 onto the track
+proc to_spine {net x y {w 0.6}} {
+    set xt $::sx($net)
+    wire $net metal3 [expr {min($x, $xt) - 0.3}] [expr {$y - $w/2}] [expr {max($x, $xt) + 0.3}] [expr {$y + $w/2}]
+    stack $net -margin 0.1 3 4 [expr {$xt-0.3}] [expr {$y-0.3}] [expr {$xt+0.3}] [expr {$y+0.3}]
+    spine_tap $net $y
 }
 
-# ---- the DC blocks (bias, sensor): the plan with the smallest estimated box --
-#   A:  a DC row under the S spine (near side N), under the switch if the spine clears it;
-#   B:  appended to the RF row east of the top devices (near side S, like the RF blocks);
-#   C:  a set of them in a row NORTH of the RF row (east of the switch) over their own N spine, whose tracks
-#       drop to the S spine on risers east of the RF row; the rest appended east as in B.
-set dc_models {bias sensor}
-proc dc_size {model near} {
-    lassign [child_info $model] - bbox
-    lassign $bbox bx1 by1 bx2 by2
-    lassign [plan_pins [inst_of $model] $model $near {}] - ww we
-    return [list [expr {$ww + $bx2 - $bx1 + $we + $::block_gap}] [expr {$by2 - $by1}]]
-}
-proc nets_of {models} {
-    set out {}
-    foreach m $models { foreach p [model_pins [inst_of $m]] { set n [net_of [inst_of $m] $p]; if {$n ni $out} { lappend out $n } } }
-    return $out
-}
-set rf_top $sy2
-foreach model {lna1 balun lna2} { lassign [lindex [child_info $model] 1] bx1 by1 bx2 by2; set rf_top [expr {max($rf_top, $row_bot + $by2 - $by1)}] }
-# the RF row as drawn so far east of the switch (blocks, their far-side runs, the top devices + 10 um margin)
-set rf_wired_top -1e9
-foreach w $::wires { if {[lindex $w 2] >= $sx2} { set rf_wired_top [expr {max($rf_wired_top, [lindex $w 5])}] } }
-foreach b $::wblocks { if {[lindex $b 0] ne "swt"} { set rf_wired_top [expr {max($rf_wired_top, [lindex $b 4])}] } }
-set rf_wired_top [expr {$rf_wired_top + 10.0}]
-set dc_top [expr {$spine_bot - $row_gap}]
-set a_x0 [expr {$dc_top < $sy1 - $row_gap ? $sx1 : $sx2 + 10.0}]
-set plans [dict create]
-set w 0.0; set h 0.0
-foreach m $dc_models { lassign [dc_size $m N] dw dh; set w [expr {$w + $dw}]; set h [expr {max($h, $dh)}] }
-dict set plans A [list [expr {(max($rf_east, $a_x0 + $w) - $sx1) * ($rf_top - ($dc_top - $h))}] {}]
-set w 0.0; set h 0.0
-foreach m $dc_models { lassign [dc_size $m S] dw dh; set w [expr {$w + $dw}]; set h [expr {max($h, $dh)}] }
-dict set plans B [list [expr {($rf_east + $block_gap + $w - $sx1) * (max($rf_top, $row_bot + $h) - min($sy1, $spine_bot))}] {}]
-foreach north {{bias} {sensor} {bias sensor}} {
-    set nn [nets_of $north]
-    set ny0 [expr {$rf_wired_top + $row_gap}]
-    set nbot [expr {$ny0 - 0.5 + [spine_extent $nn] + $row_gap}]
-    set wn [expr {$sx2 + 2.0}]; set hn 0.0
-    foreach m $north { lassign [dc_size $m S] dw dh; set wn [expr {$wn + $dw}]; set hn [expr {max($hn, $dh)}] }
-    set we [expr {$rf_east + $block_gap + [llength $nn]*$col_pitch + $block_gap}]; set he 0.0
-    foreach m $dc_models { if {$m ni $north} { lassign [dc_size $m S] dw dh; set we [expr {$we + $dw}]; set he [expr {max($he, $dh)}] } }
-    set top [expr {max($rf_top, $nbot + $hn, $row_bot + $he)}]
-    dict set plans "C:[join $north +]" [list [expr {(max($wn, $we) - $sx1) * ($top - min($sy1, $spine_bot))}] $north]
-}
-set dc_plan A
-dict for {k v} $plans { if {[lindex $v 0] < [lindex [dict get $plans $dc_plan] 0]} { set dc_plan $k } }
-puts "frontend: DC blocks plan $dc_plan ([join [lmap {k v} $plans {format "%s %.3f" $k [expr {[lindex $v 0]*1e-6}]}] {, }] mm2 estimated)"
-set north [lindex [dict get $plans $dc_plan] 1]
-set east [expr {$dc_plan eq "A" ? {} : [lmap m $dc_models {expr {$m in $north ? [continue] : $m}}]}]
-proc place_dc {model near cursor y_of} {
-    set inst [inst_of $model]
-    lassign [child_info $model] - bbox
-    lassign $bbox bx1 by1 bx2 by2
-    lassign [plan_pins $inst $model $near {}] plan
-    set x0 [expr {[lindex [west_cols $inst $plan $cursor] 1] - $bx1}]
-    set y0 [expr {$y_of eq "top" ? $::dc_top - $by2 : ($y_of eq "north" ? $::north_bot - $by1 : $::row_bot - $by1)}]
-    place_child $model $x0 $y0
-    return [expr {[route_pins $inst $model $plan $x0 $y0 $near $cursor] + $::block_gap}]
-}
-if {$dc_plan eq "A"} {
-    set cursor $a_x0
-    foreach m $dc_models { set cursor [place_dc $m N $cursor top] }
-} else {
-    set cursor [expr {$rf_east + $block_gap}]
-    if {[llength $north]} {
-        # risers first (east of the top devices): one Metal4 column per north net from its N track to its S track
-        set north_nets [nets_of $north]
-        set north_y0 [expr {$rf_wired_top + $row_gap}]
-        set north_bot [expr {$north_y0 - 0.5 + [spine_extent $north_nets] + $row_gap}]
-        foreach n $north_nets {
-            set xr [free_column [expr {$cursor + 2.0}] [col_hw $n]]
-            set ::cur_spine S; drop $n $xr [bank_y $n N]
-            lappend ::drops [list $n $xr [bank_y $n N] [col_hw $n] N]
-            set cursor [expr {$xr + [col_hw $n] + 2.5}]
-        }
-        set cursor [expr {$cursor + $block_gap}]
-        set ::cur_spine N
-        set nc [expr {$sx2 + 2.0}]
-        foreach m $north { set nc [place_dc $m S $nc north] }
-        set ::cur_spine S
-    }
-    foreach m $east { set cursor [place_dc $m S $cursor row] }
-}
-draw_drops
-
-# ---- the spine tracks (each from its net's first to its last column); top pins at the S spine's west end ----
-set xs [lmap d $::drops {lindex $d 1}]
-set bxa [expr {[tcl::mathfunc::min {*}$xs] - 2.0}]
-foreach spine {S N} {
-    foreach n [expr {$spine eq "S" ? $bank_nets : $north_nets}] {
-        set y [bank_y $n $spine]
-        set xa 1e9; set xb -1e9
-        foreach d $::drops { if {[lindex $d 0] eq $n && [lindex $d 4] eq $spine} { set xa [expr {min($xa, [lindex $d 1] - [lindex $d 3] - 1.5)}]; set xb [expr {max($xb, [lindex $d 1] + [lindex $d 3] + 1.5)}] } }
-        if {$xb <= $xa} { error "frontend: net $n reaches the $spine spine nowhere" }
-        # a top pin: at the spine's west end (supplies and ground come in beside the switch)
-        set port [expr {$spine eq "S" && $n in $tpins && !($n eq [net_of $sw vss] && $side eq "S")}]
-        if {$port} { set xa $bxa }
-        set th [expr {[trk_w $n]/2.0}]
-        wire $n metal5 $xa [expr {$y-$th}] $xb [expr {$y+$th}]
-        if {$port} { top_port $n metal5 $xa [expr {$y-$th}] [expr {$xa+2.0}] [expr {$y+$th}] }
+# bias (mirrored: its pins at its east end) west of the spine, just above the switch and its control run
+proc place_dc {c inst xe ybot} {
+    lassign [box_of $c h] x1 y1 x2 y2
+    place_child $c h [expr {$xe - $x2}] [expr {$ybot - $y1}]
+    lassign $::placed($c) - - - - tp
+    foreach p [dict keys $tp] {
+        if {![dict exists [lindex [dict get $::conn $inst] 1] $p]} continue    ;# internal net labels
+        set net [net_of $inst $p]
+        lassign [pbox $c $p] px1 py1 px2 py2
+        if {![info exists ::sx($net)]} { error "frontend: $c pin $p (net $net) has no spine track" }
+        set y [expr {($py1+$py2)/2.0}]
+        to_spine $net [expr {$px1 + 0.2}] $y
+        pin_rec $net $inst $p [expr {$px1 + 0.5}] $y
     }
 }
+set dc_xe [expr {$spine_x1 - 3.0}]
+place_dc bias $ib $dc_xe [expr {$sy2 + 4.0}]
+lassign [bx bias] bix1 biy1 bix2 biy2
+if {$biy2 > $y_corr_lo} { error "frontend: the bias reaches into lna2's output corridor" }
+# sensor above the output corridor
+place_dc sensor $isn $dc_xe [expr {$y_corr_hi + 2.0}]
+lassign [bx sensor] snx1 sny1 snx2 sny2
+if {$sny2 > $q2y2} { error "frontend: the sensor does not fit beside lna2" }
 
-# ---- the wiring log for the top-level R+C (flow/layout/pex_top.tcl) ----
+# vcasc: lna2's pin on its west edge, straight west on Metal3 to the spine
+lassign [pmid lna2 vcasc] x y
+if {abs([lindex [pbox lna2 vcasc] 0] - $q2x1) > 3.0} { error "frontend: rotated lna2's vcasc is not on its west edge" }
+to_spine [net_of $s2 vcasc] [expr {$x + 0.5}] $y 1.0
+pin_rec [net_of $s2 vcasc] $s2 vcasc $x $y
+
+# the top's own devices (Cct, Rct) between the spine and the balun, under lna2: Cct's top plate and Rct's head 1 on
+# sct (the balun's sct pin on its west edge), Cct's bottom plate on the vss track, Rct's head 2 on the vb2 track
+set sctnet [net_of $bi sct]
+lassign [pmid balun sct] sctx scty
+foreach i [gen::instances $top_spice frontend] {
+    lassign $i name model nodes params
+    switch -- $model {
+        cap_cmim { set cct [list $name $nodes $params] }
+        rppd { set rct [list $name $nodes $params] }
+        npn13G2 - sg13_lv_pmos - sg13_lv_nmos { error "frontend: top-level $model not placed by this assembly" }
+    }
+}
+lassign $cct cname cnodes cparams
+if {[lindex $cnodes 0] ne $sctnet} { error "frontend: Cct's top plate is not on sct" }
+set cw [gen::um [dict get $cparams w]]; set cl [gen::um [dict get $cparams l]]
+lassign [rf::cmim_box $cw $cl] mx1 my1 mx2 my2
+set cx0 [expr {$::sx($vss) + 0.0}]
+set cxo [expr {$q2x1 + 2.0 - $mx1}]
+set cyo [expr {$sy2 + 4.0 - $my1}]
+if {$cxo + $mx2 + 8.0 > $bx1} { error "frontend: no room for Cct between the spine and the balun" }
+rf::cmim X$cname $cw $cl $cxo $cyo
+lassign [rf::mim_top_tm2 X$cname] tx1 ty1 tx2 ty2
+lappend ::wires [list $sctnet stack $tx1 $ty1 $tx2 $ty2]
+set xs [expr {$cxo + $mx2 + 2.0}]      ;# sct stack east of the MIM
+wire $sctnet metal7 $tx1 $ty1 [expr {$xs + 3.0}] $ty2
+stack $sctnet 2 7 $xs [expr {($ty1+$ty2)/2 - 1.5}] [expr {$xs + 3.0}] [expr {($ty1+$ty2)/2 + 1.5}]
+set ysc [expr {($ty1+$ty2)/2}]
+wire $sctnet metal2 [expr {$xs + 1.0}] [expr {min($ysc, $scty) - 0.5}] [expr {$xs + 2.0}] [expr {max($ysc, $scty) + 0.5}]
+wire $sctnet metal2 [expr {$xs + 1.0}] [expr {$scty - 0.5}] $sctx [expr {$scty + 0.5}]
+pin_rec $sctnet $bi sct $sctx $scty
+pin_rec $sctnet dev $sctnet [expr {$xs + 1.5}] $ysc
+# bottom plate (MINUS, Metal5) west tab, stacked down to Metal3, west to the vss track
+lassign [pin X$cname MINUS] - bx1m by1m bx2m by2m
+set ym [expr {($by1m + $by2m) / 2}]
+rect metal5 [expr {$bx1m - 4.0}] [expr {$ym - 2.5}] [expr {$bx1m + 0.5}] [expr {$ym + 2.5}]
+stack $vss -margin 0.2 3 5 [expr {$bx1m - 3.5}] [expr {$ym - 2.0}] [expr {$bx1m - 1.0}] [expr {$ym + 2.0}]
+to_spine $vss [expr {$bx1m - 2.2}] $ym 3.0
+pin_rec $vss dev $vss [expr {$bx1m - 2.2}] $ym
+# Rct above Cct: head 1 (sct) down to the sct stack's Metal2, head 2 (vb2) west on Metal3 to the vb2 track
+lassign $rct rname rnodes rparams
+set rw [gen::um [dict get $rparams w]]; set rl [gen::um [dict get $rparams l]]
+set rxo [expr {$cxo + $mx1 + 4.0}]
+set ryo [expr {$cyo + $my2 + 6.0}]
+rf::rppd X$rname $rw $rl $rxo $ryo
+foreach hp {1 2} hn [lrange $rnodes 0 1] {
+    lassign [pin X$rname $hp] - hx1 hy1 hx2 hy2
+    set hy [expr {($hy1+$hy2)/2}]
+    if {$hn eq $sctnet} {
+        rect metal1 $hx1 $hy1 [expr {$xs + 2.0}] $hy2
+        stack $sctnet -margin 0.1 1 2 [expr {$xs + 1.2}] [expr {$hy - 0.3}] [expr {$xs + 1.8}] [expr {$hy + 0.3}]
+        wire $sctnet metal2 [expr {$xs + 1.0}] [expr {$ysc}] [expr {$xs + 2.0}] [expr {$hy + 0.5}]
+    } else {
+        rect metal1 [expr {$hx1 - 2.0}] $hy1 $hx2 $hy2
+        stack $hn -margin 0.1 1 3 [expr {$hx1 - 1.8}] [expr {$hy - 0.3}] [expr {$hx1 - 1.2}] [expr {$hy + 0.3}]
+        to_spine $hn [expr {$hx1 - 1.5}] $hy
+        pin_rec $hn dev $hn [expr {$hx1 - 1.5}] $hy
+    }
+}
+# a substrate tap beside the MIM's bottom-plate tab (the devices' substrate terminal): a p+ tap on Metal1 tied to
+# the vss stack's Metal1 would need a Metal1 route; the MIM's substrate is the block's (tapped in every block)
+
+# ---- the switch's ground (its plane at its top edge) on the vss track: a Metal1 tab out of the box under the
+# control run, a stack to Metal4 above it ----
+set best {}
+foreach st [edge_m1 swt N] {
+    lassign $st em lo hi
+    if {$hi - $lo < 6.0} continue
+    # the stretch nearest the vss track
+    set xc [expr {max($lo + 3.0, min($hi - 3.0, $::sx($vss)))}]
+    set d [expr {abs($xc - $::sx($vss))}]
+    if {$best eq "" || $d < [lindex $best 2]} { set best [list $em $xc $d] }
+}
+if {$best eq ""} { error "frontend: the switch has no vss Metal1 >= 6 um on its top edge to tie the spine's ground to" }
+lassign $best em xg
+set yg [expr {$sy2 + $v2_clear + 2.2}]
+wire $vss metal1 [expr {$xg - 2.5}] [expr {$em - 1.0}] [expr {$xg + 2.5}] [expr {$yg + 1.5}]
+stack $vss 1 4 [expr {$xg - 1.5}] [expr {$yg - 1.0}] [expr {$xg + 1.5}] [expr {$yg + 1.0}]
+pin_rec $vss $sw vss $xg [expr {$em - 0.5}]
+wire $vss metal4 [expr {min($xg, $::sx($vss)) - 1.5}] [expr {$yg - 1.5}] [expr {max($xg, $::sx($vss)) + 1.5}] [expr {$yg + 1.5}]
+spine_tap $vss $yg
+# the top's ground pin: on the switch's plane at its west edge (the RF ground of the antenna pad)
+set wst [lindex [lsort -real -index 1 [edge_m1 swt W]] 0]
+if {$wst eq ""} { error "frontend: the switch has no vss Metal1 on its west edge for the ground pin" }
+lassign $wst em lo hi
+set yp [expr {($lo + $hi) / 2.0}]
+wire $vss metal1 $sx1 [expr {$yp - 2.0}] [expr {$em + 1.0}] [expr {$yp + 2.0}]
+pin_rec $vss $sw vss [expr {$em + 0.5}] $yp
+top_port $vss metal1 $sx1 [expr {$yp - 2.0}] [expr {$sx1 + 2.0}] [expr {$yp + 2.0}]
+
+# ---- top bus over lna2 (Metal5): vcc (lowest: lna2's vcc pin stacks up into it), vdd, vb1 ----
+set bus_nets [list vcc vdd [net_of $s1 vb1]]
+array set ::by {}
+set y [expr {$q2y2 + 2.0}]
+foreach n $bus_nets {
+    set w [trk_w $n]
+    set ::by($n) [expr {$y + $w / 2.0}]
+    set y [expr {$y + $w + $track_space}]
+}
+set bus_top [expr {$y - $track_space}]
+array set ::bx {}     ;# bx(net) = {xmin xmax}
+proc bus_tap {net x} {
+    if {![info exists ::bx($net)]} { set ::bx($net) [list $x $x] }
+    lassign $::bx($net) a b
+    set ::bx($net) [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
+}
+# each bus net's spine track rises to its bus track (via4 there)
+foreach n $bus_nets {
+    set h [expr {[trk_w $n] / 2.0 - 0.3}]
+    stack $n -margin 0.1 4 5 [expr {$::sx($n) - $h}] [expr {$::by($n) - $h}] [expr {$::sx($n) + $h}] [expr {$::by($n) + $h}]
+    spine_tap $n $::by($n)
+    bus_tap $n $::sx($n)
+}
+# vcc: lna2's pin on its top edge, Metal3 up into the vcc bus track and stacked to Metal5
+lassign [pbox lna2 vcc] vx1 vy1 vx2 vy2
+if {abs($vy2 - $q2y2) > 3.0} { error "frontend: rotated lna2's vcc is not on its top edge" }
+set vxm [expr {($vx1+$vx2)/2.0}]
+set h [expr {min(1.5, ($vx2-$vx1)/2.0 - 0.2)}]
+wire vcc metal3 [expr {$vxm - $h - 0.3}] [expr {$vy2 - 1.0}] [expr {$vxm + $h + 0.3}] [expr {$::by(vcc) + 2.0}]
+stack vcc -margin 0.1 3 5 [expr {$vxm - $h}] [expr {$::by(vcc) - 2.0}] [expr {$vxm + $h}] [expr {$::by(vcc) + 2.0}]
+pin_rec vcc $s2 vcc $vxm [expr {$vy2 - 0.5}]
+bus_tap vcc $vxm
+# vdd: lna1's north pin east of the balun: Metal3 up out of lna1, a stack to Metal5, a 5 um Metal5 run east past
+# lna2, a 5 um Metal4 column up to the vdd bus track
+lassign [pbox lna1 vdd] dx1 dy1 dx2 dy2
+set dxa [expr {max($dx1, $bx2 + 1.5)}]
+if {$dx2 - $dxa < 3.0} { error "frontend: lna1's vdd pin is under the balun (no 3 um of it east of the balun's box)" }
+set yd [expr {$l1y2 + 1.0 + $power_w / 2.0}]
+wire vdd metal3 $dxa [expr {$dy2 - 1.0}] $dx2 [expr {$yd + $power_w / 2.0}]
+stack vdd -margin 0.1 3 5 [expr {$dxa + 0.4}] [expr {$yd - $power_w/2 + 0.4}] [expr {$dx2 - 0.4}] [expr {$yd + $power_w/2 - 0.4}]
+pin_rec vdd $s1 vdd [expr {($dxa+$dx2)/2.0}] [expr {$dy2 - 0.5}]
+set xvd [expr {$q2x2 + 2.0 + $power_w / 2.0}]
+# the supply comes in at the block's east edge on this strap (lna1's collector current: 2.2 mA typ): 2 x the
+# track width up to the block edge (1.0 ohm from the edge to the pin); the bias and sensor take theirs through the
+# column and the top bus
+set xve [expr {$l1x2 + 3.0}]
+wire vdd metal5 $dxa [expr {$yd - $power_w/2}] $xve [expr {$yd + 1.5 * $power_w}]
+top_port vdd metal5 [expr {$xve - 2.0}] [expr {$yd - $power_w/2}] $xve [expr {$yd + 1.5 * $power_w}]
+stack vdd -margin 0.1 4 5 [expr {$xvd - $power_w/2 + 0.4}] [expr {$yd - $power_w/2 + 0.4}] [expr {$xvd + $power_w/2 - 0.4}] [expr {$yd + $power_w/2 - 0.4}]
+wire vdd metal4 [expr {$xvd - $power_w/2}] [expr {$yd - $power_w/2}] [expr {$xvd + $power_w/2}] [expr {$::by(vdd) + $power_w/2}]
+stack vdd -margin 0.1 4 5 [expr {$xvd - $power_w/2 + 0.4}] [expr {$::by(vdd) - $power_w/2 + 0.4}] [expr {$xvd + $power_w/2 - 0.4}] [expr {$::by(vdd) + $power_w/2 - 0.4}]
+bus_tap vdd $xvd
+# vb1: lna1's east pin, Metal3 out of lna1, a Metal4 column up the block's east side to the vb1 bus track
+set nvb1 [net_of $s1 vb1]
+lassign [pmid lna1 vb1] x y
+lassign [pbox lna1 vb1] - - vbx2 -
+if {abs($vbx2 - $l1x2) > 3.0} { error "frontend: lna1's vb1 is not on its east edge" }
+set xv [expr {$l1x2 + 1.5}]
+wire $nvb1 metal3 [expr {$x}] [expr {$y - 0.3}] [expr {$xv + 0.4}] [expr {$y + 0.3}]
+stack $nvb1 -margin 0.1 3 4 [expr {$xv - 0.3}] [expr {$y - 0.3}] [expr {$xv + 0.3}] [expr {$y + 0.3}]
+wire $nvb1 metal4 [expr {$xv - 0.5}] [expr {$y - 0.4}] [expr {$xv + 0.5}] [expr {$::by($nvb1) + 0.5}]
+stack $nvb1 -margin 0.1 4 5 [expr {$xv - 0.3}] [expr {$::by($nvb1) - 0.3}] [expr {$xv + 0.3}] [expr {$::by($nvb1) + 0.3}]
+pin_rec $nvb1 $s1 vb1 $x $y
+bus_tap $nvb1 $xv
+
+# ---- draw the spine tracks and the bus tracks; supply ports at the bus's west end ----
+foreach n $spine_nets {
+    if {![info exists ::sy($n)]} { error "frontend: net $n reaches the spine nowhere" }
+    lassign $::sy($n) a b
+    set h [expr {[trk_w $n] / 2.0}]
+    wire $n metal4 [expr {$::sx($n) - $h}] [expr {$a - $h - 0.5}] [expr {$::sx($n) + $h}] [expr {$b + $h + 0.5}]
+}
+foreach n $bus_nets {
+    lassign $::bx($n) a b
+    set h [expr {[trk_w $n] / 2.0}]
+    wire $n metal5 [expr {$a - $h}] [expr {$::by($n) - $h}] [expr {$b + $h}] [expr {$::by($n) + $h}]
+}
+# vcc comes in right over lna2's vcc pin (its cascode current: about 10 mA), on the bus track there
+top_port vcc metal5 [expr {$vxm - 1.0}] [expr {$::by(vcc) - $power_w/2}] [expr {$vxm + 1.0}] [expr {$::by(vcc) + $power_w/2}]
+
+# ---- the wiring log for the top-level R+C (flow/layout/pex_top.tcl) and the floor plan test ----
 set f [open [file join $::env(LAYOUT_DIR) frontend.wires] w]
-puts $f "# frontend top-level wiring (cells/frontend/frontend.mag.tcl): wire NET LAYER x1 y1 x2 y2 | pin NET INST PIN x y | port NET x y | block CELL x1 y1 x2 y2 (um)"
+puts $f "# frontend top-level wiring (cells/frontend/frontend.mag.tcl): wire NET LAYER x1 y1 x2 y2 | pin NET INST PIN x y | port NET x y | block CELL x1 y1 x2 y2 | corridor NET x1 y1 SIDE y2 (um)"
 foreach w $::wires { puts $f "wire $w" }
 foreach p $::wpins { puts $f "pin $p" }
 foreach p $::wports { puts $f "port $p" }
 foreach b $::wblocks { puts $f "block $b" }
-puts $f "plan dc $dc_plan"
+foreach c $::corridors { puts $f "corridor $c" }
+puts $f "plan v2"
 close $f
 layout_end

@@ -4,7 +4,8 @@
 # Floor plan: one row of devices at y = 0, a bank of Metal3 net tracks above it (one per net). Every device
 # terminal rises (or, for R2's far head, drops) on its own Metal2 column to its net's track, with a via2 there:
 # Metal2 columns never cross each other, Metal3 tracks never cross each other, so nets cannot short.
-#   x:  ptap | Q1 Q2a..Q2h (9 x npn13G2 Nx=1) | R1 R2 (rppd) | C1 (MIM) | nwell: M1 M2 M3 MS4 MS3 (pmos) | MS5
+#   x:  ptap | Q1 Q2a..Q2h (9 x npn13G2 Nx=1) | R1 (rppd) | C1 (MIM) | nwell: M1 M2 M3 MS4 MS3 (pmos) | MS5
+#   over the bank: R2 (rppd 0.5 x 200 um) lying along the row
 # The 1:8 pair sits in one line (Q1 at the end); a common-centroid 3x3 is left for the LNA-era floor plan:
 # in this block the gradient error it removes (< 0.1 mV over 100 um) is below the sensor's trim residual.
 layout_begin sensor
@@ -102,11 +103,11 @@ foreach u {a b c d e f g h} {
     hbt Q2$u $x vp vb e2
     set x [expr {$x + 12.0}]
 }
-# R1 (e2 -> vss) and R2 (vptat -> vss): 0.5 um rppd, 20 and 200 um
+# R1 (e2 -> vss): 0.5 x 20 um rppd in the row. R2 (vptat -> vss, 0.5 x 200 um) lies along the row ABOVE the
+# track bank (below), placed after the bank's height is known: it stood 200 um tall in the row (the sensor was
+# 204 um tall); lying down it adds about 6 um.
 res R1 $x 0.5u 20u vss e2
 set x [expr {$x + 8.0}]
-res R2 $x 0.5u 200u vss vptat
-set x [expr {$x + 10.0}]
 # C1 output filter: bottom plate (Metal5, MINUS) = vss west, top plate (TopMetal1, PLUS) = vptat over TopMetal2 east
 device C1 cmim {w 20u l 20u} $x 0
 rect metal5 [expr {$x-3.5}] 2.0 $x 5.0
@@ -133,6 +134,44 @@ mos MS5 nmos $x 0.15u 20u sx vdd vss
 # substrate taps at both ends of MS5 (LU.b: N+ within 20 um of a pwell tie)
 tap psub vss [expr {$x-4.0}] 3.0
 tap psub vss [expr {$x+24.5}] 3.0
+# R2 lying down over the bank (Magic orientation 90: the PCell rotated 90 degrees clockwise, (x, y) -> (y, -x),
+# so its head "1" is at the west end, head "2" at the east end); each head drops on its own Metal2 column to its
+# track (the columns cross the other tracks on Metal2, as every column does)
+set r2_gap_um 3.0         ;# R2's body above the top track's Metal3 (no shared layer: clearance for its implants)
+set yr2 [expr {[track_y [lindex $nets end]] + 0.3 + $r2_gap_um + 0.7}]
+set name [lay::device_cell rppd {w 0.5u l 200u}]
+set gds [lay::make_device_gds rppd {w 0.5u l 200u} $name]
+# the first x from the row's start (0.5 um steps) where both head columns keep 1.5 um from every column so far
+foreach l [split [read [set f [open [file rootname $gds].pins]]][close $f] \n] { if {[lindex $l 0] eq "bbox"} { lassign [lrange $l 2 5] - by1 - by2 } }
+set xr2 0.0
+while 1 {
+    set ok 1
+    foreach c [list [expr {$xr2 + $by1 - 1.4}] [expr {$xr2 + $by2 + 1.4}]] {
+        foreach o $::xs { if {abs($o - $c) < 1.5} { set ok 0 } }
+    }
+    if {$ok} break
+    set xr2 [expr {$xr2 + 0.5}]
+}
+gds read $gds
+load sensor -silent
+box_um $xr2 $yr2 $xr2 $yr2
+getcell $name 90 child 0 0 parent [lay::um $xr2] [lay::um $yr2]
+identify R2
+foreach l [split [read [set f [open [file rootname $gds].pins]]][close $f] \n] {
+    if {[llength $l] != 6} continue
+    lassign $l p - x1 y1 x2 y2
+    set R2pin($p) [list [expr {$xr2 + $y1}] [expr {$yr2 - $x2}] [expr {$xr2 + $y2}] [expr {$yr2 - $x1}]]
+}
+# head 1 (west) -> vss, head 2 (east) -> vptat: Metal1 out along the body's line 1.4 um beyond the head, down
+lassign $R2pin(1) ax1 ay1 ax2 ay2
+set xh [expr {$ax1 - 1.4}]; set yh [expr {($ay1 + $ay2) / 2}]
+rect metal1 [expr {$xh - 0.35}] $ay1 $ax2 $ay2
+rise vss $xh $yh
+lassign $R2pin(2) ax1 ay1 ax2 ay2
+set xh [expr {$ax2 + 1.4}]; set yh [expr {($ay1 + $ay2) / 2}]
+rect metal1 $ax1 $ay1 [expr {$xh + 0.35}] $ay2
+rise vptat $xh $yh
+
 # tracks and pins
 set xa [expr {min(-12.0, [tcl::mathfunc::min {*}$::xs] - 2.0)}]
 set xb [expr {[tcl::mathfunc::max {*}$::xs] + 2.0}]

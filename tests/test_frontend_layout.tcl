@@ -82,6 +82,13 @@ test fel-rf-ports "floor plan v2: every RF port (rf1, outp, outn) looks along a 
     lsort $out
 } -result {outn:free outp:free rf1:free}
 
+# the balun as placed: its leads (the cell's part plus the top's TopMetal2 joins) measured up to lna1's c1/pcold and
+# lna2's inputs must be the model's lead lengths (models/balun.tbl), the rings as in the cell
+test fel-balun-geom-top "balun in the top: rings, gaps and drawn lead lengths (joins included) match models/balun.tbl" -body {
+    lassign [tclsh_run [root flow layout geom_balun.tcl] frontend] rc out
+    list $rc [string match "GEOM OK frontend:*" [lindex [split [string trim $out] \n] end]]
+} -result {0 1}
+
 # ---- the post-layout view of the top (flow/layout/pex_top.tcl; the blocks' own R+C come from pex.tcl) ----
 test fel-pex-top "post-layout view of the top: schematic pins, every block, wiring R+C from the drawn top" -body {
     lassign [tclsh_run [root flow layout pex_top.tcl] frontend] rc out

@@ -13,3 +13,8 @@ area-frontend: layout-frontend
 .PHONY: pex-frontend
 pex-frontend: layout-frontend pex-swt pex-sensor pex-lna1 pex-lna2 pex-bias
 	$(TCLSH) flow/layout/pex_top.tcl frontend
+# The top's geometry check: its own lines (geom.tcl: none in floor plan v2, every RF connection is an abutment) and
+# the balun as placed, its leads followed through the top's joins onto lna1's pins (geom_balun.tcl frontend).
+geom-frontend: layout-frontend
+	$(TCLSH) flow/layout/geom.tcl frontend
+	$(TCLSH) flow/layout/geom_balun.tcl frontend

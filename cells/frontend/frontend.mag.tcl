@@ -46,19 +46,40 @@ set ::corridors {}        ;# {port x1 y1 x2 y2}: the free corridor of each RF po
 
 set power_w 5.0           ;# supply/ground track width (5 um: 1 um tracks lost 20 dB through IR drop, v1)
 set sig_w 1.0             ;# bias track width (uA currents)
-set track_space 2.0       ;# space between neighbouring tracks of one bank (Metal4/Metal5)
+set track_space 1.5       ;# space between neighbouring tracks of one bank (Metal4/Metal5: M4.b/M5.b 0.21 um)
 set v2_clear 0.9          ;# the switch's top-edge control run: Metal2 0.6 um wide, 0.3 um above the switch box
 set corridor_half 28.25   ;# half width of an RF port's corridor: ms50 half width 8.75 + 2 h = 19.46 (geom.tcl)
 
 # ---- logged drawing: a wire is a rect of a net; a stack joins the metals it spans at one spot ----
+# (a wire of one net within 0.3 um of a wire of another net on the same layer is an error here, before LVS)
+set ::drawn {}            ;# {net layer x1 y1 x2 y2}: every metal rectangle of the top's wiring (the check below)
+proc check_clear {net layer r} {
+    lassign $r p q u v
+    foreach w $::drawn {
+        lassign $w n l a b c d
+        if {$l ne $layer || $n eq $net} continue
+        if {$p < $c + 0.3 && $a < $u + 0.3 && $q < $d + 0.3 && $b < $v + 0.3} {
+            error "frontend: $layer of $net at {$r} runs into $n at {$a $b $c $d}"
+        }
+    }
+    lappend ::drawn [list $net $layer {*}$r]
+}
 proc wire {net layer x1 y1 x2 y2} {
+    set r [list [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]]
+    check_clear $net $layer $r
     rect $layer $x1 $y1 $x2 $y2
-    lappend ::wires [list $net $layer [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]]
+    lappend ::wires [list $net $layer {*}$r]
 }
 proc stack {net args} {
+    set m $::lay::via_margin_um
+    set a $args
+    if {[lindex $a 0] eq "-margin"} { set m [lindex $a 1]; set a [lrange $a 2 end] }
+    lassign $a lo hi x1 y1 x2 y2
+    for {set k $lo} {$k <= $hi} {incr k} {
+        check_clear $net [lay::metal $k] [list [expr {$x1-$m}] [expr {$y1-$m}] [expr {$x2+$m}] [expr {$y2+$m}]]
+    }
     via_stack {*}$args
-    set a [expr {[lindex $args 0] eq "-margin" ? [lrange $args 2 end] : $args}]
-    lappend ::wires [list $net stack {*}[lrange $a 2 5]]
+    lappend ::wires [list $net stack $x1 $y1 $x2 $y2]
 }
 proc top_port {net layer x1 y1 x2 y2} {
     cell_port $net $layer $x1 $y1 $x2 $y2
@@ -358,9 +379,37 @@ proc ground_link {a ia b ib} {
     puts "frontend: ground link $a-$b at x [format %.1f $xa]..[format %.1f $xb]"
     return 1
 }
+# the switch's plane has no vss Metal1 on its east edge (its device banks sit there): its ground meets the RF
+# chain's through a Metal1 strap over the switch's top edge, from the east end of its top-edge plane into the
+# balun's shield on the balun's west edge (then the bridges down to lna1's plane). 18 um tall (< 30 um: no
+# slits), about 0.1 ohm; a 0.8 um link in the 1.8 um gap under the balun measured 3 ohm of common ground between
+# the switch and lna1 and cost 2.7 dB of gain (typ, 27 C, blocks schematic: pex_top.tcl -ground wired vs ideal).
+set strap_h 18.0
+proc ground_strap {} {
+    global sw bi sy2 strap_h vss
+    lassign [bx balun] bx1 by1
+    set best {}
+    foreach st [edge_m1 swt N] {
+        lassign $st em lo hi
+        if {$hi > $bx1 - 2.0 || $hi - $lo < 20.0} continue
+        if {$best eq "" || $hi > [lindex $best 2]} { set best $st }
+    }
+    set wb {}
+    foreach st [edge_m1 balun W] { lassign $st em lo hi; if {$lo < $by1 + 1.0 && $hi > $sy2 + $strap_h} { set wb $st } }
+    if {$best eq "" || $wb eq ""} { return 0 }
+    lassign $best em lo hi
+    lassign $wb emb
+    set xa [expr {$hi - 18.0}]
+    wire $vss metal1 $xa [expr {$em - 1.0}] [expr {$hi - 2.0}] [expr {$sy2 + 0.3}]
+    wire $vss metal1 $xa [expr {$sy2 + 0.3}] [expr {$emb + 1.0}] [expr {$sy2 + $strap_h}]
+    pin_rec $vss $sw vss [expr {$xa + 8.0}] [expr {$em - 0.5}]
+    pin_rec $vss $bi vss [expr {$emb + 0.5}] [expr {($by1 + $sy2 + $strap_h) / 2.0}]
+    puts "frontend: ground strap swt-balun x [format %.1f $xa]..[format %.1f [expr {$emb + 1.0}]]"
+    return 1
+}
 set nbr 0
 incr nbr [ground_bridges swt $sw lna1 $s1 H]
-if {![ground_bridges swt $sw balun $bi V]} { ground_link swt $sw balun $bi }
+if {![ground_bridges swt $sw balun $bi V] && ![ground_strap]} { ground_link swt $sw balun $bi }
 incr nbr [ground_bridges lna1 $s1 balun $bi V]
 incr nbr [ground_bridges balun $bi lna2 $s2 V]
 if {$nbr == 0} { error "frontend: no ground bridge along the RF chain" }
@@ -383,11 +432,11 @@ proc spine_tap {net y} {
     lassign $::sy($net) a b
     set ::sy($net) [list [expr {min($a,$y)}] [expr {max($b,$y)}]]
 }
-# a Metal3 run from a point to the spine track of its net, via3 onto the track
-proc to_spine {net x y {w 0.6}} {
+# a Metal3 (or Metal2) run from a point to the spine track of its net, stacked onto the track
+proc to_spine {net x y {w 0.6} {lv 3}} {
     set xt $::sx($net)
-    wire $net metal3 [expr {min($x, $xt) - 0.3}] [expr {$y - $w/2}] [expr {max($x, $xt) + 0.3}] [expr {$y + $w/2}]
-    stack $net -margin 0.1 3 4 [expr {$xt-0.3}] [expr {$y-0.3}] [expr {$xt+0.3}] [expr {$y+0.3}]
+    wire $net [lay::metal $lv] [expr {min($x, $xt) - 0.3}] [expr {$y - $w/2}] [expr {max($x, $xt) + 0.3}] [expr {$y + $w/2}]
+    stack $net -margin 0.1 $lv 4 [expr {$xt-0.3}] [expr {$y-0.3}] [expr {$xt+0.3}] [expr {$y+0.3}]
     spine_tap $net $y
 }
 
@@ -439,7 +488,7 @@ set cw [gen::um [dict get $cparams w]]; set cl [gen::um [dict get $cparams l]]
 lassign [rf::cmim_box $cw $cl] mx1 my1 mx2 my2
 set cx0 [expr {$::sx($vss) + 0.0}]
 set cxo [expr {$q2x1 + 2.0 - $mx1}]
-set cyo [expr {$sy2 + 4.0 - $my1}]
+set cyo [expr {$sy2 + $strap_h + 3.0 - $my1}]
 if {$cxo + $mx2 + 8.0 > $bx1} { error "frontend: no room for Cct between the spine and the balun" }
 rf::cmim X$cname $cw $cl $cxo $cyo
 lassign [rf::mim_top_tm2 X$cname] tx1 ty1 tx2 ty2
@@ -473,9 +522,15 @@ foreach hp {1 2} hn [lrange $rnodes 0 1] {
         stack $sctnet -margin 0.1 1 2 [expr {$xs + 1.2}] [expr {$hy - 0.3}] [expr {$xs + 1.8}] [expr {$hy + 0.3}]
         wire $sctnet metal2 [expr {$xs + 1.0}] [expr {$ysc}] [expr {$xs + 2.0}] [expr {$hy + 0.5}]
     } else {
+        # on Metal2, down beside Cct and west just under it: the bias's pin runs to the spine are Metal3 at the
+        # bias's own track heights, which Rct's head shares
         rect metal1 [expr {$hx1 - 2.0}] $hy1 $hx2 $hy2
-        stack $hn -margin 0.1 1 3 [expr {$hx1 - 1.8}] [expr {$hy - 0.3}] [expr {$hx1 - 1.2}] [expr {$hy + 0.3}]
-        to_spine $hn [expr {$hx1 - 1.5}] $hy
+        stack $hn -margin 0.1 1 2 [expr {$hx1 - 1.8}] [expr {$hy - 0.3}] [expr {$hx1 - 1.2}] [expr {$hy + 0.3}]
+        set yv [expr {$cyo + $my1 - 1.5}]
+        set xr [expr {$cxo + $mx1 - 1.0}]
+        wire $hn metal2 [expr {$xr - 0.3}] [expr {$hy - 0.3}] [expr {$hx1 - 1.2}] [expr {$hy + 0.3}]
+        wire $hn metal2 [expr {$xr - 0.3}] [expr {$yv - 0.3}] [expr {$xr + 0.3}] [expr {$hy + 0.3}]
+        to_spine $hn $xr $yv 0.6 2
         pin_rec $hn dev $hn [expr {$hx1 - 1.5}] $hy
     }
 }
@@ -555,7 +610,7 @@ set xvd [expr {$q2x2 + 2.0 + $power_w / 2.0}]
 # the supply comes in at the block's east edge on this strap (lna1's collector current: 2.2 mA typ): 2 x the
 # track width up to the block edge (1.0 ohm from the edge to the pin); the bias and sensor take theirs through the
 # column and the top bus
-set xve [expr {$l1x2 + 3.0}]
+set xve [expr {$l1x2 + 1.3}]
 wire vdd metal5 $dxa [expr {$yd - $power_w/2}] $xve [expr {$yd + 1.5 * $power_w}]
 top_port vdd metal5 [expr {$xve - 2.0}] [expr {$yd - $power_w/2}] $xve [expr {$yd + 1.5 * $power_w}]
 stack vdd -margin 0.1 4 5 [expr {$xvd - $power_w/2 + 0.4}] [expr {$yd - $power_w/2 + 0.4}] [expr {$xvd + $power_w/2 - 0.4}] [expr {$yd + $power_w/2 - 0.4}]
@@ -567,7 +622,7 @@ set nvb1 [net_of $s1 vb1]
 lassign [pmid lna1 vb1] x y
 lassign [pbox lna1 vb1] - - vbx2 -
 if {abs($vbx2 - $l1x2) > 3.0} { error "frontend: lna1's vb1 is not on its east edge" }
-set xv [expr {$l1x2 + 1.5}]
+set xv [expr {$l1x2 + 0.8}]
 wire $nvb1 metal3 [expr {$x}] [expr {$y - 0.3}] [expr {$xv + 0.4}] [expr {$y + 0.3}]
 stack $nvb1 -margin 0.1 3 4 [expr {$xv - 0.3}] [expr {$y - 0.3}] [expr {$xv + 0.3}] [expr {$y + 0.3}]
 wire $nvb1 metal4 [expr {$xv - 0.5}] [expr {$y - 0.4}] [expr {$xv + 0.5}] [expr {$::by($nvb1) + 0.5}]

@@ -66,7 +66,15 @@ for name, (l, dt), side in (("TopMetal2", (134, 0), popen), ("TopMetal1", (126, 
         t = (1, 0)
     else:
         t = (0, 1)
-    # ray perpendicular to the opening direction: along t from the centre
+    # the winding: the piece the ray from the centre (perpendicular to the opening direction) meets first; every
+    # figure below is measured on it alone (other blocks' or the top's shapes in the window are not the balun)
+    first = [iv for iv in line_cut(reg, 0.0, d, t, R + 40) if iv[0] > 0][:1]
+    probe = pya.Region()
+    for iv in first:
+        p = pt(0.0, (iv[0] + iv[1]) / 2.0, d, t)
+        probe.insert(pya.DBox(p.x - 0.01, p.y - 0.01, p.x + 0.01, p.y + 0.01).to_itype(dbu))
+    full = reg
+    reg = reg.interacting(probe)
     ray = [iv for iv in line_cut(reg, 0.0, d, t, R + 40) if iv[0] > 0]
     turns = len(ray)
     width = (ray[-1][1] - ray[-1][0]) if ray else 0.0
@@ -96,7 +104,15 @@ for name, (l, dt), side in (("TopMetal2", (134, 0), popen), ("TopMetal1", (126, 
         p = pt(0.0, (iv[0] + iv[1]) / 2.0, d, t)
         ringline.insert(pya.DBox(p.x - 0.01, p.y - 0.01, p.x + 0.01, p.y + 0.01).to_itype(dbu))
     wind = reg.interacting(ringline)
-    pieces = wind.count()
+    # connectivity: the pieces of the layer met at the middle of each of the ring's sides but its opening side
+    # (an intact winding is one piece; a cut anywhere splits it)
+    mids = pya.Region()
+    rm = r - width / 2.0
+    for sd in D.values():
+        if sd == d:
+            continue
+        mids.insert(pya.DBox(cx + rm * sd[0] - 0.01, cy + rm * sd[1] - 0.01, cx + rm * sd[0] + 0.01, cy + rm * sd[1] + 0.01).to_itype(dbu))
+    pieces = full.interacting(mids).count()
     near = pya.Region(pya.DBox(cx - R - 12, cy - R - 2, cx + R + 12, cy + R + 2).to_itype(dbu))
     nv = (vias & near).interacting(wind).count() if name == "TopMetal2" else 0
     out.append("%s %d %.3f %.3f %.3f %.3f %.3f %.3f %d %d" % (name, turns, width, outer_m, gap_ring, gap_lead,

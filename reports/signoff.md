@@ -1,205 +1,200 @@
-# CUSPRX front-end layout sign-off (issue #7) -- state at 2026-12-16 05:15 UTC
+# CUSPRX front-end layout sign-off (issue #7) -- floor plan v2, state at 2026-12-16 09:00 UTC
 
-Measured on the 8-core machine (Magic 8.3, KLayout 0.30.8, ihp-sg13g2 0.3.0). **Status: top cell re-drawn as a
-2-D floor plan (v1), LVS matched, top-level wiring DRC clean (the only 5 DRC errors are inside the lna2 block
-being re-drawn by its owner), area 0.503 mm2 (row <= 0.5: FAILS by 0.003 mm2; brief target 0.42 not reached);
-post-layout route of the top implemented (`make pex-frontend`, `postlayout-frontend`), figures below.** The
-blocks changed under this work (new switch 466 x 240 um, new lna1 280 x 96 um, new lna2 332 x 106 um): the floor
-plan reads every box and pin from the block GDS, so the numbers here are for the blocks of 05:00 UTC.
+Measured on the 8-core machine shared with two other helpers (Magic 8.3, KLayout 0.30.8, ihp-sg13g2 0.3.0).
+**Status: top cell re-drawn as floor plan v2: every RF connection between blocks is an abutment (no RF net in
+the DC wiring), DRC 0 on the full deck, hierarchical LVS match, balun geometry checked in place, top-level
+post-layout view with no open net. Area 765.3 x 692.6 um = 0.530 mm2 (v1 0.632): the row `area` <= 0.5 still
+FAILS by 0.030 mm2; below, why no plan with today's block pins reaches 0.5 and which block change does.**
+The blocks (switch, lna1, lna2) are read from their GDS at build time (no size typed): these figures are for the
+blocks of 08:30 UTC.
 
-![top](img/layout_frontend.png)  ![balun](img/layout_frontend_balun.png)
+![top](img/layout_frontend.png)  ![balun](img/layout_balun.png)
 
 ## What is drawn, and how
 
 | cell | source | how |
 |---|---|---|
-| bias, lna1, lna2 | `cells/<cell>/<cell>.mag.tcl` -> `flow/layout/gen.tcl` | **generated from the netlist at layout time**: every device Nx/w/l/ng and every line length is read from `cells/<cell>/<cell>.spice` (subckt defaults resolved), so the LNA helper's retuning needs no edit here (it was retuned twice during this work and the layouts followed). One row of kit PCell devices, one Metal3 track per net above it (the sensor's proven scheme), lines as straight TopMetal2 strips of the netlist length over a slotted Metal1 ground, each end dropped to its net's track on Metal4. |
-| balun | `cells/balun/balun.mag.tcl` + `balun_oct.py` | drawn from `models/balun.tbl` row bal1 (outer 64, width 8, spacing 6, 1 turn): octagon on TopMetal2 right over TopMetal1, opened at the south by `spacing`, leads south (primary 12 um longer so each pin can be reached), centre taps north, slotted Metal1 shield. |
-| frontend (top) | `cells/frontend/frontend.mag.tcl` (+ `edge_metal1.py`) | **2-D floor plan v1**, every block box and pin read from the block GDS at build time (no size typed), see "Floor plan" below. Top devices Cct/Rct drawn with gen's procs. Lays out a missing/stale block itself. Logs every top-level wire (net, layer, rectangle), block pin and top port to `build/layout/frontend/frontend.wires` for the post-layout view. |
+| bias | `cells/bias/bias.mag.tcl` -> `gen::block` | generated from the netlist (every size read at layout time), device gap 1.5 um instead of 4 um: 394.6 x 71.6 um (was 437 x 72); DRC 0, LVS match |
+| sensor | `cells/sensor/sensor.mag.tcl` | R2 (rppd 0.5 x 200 um) **lies along the row above the Metal3 track bank** instead of standing: 250.5 x 45.1 um (was 260 x 204). Netlist unchanged (one 200 um rppd: its value, TC and R2/R1 ratio as before); DRC 0, LVS match, post-layout rows pass (below) |
+| balun | `cells/balun/balun.mag.tcl` + `balun_oct.py` | drawn from `models/balun.tbl` row bal1 (outer 64, width 8, spacing 6, 1 turn), now with its openings and leads in the table: **primary (TopMetal2) opened south, secondary (TopMetal1) opened north**, straight leads (primary 1 um in the cell + 4.5 um TopMetal2 join in the top = 5.5 um; secondary 5.5 um ending in TopMetal2 pads over TopVia2), sct tapped on the secondary's south side by a stack to Metal2 under the primary's opening, 10 um Metal1 shield margin (>= h(TM2, M1) = 9.73 um). 84 x 70.5 um (was 104 x 142) |
+| frontend (top) | `cells/frontend/frontend.mag.tcl` (+ `edge_metal1.py`, `pin_boxes.py`) | floor plan v2, every box and pin (label and pin shape) read from the block GDS; logs every top-level wire, block pin, top port, block box and RF-port corridor to `frontend.wires` (pex_top.tcl, the floor-plan tests) and the balun's placement to `frontend.winding` (its geometry check in place) |
 
-RF pad: outside the block and outside the area. The top's `ant` pin is the pad side of the block, i.e. the
-switch's rfc pad; the pad model (`rfpad`, a pad60 line section) stays in the netlist, and the LVS reference
-reduces it to a DC join of ant and rfc (a cell without devices).
+## Floor plan v2
 
-## Floor plan of the top (v1, 2-D)
+```
+  +------------------- top bus (Metal5: vcc 5 um, vdd 5 um, vb1 1 um) -------------------------+
+  | [sensor]            |s|  +--------------+                                                   |
+  |                     |p|  | lna2 (R90:   |                                                   |
+  | <===== outp ======  |i| outp  inputs   outn ======> (outn corridor)                         |
+  |                     |n|  |  south)      |  |vdd                                            |vb1
+  | [bias]              |e|  +--------------+  |                                               |
+  |                     | | [Cct Rct]-sct-[balun] vdd strap ==> (vdd in at the east edge)      |
+  +==v2=====ground strap=====================+ p1 p2 joins                                     |
+  |                                          [lna1: in  c1 pcold vdd ................... vb1]--+
+  |  switch, mirrored (rf2 north)     rf2=in +------------------------------------------+
+  ant                                    rf1 =====> (rf1 corridor, free to the east edge)
+  +------------------------------------------+ v1
+```
 
-West to east = signal flow; the switch at the origin; everything else is placed by rules from the block boxes:
+- **switch** at the origin, mirrored top-bottom when its receive throw (rf2) is in its lower half, so that lna1
+  sits at the switch's top; its rfc pad is the top's `ant` (the pad is outside the block and the area, its model
+  `rfpad` stays in the netlist, as v1).
+- **lna1** abuts the switch, `in` on the rf2 pad (9 um TopMetal2 join inside both boxes, as v1).
+- **balun on lna1's north edge**: its p1 lead centred on lna1's `c1`, p2 lands on the `pcold` plate; the cell's
+  bottom edge sits `lead_p_um - 1 um` = 4.5 um above lna1 (room for the switch's top-edge control run v2), the
+  gap bridged by two TopMetal2 joins of the lead width: the drawn primary lead, ring to lna1's pin, is the
+  model's 5.5 um (geometry check in place).
+- **lna2 rotated 90 degrees counter-clockwise** (Magic 270: its west edge, inp/inn, faces south) abutting the
+  balun's top: the secondary pads meet inp/inn directly (no wire); its outp looks west and outn east along free
+  corridors (ms50 half width + 2 h either side) to the block edge; rf1 looks east under lna1 along its own.
+- **DC**: bias and sensor mirrored (pins east) west of lna2, one vertical Metal4 "spine" track per net between
+  them and lna2 (supplies/ground 5 um, bias nets 1 um), a Metal5 bus over lna2 for the nets east of it (vcc from
+  lna2's top pin, vdd to lna1's north pin, vb1 to lna1's east pin). vdd comes in at the block's east edge on a
+  10 um strap straight to lna1's vdd (2.2 mA, 1 ohm), vcc right over lna2's vcc pin (10 mA); the bias and sensor
+  take theirs through the bus and spine. v2 (switch control, top edge after the mirror) runs west on Metal2 just
+  above the switch; v1 is a pin on the bottom edge. DC tracks cross the outp/outn corridors at right angles on
+  Metal4/Metal5 (AC-grounded nets); no block sits in a corridor.
+- **one ground along the RF chain**: Metal1 bridges between facing vss planes (lna1-balun 5, balun-lna2 6) and
+  an 18 um Metal1 strap from the switch's top-edge plane into the balun's shield (the switch has no vss Metal1 on
+  its east edge: its device banks are there). A first version joined them by a 0.8 um link in the 1.8 um gap
+  under the balun: 3 ohm of common ground between switch and lna1 cost 2.7 dB (typ, blocks schematic, pex_top
+  `-ground wired` 23.9 dB vs `ideal` 26.6 dB); with the strap: wired 26.70 dB, ideal 26.59 dB.
+- Every top-level wire and stack is checked as it is drawn: any metal of one net within 0.3 um of another net's
+  on the same layer is an error before LVS (added after LVS caught Rct's vb2 run on the bias's vcc pin run).
 
-- **RF row**: lna1, balun, lna2 east of the switch. lna1's bottom is set so its `in` pin lies on the switch's
-  rf2 arm. When `in` is a TopMetal2 pin on lna1's west side and lna1 needs no west channel (today), lna1's box
-  **abuts** the switch's box and a 9 um TopMetal2 join (inside both boxes, 0.8 fF, 0.03 ohm) overlaps pad and pin:
-  no inter-block RF line, nothing to add to the netlist. Otherwise the input crosses the channel as one straight
-  TopMetal2 strip (extracted as wiring).
-- **Pin access (generic)**: every block pin leaves through the side it sits on, on its own layer: the spine-facing
-  side straight to a Metal4 column (a taken column jogs on Metal3 to the next free one); the west side to a column
-  in the block's west channel; the east and far sides to columns in the east channel (far side: up/down on its
-  layer to a Metal3 run outside the block, ordered so runs never cross). No top-level wire enters a block.
-- **S spine**: one Metal5 track per net (3 um pitch) under the RF row; each track runs only from its net's first
-  to its last column; top supply pins at its west end beside the switch.
-- **RF outputs**: a top pin that is exactly one TopMetal2 block pin (lna2's outp/outn) is that pin: the top's port
-  sits on the block edge, no wire (as `ant` is the switch's pad).
-- **DC blocks**: the plan with the smallest estimated box of A (a DC row under the S spine), B (appended east in
-  the RF row), C (a subset in a row **north** of the RF row over its own N spine, whose tracks drop to the S spine
-  on risers east of the RF row, the rest east). Today: **C with bias north, sensor east** (estimates: A 0.659,
-  B 0.576, C:bias 0.501, C:sensor 0.764, C:bias+sensor 0.605 mm2).
-- **Ground**: the switch's Metal1 plane is tied at its south side (edge_metal1.py finds where its Metal1 meets the
-  box edge), every other block through its vss pin, all on one vss track. The blocks' planes are NOT merged into
-  one continuous plane between the blocks (see "What is not done").
-- DC nets never cross an RF line of the top (there is none left); the far-side Metal3 runs of lna1 (c1, pcold,
-  vdd) run above lna1 to its east channel.
+Why lna2 is rotated (the constraint that sets the area): lna1's c1/pcold sit at its **input end** (Q1 next to
+`in`), 20-42 um from the switch, and lna1 runs 278 um east. The balun must therefore stand at lna1's west end, and
+an unrotated lna2 (inputs on its west edge) east of the balun overlaps lna1 in x and must sit above it: its outn
+(south edge, 54.6 um from its input edge) then faces lna1's top and cannot be reached (every lna1/lna2 mirror
+combination puts one output on lna1 or on the switch). Compared plans (today's blocks, abutted RF chain):
+
+| plan | RF connections | outputs | area (est.) |
+|---|---|---|---|
+| lna2 unrotated over lna1 (the compact one) | primary leads 52 um (lna2's inputs are 85 um above its edge) | **outn blocked by lna1** | 0.37 |
+| same + a channel for an outn line | primary leads about 90 um, outn/outp lines about 300 um each | reachable | 0.40-0.44 |
+| lna2 east of lna1 | secondary (or primary) leads about 200 um | reachable | 0.45 |
+| **v2: lna2 rotated over the balun** | **leads 5.5 / 5.5 um, all abutments** | reachable (corridors) | **0.530 drawn** (0.508 without DC overhead) |
+
+The first three fail the brief on the RF side (a blocked port, or leads that add 30-100 % to the 95 pH winding);
+v2 keeps the RF chain clean and misses the area row. **What closes 0.5 (and 0.42)**: lna1's c1/pcold at its east
+end, so that the balun stands on lna1's east end and an unrotated lna2 follows it (no x overlap with lna1):
+switch | lna1 | balun | lna2 in the 240 um band, bias and sensor over lna1 in the band's free 144 um: estimated
+about 1.13 x 0.26 = 0.30 mm2 with short leads; or outp/outn on lna2's east edge (the unrotated plan over lna1:
+0.37 mm2, but with 52 um primary leads). Both are lna1/lna2 internal changes (their owner's); the floor plan code
+reads every pin from the GDS, but the v2 assembly's lna2 orientation and DC bus would have to follow.
 
 ## DRC / LVS / geometry (kit KLayout decks; full deck, recommended + extra rules; density off)
 
-| cell | DRC errors | DRC s (mp 8) | LVS | LVS s | geometry |
+| cell | DRC errors | DRC s (mp 2-3) | LVS | LVS s | geometry |
 |---|---|---|---|---|---|
-| frontend (top, floor plan v1) | 0 (05:22 UTC; an earlier run showed 5 M1.b inside the lna2 block being re-drawn, none in the top wiring) | 49-94 (mp 3-4) | match (hierarchical, pins + Nx/w/l) | 7-11 | 0 top-level lines (no inter-block line: the switch-lna1 join is abutment; the blocks' lines are checked in their cells) |
-| lna1 | 0 | 51-56 | match | 4 | Xlb 240.00/240 um, Xle 55.00/55 um, w 9.00, gap 20.46 um, ground 91 % |
-| lna2 | 0 | 48-77 | match | 4 | Xlep/Xlen 5/5 um, Xlp/Xln 300/300 um, w 9.00, gap 20.46, ground 88-93 % |
-| bias | 0 | 22-79 | match | 3-6 | no lines |
-| balun | 0 | 12-91 | no devices: see below | - | both windings 1 turn, w 8.000, outer 64.000, ring opening 6.000, lead gap 6.000 um, 1 piece each, no TopVia2 |
-| swt, sensor (issue #6) | 0 | 24-45 | match | 4-5 | swt 4 lines OK |
+| frontend (top, v2) | **0** (09:00 UTC) | 132-139 | **match** (hierarchical: pins, Nx/w/l) | 10-16 | 0 top-level lines (every RF connection an abutment); **balun in place**: rings w 8.000 / outer 64.000 / openings 6.000 / lead gaps 6.000, leads 5.500 / 5.500 um (joins included), one piece per winding, no TopVia2 on the primary ring (6-8 s) |
+| balun | 0 | 60 | no devices (see v1 note) | - | both windings 1 turn, w 8.000, outer 64.000, openings 6.000, lead gaps 6.000, leads 1.000 (cell part) / 5.500 um |
+| sensor (R2 lying) | 0 | 90 | match | 8 | no lines |
+| bias (gap 1.5 um) | 0 | 67 | match | 6 | no lines |
+| lna1, lna2, swt | their owners' blocks as they are; covered by the top's full-deck DRC (flattened) and hierarchical LVS | | | | |
 
-Density: the top is a block, not the tile (no pads, no seal ring), so density/fill stay off as for every block
-(`--no_density`); fill + density belong to the tile with pads, which does not exist yet.
-
-LVS reference: `flow/layout/netlist.tcl` now generates a **hierarchical** reference: each project cell used as
-an instance gets its own generated subckt; its pins that are one DC net inside it (switch: "rf1,rf2,rfc,vss")
-join the nets they connect at the top; lines and the balun reduce to DC connectivity (one net per winding with
-its centre tap); a device-less cell (the pad) leaves only its joins. No black box of our own cells.
-The balun alone has no devices, so KLayout LVS has nothing to compare; its connectivity is held by
-`geom_balun.tcl` (one piece per winding, windings DC separate) and by the top's LVS.
-Note: every block's p+ substrate taps join vss through the substrate net, which KLayout extracts as a real
-connection: a missing metal ground tie between blocks is **not** an LVS error in this deck (found by a planted
-fault that escaped; that fault was replaced).
+Density: the top is a block, not the tile (no pads, no seal ring): density/fill off as for every block.
+LVS reference: `flow/layout/netlist.tcl`, hierarchical, unchanged (the rotated and mirrored instances need nothing).
+The balun has no devices; its connectivity is held by `geom_balun.tcl` (now run on the balun cell **and** on the
+top, `make geom-frontend`) and by the top's LVS.
 
 ## Area (spec row `area`, bench frontend/layout, measured from the GDS)
 
-| row | brief | ours | measured (blocks of 05:20 UTC) | margin |
+| row | brief | ours | measured | margin |
 |---|---|---|---|---|
-| area (mm2, no pads) | <= 0.5 (target 0.42) | <= 0.5 | 1690.8 x 373.5 um = **0.632** | **-0.13 FAIL** |
+| area (mm2, no pads) | <= 0.5 (target 0.42) | <= 0.5 | 765.3 x 692.6 um = **0.530** | **-0.030 FAIL** (v1: 0.632) |
 
-History of this work (same floor-plan code, blocks changing under it): assembly v0 1.325 mm2 -> v1 with the old
-blocks 0.70 -> 0.503 (new switch/lna1/lna2, 1-um supply tracks) -> 0.586 (lna2 re-drawn 364 x 169 um) ->
-**0.632** with 5 um supply/ground tracks (needed: with 1 um Metal5 tracks the stage currents dropped 100-230 ohm
-of IR and the post-layout gain fell by 20 dB, see below).
+Block boxes (um): swt 486 x 240 = 0.117; lna2 169.2 x 363.8 (rotated) = 0.062; bias 394.6 x 71.6 = 0.028;
+lna1 278.0 x 96.2 = 0.027; sensor 250.5 x 45.1 = 0.011; balun 84 x 70.5 = 0.006: **sum 0.250 mm2, utilisation
+47 %**. The box is switch + lna1 wide (764 um) and switch bottom to lna2's top high (676 um): 0.516 mm2 before
+any DC wiring; the DC overhead is the top bus (17 um over lna2) and 1.3 um for vb1/vdd east of lna1.
 
-Block boxes now (um / mm2): swt 486 x 240 = 0.117; lna2 364 x 169 = 0.062; sensor 260 x 204 = 0.053;
-lna1 276 x 96 = 0.027; bias 380 x 62 = 0.024; balun 104 x 142 = 0.015: **sum 0.297 mm2, utilisation 47 %**.
-Where the rest goes: the RF chain is one row 1.2 mm long (switch + lna1 + balun + lna2 + channels); the S spine
-(13 nets, 3 of them 5 um wide: 52 um) and the N spine under the bias row; the sensor (204 um tall because of its
-standing rppd) does not fit north of the RF row and sits east.
+## Post-layout view of the top (`make pex-frontend`: blocks' own R+C + `pex_top.tcl`)
 
-Prediction with the *target* block sizes of the brief (switch 0.15 mm2 at today's aspect, 540 x 278 um; lna1
-286 x 136; lna2 365 x 205; others as today), same rules: plan C (bias north) about 1.78 x 0.41 mm = **0.73 mm2**;
-the target maxima are larger than the blocks already drawn, so the floor plan gets *worse* with them.
-**0.42 mm2 is not reachable by placement of these blocks**: it needs (1) a compact sensor (260 x 204 -> about
-260 x 60 um: then bias and sensor both fit north of the RF row and the east extension of 300 um goes: about
-1.39 x 0.37 = 0.51 mm2 today), (2) RF blocks whose pins meet by abutment (no channels: -50 um), and (3) a
-shorter RF row (the row is longer than the paper's whole 720 um block side). The limit is not revised.
+Same route as v1 (each block its own klayout-pex R+C netlist, top-level wiring as R+C ladders from the logged
+rectangles, no inductance, no coupling between top wires). Top-level wiring now (ground wired):
 
-## Post-layout route of the top (view pex) -- implemented; figures with today's blocks
+| net | R series sum (ohm) | C total (fF) | v1 | note |
+|---|---|---|---|---|
+| rf2 (switch -> lna1) | 0.03 | 0.8 | 0.03 / 0.8 | 9 um TopMetal2 join, as v1 |
+| c1 / pcold (lna1 -> balun) | 0.02 / 0.02 | 0.74 / 0.74 | 58 / 56 ohm, 37 / 36 fF | 4.5 um TopMetal2 joins (the rest of the 5.5 um leads is in the balun model) |
+| s1 / s2 (balun -> lna2) | - | - | 23 / 21 ohm, 20 / 18 fF | abutment: no wire |
+| vcc / vdd / vss | 12.8 / 26.6 / 12.8 | 57 / 151 / 85 | 52 / 86 / 113 ohm | series sums over all branches; main loads fed next to their port |
+| vb1, vb2, vcasc, vptat, sct, v2 | 5-113 | 9-92 | 119-177 | bias nets, 1 um (uA) |
 
-**Route (decided, `make pex-frontend`, then `make postlayout-frontend`; both in `make signoff` only):**
+Figures, sp and noise benches, view pex, 27 C. **The switch is its schematic** in every row (its kpex run takes
+18-50 min and is the SW helper's; not run here); lna1/lna2/bias/sensor R+C extracted 08:20 UTC (klayout-pex
+0.6.12, 38-127 s each):
 
-1. each block keeps its **own R+C netlist**: `flow/layout/pex.tcl <block>` (klayout-pex 2.5D RC, the block's
-   lines cut out and re-inserted as their RLGC models) -> `build/pex/<block>/<block>.pex.spice`; the frontend
-   benches include them through `@CELL:<block>@`, which `flow/run_bench.tcl -view pex` resolves to the pex view;
-2. the **top-level wiring** between blocks is modelled from the drawn geometry by `flow/layout/pex_top.tcl`:
-   `frontend.mag.tcl` logs every rectangle it draws outside the blocks with its net (`frontend.wires`), plus every
-   block pin and top port it reaches; each wire's centreline is cut wherever another wire, via stack, pin or port
-   of the same net touches it, and each piece (<= 25 um = lambda/80 at 75 GHz in oxide) becomes a pi section:
-   R = Rsheet L / W (ITF sheet resistances), C to the substrate by Sakurai-Tamaru (ITF heights and thicknesses);
-3. the top's pad model, balun model and kit devices (Cct, Rct) stay as in the schematic, tied to the wire nodes
-   where the layout reaches them -> `build/pex/frontend/frontend.pex.spice` (`.subckt frontend`, schematic pins).
-
-Why this and not one flat kpex run of the top: (a) the blocks' lines must be cut and re-inserted as models,
-which `pex.tcl` does per flat cell; a flat top would need every block's cuts re-applied in top coordinates;
-(b) the switch alone takes 18-50 min in kpex (single-threaded), so a flat top would cost about an hour per
-run, while the block netlists are reused as they are; (c) the top-level wiring is simple (straight Metal1..5
-rectangles, crossings at right angles, no parallel runs longer than a block side), so a per-wire R+C ladder
-from the exact drawn rectangles is accurate to the Sakurai-Tamaru error (6 %) for C to ground. **Not
-modelled**: inductance (as in the blocks' R+C), coupling between top-level wires, the R of a block's own ground
-plane between the points where the top's ground bridges land (each block's plane is one node there), substrate
-loss. A wire missing from the log is a FAIL (`pex_top.tcl` checks that every net's pins form one resistive
-cluster), never a silently open net. `-ground ideal` puts every block's vss straight on the top's vss (bound).
-Run time: `pex_top.tcl` 0.2 s; the block extractions: sensor 11-25 s, bias 25-39 s, lna1 33-56 s, lna2 52-83 s,
-**swt 2940 s** (the new switch; this run was wiped by a concurrent re-layout of the switch and is re-running).
-
-**Top-level wiring extracted (today's floor plan, ground wired):**
-
-| net | R series sum (ohm) | C total (fF) | note |
+| case | gain typ / fast / slow (dB) | f_peak typ (GHz) | NF typ (dB) |
 |---|---|---|---|
-| rf2 (switch -> lna1 input) | 0.03 | 0.8 | abutment: a 9 um TopMetal2 join inside both boxes |
-| c1 / pcold (lna1 -> balun primary) | 58 / 56 | 37 / 36 | through the S spine: lna1's c1/pcold sit on its north side, the balun's leads on its south side |
-| s1 / s2 (balun secondary -> lna2) | 23 / 21 | 20 / 18 | through the S spine (balun leads south, lna2 inputs west) |
-| vcc / vdd / vss | 52 / 86 / 113 | 234 / 258 / 1251 | 5 um tracks, 3 um columns; vss includes the Metal1 rail and bridges |
-| vb1, vb2, vcasc, vptat, sct | 119-177 | 76-134 | 1 um bias tracks (uA currents) |
+| all schematic (through the pex path) | 26.91 / 30.38 / 22.01 | 75 | 5.64 |
+| **top wiring R+C**, blocks schematic | **26.70 / 30.11 / 21.85** (-0.21 / -0.27 / -0.16) | 75 | 5.68 |
+| blocks R+C, top schematic | 22.83 / 28.72 / 16.98 | 67 | - |
+| blocks R+C + top wiring R+C | **22.67 / 28.62 / 16.81** | 67 | 6.29 |
+| v1 top (for reference, its blocks of 05:20 UTC): blocks R+C + top R+C | 3.5 (typ) | - | 16.6 |
 
-**Figures, sp bench, typ, 27 C (the switch in these runs is its schematic: its R+C netlist was not available
-in time; lna1/lna2 R+C are of the blocks being re-drawn by their owner at 05:00-05:20):**
+The floor plan now costs 0.2 dB of gain and 0.04 dB of NF; the remaining loss (4.1 dB typ, 5.0 dB slow, peak at
+67 GHz) is inside lna1/lna2 (reports/layout.md: lna2's extracted output-tank C, the lload retune) and is their
+owner's. The corner table in view pex (`make postlayout-frontend`) still waits for the switch's R+C netlist.
 
-| view | fe_gain (dB) | s11 (dB) | sdd22 (dB) |
-|---|---|---|---|
-| schematic (all) | 27.05 | -8.4 | -8.7 |
-| blocks R+C, top wiring R+C, 1 um supply tracks, top vss at the spine's west end | -22.7 | -17.1 | -2.5 |
-| same, every block's vss ideal | -2.0 | -9.9 | -2.4 |
-| + Metal1 ground rail/bridges, top vss on the switch's plane, 1 um supply tracks | -18.3 | -12.2 | -5.0 |
-| + **5 um supply/ground tracks (today's layout)** | **3.5** | -11.9 | -4.2 |
-| same, every block's vss ideal | 3.0 | -10.4 | -4.4 |
+## The balun model follows the drawn balun (models/balun.tcl)
 
-What the route found: (1) the top's own supply wiring decided 20 dB: 1 um Metal5 tracks put 100-230 ohm in
-series with mA stage currents (IR drop moves the bias); 5 um tracks fixed it and the ground is now as good as an
-ideal one (3.5 vs 3.0 dB). (2) The remaining 24 dB to the schematic is inside the blocks (lna1/lna2 R+C alone,
-as before: their RF floor plans are being re-drawn) and in the c1/pcold/s1/s2 runs through the spine (20-58 ohm,
-15-37 fF at 75 GHz), which the next floor plan must turn into abutments (below). The full corner table
-(`flow/run_all.tcl -only 'frontend/*' -view pex`: sp, noise, p1db, op at typ/fast/slow) was not run for
-sign-off: it needs the switch's R+C netlist (re-running, about 50 min) and blocks that have stopped changing.
+`models/balun.tbl` now carries the openings (p_open S, s_open N) and lead lengths (5.5 / 5.5 um); the model:
+openings 180 degrees apart -> the stacked halves run the other way round (K < 0) and the inter-winding C joins
+p1/p2 to sct and pct to s1/s2 (the ends lie over the other winding's centre); each lead is a series R + L with C
+to ground from the microstrip model of its strip, the two leads of a pair coupled by the image-method mutual
+(k 0.31 primary, 0.18 secondary). L1, L2, k, Q are unchanged (they come from outer, width, turns). Schematic
+effect (typ, 27 C): gain 27.41 -> 26.91 dB, s11 -9.3 -> -11.7 dB; slow 125 C 20.36 -> 20.29 dB (row >= 20
+holds). **fe_k fails at the fast corner: K min 0.69 at 65 GHz, -40 C** (ideal v1 model 1.29; v1's *drawn* balun,
+42/30 um leads on one side, would give -0.92). The LNA is marginally stable at fast/cold and any real balun
+geometry shows it; `fe_k` is listed in `spec/known_open.txt` for the LNA owner (stability margin at 60-70 GHz),
+not hidden by an idealised model.
 
-Other benches in view pex (same stand-in switch, typ, 27 C): **noise** runs (27.5 s): nf_db 16.6 dB (lna-only
-part 4.3 dB); **p1db** (transient, 20 periods x power points) did not finish within its 300 s timeout on the
-R+C netlists: it took **1294 s** (gain_ss 3.2 dB, op1db -8.5 dBm), so its header timeout is raised to 3600 s
-(it runs at 27 C only; the schematic view is unaffected; the switch's own R+C netlist will add to it); **op** stays schematic-only: it probes block-internal nodes (xfe.xs2.cn, ...) that the
-kpex netlists do not keep (power from the supply currents in view pex would need its own bench).
+## Sensor post-layout (view pex, R2 lying along the row)
+
+| row | limit | pex typ / fast / slow | margin | status |
+|---|---|---|---|---|
+| sens_nl (C) | <= 1 | 0.48 / 0.52 / 0.43 | 0.48 | PASS |
+| sens_i (uA) | <= 100 | 22.0 / 24.5 / 19.9 | 75.5 | PASS |
+| sens_slope (mV/C) | >= 1.4 | 1.88 / 1.89 / 1.87 | 0.47 | PASS |
+| sens_mc (C, typ) | <= 1 | 0.60 | 0.40 | PASS |
+
+(Folding R2 into ten series segments or the PCell's bends was tried first: series rppd left ngspice "singular
+matrix" warnings in the temp/mc benches (the r3_cmc internal nodes at the zero-bias start), and the kit deck
+extracts a bent rppd's l differently from the PCell's l (19.345 um drawn -> 20.4 um extracted), so a bent R2
+cannot match a netlist that simulates the kit model right. Laying R2 down needs neither.)
 
 ## Planted faults (tests/faults/fel_*.tcl, run by tests/test_faults.tcl)
 
-| fault | check | result | time |
-|---|---|---|---|
-| fel_balun_space: balun ring opening and lead gap drawn 1.0 um (model 6.0), below TM1.b/TM2.b | DRC + balun geometry | DRC FAIL (TM1.b/TM2.b), GEOM FAIL (spacing vs 6.000): caught (05:04 UTC) | 33-58 s |
-| fel_top_sct_open: the balun's secondary centre-tap run to the spine left out (recipe updated to the v1 code) | top LVS + post-layout view | LVS FAIL frontend (netlists do not match) **and** PEX FAIL frontend: top-level wiring open on net(s) sct: caught (05:00 UTC) | 2 min (the copy lays out every block from scratch) |
+| fault | check | result |
+|---|---|---|
+| fel_balun_space: ring openings and lead gaps drawn 1.0 um (model 6.0) | DRC + balun geometry | DRC FAIL (TM1.b/TM2.b), GEOM FAIL (spacing 6.000): caught (2 min) |
+| fel_top_sct_open: the Metal2 riser from the balun's sct pin to Cct/Rct left out (recipe updated to v2) | top LVS + post-layout view | LVS FAIL frontend, PEX FAIL: top-level wiring open on net sct: caught (6 min: the copy lays out every block) |
 
-Also in tests/test_frontend_layout.tcl (no copy of the tree, seconds): a top-level wire removed from the wiring
-log must give `PEX FAIL` and no pex view (fel-pex-top-open); the floor plan test (fel-floorplan) fails if two
-block boxes overlap or the RF chain is not west to east.
+tests/test_frontend_layout.tcl (no copy of the tree, seconds each): fel-floorplan (no box overlap; lna1 abuts the
+switch, the balun stands on lna1 within 10 um, lna2 abuts the balun), fel-rf-abutment (the only RF wires are the
+rf2, c1, pcold TopMetal2 joins; none for s1/s2), fel-rf-ports (rf1/outp/outn corridors free of blocks),
+fel-balun-geom-top (the balun in place), fel-pex-top-open (a missing sct wire is a PEX FAIL).
 
 ## Time budget
 
-`make test` (quick tier) runs tests/test_frontend_layout.tcl: top layout 25-45 s with the blocks up to date
-(2-3 min when blocks are stale: it lays them out), area bench 1 s, top LVS 7-11 s, floor-plan and post-layout
-view checks < 1 s (pex_top.tcl on the drawn top: 0.2 s, no kpex), balun layout/DRC/geometry about 1 min; total
-measured 71 s on 8 cores. test_layout.tcl signs the top off as before (DRC full deck 49-94 s at mp 3-4).
-The block extractions and the post-layout benches stay in `make signoff` (`pex-frontend` needs the switch's
-kpex run: 18-50 min).
+Top layout 80-100 s with the blocks up to date (each block's pins read by two KLayout runs); DRC 132-139 s
+(mp 3), LVS 10-16 s, balun geometry in place 6-8 s, pex_top 0.2 s, area bench 1 s. test_frontend_layout.tcl:
+15 tests.
 
-## What is not done / known gaps of floor plan v1
+## What is not done
 
-- **Area 0.632 mm2 > 0.5** (target 0.42): see the area section; the levers are the sensor's aspect, abutting RF
-  pins and a shorter RF row, i.e. the blocks' own floor plans, not the top's placement.
-- **RF abutment lna1 -> balun -> lna2**: c1/pcold leave lna1 on its north side while the balun's four leads
-  leave it on its south side, and lna2's inputs are on its west side: the floor plan can only meet them through
-  the spine (20-58 ohm, 15-37 fF per net, extracted). To abut, lna1's c1/pcold should sit on its east side 14 um
-  apart at the balun's lead x (or the balun be drawn with its primary leads west and secondary leads east).
-  The floor plan already abuts any TopMetal2 pin pair that faces across the block boundary (as switch -> lna1).
-- **Post-layout corner table** of the front-end (sp, noise, p1db, op at three corners) not run: the switch's
-  R+C netlist (re-running, ~50 min) and final lna1/lna2 blocks are needed; the route itself runs (sp typ 27 C
-  above, 7 s per bench run with the blocks' R+C).
-- **One ground plane**: the RF chain's planes are joined by Metal1 bridges (lna1-balun 7, balun-lna2 10) and a
-  10 um Metal1 rail under the RF row tied into each block's south vss stretch; the switch's east side carries no
-  vss Metal1 (its Metal1 fingers there are other nets), so switch-lna1 is joined by the rail only. DC blocks are
-  tied through their vss pins and the 5 um vss track. Not a continuous plane.
-- The DC-plan choice and the rail/bridges are generic, but the supply net names (vcc, vdd) are the top's pin
-  names in frontend.spice: a renamed supply pin would silently get a 1 um track.
-- Inter-block parasitics of the spine are C to substrate only (no coupling between crossing wires).
+- **Area 0.530 > 0.5** (target 0.42): needs the block change above (lna1's c1/pcold at its east end, or lna2's
+  outputs on its east edge); not a placement problem any more.
+- **fe_k at the fast corner** (0.69 at 65 GHz, -40 C) once the balun model is honest: LNA owner.
+- **Post-layout corner table** with the switch's R+C (18-50 min kpex, SW helper's block) not run; figures above
+  use the switch's schematic.
+- RF ports outp/outn/rf1 are reached along free corridors to the block edge, not by lines to the boundary;
+  DC tracks cross the output corridors at right angles (Metal4/5, AC-grounded nets).
+- The balun's primary join (4.5 um of the 5.5 um lead) is a top wire: in the pex view it is R+C only, its L is in
+  the balun model through lead_p_um (the geometry check holds the drawn total to it).
+- Inter-block parasitics of the top are C to substrate only (no coupling between crossing wires), as v1.
 
 ## Extraction fidelity: how much of the block-level loss is real (2026-12-16, H5 measurements)
 

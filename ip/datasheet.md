@@ -11,15 +11,15 @@ npn13G2, two-stage LNA (CE + balun + differential cascode) and a delta-VBE PTAT 
 | Switch insertion loss | dB | <= 2.5 | <= 2.5 | 1.78 | 1.88 | 2.06 | slow | - | 0.44 | PASS |
 | Switch isolation | dB | >= 22 | >= 22 | 23.8 | 25.4 | 27.1 | slow | - | 1.78 | PASS |
 | Switch return loss, all ports | dB | >= 12 | >= 12 | 18.1 | 22.3 | 22.3 | fast | - | 6.08 | PASS |
-| Front-end gain | dB | >= 20 | >= 20 | 20.4 | 25.5 | 29.3 | slow | - | 0.363 | PASS |
-| Front-end noise figure | dB | <= 8 | <= 8 | 4.98 | 5.83 | 6.91 | slow | - | 1.09 | PASS |
-| Front-end output P1dB | dBm | >= 2 | >= 2 | 2.54 | 3.83 | 3.83 | slow | - | 0.538 | PASS |
-| Rollett K, min 1-150 GHz | - | - | >= 1 | 1.29 | 3.47 | 7.98 | fast | - | 0.294 | PASS |
+| Front-end gain | dB | >= 20 | >= 20 | 20.3 | 25.2 | 28.8 | slow | - | 0.288 | PASS |
+| Front-end noise figure | dB | <= 8 | <= 8 | 4.88 | 5.64 | 6.56 | slow | - | 1.44 | PASS |
+| Front-end output P1dB | dBm | >= 2 | >= 2 | 3.03 | 4.92 | 5.86 | slow | - | 1.03 | PASS |
+| Rollett K, min 1-150 GHz | - | - | >= 1 | 0.687 | 3.07 | 7.36 | fast | - | -0.313 | FAIL |
 | Stability measure B1, min | - | - | >= 0 | 4.04e-6 | 4.95e-06 | 5.95e-6 | fast | - | 4.04e-06 | PASS |
 | Total DC power | mW | <= 50 | <= 50 | 34.2 | 41.3 | 48.3 | fast | - | 1.72 | PASS |
-| Area without pads | mm2 | <= 0.5 | <= 0.5 | 0.632 | 0.632 | 0.632 | nom | - | -0.132 | FAIL |
+| Area without pads | mm2 | <= 0.5 | <= 0.5 | 0.53 | 0.53 | 0.53 | nom | - | -0.03 | FAIL |
 | Max HBT VCE | V | < 1.5 | < 1.5 | 1.34 | 1.35 | 1.36 | slow | - | 0.142 | PASS |
-| Gain drift -40..125 C | dB | <= 2 | <= 2 | 1.8 | 1.9 | 1.9 | typ | - | 0.101 | PASS |
+| Gain drift -40..125 C | dB | <= 2 | <= 2 | 1.56 | 1.75 | 1.75 | typ | - | 0.252 | PASS |
 | Sensor nonlinearity, 2-pt trim | C | <= 1 | <= 1 | 0.423 | 0.476 | 0.517 | fast | - | 0.483 | PASS |
 | Sensor current | uA | <= 100 | <= 100 | 20 | 22.1 | 24.7 | fast | - | 75.3 | PASS |
 | Sensor PTAT slope | mV/C | - | >= 1.4 | 1.88 | 1.89 | 1.9 | slow | - | 0.475 | PASS |

@@ -41,6 +41,10 @@ proc models::library_text {} {
         source [file join $dir balun.tcl]
         append s [balun::library_text $f_fit]
     }
+    if {[file exists [file join $dir wiring.tcl]]} {
+        source [file join $dir wiring.tcl]
+        append s [wiring::library_text]
+    }
     return $s
 }
 proc models::ensure {} {

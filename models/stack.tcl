@@ -6,6 +6,10 @@
 # ITF conductors sit at the bottom of the dielectric listed just above them, so:
 #   Metal1 top -> TopMetal2 bottom = (0.92-0.42) + 3*1.03 + 1.34 + 4.8 = 9.73 um
 #   TopMetal1 top -> TopMetal2 bottom = 4.8 - 2.0 = 2.8 um   (TopMetal1 embedded in oxTopMetal1)
+#   Metal2..Metal5 bottoms above the Metal1 top: 0.50, 1.53, 2.56, 3.59 um (same ITF sums; wiring models,
+#   models/wiring.tcl). Above the substrate ("sub": where a ground plane has a hole, e.g. under a device):
+#   Metal1 1.08 (fox 0.40 + nitride 0.04 + dummyOx 0.64), Metal2 2.00, Metal3 3.03, Metal4 4.06, Metal5 5.09,
+#   TopMetal1 6.43, TopMetal2 11.23 (as flow/layout/pex_top.tcl).
 # Loss tangent of the SiO2 stack is not in the kit: tan_d = 0.001 assumed (thermal/PECVD oxide, literature).
 namespace eval stack {
     variable c0   2.99792458e8      ;# m/s
@@ -18,6 +22,8 @@ namespace eval stack {
         TopMetal2 {3.0 0.011}
         TopMetal1 {2.0 0.018}
         Metal5    {0.49 0.088}
+        Metal4    {0.49 0.088}
+        Metal3    {0.49 0.088}
         Metal2    {0.49 0.088}
         Metal1    {0.42 0.110}
     }
@@ -26,6 +32,17 @@ namespace eval stack {
         TopMetal2,Metal1 9.73
         TopMetal2,TopMetal1 2.8
         TopMetal1,Metal1 4.93
+        Metal5,Metal1 3.59
+        Metal4,Metal1 2.56
+        Metal3,Metal1 1.53
+        Metal2,Metal1 0.50
+        TopMetal2,sub 11.23
+        TopMetal1,sub 6.43
+        Metal5,sub 5.09
+        Metal4,sub 4.06
+        Metal3,sub 3.03
+        Metal2,sub 2.00
+        Metal1,sub 1.08
     }
 }
 proc stack::thickness_um {layer} { variable metal; return [lindex [dict get $metal $layer] 0] }

@@ -11,6 +11,7 @@
 # Geometry rules the plan keeps (flow/layout/geom.tcl): nothing on TopMetal2 within 2 h = 19.46 um of Xlb's body
 # (its strip less w + 2 h at each end), ground plane +- 2 h around both strips.
 source [file join $::env(LAYOUT_FLOW) gen.tcl]
+source [file join $::env(LAYOUT_FLOW) wiring_lib.tcl]
 set nl [rf::netlist lna1]
 set nx [rf::param $nl Q1 Nx]
 set le_um [rf::param $nl le l]
@@ -30,52 +31,80 @@ lassign [pin Q1 bbox] - qx1 qy1 qx2 qy2
 set sx1 [expr {$ex1 + 0.75}]; set sx2 [expr {$ex2 - 0.8}]
 set eyc [expr {($ey1 + $ey2) / 2}]
 
-# collector: C strip widened north on Metal1, one stack to TopMetal2 just above the device, straight north
-set yc1 [expr {$qy2 + 1.2}]; set yc2 [expr {$qy2 + 3.7}]   ;# 2.5 um: a TopVia2 array fits
-rect metal1 $cx1 $cy1 $cx2 [expr {$yc2 + 0.5}]
-via_stack 1 7 $sx1 $yc1 $sx2 $yc2
+# Every RF piece between a device pin and a line, pin or cap is a modelled wiring piece (models/wiring.tbl rows
+# lna1_*, drawn by wire::* with the row's dims; the schematic instantiates the same rows). Sized by the first
+# extraction (reports/lna.md): via2 on the narrow emitter stripe (0.35 ohm) and single TopVia2 rows (1.1 ohm a cut)
+# were the emitter, base and collector access R.
+# collector: C strip widened north on Metal1 (lna1_cm), one wide stack (lna1_cs, 2 rows of TopVia2) just above the
+# device, the TopMetal2 strip c1 (lna1_c1d) straight north to the pin
+set yc1 [expr {$qy2 + 1.2}]
+lassign [wire::row_of Wcs] - - - csw csl
+set yc2 [expr {$yc1 + $csl}]
+rect metal1 $cx1 $cy1 $cx2 [expr {$yc1 - 0.5}]
+wire::plate Wcm $cx1 $cy2
+if {abs([lindex [wire::row_of Wcm] 4] - ($yc1 - 0.5 - $cy2)) > 0.01 || abs([lindex [wire::row_of Wcm] 3] - ($cx2 - $cx1)) > 0.01} {
+    error "lna1: lna1_cm must be [expr {$cx2 - $cx1}] x [expr {$yc1 - 0.5 - $cy2}] um"
+}
+wire::stack Wcs [expr {$sx1 - 2.0}] $yc1
 
-# emitter: via2 on the E stripe, Metal3..TopMetal2 stack over the device, TopMetal2 pad east to the line start
-via_stack -margin 0.1 2 3 $sx1 [expr {$ey1 + 0.3}] $sx2 [expr {$ey2 - 0.3}]
-via_stack 3 7 $sx1 [expr {$eyc - 1.5}] $sx2 [expr {$eyc + 1.5}]
-# and a second, larger Metal3..TopMetal2 stack just east of the device, 2 um clear of the c1 drop: the vias are
-# the emitter's series resistance (kpex: about 1 ohm per TopVia2 cut), every 0.1 ohm here is degeneration
-rect metal3 $sx2 [expr {$eyc - 2.0}] [expr {$sx2 + 3.0}] [expr {$eyc + 2.0}]
-via_stack 3 7 [expr {$sx2 + 3.0}] [expr {$eyc - 3.0}] [expr {$sx2 + 8.0}] [expr {$eyc + 3.0}]
-set xle0 [expr {$sx2 + 8.5}]
+# emitter: via2 on the E stripe (lna1_ev1) and on a Metal2 plate east of the device (lna1_ev2), one Metal3 plate,
+# Metal3..TopMetal2 stacks over the device (lna1_es1) and east of it (lna1_es2), TopMetal2 pad east to the line
+wire::stack Wev1 $sx1 [expr {$ey1 + 0.3}]
+if {abs([lindex [wire::row_of Wev1] 4] - ($ey2 - $ey1 - 0.6)) > 0.01} { error "lna1: lna1_ev1 l must be [expr {$ey2 - $ey1 - 0.6}] um" }
+rect metal2 [expr {$ex2 - 0.3}] $ey1 [expr {$Xq + 6.6}] $ey2
+wire::stack Wev2 [expr {$Xq + 6.5}] [expr {$eyc - 0.9}]
+wire::stack Wes1 $sx1 [expr {$eyc - 1.5}]
+lassign [wire::row_of Wes2] - - - e2w e2l
+# (its TopMetal1/TopMetal2 2 um diagonally clear of the collector stack's corner: TM1.b, TM2.b)
+rect metal3 $sx2 [expr {$eyc - 2.0}] [expr {$sx2 + 4.5}] [expr {$eyc + 2.0}]
+wire::stack Wes2 [expr {$sx2 + 4.5}] [expr {$eyc - $e2l / 2}]
+set xle0 [expr {$sx2 + 4.5 + $e2w + 0.5}]
 rect metal7 [expr {$sx1 - 0.5}] [expr {$eyc - 2.0}] $xle0 [expr {$eyc + 2.0}]
 lassign [rf::line le ms70 $xle0 $eyc E $le_um] xle1 -
 # far end on the ground: a 10 um tall pad (not the strip width: the drawn length ends here) over a wide stack to
-# the Metal1 plane (a 3 x 3 um stack measured 2.3 ohm: TopVia2/TopVia1 dominate)
+# the Metal1 plane (lna1_eg)
 rect metal7 $xle1 [expr {$eyc - 5.0}] [expr {$xle1 + 10.0}] [expr {$eyc + 5.0}]
-via_stack 1 7 [expr {$xle1 + 0.5}] [expr {$eyc - 4.5}] [expr {$xle1 + 9.5}] [expr {$eyc + 4.5}]
+wire::stack Weg [expr {$xle1 + 0.5}] [expr {$eyc - 4.5}]
 
-# base: B strip down on Metal1 to the b1 stack just below the device
-set yb1 [expr {$qy1 - 4.0}]; set yb2 [expr {$qy1 - 1.5}]
+# base: B strip down on Metal1 (lna1_bm) to the b1 stack below the device, split at Metal5 where Cdc's bottom plate
+# lands (lna1_bsl Metal1..Metal5, lna1_bsu Metal5..TopMetal2: the signal from Cdc crosses only the lower vias)
+lassign [wire::row_of Wbsl] - - - bsw bsl
+set yb2 [expr {$qy1 - 1.5}]; set yb1 [expr {$yb2 - $bsl}]
 rect metal1 $bx1 [expr {$yb1 - 0.5}] $bx2 $by2
-via_stack 1 7 $sx1 $yb1 $sx2 $yb2
-# Xlb: its strip clears the emitter line by 2 h (+1 um), starts at the east edge of the b1 drop
+wire::plate Wbm $bx1 [expr {$yb2 + 0.5}]
+if {abs([lindex [wire::row_of Wbm] 4] - ($by1 - $yb2 - 0.5)) > 0.01 || abs([lindex [wire::row_of Wbm] 3] - ($bx2 - $bx1)) > 0.01} {
+    error "lna1: lna1_bm must be [expr {$bx2 - $bx1}] x [expr {$by1 - $yb2 - 0.5}] um"
+}
+wire::stack Wbsl $sx1 $yb1
+wire::stack Wbsu $sx1 $yb1
+# Xlb: its strip clears the emitter line by 2 h (+1 um), starts at the east edge of the b1 drop (lna1_bd, 3 um:
+# 6.5 um drops measured 11 fF on b1 and c1, -0.4 dB NF / -1.1 dB gain)
 set yL [expr {$eyc - $w70/2 - $h2_um - 1.0 - $w70/2}]
 set xlb0 [expr {$sx2 + 0.5}]
-# (the b1 and c1 drops are 3 um wide: 6.5 um drops measured 11 fF on b1 and c1, -0.4 dB NF / -1.1 dB gain)
-rect metal7 [expr {$xlb0 - 3.0}] [expr {$yL - 2.0}] $xlb0 [expr {$yb2 + 0.5}]
+lassign [wire::row_of Wbd] - - - bdw bdl
+if {abs($bdl - ($yb1 - 0.5 - $yL - $w70/2)) > 0.01} { error "lna1: lna1_bd l $bdl um, drawn [format %.3f [expr {$yb1 - 0.5 - $yL - $w70/2}]] um" }
+wire::strip Wbd [expr {$xlb0 - $bdw/2}] [expr {$yb1 - 0.5}] S
+rect metal7 [expr {$xlb0 - $bdw}] [expr {$yL - 2.0}] $xlb0 [expr {$yL + $w70/2}]
 lassign [rf::line lb ms70 $xlb0 $yL E $lb_um] xlb1 -
 
-# Cdc: west of the b1 stack, its bottom plate (b1, Metal5) bridged to the stack; top plate (in, TopMetal1, small)
-# west to a TopMetal1/TopMetal2 stack at the input edge
+# Cdc: west of the b1 stack, its bottom plate (b1, Metal5) bridged to the stack; top plate (in, TopMetal1) west as
+# a strap (lna1_it) to a TopMetal1/TopMetal2 field (lna1_iv) at the input edge
 set cw [rf::param $nl Cdc w]; set cl [rf::param $nl Cdc l]
 lassign [rf::cmim_box $cw $cl] mx1 my1 mx2 my2
 set ybc [expr {($yb1 + $yb2) / 2}]
 set xo [expr {$sx1 - 0.5 - 3.0 - $mx2}]
 set yo [expr {$ybc - ($my1 + $my2) / 2}]
-if {$xo + $mx1 < 5.5} { error "lna1: Cdc (${cw} x ${cl} um) does not fit west of Q1: move Q1 east (Xq)" }
+lassign [wire::row_of Wiv] - - - ivw ivl
+if {$xo + $mx1 < 0.8 + $ivw + 1.5} { error "lna1: Cdc (${cw} x ${cl} um) does not fit west of Q1: move Q1 east (Xq)" }
 rf::cmim Cdc $cw $cl $xo $yo
 rect metal5 [expr {$xo + $mx2 - 0.5}] [expr {$ybc - 1.5}] [expr {$sx1}] [expr {$ybc + 1.5}]
 lassign [pin Cdc PLUS] - px1 py1 px2 py2
 set pyc [expr {($py1 + $py2) / 2}]
-rect metal6 0.8 [expr {$pyc - 1.0}] [expr {($px1 + $px2) / 2}] [expr {$pyc + 1.0}]
-via_stack 6 7 0.8 [expr {$pyc - 1.0}] 2.8 [expr {$pyc + 1.0}]
-set in_box [list 0.3 [expr {$pyc - 1.5}] 3.3 [expr {$pyc + 1.5}]]
+wire::stack Wiv 0.8 [expr {$pyc - $ivl / 2}]
+lassign [wire::row_of Wit] - - - itw itl
+if {abs($itl - ($px1 - 0.8 - $ivw - 0.5)) > 0.01} { error "lna1: lna1_it l $itl um, drawn [format %.3f [expr {$px1 - 0.8 - $ivw - 0.5}]] um" }
+wire::strip Wit [expr {0.8 + $ivw + 0.5}] $pyc E
+set in_box [list 0.3 [expr {$pyc - $ivl/2 - 0.5}] 3.3 [expr {$pyc + $ivl/2 + 0.5}]]
 
 # ---- Cpc over the emitter line, pcold straight north; Rpc east of it ----
 set pw [rf::param $nl Cpc w]; set pl [rf::param $nl Cpc l]
@@ -146,9 +175,11 @@ rf::tap [expr {$xlb1 + 14.0}] [expr {$yL}]
 
 # ---- pins ----
 cell_port in metal7 {*}$in_box
-cell_port c1 metal7 [expr {($sx1 + $sx2) / 2 - 1.5}] [expr {$ytop - 2.0}] [expr {($sx1 + $sx2) / 2 + 1.5}] $ytop
 set xcm [expr {($sx1 + $sx2) / 2}]
-rect metal7 [expr {$xcm - 1.5}] [expr {$yc1 - 0.5}] [expr {$xcm + 1.5}] $ytop
+lassign [wire::row_of Wc1d] - - - c1w c1l
+if {abs($c1l - ($ytop - $yc2 - 0.5)) > 0.01} { error "lna1: lna1_c1d l $c1l um, drawn [format %.3f [expr {$ytop - $yc2 - 0.5}]] um" }
+wire::strip Wc1d $xcm [expr {$yc2 + 0.5}] N
+cell_port c1 metal7 [expr {$xcm - $c1w/2}] [expr {$ytop - 2.0}] [expr {$xcm + $c1w/2}] $ytop
 cell_port pcold metal7 $tx1 [expr {$ytop - 2.0}] $tx2 $ytop
 rect metal7 $tx1 $ty1 $tx2 $ytop
 lassign [pin Rpc 2] - hx1 hy1 hx2 hy2
@@ -157,4 +188,5 @@ rect metal3 $hx1 [expr {$hy2 + 0.3}] $hx2 $ytop
 lassign [pin Rbb 2] - hx1 hy1 hx2 hy2
 cell_port vb1 metal3 [expr {$xe - 2.0}] [expr {$hy2 + 1.3}] $xe [expr {$hy2 + 2.8}]
 cell_port vss metal1 0.5 0.5 2.5 2.5
+wire::end
 layout_end

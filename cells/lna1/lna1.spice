@@ -16,19 +16,40 @@
 * Input match = the walk of reports/lna.md (cells/lna1/walk.tcl computes it; do not hand-tune): pad (A) ->
 *   switch (B) -> series Cdc (C) -> shunt bias stub to an RF ground (D). cdc_w/cdc_l and lb below are the
 *   walk's output; tests/test_lna.tcl holds them equal to it.
+* Drawn wiring (issue #7): every RF piece between a device pin and a line, pin or cap is an own model generated from
+*   its drawn dims (models/wiring.tbl rows lna1_*, models/wiring.tcl: R from sheet R / via cuts, C over the plane
+*   or the substrate); the layout draws each with the row's dims and the geometry check holds them to it, so the
+*   schematic and the extracted layout describe one circuit. Wiring instances are written line/pin side first.
 .subckt lna1 in c1 pcold vb1 vdd vss le=35u lb=238u cdc_w=5.1u cdc_l=5.1u nx1=4
-* DC block, sized as a matching element (point B -> C): cap_cmim 1.5 fF/um2 (5.1 x 5.1 um = 39 fF)
-XCdc in b1 cap_cmim w=cdc_w l=cdc_l
-* bias network (point C -> D): shunt ms70 stub from the base to an RF-grounded feed node bb
+* input edge: TopMetal2/TopMetal1 field, TopMetal1 strap to the DC block
+XWiv in int vss lna1_iv
+XWit int cdct vss lna1_it
+* DC block, sized as a matching element (point B -> C): cap_cmim 1.5 fF/um2 (5.1 x 5.1 um = 39 fF); its bottom plate
+* lands on the base stack at Metal5 (b1m)
+XCdc cdct b1m cap_cmim w=cdc_w l=cdc_l
+* bias network (point C -> D): shunt ms70 stub from the base stack's top (b1) to an RF-grounded feed node bb
+XWbd b1 b1t vss lna1_bd
+XWbsu b1t b1m vss lna1_bsu
+XWbsl b1m b1q vss lna1_bsl
+XWbm b1q vss lna1_bm
 Xlb b1 bb vss ms70 l=lb
 * RF ground of the stub end: 30 x 30 um cmim = 1.35 pF (|Z| 1.6 ohm at 75 GHz)
 XCbb bb vss cap_cmim w=30u l=30u
 * base feed resistor 520 ohm: damps the stub/decoupling tank at low frequency (RC network on the DC path);
 * drop 4 uA x 520 = 2 mV, negligible against the mirror
 XRbb bb vb1 vss rppd w=1u l=2u
-* the amplifying device and its emitter degeneration line to ground
-XQ1 c1 b1 e1 vss npn13G2 Nx=nx1
-Xle e1 vss vss ms70 l=le
+* the amplifying device; its emitter (via2 fields and stacks, in parallel) and degeneration line to a ground stack
+XQ1 c1q b1q e1q vss npn13G2 Nx=nx1
+XWes1 e1 e1m vss lna1_es1
+XWes2 e1 e1m vss lna1_es2
+XWev1 e1m e1q vss lna1_ev1
+XWev2 e1m e1q vss lna1_ev2
+Xle e1 eg vss ms70 l=le
+XWeg vss eg vss lna1_eg
+* collector: Metal1 over the C strip, stack, TopMetal2 strip to the c1 pin (balun primary)
+XWc1d c1 c1k vss lna1_c1d
+XWcs c1k c1q vss lna1_cs
+XWcm c1q vss lna1_cm
 * collector feed at the balun primary cold end: RF ground + 26 ohm series rppd (LF damping, 60 mV drop at 2.2 mA)
 XCpc pcold vss cap_cmim w=30u l=30u
 XRpc pcold vdd vss rppd w=10u l=1u

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # cells/lna1/walk.tcl -- the stage-1 input-match walk of the E-band paper (Fig. 5/6), computed, not tuned.
-#   1. simulate stage 1 (Q1 Nx=8 + emitter line, biased by the real bias cell) as a 2-port at 75 GHz:
+#   1. simulate stage 1 (Q1 + its drawn wiring and emitter line, biased by the real bias cell) as a 2-port at 75 GHz:
 #      S, NFmin, Gamma_opt, Rn (ngspice sp ... 1);
 #   2. simulate the pad and pad+switch with 50 ohm at the antenna: point A (after the pad), point B (after
 #      the switch, at rf2);
@@ -104,8 +104,20 @@ Vdd vdd 0 dc 1.2
 XRbb vb1 bf 0 rppd w=1u l=2u
 Lb bf b 10n
 Cb p1 b 10p
-XQ1 c b e 0 npn13G2 Nx=$nx
-Xle e 0 0 ms70 l=$le
+* the device with its drawn wiring as in lna1.spice (models/wiring.tbl lna1_*): port 1 at the base stack's Metal5
+* (where Cdc lands), port 2 at the c1 pin
+XWbsl b bq 0 lna1_bsl
+XWbm bq 0 lna1_bm
+XQ1 cq bq eq 0 npn13G2 Nx=$nx
+XWes1 e em 0 lna1_es1
+XWes2 e em 0 lna1_es2
+XWev1 em eq 0 lna1_ev1
+XWev2 em eq 0 lna1_ev2
+Xle e eg 0 ms70 l=$le
+XWeg 0 eg 0 lna1_eg
+XWc1d c ck 0 lna1_c1d
+XWcs ck cq 0 lna1_cs
+XWcm cq 0 lna1_cm
 Lc vdd c 10n
 Cc p2 c 10p
 V1 p1 0 dc 0 ac 1 portnum 1 z0 50
@@ -126,19 +138,28 @@ Vv1 v1 0 dc 1
 Vv2 v2 0 dc 0
 * A: pad alone
 Xpa ant1 a 0 rfpad
-* B, C, D: pad + switch (+ Cdc (+ bias stub to its decoupled feed))
+* B, C, D: pad + switch + lna1's input wiring (lna1_iv, lna1_it: in -> Cdc's top plate) (+ Cdc (+ bias stub,
+* through the base stack's upper part and drop lna1_bsu, lna1_bd, to its decoupled feed))
 Xpb ant2 rfc2 0 rfpad
-Xsb rfc2 t1 b v1 v2 0 swt
+Xsb rfc2 t1 bi v1 v2 0 swt
 Rt1 t1 0 50
+XWivb bi bj 0 lna1_iv
+XWitb bj b 0 lna1_it
 Xpc ant3 rfc3 0 rfpad
-Xsc rfc3 t3 b3 v1 v2 0 swt
+Xsc rfc3 t3 b3i v1 v2 0 swt
 Rt3 t3 0 50
+XWivc b3i b3j 0 lna1_iv
+XWitc b3j b3 0 lna1_it
 XCc b3 c cap_cmim w=$cdc_w l=$cdc_w
 Xpd ant4 rfc4 0 rfpad
-Xsd rfc4 t4 b4 v1 v2 0 swt
+Xsd rfc4 t4 b4i v1 v2 0 swt
 Rt4 t4 0 50
+XWivd b4i b4j 0 lna1_iv
+XWitd b4j b4 0 lna1_it
 XCd b4 d cap_cmim w=$cdc_w l=$cdc_w
-Xld d bb 0 ms70 l=$lb
+XWbsud dt d 0 lna1_bsu
+XWbdd dl dt 0 lna1_bd
+Xld dl bb 0 ms70 l=$lb
 XCbb bb 0 cap_cmim w=30u l=30u
 Ra ant1 0 50
 Rb ant2 0 50

@@ -4,7 +4,7 @@
 # it, the n side the same devices mirrored (Magic "v") below it.
 #
 #   west edge (balun side):  inp / inn (TopMetal2) straight onto the Q2 bases, which face each other at Ym
-#   Q2:                      emitter -> Xlep/Xlen (ms70 le2 strap, east) -> wide ground stack on the plane
+#   Q2:                      emitter -> Metal2 strap east (lna2_e2) -> via1 field on the plane (lna2_e2g)
 #                            collector -> via1 on its strip, Metal2, stack -> Xlcp/Xlcn (ms70 lcas, bent: away
 #                            from Ym, then east) -> the Q3 emitter pad
 #   Q3:                      bases onto one Metal2 bar (vcx), east along Ym under Ccx to Rcx -> vcasc (north)
@@ -13,12 +13,12 @@
 #   output edges:            Cop at op -> outp (north edge), Con at on -> outn (south edge), TopMetal2
 #   Metal1:                  one slotted ground plane (vss), holes only under non-vss Metal1 and collector stacks.
 source [file join $::env(LAYOUT_FLOW) gen.tcl]
+source [file join $::env(LAYOUT_FLOW) wiring_lib.tcl]
 set nl [rf::netlist lna2]
 set nx [rf::param $nl Q2p Nx]
 if {[rf::param $nl Q3p Nx] != $nx} { error "lna2: the stacked layout assumes Q3 Nx = Q2 Nx" }
-set le2_um [rf::param $nl lep l]
 set ll_um [rf::param $nl lp l]
-if {[rf::param $nl len l] != $le2_um || [rf::param $nl ln l] != $ll_um} { error "lna2: p/n lines differ in the netlist" }
+if {[rf::param $nl ln l] != $ll_um} { error "lna2: p/n lines differ in the netlist" }
 set h2_um [expr {2 * $gen::h_line_um}]
 set w70 [line_width_um ms70]
 layout_begin lna2
@@ -42,9 +42,23 @@ proc vstack {args} {
 
 # ---- one side ----
 # Q2 (CE) at the input edge, Q3 (CB) at the far end of the peaking line Xlc (ms70 lcas, bent: out of the Q2
-# collector away from Ym, then east), Q3's collector up (down) to the load line row.
+# collector away from Ym, then east), Q3's collector up (down) to the load line row. Every RF piece between a
+# device pin and a line, pin or cap is a modelled wiring piece (models/wiring.tbl rows lna2_*, drawn by wire::*
+# with the row's dims; the schematic instantiates the same rows): the low-R choices below are what the first
+# extraction asked for (reports/lna.md): Q2 emitter straight down to the plane (no TopMetal2 detour), via fields
+# and TopVia2 arrays sized by the cuts' RPV, collector Metal2 kept 0.9 um off the emitter stripe (C-E coupling).
+# strip along y on side s: from (x, y) toward +y (p) or -y (n)
+proc wstrip {inst s x y dir} {
+    if {$s < 0} { set dir [string map {N S S N} $dir] }
+    return [wire::strip $inst $x $y $dir]
+}
+# stack whose field spans rel y ya..yb from base on side s (lower-left corner from the mirrored span)
+proc wstack {inst s x1 base ya yb args} {
+    set y1 [expr {min([yof $s $base $ya], [yof $s $base $yb])}]
+    return [wire::stack $inst $x1 $y1 {*}$args]
+}
 proc draw_side {s} {
-    global Xd Ym a_um nx le2_um lcas_um lcas_out_um w70 keep
+    global Xd Ym a_um nx lcas_um lcas_out_um w70 keep
     set sfx [expr {$s > 0 ? "p" : "n"}]
     set y2 [expr {$Ym + $s * $a_um}]
     if {$s > 0} { rf::npn Q2p $nx $Xd $y2 } else { rf::npn_mx Q2n $nx $Xd $y2 }
@@ -56,61 +70,79 @@ proc draw_side {s} {
     lassign $P(E) rex1 ey1 rex2 ey2
     lassign $P(bbox) qx1 qy1 qx2 qy2
     set eyc [expr {($ey1 + $ey2) / 2}]
-    # collector stack rows (relative): via1 on the C strip, Metal2 up, Metal2..TopMetal2 stack 2 um clear of the
-    # emitter's TopMetal2 pad (TM2.b)
-    set yk1 [expr {$cy2 + 3.1}]; set yk2 [expr {$yk1 + 2.5}]
+    # collector rows (relative): Metal1 widened over the C strip, via1 field from 0.2 um above the strip (its
+    # Metal2 0.9 um off the emitter's Metal2), stack Metal2..TopMetal2 whose TopMetal2 keeps 2 um (TM2.b) off the
+    # Q3 emitter's stack
+    set ycv1 [expr {$cy2 + 0.8}]
+    set yk1 [expr {$cy2 + 3.1}]; set yk2 [expr {$yk1 + [lindex [wire::row_of Wc2s$sfx] 4]}]
+    if {[lindex [wire::row_of Wc3s$sfx] 4] != [lindex [wire::row_of Wc2s$sfx] 4]} { error "lna2: Q2/Q3 collector stacks differ in height" }
 
     # ===== Q2 =====
     set cx1 [expr {$Xd+$rcx1}]; set cx2 [expr {$Xd+$rcx2}]; set bx1 [expr {$Xd+$rbx1}]; set bx2 [expr {$Xd+$rbx2}]
     set sx1 [expr {$Xd + $rex1 + 0.75}]; set sx2 [expr {$Xd + $rex2 - 0.8}]
-    # base: B strip fed along its whole length by a Metal1 bus (fed from one end, its 0.24 um strip added about
-    # 1.5 ohm to the base: -1.7 dB in the first extraction), stack up, TopMetal2 to the west edge
+    # base: B strip widened down along its whole length (fed from one end the 0.24 um strip added ~1.5 ohm),
+    # Metal1 west to the input stack (Metal1..TopMetal2, 2 rows of TopVia2), the input strip to the west edge
     rect metal1 $bx1 [yof $s $y2 -2.6] $bx2 [yof $s $y2 $by2]
-    rect metal1 [expr {$Xd - 11.0}] [yof $s $y2 -2.6] [expr {$bx1 + 0.5}] [yof $s $y2 $by2]
-    rect metal1 [expr {$Xd - 11.0}] [yof $s $y2 -4.0] [expr {$Xd - 3.6}] [yof $s $y2 0.8]
-    vstack 1 7 [expr {$Xd - 10.5}] [yof $s $y2 -3.5] [expr {$Xd - 4.1}] [yof $s $y2 0.3]
-    set in [list 0 [yof $s $y2 -4.0] [expr {$Xd - 3.6}] [yof $s $y2 0.8]]
-    rect metal7 {*}$in
-    # emitter: via2 on the E stripe, stack over the device, pad east, strap Xle (ms70 le2), wide ground pad
-    vstack -margin 0.1 2 3 $sx1 [yof $s $y2 [expr {$ey1 + 0.3}]] $sx2 [yof $s $y2 [expr {$ey2 - 0.3}]]
-    vstack 3 7 $sx1 [yof $s $y2 [expr {$eyc - 1.5}]] $sx2 [yof $s $y2 [expr {$eyc + 1.5}]]
-    set xs [expr {$bx2 + 2.2}]
-    rect metal7 [expr {$sx1 - 0.5}] [yof $s $y2 [expr {$eyc - 2.0}]] $xs [yof $s $y2 [expr {$eyc + 2.0}]]
-    lassign [rf::line le$sfx ms70 $xs [yof $s $y2 $eyc] E $le2_um] xe -
-    vstack 1 7 [expr {$xe + 0.5}] [yof $s $y2 [expr {$eyc - 3.0}]] [expr {$xe + 5.5}] [yof $s $y2 [expr {$eyc + 3.0}]]
-    # collector: via1 on the C strip, Metal2 up, stack; the peaking line starts on its TopMetal2
-    rect via1 [expr {$cx1 + 0.3}] [yof $s $y2 $cy1] [expr {$cx2 - 0.3}] [yof $s $y2 $cy2]
-    rect metal2 $cx1 [yof $s $y2 $cy1] $cx2 [yof $s $y2 [expr {$yk1 - 0.5}]]
-    vstack 2 7 $sx1 [yof $s $y2 $yk1] $sx2 [yof $s $y2 $yk2]
+    lassign [wire::row_of Wibs$sfx] - - - iw il
+    set xi2 [expr {$Xd - 3.2}]; set xi1 [expr {$xi2 - $iw}]
+    rect metal1 [expr {$xi2 - 0.5}] [yof $s $y2 -2.6] [expr {$bx1 + 0.5}] [yof $s $y2 $by2]
+    wstack Wibs$sfx $s $xi1 $y2 -3.5 [expr {-3.5 + $il}]
+    set yic [expr {-3.5 + $il / 2.0}]
+    lassign [wire::row_of Win$sfx] - - - inw inl
+    if {abs($inl - ($xi1 - 0.5)) > 0.01} { error "lna2: lna2_in length $inl um, drawn [expr {$xi1 - 0.5}] um (edge to the input stack)" }
+    wire::strip Win$sfx 0.0 [yof $s $y2 $yic] E
+    set in [list 0 [yof $s $y2 [expr {$yic - $inw/2}]] 2.0 [yof $s $y2 [expr {$yic + $inw/2}]]]
+    # emitter: the stripe widened down over the base Metal1 (Metal2), east as the strap Xwe2 to a via1 field on the
+    # plane (the emitter is ground: no TopMetal2 detour, no line)
+    rect metal2 [expr {$Xd + $rex1}] [yof $s $y2 -2.2] [expr {$Xd + 10.6}] [yof $s $y2 $ey2]
+    lassign [wstrip We2$sfx $s [expr {$Xd + 10.6}] [yof $s $y2 -0.7] E] xe -
+    lassign [wire::row_of We2g$sfx] - - - gw gl
+    wstack We2g$sfx $s [expr {$xe + 0.1}] $y2 -2.7 [expr {-2.7 + $gl}]
+    # collector: Metal1 over the C strip, via1 field, Metal2 up, stack (TopVia2 row wide, west of the device);
+    # the peaking line starts on its TopMetal2
+    lassign [wire::row_of Wc2v$sfx] - - - vw vl
+    rect metal1 $cx1 [yof $s $y2 $cy1] $cx2 [yof $s $y2 [expr {$ycv1 + $vl + 0.1}]]
+    wstack Wc2v$sfx $s [expr {$cx1 + 0.1}] $y2 $ycv1 [expr {$ycv1 + $vl}]
+    rect metal2 $cx1 [yof $s $y2 [expr {$ycv1 + $vl}]] $cx2 [yof $s $y2 [expr {$yk1 - 0.3}]]
+    lassign [wire::row_of Wc2s$sfx] - - - kw kl
+    wstack Wc2s$sfx $s [expr {$sx2 - $kw}] $y2 $yk1 $yk2
     set xc [expr {($sx1 + $sx2) / 2}]
     set y0 [yof $s $y2 [expr {$yk2 + 0.5}]]
     set lout [expr {$lcas_um - $lcas_out_um}]
     lassign [ms_path Xlc$sfx ms70 $xc $y0 [list [expr {$s > 0 ? "N" : "S"}] $lcas_out_um E $lout]] xend yend
     lappend keep [list [expr {$Xd - 11.5}] [yof $s $y2 -4.0] $bx2 [yof $s $y2 [expr {$yk2 + 0.5}]]]
 
-    # ===== Q3: its emitter pad at the line end, 2.5 um east so its collector stack clears the strip =====
+    # ===== Q3: its emitter stack at the line end =====
     set x3 [expr {$xend + 3.0 - ($rex1 + 0.75 - 0.5)}]
     set y3 [expr {$yend - $s * $eyc}]
     if {$s > 0} { rf::npn Q3p $nx $x3 $y3 } else { rf::npn_mx Q3n $nx $x3 $y3 }
     set cx1 [expr {$x3+$rcx1}]; set cx2 [expr {$x3+$rcx2}]; set bx1 [expr {$x3+$rbx1}]; set bx2 [expr {$x3+$rbx2}]
     set sx1 [expr {$x3 + $rex1 + 0.75}]; set sx2 [expr {$x3 + $rex2 - 0.8}]
-    vstack -margin 0.1 2 3 $sx1 [yof $s $y3 [expr {$ey1 + 0.3}]] $sx2 [yof $s $y3 [expr {$ey2 - 0.3}]]
-    vstack 3 7 $sx1 [yof $s $y3 [expr {$eyc - 1.5}]] $sx2 [yof $s $y3 [expr {$eyc + 1.5}]]
-    rect metal7 $xend [yof $s $y3 [expr {$eyc - 2.0}]] [expr {$sx2 + 0.5}] [yof $s $y3 [expr {$eyc + 2.0}]]
-    # base: Metal1 bus along the B strip, east past the device to the vcx bar (via1 there)
-    set xb1 [expr {$bx2 + 2.5}]; set xb2 [expr {$xb1 + 3.0}]
-    rect metal1 $bx1 [yof $s $y3 -2.4] [expr {$xb2 + 0.2}] [yof $s $y3 $by2]
-    rect metal1 $bx2 [yof $s $y3 -2.4] [expr {$xb2 + 0.2}] [yof $s $y3 -0.3]
-    vstack -margin 0.1 1 2 [expr {$xb1 + 0.2}] [yof $s $y3 -2.2] [expr {$xb2 - 0.2}] [yof $s $y3 -0.5]
-    # collector: via1 on the C strip (no Metal1 over the substrate: op is the output tank's node), stack, drop
-    rect via1 [expr {$cx1 + 0.3}] [yof $s $y3 $cy1] [expr {$cx2 - 0.3}] [yof $s $y3 $cy2]
-    rect metal2 $cx1 [yof $s $y3 $cy1] $cx2 [yof $s $y3 [expr {$yk1 - 0.5}]]
-    vstack 2 7 $sx1 [yof $s $y3 $yk1] $sx2 [yof $s $y3 $yk2]
-    # keep-out up to the top of the collector stack: the plane under op's Metal2 measured 4.4 fF (of 15 fF on op)
-    lappend keep [list [expr {$bx1 - 0.2}] [yof $s $y3 -2.4] [expr {$xb2 + 0.2}] [yof $s $y3 [expr {$yk2 + 0.5}]]]
-    return [dict create in $in xgnd [expr {$xe + 6.0}] sx1 $sx1 sx2 $sx2 xb1 $xb1 xb2 $xb2 \
-        ybar [yof $s $y3 -1.35] ycol0 [yof $s $y3 [expr {$yk1 - 0.5}]] \
-        yline [yof $s $y3 [expr {$yk2 + 0.5 + 2.0 + $w70/2}]]]
+    # emitter: stripe widened down (Metal2), via2 field over it, Metal3..TopMetal2 stack from the line end over
+    # the device (one TopVia2 row: TM2.b to the collector stack above)
+    rect metal2 [expr {$x3 + $rex1}] [yof $s $y3 -2.2] [expr {$x3 + $rex2}] [yof $s $y3 $ey2]
+    lassign [wire::row_of We3v$sfx] - - - ew el
+    wstack We3v$sfx $s $sx1 $y3 -2.05 [expr {-2.05 + $el}]
+    lassign [wire::row_of We3s$sfx] - - - tw tl
+    if {abs(($sx2 - $tw - 0.5) - $xend) > 0.02} { error "lna2: lna2_e3s w $tw um: its TopMetal2 must start at the line end ([format %.3f [expr {$sx2 - 0.5 - $xend}]] um)" }
+    wstack We3s$sfx $s [expr {$sx2 - $tw}] $y3 [expr {-$tl / 2}] [expr {$tl / 2}]
+    # base: Metal1 bus along the B strip, east past the device to a via1 field on the vcx bar (Metal2)
+    lassign [wire::row_of Wb3v$sfx] - - - bw bl
+    set xb1 [expr {$bx2 + 2.5}]; set xb2 [expr {$xb1 + $bw + 0.4}]
+    rect metal1 $bx1 [yof $s $y3 -2.4] [expr {$xb1 + 0.5}] [yof $s $y3 $by2]
+    wstack Wb3v$sfx $s [expr {$xb1 + 0.2}] $y3 [expr {0.8 - $bl}] 0.8
+    # collector: as Q2's, the stack wide to the east (under the load line's start, 2 um below it)
+    rect metal1 $cx1 [yof $s $y3 $cy1] $cx2 [yof $s $y3 [expr {$ycv1 + $vl + 0.1}]]
+    wstack Wc3v$sfx $s [expr {$cx1 + 0.1}] $y3 $ycv1 [expr {$ycv1 + $vl}]
+    rect metal2 $cx1 [yof $s $y3 [expr {$ycv1 + $vl}]] $cx2 [yof $s $y3 [expr {$yk1 - 0.3}]]
+    wstack Wc3s$sfx $s $sx1 $y3 $yk1 $yk2
+    # keep-out (plane hole) from the emitter stack's west end to the base field, up to the top of the collector
+    # stack: the plane under op's Metal2 measured 4.4 fF (of 15 fF on op); the models take these pieces over the
+    # substrate
+    lappend keep [list [expr {$sx2 - $tw - 0.5}] [yof $s $y3 [expr {0.8 - $bl - 0.1}]] [expr {$xb2 + 0.2}] [yof $s $y3 [expr {$yk2 + 0.5}]]]
+    return [dict create in $in xgnd [expr {$Xd + 19.0}] sx1 $sx1 sx2 $sx2 xb1 $xb1 xb2 $xb2 \
+        ybar [yof $s $y3 [expr {0.8 - $bl - 0.1}]] ycol0 [yof $s $y3 [expr {$yk2 + 0.5}]] \
+        yline [yof $s $y3 [expr {$yk2 + 0.5 + [lindex [wire::row_of Wopd$sfx] 4] + $w70/2}]]]
 }
 set keep {}
 set P [draw_side 1]
@@ -120,14 +152,24 @@ set sx1 [dict get $P sx1]; set sx2 [dict get $P sx2]
 set Yu [dict get $P yline]; set Yl [dict get $N yline]
 set xl0 [expr {$sx2 + 0.5}]
 
-# vcx: Metal2 + Metal3 bar joining both Q3 bases east of the Q3 column, east along Ym under Ccx to Rcx
+# vcx: the Metal2 bar joining both Q3 base fields (lna2_bar per side: field -> the Ym strap), east along Ym to
+# Ccx/Rcx (the bases' common-mode RF ground; the differential signal sees the bar's midpoint as ground)
 set xbar1 [dict get $P xb1]; set xbar2 [dict get $P xb2]
-rect metal2 $xbar1 [dict get $N ybar] $xbar2 [dict get $P ybar]
+lassign [wire::row_of Wbarp] - - - barw barl
+set xbc [expr {$xbar1 + 0.2 + [lindex [wire::row_of Wb3vp] 3] / 2.0}]
+if {abs(([dict get $P ybar] + 0.1 - $barl) - ($Ym + 0.6)) > 0.02} { error "lna2: lna2_bar l $barl um, drawn [format %.3f [expr {[dict get $P ybar] + 0.1 - $Ym - 0.6}]] um (field to the Ym strap)" }
+wire::strip Wbarp $xbc [expr {[dict get $P ybar] + 0.1}] S
+wire::strip Wbarn $xbc [expr {[dict get $N ybar] - 0.1}] N
 
-# ---- load lines: op / on TopMetal2 drop from the Q3 stack to the line row, lines east to the vf bar ----
-foreach d [list $P $N] s {1 -1} inst {lp ln} {
+# ---- load lines: op / on TopMetal2 drop (lna2_opd) from the collector stack to the line row, lines east ----
+foreach d [list $P $N] s {1 -1} sfx {p n} {
     set yL [dict get $d yline]
-    rect metal7 [expr {$sx1 - 0.5}] [dict get $d ycol0] $xl0 [yof $s $yL 2.0]
+    set xdc [expr {($sx1 - 0.5 + $xl0) / 2}]
+    if {abs([lindex [wire::row_of Wopd$sfx] 3] - ($xl0 - $sx1 + 0.5)) > 0.01} { error "lna2: lna2_opd w must be [expr {$xl0 - $sx1 + 0.5}] um" }
+    wstrip Wopd$sfx $s $xdc [dict get $d ycol0] N
+    # the drop's top beside the line start (the line's first 9 um are its own model): a junction plate (lna2_opj)
+    lassign [wire::row_of Wopj$sfx] - - - jw jl
+    wire::plate Wopj$sfx [expr {$sx1 - 0.5}] [expr {min([yof $s $yL -4.5], [yof $s $yL [expr {$jl - 4.5}]])}]
 }
 lassign [rf::line lp ms70 $xl0 $Yu E $ll_um] xe -
 rf::line ln ms70 $xl0 $Yl E $ll_um
@@ -142,22 +184,30 @@ set ybot [expr {$Yl - $w70/2 - $h2_um - 1.0}]
 if {$ybot < 0} { error "lna2: block bottom below 0 ($ybot): raise Ym" }
 set cw [rf::param $nl Cop w]; set cl [rf::param $nl Cop l]
 lassign [rf::cmim_box $cw $cl] mx1 my1 mx2 my2
-foreach d [list $P $N] s {1 -1} ci {Cop Con} pn {outp outn} {
+foreach d [list $P $N] s {1 -1} ci {Cop Con} pn {outp outn} sfx {p n} {
     set yL [dict get $d yline]
     set xo [expr {$sx1 - 0.5 - 2.5 - $mx2}]
     set yo [expr {$yL - ($my1 + $my2) / 2}]
     rf::cmim $ci $cw $cl $xo $yo
-    # top plate (op / on, small: TopMetal1 itself) east to a TopVia2 stack on the drop
+    # top plate (op / on, TopMetal1 itself): strap east (lna2_cot) to a TopVia2 field (lna2_cov) in the drop
     lassign [pin $ci PLUS] - px1 py1 px2 py2
-    rect metal6 [expr {($px1 + $px2) / 2}] [expr {$yL - 1.0}] [expr {$sx1 + 2.0}] [expr {$yL + 1.0}]
-    via_stack 6 7 $sx1 [expr {$yL - 1.0}] [expr {$sx1 + 2.0}] [expr {$yL + 1.0}]
-    # bottom plate (outp / outn) west tab, stack 5..7 2 um off the MIM, TopMetal2 to the edge
+    lassign [wire::row_of Wcov$sfx] - - - fw fl
+    lassign [wire::row_of Wcot$sfx] - - - sw sl
+    if {abs($sl - ($sx1 - 0.5 - $px2)) > 0.01} { error "lna2: lna2_cot l $sl um, drawn [expr {$sx1 - 0.5 - $px2}] um" }
+    wire::strip Wcot$sfx $px2 $yL E
+    wire::stack Wcov$sfx $sx1 [expr {$yL - $fl / 2}]
+    # bottom plate (outp / outn) west tab, stack Metal5..TopMetal2 (lna2_ovs), strip to the edge (lna2_out)
     set bx [expr {$xo + $mx1}]
-    rect metal5 [expr {$bx - 6.5}] [expr {$yL - 2.0}] [expr {$bx + 0.5}] [expr {$yL + 2.0}]
-    via_stack 5 7 [expr {$bx - 6.0}] [expr {$yL - 1.5}] [expr {$bx - 2.5}] [expr {$yL + 1.5}]
+    lassign [wire::row_of Wovs$sfx] - - - ow ol
+    set ox2 [expr {$bx - 2.5}]; set ox1 [expr {$ox2 - $ow}]
+    rect metal5 [expr {$ox1 - 0.5}] [expr {$yL - $ol/2 - 0.5}] [expr {$bx + 0.5}] [expr {$yL + $ol/2 + 0.5}]
+    wire::stack Wovs$sfx $ox1 [expr {$yL - $ol / 2}]
     set yedge [expr {$s > 0 ? $ytop : $ybot}]
-    rect metal7 [expr {$bx - 6.5}] $yL [expr {$bx - 2.0}] $yedge
-    set pin_$pn [list [expr {$bx - 6.5}] [expr {$yedge - $s * 2.0}] [expr {$bx - 2.0}] $yedge]
+    set oy0 [yof $s $yL [expr {$ol / 2 + 0.5}]]
+    lassign [wire::row_of Wout$sfx] - - - uw ul
+    if {abs($ul - abs($yedge - $oy0)) > 0.01} { error "lna2: lna2_out l $ul um, drawn [format %.3f [expr {abs($yedge - $oy0)}]] um" }
+    wstrip Wout$sfx $s [expr {($ox1 + $ox2) / 2}] $oy0 N
+    set pin_$pn [list [expr {($ox1 + $ox2) / 2 - $uw/2}] [expr {$yedge - $s * 2.0}] [expr {($ox1 + $ox2) / 2 + $uw/2}] $yedge]
 }
 
 # ---- Ccx between the lines at the column (via field on its west side, clear of the lines' bodies), Rcx ----
@@ -244,4 +294,5 @@ cell_port outn metal7 {*}$pin_outn
 cell_port vcasc metal3 {*}$pin_vcasc
 cell_port vcc metal3 {*}$pin_vcc
 cell_port vss metal1 0.5 [expr {$ybot + 0.5}] 2.5 [expr {$ybot + 2.5}]
+wire::end
 layout_end

@@ -74,3 +74,6 @@ foreach wnt $want {
 write_file [file join $gd summary.txt] "cell $cell lines [llength $want] bad [llength $bad] runtime_s $dt\n[join $bad \n]\n"
 if {[llength $bad]} { puts "GEOM FAIL $cell:\n  [join $bad "\n  "]"; exit 1 }
 puts "GEOM OK $cell: [llength $want] line(s) within width +-$width_tol_um um, length +-$len_tol_um um, spacing >= [format %.1f $spacing_min_um] um, ground >= [expr {int(100*$gnd_cov_min)}] % ([format %.1f $dt] s)"
+# the drawn wiring pieces of models/wiring.tbl (issue #7): flow/layout/geom_wiring.tcl, same verdict rules
+if {[catch {exec [info nameofexecutable] [file join [file dirname [info script]] geom_wiring.tcl] {*}$argv 2>@1} msg]} { puts $msg; exit 1 }
+if {![string match "*no wiring pieces*" $msg]} { puts $msg }

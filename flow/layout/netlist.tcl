@@ -68,6 +68,19 @@ proc net::balun_types {} {
     }
     return $out
 }
+# drawn wiring pieces of models/wiring.tbl (models/wiring.tcl): metal the layout draws and the extraction sees, so
+# their instances are DC shorts in every LVS reference (also the "open" one of the extraction run)
+proc net::wiring_types {} {
+    set path [root models wiring.tbl]
+    if {![file exists $path]} { return {} }
+    set out {}
+    foreach l [split [read_file $path] \n] {
+        set t [string trim $l]
+        if {$t eq "" || [string index $t 0] eq "#"} continue
+        lappend out [lindex $t 0]
+    }
+    return $out
+}
 # engineering value "10e-6" / "10u" -> number
 proc net::value {v} {
     set v [string trim $v {'"}]
@@ -95,6 +108,7 @@ proc net::lvs_reference {path cell {lines_as short}} {
     set lines [line_types]
     array set p {}
     set baluns [balun_types]
+    set wiring [wiring_types]
     # hierarchy: an instance of a project cell (the front-end top) refers to that cell's own reference. Its pins
     # that are one DC net inside it ("rf1,rf2,rfc,vss") join the nets they connect here; a cell without devices
     # (the RF pad: a line section outside the block) leaves only those joins.
@@ -135,6 +149,14 @@ proc net::lvs_reference {path cell {lines_as short}} {
             }
             continue
         }
+        if {$model in $wiring} {
+            # a strip or stack (a b gnd) joins a and b; a plate (a gnd) sits on one node
+            if {[llength $nodes] < 3} continue
+            lassign $nodes a b
+            set ra [find p $a]; set rb [find p $b]
+            if {$ra ne $rb} { set p($rb) $ra }
+            continue
+        }
         if {$model ni $lines || $lines_as eq "open"} continue
         lassign $nodes a b g
         set ra [find p $a]; set rb [find p $b]
@@ -170,6 +192,7 @@ proc net::lvs_reference {path cell {lines_as short}} {
             continue
         }
         if {$model in $baluns} { append out "* $name ($model) reduced to DC connectivity: one net per winding with its centre tap\n"; continue }
+        if {$model in $wiring} { append out "* $name ($model, drawn wiring) [expr {[llength $nodes] < 3 ? "left out (a pad at one node)" : "reduced to a DC short"}]\n"; continue }
         if {$model in $lines} { append out "* $name ($model l=[dict get $params l]) [expr {$lines_as eq "open" ? "left out (cut from the layout)" : "reduced to a DC short"}]\n"; continue }
         set n {}
         foreach x $nodes {
@@ -194,5 +217,20 @@ proc net::lvs_reference {path cell {lines_as short}} {
         }
     }
     append out ".ends $cell\n"
+    # the reference's name of every schematic node of this cell (net::ref_name): nodes joined by wiring pieces
+    # (and, in "short" mode, by lines) carry one name, the one the extraction run sees
+    variable ref_names [dict create]
+    foreach i [dict get $d insts] {
+        foreach x [lindex $i 2] {
+            set r [find p $x]
+            dict set ref_names $x [expr {[dict exists $map $r] ? [dict get $map $r] : $r}]
+        }
+    }
     return $out
+}
+# name of schematic node $node in the last reference net::lvs_reference wrote (the node itself if unknown)
+proc net::ref_name {node} {
+    variable ref_names
+    if {[info exists ref_names] && [dict exists $ref_names $node]} { return [dict get $ref_names $node] }
+    return $node
 }

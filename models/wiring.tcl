@@ -1,0 +1,189 @@
+# models/wiring.tcl -- own models of the drawn wiring of the RF blocks (issue #7): the short metal pieces and via
+# stacks between a kit device's pins and the block's modelled lines, pins and MIM caps. They carry the drawn C and
+# R into the schematic so that schematic and layout describe ONE circuit (the extraction sees the same metal).
+# Table: models/wiring.tbl, one row per drawn piece:
+#   name strip LAYER    w_um l_um gnd           a straight strip of LAYER, w wide, l long (between its two nodes)
+#   name stack FROM-TO  w_um l_um gnd ?m_um?    a via stack FROM..TO whose cut field is w (x) by l (y), every metal
+#                                               m_um beyond the field (default 0.5: flow/layout/magic_lib.tcl
+#                                               via_stack's margin, >= the TopVia1 enclosure)
+#   name plate LAYER    w_um l_um gnd           a pad of LAYER, w by l, at one node (a junction, a strap end)
+#   gnd: Metal1 (the block's ground plane is under it), sub (a hole in the plane: the substrate is the ground), or
+#   "-" (no C: the piece lies on ground or inside a device's own pin metal).
+# Physics (every number from models/stack.tcl, i.e. the kit ITF, or cited here):
+#   C: T. Sakurai, K. Tamaru, IEEE Trans. ED-30 (1983), a rectangular conductor of thickness t at height h over a
+#     ground plane: C = eps (1.15 A / h + 1.40 (t/h)^0.222 E), A its area, E the length of its free edges
+#     (valid 0.3 < w/h, t/h < 30, within 6 %; the same formula as flow/layout/pex_top.tcl). A strip's free
+#     edges are its two long sides (its ends join other metal); a stack is one thick conductor from the bottom
+#     of FROM to the top of TO with all four sides free; a plate has all four sides free. h = the ITF height of
+#     the piece's lowest metal over gnd (models/stack.tcl); A = W L of the lowest metal (the plates above are
+#     shielded by it).
+#   R: strip: sheet R (skin-effect limited at 75 GHz, stack::rs_ac) l / w, fitted like the lines so it falls to
+#     the DC sheet R at DC (bias drops right); stack: sum over the via levels of RPV / cuts (ITF RPV: Via1..Via4
+#     9 ohm, TopVia1 2.2, TopVia2 1.1 ohm per cut), cuts from the squares-grid rules Magic uses to cut the field
+#     (kit ihp-sg13g2-cifout.tech: Via1..4 0.19 um squares 0.22 um apart, 0.29 um in fields >= 1.43 um square,
+#     border 0.005; TopVia1 0.42 / 0.42, border 0.1; TopVia2 0.9 / 1.06, border 0.5); plate: none (one node).
+#   L: strip: microstrip L' of its width over the Metal1 plane (models/microstrip.tcl, Hammerstad-Jensen) times l;
+#     stack and plate: none (< 10 um tall or one node: < 5 pH).
+#   G: dielectric loss of the C with models/stack.tcl's tan_d.
+#   Not modelled: coupling between pieces of different nets, and the kit PCell's own pin metal (its C strip next
+#   to its emitter straps): say so with any figure.
+# The geometry check (flow/layout/geom_wiring.tcl) holds each drawn piece to its row: strip width and length,
+# stack field and cut count per level, plate size, and the ground under each.
+namespace eval wiring {
+    variable dir [file normalize [file dirname [info script]]]
+    variable f_fit 75e9
+    # via level above metal n: name, ITF RPV (ohm per cut), squares-grid border, size, separation (um)
+    variable vias {
+        Metal1    {Via1    9.0 0.005 0.19 0.22}
+        Metal2    {Via2    9.0 0.005 0.19 0.22}
+        Metal3    {Via3    9.0 0.005 0.19 0.22}
+        Metal4    {Via4    9.0 0.005 0.19 0.22}
+        Metal5    {TopVia1 2.2 0.1   0.42 0.42}
+        TopMetal1 {TopVia2 1.1 0.5   0.9  1.06}
+    }
+    variable order {Metal1 Metal2 Metal3 Metal4 Metal5 TopMetal1 TopMetal2}
+    variable large_um 1.43       ;# Via1..4 fields at least this wide both ways use the 0.29 um separation
+}
+if {![namespace exists ::ms]} { source [file join $wiring::dir microstrip.tcl] }
+
+proc wiring::table {} {
+    variable dir
+    set path [file join $dir wiring.tbl]
+    if {![file exists $path]} { return {} }
+    set out {}; set n 0
+    set f [open $path]; set text [read $f]; close $f
+    foreach line [split $text \n] {
+        incr n
+        set t [string trim $line]
+        if {$t eq "" || [string index $t 0] eq "#"} continue
+        lassign $t name kind layer w l gnd m
+        if {[llength $t] ni {6 7} || $kind ni {strip stack plate} || ![string is double -strict $w] || ![string is double -strict $l]
+            || $gnd ni {Metal1 sub -} || ([llength $t] == 7 && ($kind ne "stack" || ![string is double -strict $m]))} {
+            error "$path:$n: malformed wiring row '$t' (want: name strip|stack|plate LAYER|FROM-TO w_um l_um Metal1|sub|- ?stack margin_um?)"
+        }
+        if {[llength $t] == 6 && $kind eq "stack"} { lappend t 0.5 }
+        lappend out $t
+    }
+    return $out
+}
+proc wiring::row {name} {
+    foreach t [table] { if {[lindex $t 0] eq $name} { return $t } }
+    error "wiring piece '$name' not in models/wiring.tbl"
+}
+proc wiring::names {} { return [lmap t [table] {lindex $t 0}] }
+# via levels of a stack FROM-TO: list of the metals whose via-above is cut
+proc wiring::levels {spec} {
+    variable order
+    lassign [split $spec -] from to
+    set a [lsearch -exact $order $from]; set b [lsearch -exact $order $to]
+    if {$a < 0 || $b < 0 || $b <= $a} { error "wiring: bad stack '$spec' (FROM-TO, e.g. Metal2-TopMetal2)" }
+    return [lrange $order $a [expr {$b - 1}]]
+}
+# cuts of one level in a w x l field (um), squares-grid estimate
+proc wiring::cuts {metal w l} {
+    variable vias; variable large_um
+    lassign [dict get $vias $metal] - - border size sep
+    if {[string match Metal* $metal] && $metal ne "Metal5" && $w >= $large_um && $l >= $large_um} { set sep 0.29 }
+    set n1 [expr {max(1, int(floor(($w - 2*$border + $sep) / ($size + $sep) + 1e-9)))}]
+    set n2 [expr {max(1, int(floor(($l - 2*$border + $sep) / ($size + $sep) + 1e-9)))}]
+    return [expr {$n1 * $n2}]
+}
+# Sakurai-Tamaru C (F) of a conductor: lowest metal `layer` over gnd, area A_um2, free edge length E_um, thickness
+# t_um (of the whole conductor)
+proc wiring::c_st {layer gnd A_um2 E_um t_um} {
+    set h [stack::h_um $layer $gnd]
+    set eps [expr {$stack::er_ox * $stack::eps0}]
+    return [expr {$eps * (1.15 * $A_um2 / $h + 1.40 * pow($t_um / $h, 0.222) * $E_um) * 1e-6}]
+}
+# microstrip L (H per metre) of a strip of layer over the Metal1 plane (Hammerstad-Jensen, models/microstrip.tcl)
+proc wiring::l_per_m {layer w_um} {
+    set h [stack::h_um $layer Metal1]
+    set u [expr {[ms::w_eff_um $w_um $h [stack::thickness_um $layer]] / $h}]
+    set ee [ms::eps_eff $u $stack::er_ox]
+    return [expr {[ms::_z01 $u] / sqrt($ee) * sqrt($ee) / $stack::c0}]
+}
+# height (um) of a metal's top over the substrate, from models/stack.tcl's "sub" heights and thicknesses
+proc wiring::top_um {layer} { return [expr {[stack::h_um $layer sub] + [stack::thickness_um $layer]}] }
+# electrical values of a row: dict R_dc R_ac L C G (ohm, H, F, S) and cuts (per level, stacks)
+proc wiring::params {row} {
+    variable f_fit; variable vias
+    lassign $row name kind layer w l gnd m
+    set om [expr {2.0 * 3.14159265358979 * $f_fit}]
+    set p [dict create R_dc 0.0 R_ac 0.0 L 0.0 C 0.0 G 0.0 cuts {}]
+    set C 0.0
+    if {$gnd ne "-"} {
+        switch -- $kind {
+            strip { set C [c_st $layer $gnd [expr {$w * $l}] [expr {2.0 * $l}] [stack::thickness_um $layer]] }
+            plate { set C [c_st $layer $gnd [expr {$w * $l}] [expr {2.0 * ($w + $l)}] [stack::thickness_um $layer]] }
+            stack {
+                lassign [split $layer -] from to
+                set W [expr {$w + 2.0 * $m}]; set L [expr {$l + 2.0 * $m}]
+                set T [expr {[top_um $to] - [stack::h_um $from sub]}]
+                set C [c_st $from $gnd [expr {$W * $L}] [expr {2.0 * ($W + $L)}] $T]
+            }
+        }
+        dict set p C $C
+        dict set p G [expr {$om * $C * $stack::tan_d}]
+    }
+    switch -- $kind {
+        strip {
+            dict set p L [expr {[l_per_m $layer $w] * $l * 1e-6}]
+            dict set p R_dc [expr {[stack::rsheet $layer] * $l / $w}]
+            dict set p R_ac [expr {[stack::rs_ac $layer $f_fit] * $l / $w}]
+        }
+        stack {
+            set r 0.0; set cuts {}
+            foreach mt [levels $layer] {
+                set n [cuts $mt $w $l]
+                lappend cuts [lindex [dict get $vias $mt] 0] $n
+                set r [expr {$r + [lindex [dict get $vias $mt] 1] / double($n)}]
+            }
+            dict set p R_dc $r
+            dict set p R_ac $r
+            dict set p cuts $cuts
+        }
+    }
+    return $p
+}
+# .subckt <name> a gnd for a plate (its C and G); .subckt <name> a b gnd otherwise: pi section (C/2 and G/2 at each end), series R_dc + (Rx || Lx) + L where the strip's skin
+# effect is fitted as in models/microstrip.tcl (R = R_ac at 75 GHz, R_dc at DC)
+proc wiring::subckt {row} {
+    variable f_fit
+    lassign $row name kind layer w l gnd
+    set p [params $row]
+    set om [expr {2.0 * 3.14159265358979 * $f_fit}]
+    set s "* $name: drawn $kind $layer w=${w}um l=${l}um over $gnd (models/wiring.tbl, generated by models/wiring.tcl)\n"
+    append s [format "* R_dc=%.4g R_ac(75 GHz)=%.4g ohm L=%.4g pH C=%.4g fF%s\n" [dict get $p R_dc] [dict get $p R_ac] \
+        [expr {[dict get $p L]*1e12}] [expr {[dict get $p C]*1e15}] [expr {[llength [dict get $p cuts]] ? " cuts [dict get $p cuts]" : ""}]]
+    if {$kind eq "plate"} {
+        append s ".subckt $name a gnd\n"
+        append s [format "Ca a gnd %.6g\nGa a gnd a gnd %.6g\n.ends $name\n" [dict get $p C] [dict get $p G]]
+        return $s
+    }
+    append s ".subckt $name a b gnd\n"
+    set rdc [expr {max([dict get $p R_dc], 1e-3)}]
+    set x 3.0
+    set dr [expr {[dict get $p R_ac] - [dict get $p R_dc]}]
+    if {$dr > 1e-6} {
+        set Rx [expr {$dr * (1.0 + $x*$x) / ($x*$x)}]
+        set Lx [expr {$x * $Rx / $om}]
+        set Ls [expr {max([dict get $p L] - $Rx * $x / (1.0 + $x*$x) / $om, 0.0)}]
+        append s [format "R1 a r %.6g\nRX r x %.6g\nLX r x %.6g\n" $rdc $Rx $Lx]
+        if {$Ls > 0} { append s [format "L1 x b %.6g\n" $Ls] } else { append s "RL x b 1e-6\n" }
+    } elseif {[dict get $p L] > 0} {
+        append s [format "R1 a r %.6g\nL1 r b %.6g\n" $rdc [dict get $p L]]
+    } else {
+        append s [format "R1 a b %.6g\n" $rdc]
+    }
+    if {[dict get $p C] > 0} {
+        set ch [expr {[dict get $p C] / 2}]; set gh [expr {[dict get $p G] / 2}]
+        append s [format "Ca a gnd %.6g\nCb b gnd %.6g\nGa a gnd a gnd %.6g\nGb b gnd b gnd %.6g\n" $ch $ch $gh $gh]
+    }
+    append s ".ends $name\n"
+    return $s
+}
+proc wiring::library_text {} {
+    set s ""
+    foreach t [table] { append s [subckt $t] }
+    return $s
+}

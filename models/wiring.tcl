@@ -10,15 +10,20 @@
 #   gnd: Metal1 (the block's ground plane is under it), sub (a hole in the plane: the substrate is the ground), or
 #   "-" (no C: the piece lies on ground or inside a device's own pin metal).
 # Physics (every number from models/stack.tcl, i.e. the kit ITF, or cited here):
-#   C: T. Sakurai, K. Tamaru, IEEE Trans. ED-30 (1983), a rectangular conductor of thickness t at height h over a
-#     ground plane: C = eps (1.15 A / h + 1.40 (t/h)^0.222 E), A its area, E the length of its free edges
-#     (valid 0.3 < w/h, t/h < 30, within 6 %; the same formula as flow/layout/pex_top.tcl). A strip's free
-#     edges are its two long sides (its ends join other metal); a stack is one thick conductor from the bottom
-#     of FROM to the top of TO with all four sides free; a plate has all four sides free. h = the ITF height of
-#     the piece's lowest metal over gnd (models/stack.tcl); A = W L of the lowest metal (the plates above are
-#     shielded by it).
-#   R: strip: sheet R (skin-effect limited at 75 GHz, stack::rs_ac) l / w, fitted like the lines so it falls to
-#     the DC sheet R at DC (bias drops right); stack: sum over the via levels of RPV / cuts (ITF RPV: Via1..Via4
+#   C: the kit's own extraction coefficients for drawn metal (Magic extract tech of the kit,
+#     $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech, first style: defaultareacap and
+#     defaultperimeter of each metal over the substrate, defaultoverlap / defaultsideoverlap of each metal over
+#     Metal1; aF/um2 and aF/um -- the same numbers klayout-pex's 2.5D engine uses, so the schematic's wiring C is
+#     the extraction's): C = area coefficient of the lowest metal x its area + sum over the piece's metals of
+#     their fringe coefficient x the free edge length. A strip's free edges are its two long sides (its ends join
+#     other metal); a stack's metals (its cut field grown by the margin) and a plate have all four sides free.
+#     Over a plane hole (gnd sub) the coefficients to the substrate, over the plane (gnd Metal1) those to Metal1.
+#     (First tried: Sakurai-Tamaru, a thick conductor per stack, as flow/layout/pex_top.tcl: it gave 10.4 fF on
+#     lna2's output node against 18.9 fF extracted, because every plate of a stack in a hole has its own fringe.)
+#     Neither counts shielding between the stacked plates (the extraction's upper plates came out ~25 % below the
+#     unshielded sum) nor coupling between pieces of different nets (say so with any figure).
+#   R: strip: skin-effect sheet R at 75 GHz (stack::rs_ac) l / (w + 2 t) (current in one skin depth on the bottom
+#     face and both edges; never below the DC value), fitted like the lines so it falls to the DC sheet R at DC; stack: sum over the via levels of RPV / cuts (ITF RPV: Via1..Via4
 #     9 ohm, TopVia1 2.2, TopVia2 1.1 ohm per cut), cuts from the squares-grid rules Magic uses to cut the field
 #     (kit ihp-sg13g2-cifout.tech: Via1..4 0.19 um squares 0.22 um apart, 0.29 um in fields >= 1.43 um square,
 #     border 0.005; TopVia1 0.42 / 0.42, border 0.1; TopVia2 0.9 / 1.06, border 0.5); plate: none (one node).
@@ -88,12 +93,43 @@ proc wiring::cuts {metal w l} {
     set n2 [expr {max(1, int(floor(($l - 2*$border + $sep) / ($size + $sep) + 1e-9)))}]
     return [expr {$n1 * $n2}]
 }
-# Sakurai-Tamaru C (F) of a conductor: lowest metal `layer` over gnd, area A_um2, free edge length E_um, thickness
-# t_um (of the whole conductor)
-proc wiring::c_st {layer gnd A_um2 E_um t_um} {
-    set h [stack::h_um $layer $gnd]
-    set eps [expr {$stack::er_ox * $stack::eps0}]
-    return [expr {$eps * (1.15 * $A_um2 / $h + 1.40 * pow($t_um / $h, 0.222) * $E_um) * 1e-6}]
+# the kit's extraction coefficients (aF/um2, aF/um): dict layer -> {areacap perimeter overlap_m1 sideoverlap_m1},
+# read once from the kit's Magic extract tech (first style)
+proc wiring::kit_caps {} {
+    variable kitcaps
+    if {[info exists kitcaps]} { return $kitcaps }
+    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set path [file join $pdk ihp-sg13g2 libs.tech magic ihp-sg13g2-extract.tech]
+    if {![file readable $path]} { error "wiring: kit extract tech $path not readable (PDK_ROOT)" }
+    set f [open $path]; set text [read $f]; close $f
+    set names {Metal1 metal1 Metal2 metal2 Metal3 metal3 Metal4 metal4 Metal5 metal5 TopMetal1 metal6 TopMetal2 metal7}
+    set kitcaps [dict create]
+    foreach {L m} $names {
+        set n [string range $m 5 end]
+        set v {}
+        foreach pat [list [format {defaultareacap\s+allm%s\s+%s\s+(\S+)} $n $m] [format {defaultperimeter\s+allm%s\s+%s\s+(\S+)} $n $m] \
+                          [format {defaultoverlap\s+allm%s\s+%s\s+allm1\s+metal1\s+(\S+)} $n $m] \
+                          [format {defaultsideoverlap\s+allm%s\s+%s\s+allm1\s+metal1\s+(\S+)} $n $m]] {
+            if {[regexp -line $pat $text -> x]} { lappend v $x } else { lappend v "" }
+        }
+        dict set kitcaps $L $v
+    }
+    return $kitcaps
+}
+# C (F) of a piece: lowest metal `base` (area A_um2) over gnd, metals `layers` each with free edges E_um
+proc wiring::c_kit {base layers gnd A_um2 E_um} {
+    set k [kit_caps]
+    lassign [dict get $k $base] ac pc oc so
+    set a [expr {$gnd eq "sub" ? $ac : $oc}]
+    if {$a eq ""} { error "wiring: no area coefficient of $base over $gnd in the kit extract tech" }
+    set c [expr {$a * $A_um2}]
+    foreach L $layers {
+        lassign [dict get $k $L] ac pc oc so
+        set e [expr {$gnd eq "sub" ? $pc : $so}]
+        if {$e eq ""} { error "wiring: no fringe coefficient of $L over $gnd in the kit extract tech" }
+        set c [expr {$c + $e * $E_um}]
+    }
+    return [expr {$c * 1e-18}]
 }
 # microstrip L (H per metre) of a strip of layer over the Metal1 plane (Hammerstad-Jensen, models/microstrip.tcl)
 proc wiring::l_per_m {layer w_um} {
@@ -102,8 +138,6 @@ proc wiring::l_per_m {layer w_um} {
     set ee [ms::eps_eff $u $stack::er_ox]
     return [expr {[ms::_z01 $u] / sqrt($ee) * sqrt($ee) / $stack::c0}]
 }
-# height (um) of a metal's top over the substrate, from models/stack.tcl's "sub" heights and thicknesses
-proc wiring::top_um {layer} { return [expr {[stack::h_um $layer sub] + [stack::thickness_um $layer]}] }
 # electrical values of a row: dict R_dc R_ac L C G (ohm, H, F, S) and cuts (per level, stacks)
 proc wiring::params {row} {
     variable f_fit; variable vias
@@ -113,13 +147,14 @@ proc wiring::params {row} {
     set C 0.0
     if {$gnd ne "-"} {
         switch -- $kind {
-            strip { set C [c_st $layer $gnd [expr {$w * $l}] [expr {2.0 * $l}] [stack::thickness_um $layer]] }
-            plate { set C [c_st $layer $gnd [expr {$w * $l}] [expr {2.0 * ($w + $l)}] [stack::thickness_um $layer]] }
+            strip { set C [c_kit $layer [list $layer] $gnd [expr {$w * $l}] [expr {2.0 * $l}]] }
+            plate { set C [c_kit $layer [list $layer] $gnd [expr {$w * $l}] [expr {2.0 * ($w + $l)}]] }
             stack {
                 lassign [split $layer -] from to
                 set W [expr {$w + 2.0 * $m}]; set L [expr {$l + 2.0 * $m}]
-                set T [expr {[top_um $to] - [stack::h_um $from sub]}]
-                set C [c_st $from $gnd [expr {$W * $L}] [expr {2.0 * ($W + $L)}] $T]
+                variable order
+                set mets [lrange $order [lsearch -exact $order $from] [lsearch -exact $order $to]]
+                set C [c_kit $from $mets $gnd [expr {$W * $L}] [expr {2.0 * ($W + $L)}]]
             }
         }
         dict set p C $C
@@ -129,7 +164,10 @@ proc wiring::params {row} {
         strip {
             dict set p L [expr {[l_per_m $layer $w] * $l * 1e-6}]
             dict set p R_dc [expr {[stack::rsheet $layer] * $l / $w}]
-            dict set p R_ac [expr {[stack::rs_ac $layer $f_fit] * $l / $w}]
+            # at 75 GHz the current of a narrow thick strip over a plane runs in one skin depth along its bottom
+            # face and both edges: effective width w + 2 t (a wide strip, w >> t, tends to the lines' Rs / w)
+            set t [stack::thickness_um $layer]
+            dict set p R_ac [expr {max([stack::rs_ac $layer $f_fit] * $l / ($w + 2.0 * $t), [dict get $p R_dc])}]
         }
         stack {
             set r 0.0; set cuts {}

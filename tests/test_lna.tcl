@@ -12,6 +12,11 @@ proc lna_param {cell name} {
 # element lines of a signed-off cell: only X instances of kit devices, own models or project cells
 proc lna_foreign_elements {cell} {
     set allowed {npn13G2 rppd cap_cmim sg13_lv_nmos sg13_lv_pmos ms50 ms70 pad60 bal1 rfpad swt lna1 lna2 bias sensor}
+    # own models of the drawn wiring (models/wiring.tbl: geometric, with loss, geometry-checked)
+    foreach l [split [read_file [root models wiring.tbl]] \n] {
+        set t [string trim $l]
+        if {$t ne "" && [string index $t 0] ne "#"} { lappend allowed [lindex $t 0] }
+    }
     set bad {}
     set text [regsub -all {\n\+} [read_file [root cells $cell $cell.spice]] " "]
     foreach line [split $text \n] {

@@ -57,7 +57,7 @@ proc op_vname {n} { return [expr {$n eq "0" ? "0" : "v($n)"}] }
 
 # supplies of the receive state, V: vcc feeds stage 2, the references and the cascode divider (2.3 V: Q3 swing
 # for OP1dB, reports/lna.md slow-gain fix), vdd is the 1.2 V LV rail. One place: the source and the power sum.
-variable v_cc 2.3
+variable v_cc 2.4
 variable v_dd 1.2
 proc op_text {} {
     variable v_cc; variable v_dd
@@ -68,6 +68,7 @@ proc op_text {} {
     append s "* p_total_mw: vcc ($v_cc V) + vdd ($v_dd V: stage 1, references, sensor) + switch controls v1, v2.\n"
     append s "* vce_max_v: max over every HBT of V(collector) - V(emitter) at the terminals.\n"
     append s "* corners: typ fast slow\n* temps: -40 27 125\n* timeout: 120\n"
+    append s "* numerical conditioning as the other frontend benches: 1 Tohm from every node to ground\n.option rshunt=1e12\n"
     append s ".include @MODELS@\n"
     foreach c {lna1 lna2 bias swt sensor frontend} { append s ".include @CELL:$c@\n" }
     append s ".include @ROOT@/cells/swt/rfpad.spice\n"

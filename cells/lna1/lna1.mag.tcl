@@ -51,8 +51,8 @@ wire::stack Wcs [expr {$sx1 - 2.0}] $yc1
 # Metal3..TopMetal2 stacks over the device (lna1_es1) and east of it (lna1_es2), TopMetal2 pad east to the line
 wire::stack Wev1 $sx1 [expr {$ey1 + 0.3}]
 if {abs([lindex [wire::row_of Wev1] 4] - ($ey2 - $ey1 - 0.6)) > 0.01} { error "lna1: lna1_ev1 l must be [expr {$ey2 - $ey1 - 0.6}] um" }
-rect metal2 [expr {$ex2 - 0.3}] $ey1 [expr {$Xq + 6.6}] $ey2
-wire::stack Wev2 [expr {$Xq + 6.5}] [expr {$eyc - 0.9}]
+rect metal2 [expr {$ex2 - 0.3}] $ey1 [expr {$ex2 + 0.5}] $ey2
+wire::stack Wev2 [expr {$ex2 + 0.3}] [expr {$eyc - 0.9}]
 wire::stack Wes1 $sx1 [expr {$eyc - 1.5}]
 lassign [wire::row_of Wes2] - - - e2w e2l
 # (its TopMetal1/TopMetal2 2 um diagonally clear of the collector stack's corner: TM1.b, TM2.b)
@@ -75,8 +75,8 @@ wire::plate Wbm $bx1 [expr {$yb2 + 0.5}]
 if {abs([lindex [wire::row_of Wbm] 4] - ($by1 - $yb2 - 0.5)) > 0.01 || abs([lindex [wire::row_of Wbm] 3] - ($bx2 - $bx1)) > 0.01} {
     error "lna1: lna1_bm must be [expr {$bx2 - $bx1}] x [expr {$by1 - $yb2 - 0.5}] um"
 }
-wire::stack Wbsl $sx1 $yb1
-wire::stack Wbsu $sx1 $yb1
+wire::stack Wbsl [expr {$sx2 - $bsw}] $yb1
+wire::stack Wbsu [expr {$sx2 - $bsw}] $yb1
 # Xlb: its strip clears the emitter line by 2 h (+1 um), starts at the east edge of the b1 drop (lna1_bd, 3 um:
 # 6.5 um drops measured 11 fF on b1 and c1, -0.4 dB NF / -1.1 dB gain)
 set yL [expr {$eyc - $w70/2 - $h2_um - 1.0 - $w70/2}]

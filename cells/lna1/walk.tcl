@@ -24,7 +24,7 @@ namespace eval walk {
     # noise figure of everything after stage 1 (balun + cascode), dB. Friis on the first full runs:
     # nf_lna_db ~ 4.0 dB with F1 ~ 2.0 dB and GA1 ~ 8 dB gives F_rest ~ 8.4 dB. Used only to weigh the
     # stage-1 gain against its noise when the walk picks its end point D (paper: "to attain higher gain").
-    variable f_rest_db 8.4
+    variable f_rest_db 12.5
 }
 # ---- complex numbers as {re im} ------------------------------------------------------------------------
 proc c+ {a b} { list [expr {[lindex $a 0]+[lindex $b 0]}] [expr {[lindex $a 1]+[lindex $b 1]}] }
@@ -85,6 +85,12 @@ proc walk::lna1_param {name} {
     }
     return $v
 }
+# line type (models/lines.tbl) of lna1's line instance X<inst>
+proc lna1_line_type {inst} {
+    set t [read_file [root cells lna1 lna1.spice]]
+    if {![regexp -line "^X$inst \\S+ \\S+ \\S+ (\\S+) " $t -> type]} { error "walk: no line X$inst in lna1.spice" }
+    return $type
+}
 proc walk::si {v} {
     if {[regexp {^([0-9.eE+-]+)([pnuf]?)$} $v -> x u]} {
         return [expr {$x * [dict get {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6} $u]}]
@@ -98,7 +104,7 @@ proc walk::sim_device {corner} {
 * stage 1 as a 2-port: Q1 (Nx from lna1.spice) + emitter line, bias from the real bias cell through bench chokes
 Xb vcc vdd 0 vptat vb1 vb2 vcasc bias
 Xs vdd 0 vptat sensor
-Vcc vcc 0 dc 2.3
+Vcc vcc 0 dc 2.4
 Vdd vdd 0 dc 1.2
 * base feed as in lna1 (520 ohm rppd) behind a bench choke
 XRbb vb1 bf 0 rppd w=1u l=2u
@@ -113,7 +119,7 @@ XWes1 e em 0 lna1_es1
 XWes2 e em 0 lna1_es2
 XWev1 em eq 0 lna1_ev1
 XWev2 em eq 0 lna1_ev2
-Xle e eg 0 ms70 l=$le
+Xle e eg 0 [lna1_line_type le] l=$le
 XWeg 0 eg 0 lna1_eg
 XWc1d c ck 0 lna1_c1d
 XWcs ck cq 0 lna1_cs
@@ -133,7 +139,7 @@ sp lin 1 75e9 75e9 1
 # Gamma looking back into pad (A) and pad+switch (B), 50 ohm at the antenna; with solved elements, C and D
 proc walk::sim_points {corner cdc_w lb} {
     set body "[includes]
-Vcc vcc 0 dc 2.3
+Vcc vcc 0 dc 2.4
 Vv1 v1 0 dc 1
 Vv2 v2 0 dc 0
 * A: pad alone
@@ -159,7 +165,7 @@ XWitd b4j b4 0 lna1_it
 XCd b4 d cap_cmim w=$cdc_w l=$cdc_w
 XWbsud dt d 0 lna1_bsu
 XWbdd dl dt 0 lna1_bd
-Xld dl bb 0 ms70 l=$lb
+Xld dl bb 0 [lna1_line_type lb] l=$lb
 XCbb bb 0 cap_cmim w=30u l=30u
 Ra ant1 0 50
 Rb ant2 0 50
@@ -252,9 +258,9 @@ proc walk::solve {gB gT} {
         set C [expr {1.0 / ($w * ($xb - $xc))}]
         lassign [c/ [cs 1] [list $rb $xc]] - bc
         set bstub [expr {$bt - $bc}]
-        # shorted ms70 stub through Cbb: Z = j (Z0 tan(beta l) - 1/(w Cbb)); need B = -1/X < 0 -> X > 0
+        # shorted stub (the line type of lna1 Xlb) through Cbb: Z = j (Z0 tan(beta l) - 1/(w Cbb)); need B = -1/X < 0 -> X > 0
         if {$bstub >= 0} continue
-        set p [models::line_params ms70]
+        set p [models::line_params [lna1_line_type lb]]
         set x [expr {-1.0/$bstub + 1.0/($w*$cbb_F)}]
         set beta [expr {$w * sqrt([dict get $p eps_eff]) / $stack::c0}]
         set l [expr {atan($x / [dict get $p z0]) / $beta}]

@@ -5,10 +5,10 @@
 #
 #   west edge (balun side):  inp / inn (TopMetal2) straight onto the Q2 bases, which face each other at Ym
 #   Q2:                      emitter -> Metal2 strap east (lna2_e2) -> via1 field on the plane (lna2_e2g)
-#                            collector -> via1 on its strip, Metal2, stack -> Xlcp/Xlcn (ms70 lcas, bent: away
+#                            collector -> via1 on its strip, Metal2, stack -> Xlcp/Xlcn (lcas, bent: away
 #                            from Ym, then east) -> the Q3 emitter pad
 #   Q3:                      bases onto one Metal2 bar (vcx), east along Ym under Ccx to Rcx -> vcasc (north)
-#                            collector -> op / on -> Xlp (north row) / Xln (south row), ms70 lload, east to vf
+#                            collector -> op / on -> Xlp (north row) / Xln (south row), ms50 lload, east to vf
 #   east end:                both line ends on one TopMetal2 bar (vf) with Cvf between the lines, Rvf -> vcc
 #   output edges:            Cop at op -> outp (north edge), Con at on -> outn (south edge), TopMetal2
 #   Metal1:                  one slotted ground plane (vss), holes only under non-vss Metal1 and collector stacks.
@@ -21,10 +21,16 @@ set ll_um [rf::param $nl lp l]
 if {[rf::param $nl ln l] != $ll_um} { error "lna2: p/n lines differ in the netlist" }
 set h2_um [expr {2 * $gen::h_line_um}]
 set w70 [line_width_um ms70]
+# line types from the netlist: the peaking lines (lcas) and the load lines (lload)
+set tc [lindex [dict get $nl lcp] 0]
+set tl [lindex [dict get $nl lp] 0]
+if {[lindex [dict get $nl lcn] 0] ne $tc || [lindex [dict get $nl ln] 0] ne $tl} { error "lna2: p/n line types differ in the netlist" }
+set wc [line_width_um $tc]
+set wl [line_width_um $tl]
 layout_begin lna2
 
 set Xd 20.0       ;# device column origin x
-set Ym 86.0       ;# symmetry row
+set Ym 95.0       ;# symmetry row
 set a_um 6.0      ;# Q2 origin row above (below) Ym: the two Q2 bases and input stacks face each other
 set lcas_um [rf::param $nl lcp l]
 if {[rf::param $nl lcn l] != $lcas_um} { error "lna2: p/n peaking lines differ in the netlist" }
@@ -58,7 +64,7 @@ proc wstack {inst s x1 base ya yb args} {
     return [wire::stack $inst $x1 $y1 {*}$args]
 }
 proc draw_side {s} {
-    global Xd Ym a_um nx lcas_um lcas_out_um w70 keep
+    global Xd Ym a_um nx lcas_um lcas_out_um w70 wl tc keep
     set sfx [expr {$s > 0 ? "p" : "n"}]
     set y2 [expr {$Ym + $s * $a_um}]
     if {$s > 0} { rf::npn Q2p $nx $Xd $y2 } else { rf::npn_mx Q2n $nx $Xd $y2 }
@@ -70,10 +76,10 @@ proc draw_side {s} {
     lassign $P(E) rex1 ey1 rex2 ey2
     lassign $P(bbox) qx1 qy1 qx2 qy2
     set eyc [expr {($ey1 + $ey2) / 2}]
-    # collector rows (relative): Metal1 widened over the C strip, via1 field from 0.2 um above the strip (its
-    # Metal2 0.9 um off the emitter's Metal2), stack Metal2..TopMetal2 whose TopMetal2 keeps 2 um (TM2.b) off the
-    # Q3 emitter's stack
-    set ycv1 [expr {$cy2 + 0.8}]
+    # collector rows (relative): Metal1 widened over the C strip, via1 field 1.5 um above the strip (its Metal2
+    # 2.1 um off the emitter's Metal2: the Q3 collector-emitter coupling set the extracted K at the fast corner),
+    # stack Metal2..TopMetal2 (Q2: over the device, east; Q3: east of the device, clear of the emitter stack)
+    set ycv1 [expr {$cy2 + 1.5}]
     set yk1 [expr {$cy2 + 3.1}]; set yk2 [expr {$yk1 + [lindex [wire::row_of Wc2s$sfx] 4]}]
     if {[lindex [wire::row_of Wc3s$sfx] 4] != [lindex [wire::row_of Wc2s$sfx] 4]} { error "lna2: Q2/Q3 collector stacks differ in height" }
 
@@ -105,12 +111,15 @@ proc draw_side {s} {
     wstack Wc2v$sfx $s [expr {$cx1 + 0.1}] $y2 $ycv1 [expr {$ycv1 + $vl}]
     rect metal2 $cx1 [yof $s $y2 [expr {$ycv1 + $vl}]] $cx2 [yof $s $y2 [expr {$yk1 - 0.3}]]
     lassign [wire::row_of Wc2s$sfx] - - - kw kl
-    wstack Wc2s$sfx $s [expr {$sx2 - $kw}] $y2 $yk1 $yk2
+    wstack Wc2s$sfx $s $sx1 $y2 $yk1 $yk2
+    # the stack (no Metal1) over a hole in the plane (the model takes it over the substrate): its own keep-out above
+    # the emitter's via1 field, which must stay on the plane
+    lappend keep [list [expr {$sx1 - 0.5}] [yof $s $y2 [expr {$yk1 - 0.5}]] [expr {$sx1 + $kw + 0.5}] [yof $s $y2 [expr {$yk2 + 0.5}]]]
     set xc [expr {($sx1 + $sx2) / 2}]
     set y0 [yof $s $y2 [expr {$yk2 + 0.5}]]
     set lout [expr {$lcas_um - $lcas_out_um}]
-    lassign [ms_path Xlc$sfx ms70 $xc $y0 [list [expr {$s > 0 ? "N" : "S"}] $lcas_out_um E $lout]] xend yend
-    lappend keep [list [expr {$Xd - 11.5}] [yof $s $y2 -4.0] $bx2 [yof $s $y2 [expr {$yk2 + 0.5}]]]
+    lassign [ms_path Xlc$sfx $tc $xc $y0 [list [expr {$s > 0 ? "N" : "S"}] $lcas_out_um E $lout]] xend yend
+    lappend keep [list [expr {min($Xd - 11.5, $xi1 - 0.6)}] [yof $s $y2 -4.0] $bx2 [yof $s $y2 [expr {$yk2 + 0.5}]]]
 
     # ===== Q3: its emitter stack at the line end =====
     set x3 [expr {$xend + 3.0 - ($rex1 + 0.75 - 0.5)}]
@@ -134,15 +143,20 @@ proc draw_side {s} {
     # collector: as Q2's, the stack wide to the east (under the load line's start, 2 um below it)
     rect metal1 $cx1 [yof $s $y3 $cy1] $cx2 [yof $s $y3 [expr {$ycv1 + $vl + 0.1}]]
     wstack Wc3v$sfx $s [expr {$cx1 + 0.1}] $y3 $ycv1 [expr {$ycv1 + $vl}]
-    rect metal2 $cx1 [yof $s $y3 [expr {$ycv1 + $vl}]] $cx2 [yof $s $y3 [expr {$yk1 - 0.3}]]
-    wstack Wc3s$sfx $s $sx1 $y3 $yk1 $yk2
+    # the collector stack east of the device: no TopMetal1..Metal3 over the emitter stack (their coupling, ~1 fF,
+    # fed the output back to the cascode node); Metal2 from the via1 field east to it
+    set xc0 [expr {$sx2 + 2.5}]
+    rect metal2 $cx1 [yof $s $y3 [expr {$ycv1 - 0.1}]] [expr {$xc0 + 0.5}] [yof $s $y3 [expr {$ycv1 + $vl + 0.1}]]
+    lassign [wire::row_of Wc3s$sfx] - - - kw kl
+    wstack Wc3s$sfx $s $xc0 $y3 $yk1 $yk2
+    lappend keep [list [expr {$xc0 - 0.5}] [yof $s $y3 [expr {$yk1 - 0.5}]] [expr {$xc0 + $kw + 0.5}] [yof $s $y3 [expr {$yk2 + 0.5}]]]
     # keep-out (plane hole) from the emitter stack's west end to the base field, up to the top of the collector
     # stack: the plane under op's Metal2 measured 4.4 fF (of 15 fF on op); the models take these pieces over the
     # substrate
     lappend keep [list [expr {$sx2 - $tw - 0.5}] [yof $s $y3 [expr {0.8 - $bl - 0.1}]] [expr {$xb2 + 0.2}] [yof $s $y3 [expr {$yk2 + 0.5}]]]
-    return [dict create in $in xgnd [expr {$Xd + 19.0}] sx1 $sx1 sx2 $sx2 xb1 $xb1 xb2 $xb2 \
+    return [dict create in $in xgnd [expr {$Xd + 19.0}] sx1 $sx1 sx2 $sx2 xb1 $xb1 xb2 $xb2 xc0 $xc0 \
         ybar [yof $s $y3 [expr {0.8 - $bl - 0.1}]] ycol0 [yof $s $y3 [expr {$yk2 + 0.5}]] \
-        yline [yof $s $y3 [expr {$yk2 + 0.5 + [lindex [wire::row_of Wopd$sfx] 4] + $w70/2}]]]
+        yline [yof $s $y3 [expr {$yk2 + 0.5 + [lindex [wire::row_of Wopd$sfx] 4] + $wl/2}]]]
 }
 set keep {}
 set P [draw_side 1]
@@ -150,7 +164,9 @@ set N [draw_side -1]
 foreach k $keep { rf::keepout {*}$k }
 set sx1 [dict get $P sx1]; set sx2 [dict get $P sx2]
 set Yu [dict get $P yline]; set Yl [dict get $N yline]
-set xl0 [expr {$sx2 + 0.5}]
+# the op/on drop (lna2_opd) rises from the collector stack's west part; the load line starts at its east edge
+set xd0 [expr {[dict get $P xc0] - 0.5}]
+set xl0 [expr {$xd0 + [lindex [wire::row_of Wopdp] 3]}]
 
 # vcx: the Metal2 bar joining both Q3 base fields (lna2_bar per side: field -> the Ym strap), east along Ym to
 # Ccx/Rcx (the bases' common-mode RF ground; the differential signal sees the bar's midpoint as ground)
@@ -164,38 +180,38 @@ wire::strip Wbarn $xbc [expr {[dict get $N ybar] - 0.1}] N
 # ---- load lines: op / on TopMetal2 drop (lna2_opd) from the collector stack to the line row, lines east ----
 foreach d [list $P $N] s {1 -1} sfx {p n} {
     set yL [dict get $d yline]
-    set xdc [expr {($sx1 - 0.5 + $xl0) / 2}]
-    if {abs([lindex [wire::row_of Wopd$sfx] 3] - ($xl0 - $sx1 + 0.5)) > 0.01} { error "lna2: lna2_opd w must be [expr {$xl0 - $sx1 + 0.5}] um" }
+    set xdc [expr {($xd0 + $xl0) / 2}]
     wstrip Wopd$sfx $s $xdc [dict get $d ycol0] N
     # the drop's top beside the line start (the line's first 9 um are its own model): a junction plate (lna2_opj)
     lassign [wire::row_of Wopj$sfx] - - - jw jl
-    wire::plate Wopj$sfx [expr {$sx1 - 0.5}] [expr {min([yof $s $yL -4.5], [yof $s $yL [expr {$jl - 4.5}]])}]
+    if {abs($jl - ($wl/2 + 2.0)) > 0.01} { error "lna2: lna2_opj l must be [expr {$wl/2 + 2.0}] um (line half width + 2)" }
+    wire::plate Wopj$sfx $xd0 [expr {min([yof $s $yL [expr {-$wl/2}]], [yof $s $yL 2.0])}]
 }
-lassign [rf::line lp ms70 $xl0 $Yu E $ll_um] xe -
-rf::line ln ms70 $xl0 $Yl E $ll_um
-set body0 [expr {$xl0 + $w70 + $h2_um}]          ;# where the lines' spacing-checked body starts
-set body1 [expr {$xe - $w70 - $h2_um}]
+lassign [rf::line lp $tl $xl0 $Yu E $ll_um] xe -
+rf::line ln $tl $xl0 $Yl E $ll_um
+set body0 [expr {$xl0 + $wl + $h2_um}]          ;# where the lines' spacing-checked body starts
+set body1 [expr {$xe - $wl - $h2_um}]
 # vf: one TopMetal2 bar over both line ends (5 um wide: not the strip width, so the drawn lengths end there)
 rect metal7 $xe [expr {$Yl - 2.0}] [expr {$xe + 5.0}] [expr {$Yu + 2.0}]
 
 # ---- output caps at op / on, outputs to the north / south edges ----
-set ytop [expr {$Yu + $w70/2 + $h2_um + 1.0}]
-set ybot [expr {$Yl - $w70/2 - $h2_um - 1.0}]
+set ytop [expr {$Yu + $wl/2 + $h2_um + 1.0}]
+set ybot [expr {$Yl - $wl/2 - $h2_um - 1.0}]
 if {$ybot < 0} { error "lna2: block bottom below 0 ($ybot): raise Ym" }
 set cw [rf::param $nl Cop w]; set cl [rf::param $nl Cop l]
 lassign [rf::cmim_box $cw $cl] mx1 my1 mx2 my2
 foreach d [list $P $N] s {1 -1} ci {Cop Con} pn {outp outn} sfx {p n} {
     set yL [dict get $d yline]
-    set xo [expr {$sx1 - 0.5 - 2.5 - $mx2}]
+    set xo [expr {$xd0 - 2.5 - $mx2}]
     set yo [expr {$yL - ($my1 + $my2) / 2}]
     rf::cmim $ci $cw $cl $xo $yo
     # top plate (op / on, TopMetal1 itself): strap east (lna2_cot) to a TopVia2 field (lna2_cov) in the drop
     lassign [pin $ci PLUS] - px1 py1 px2 py2
     lassign [wire::row_of Wcov$sfx] - - - fw fl
     lassign [wire::row_of Wcot$sfx] - - - sw sl
-    if {abs($sl - ($sx1 - 0.5 - $px2)) > 0.01} { error "lna2: lna2_cot l $sl um, drawn [expr {$sx1 - 0.5 - $px2}] um" }
+    if {abs($sl - ($xd0 - $px2)) > 0.01} { error "lna2: lna2_cot l $sl um, drawn [expr {$xd0 - $px2}] um" }
     wire::strip Wcot$sfx $px2 $yL E
-    wire::stack Wcov$sfx $sx1 [expr {$yL - $fl / 2}]
+    wire::stack Wcov$sfx [expr {$xd0 + 0.5}] [expr {$yL - $fl / 2}]
     # bottom plate (outp / outn) west tab, stack Metal5..TopMetal2 (lna2_ovs), strip to the edge (lna2_out)
     set bx [expr {$xo + $mx1}]
     lassign [wire::row_of Wovs$sfx] - - - ow ol

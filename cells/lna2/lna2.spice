@@ -21,7 +21,7 @@
 *   schematic and the extracted layout describe one circuit. Wiring instances are written line/pin side first.
 * Q2 emitter: straight to the plane through a Metal2 strap and a via1 field (the 5 um ms70 strap and its two
 *   TopMetal2 stacks measured 1.2 ohm in series with a 5.4 ohm re: gone).
-.subckt lna2 inp inn outp outn vcasc vcc vss lload=280u cout_w=3.1u cout_l=3.1u nx2=6 lcas=70u
+.subckt lna2 inp inn outp outn vcasc vcc vss lload=250u cout_w=3.1u cout_l=3.1u nx2=6 lcas=90u
 * input: edge strip and base stack (balun secondary -> Q2 base)
 XWinp inp bip vss lna2_in
 XWibsp bip b2p vss lna2_ibs
@@ -65,8 +65,8 @@ XWc3sn c3sn c3kn vss lna2_cs
 XWc3vn c3kn c3n vss lna2_cv
 * collector loads: shunt lines to the RF-grounded feed node vf, fed from vcc through 2.6 ohm rppd (LF damping;
 * 5.2 ohm dropped 75 mV of Q3 headroom at 2 x 7 mA: halving it gave OP1dB +0.3..0.6 dB, K unchanged)
-Xlp op vf vss ms70 l=lload
-Xln on vf vss ms70 l=lload
+Xlp op vf vss ms50 l=lload
+Xln on vf vss ms50 l=lload
 XCvf vf vss cap_cmim w=30u l=30u
 XRvf vf vcc vss rppd w=100u l=1u
 * output DC blocks, part of the 50 ohm-per-side match: top plate strap + TopVia2 field in the drop, bottom plate

@@ -6,6 +6,10 @@
 * temps: 27
 * timeout: 300
 * views: sch pex
+* numerical conditioning: 1 Tohm from every node to ground (1e-12 S, below any conductance in the circuit by
+* >= 1e6): without it ngspice reported "singular matrix" at a kit device internal node in ~1 of 10 variants
+* (then recovered; the runner rejects the warning). Results unchanged to the printed digits (checked, sp typ 125 C).
+.option rshunt=1e12
 .include @MODELS@
 .include @CELL:lna1@
 .include @CELL:lna2@
@@ -34,7 +38,7 @@ Rsrc2 lin sx2 50
 Vsrc2 sx2 0 dc 0 ac 1
 Rlp2 loutp 0 50
 Rln2 loutn 0 50
-Vcc vcc 0 dc 2.3
+Vcc vcc 0 dc 2.4
 Vdd vdd 0 dc 1.2
 Vv1 v1 0 dc 1
 Vv2 v2 0 dc 0

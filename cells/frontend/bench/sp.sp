@@ -8,6 +8,10 @@
 * temps: -40 27 125
 * timeout: 300
 * views: sch pex
+* numerical conditioning: 1 Tohm from every node to ground (1e-12 S, below any conductance in the circuit by
+* >= 1e6): without it ngspice reported "singular matrix" at a kit device internal node in ~1 of 10 variants
+* (then recovered; the runner rejects the warning). Results unchanged to the printed digits (checked, sp typ 125 C).
+.option rshunt=1e12
 .include @MODELS@
 .include @CELL:lna1@
 .include @CELL:lna2@
@@ -18,7 +22,7 @@
 .include @CELL:frontend@
 Xfe ant rf1 outp outn vcc vdd 0 v1 v2 frontend
 * supplies and switch control (receive state: v1 = 1 V blocks rf1, v2 = 0 V passes rf2)
-Vcc vcc 0 dc 2.3
+Vcc vcc 0 dc 2.4
 Vdd vdd 0 dc 1.2
 Vv1 v1 0 dc 1
 Vv2 v2 0 dc 0

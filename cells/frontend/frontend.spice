@@ -2,7 +2,7 @@
 * Pins: ant   antenna pad (rfpad pad side), 50 ohm
 *       rf1   transmit throw of the SPDT (to the PA), 50 ohm; isolated in the receive state
 *       outp outn  differential receive output, 100 ohm differential, DC-blocked
-*       vcc   supply 2.3 V (stage-2 cascode, bias references and divider)
+*       vcc   supply 2.4 V (stage-2 cascode, bias references and divider)
 *       vdd   LV rail 1.2 V (stage-1 collector, bias references and PTAT retarget, sensor)
 *       vss   ground
 *       v1 v2 switch control: receive state v1 = 1 V, v2 = 0 V (rfc -> rf2 -> LNA)

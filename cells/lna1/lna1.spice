@@ -10,8 +10,9 @@
 *   (1.95 vs 1.86 dB, cells/lna1/walk.tcl) but the available gain is 2 dB higher. Nx=8 (the sizing provisional
 *   pick, Zopt ~ 50 ohm) was tried first: its larger output capacitance detunes the balun and the front-end lost
 *   3 dB gain and 0.3 dB NF against Nx=4 with the same current (reports/lna.md).
-* Emitter line ms70 l=le: degeneration for stability and to pull Gamma_opt and the gain circles together. 35 um
-*   (55 um before the slow-gain fix): stage-1 GA at D 9.5 -> 10.1 dB, NF at D 2.44 -> 2.48 dB; front-end K at
+* Emitter line ms70 l=le: degeneration for stability and to pull Gamma_opt and the gain circles together. 45 um
+*   with the wiring models (issue #7: the walk's end point now weighs gain more, F_rest 12.5 dB); 35 um (55 um
+*   before the slow-gain fix) earlier: stage-1 GA at D 9.5 -> 10.1 dB, NF at D 2.44 -> 2.48 dB; front-end K at
 *   fast 1.5 (30 um drops it to 1.06, reports/lna.md).
 * Input match = the walk of reports/lna.md (cells/lna1/walk.tcl computes it; do not hand-tune): pad (A) ->
 *   switch (B) -> series Cdc (C) -> shunt bias stub to an RF ground (D). cdc_w/cdc_l and lb below are the

@@ -2,17 +2,18 @@
 * Pins: inp inn   differential input from the balun secondary (bal1 s1 s2); base DC comes through its centre tap
 *       outp outn differential output (100 ohm differential load), DC-blocked
 *       vcasc     cascode base bias (bias cell, about 1.8 V)
-*       vcc       supply (2.3 V)
+*       vcc       supply (2.4 V)
 *       vss       ground
-* Each side: Q2 (CE, Nx=nx2=6) under Q3 (common base, Nx=6) at 4.8 mA typ 27 C (2.4 / 7.0 mA at -40 / 125 C):
+* Each side: Q2 (CE, Nx=nx2=6) under Q3 (common base, Nx=6) at 4.6 mA typ 27 C (2.7 / 6.6 mA at -40 / 125 C):
 *   J = 13.8 mA/um2 (higher fT than Nx=8 at the same power: Nx 4/6/8 swept, 6 best, reports/lna.md).
 *   VCE(Q2) = vcasc - VBE(Q3) ~ 0.92..0.99 V, VCE(Q3) = vcc - VE(Q3) ~ 1.25..1.36 V: both below 1.5 V at every
 *   corner and temperature (frontend/op vce_max_v). OP1dB is set by the Q3 collector swing (it saturates at
-*   VCE ~ 0.45 V): the 2.3 V supply (2.2 before, 2.1 first) and the 2.6 ohm feed Rvf buy that swing.
-* Output match per side (50 ohm of the 100 ohm differential load): shunt ms70 load line to an RF-grounded vcc
-*   feed, series cmim to the output. cout 3.1 um (was 3.0) lowers the collector load line a little (R_par =
-*   50 (1 + (X_cout/50)^2)): OP1dB +1 dB for -0.15 dB slow gain; lload 280 um re-centres it (reports/lna.md).
-* Cascode-node peaking line lcas (ms70, 70 um per side, Q2 collector -> Q3 emitter): resonates the cascode-node
+*   VCE ~ 0.45 V): the 2.4 V supply (2.3 before issue #7, 2.2, 2.1 first) and the 2.6 ohm feed Rvf buy that swing.
+* Output match per side (50 ohm of the 100 ohm differential load): shunt load line to an RF-grounded vcc feed,
+*   series cmim to the output. cout 3.1 um lowers the collector load line a little (R_par = 50 (1 + (X_cout/50)^2)).
+*   The load line is ms50 (Q 13.1 against ms70's 10.7: +0.3 dB at slow 125 C), 250 um with the wiring models'
+*   output-node C (issue #7; 280 um ms70 before, when that C was not in the schematic).
+* Cascode-node peaking line lcas (ms70, 90 um per side, Q2 collector -> Q3 emitter): resonates the cascode-node
 *   capacitance, about +1.2 dB at slow 125 C. It also raises fast/cold gain (K 6 -> 1.5 at fast) -- the bias cell's
 *   beta sink takes that back at the fast corner (reports/lna.md, slow-gain fix).
 * Drawn wiring (issue #7): every RF piece between a device pin and a line, pin or cap is an own model generated from

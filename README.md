@@ -73,9 +73,12 @@ The whole table per corner is printed by `make test` (and `tclsh flow/check.tcl`
   points A–D in `reports/img/lna_smith.png`) → bal1 (own stacked TopMetal2/TopMetal1 centre-tapped balun, k 0.64,
   Q about 20) → lna2 (differential cascode) → 100 Ω differential output. The bias (`cells/bias`) uses npn mirrors
   retargeted by the sensor's PTAT voltage through a MOS transconductor (gain drift about 1.7 dB over −40..125 °C,
-  about 4.8 dB with a fixed bias). Supplies vcc 2.3 V, vdd 1.2 V; switch control v1 = 1 V, v2 = 0 V for receive.
-  **Open:** gain ≥ 20 dB fails at the slow corner (18.3 dB at 125 °C); two attempts are logged in
-  `reports/lna.md` and `reports/patches/`.
+  about 4.8 dB with a fixed bias). Supplies vcc 2.4 V, vdd 1.2 V; switch control v1 = 1 V, v2 = 0 V for receive.
+  The drawn wiring of lna1/lna2 (via stacks, straps, pads) is in the schematic as own geometric models
+  (`models/wiring.tbl`, `models/wiring.tcl`: R from sheet R and via cuts, C from the kit's extraction coefficients),
+  drawn from those rows and held by the wiring geometry check (`flow/layout/geom_wiring.tcl`), so the schematic and
+  the extracted blocks are one circuit (block loss 0.4-1.0 dB). **Open:** with that wiring in, gain at slow 125 °C
+  is 19.5 dB and OP1dB at slow 1.67 dBm (both in `spec/known_open.txt`; reports/lna.md says what would close them).
 - **Sensor** (`cells/sensor`): npn13G2 1:8, rppd R2/R1 = 10, LV PMOS mirror, current-sensing start-up, MIM output
   filter, 1.2 V rail. vptat 547 mV at 27 °C, 1.89 mV/C; two-point trim at −15 °C and 100 °C (the kit model's ΔVBE
   bow leaves 1.1 °C with an end-point trim, 0.5 °C with these points).

@@ -100,6 +100,26 @@ post-layout benches are not in `make test`: the switch extraction alone takes 10
 (klayout-pex 2.5D on 1.1 x 0.4 mm of slotted ground plane); set `CUSPRX_LAYOUT_PEX=1` to add the PEX tests,
 or run `make postlayout` (about 12 min for both cells).
 
+## lna1 / lna2: wiring models and post-layout closure (issue #7, second pass, 2026-12-16)
+
+Every RF piece between a device pin and a line, pin or cap is now an own model row (`models/wiring.tbl`,
+`models/wiring.tcl`; reports/lna.md "Post-layout closure") drawn from its row by `flow/layout/wiring_lib.tcl` and
+held by `flow/layout/geom_wiring.tcl` (run from `geom.tcl`). Layout changes, extraction figures and the block
+substitution are in reports/lna.md; the sign-off state of the blocks:
+
+| block | box (um) | DRC full deck | LVS | geometry: lines | geometry: wiring |
+|---|---|---|---|---|---|
+| lna1 | 226.0 x 96.2 (was 276.0 x 96.2: lb 186 um) | 0 (107-120 s, mp 2) | match | Xlb 186/186, Xle 45/45 | 14 pieces OK, cuts = model in every stack |
+| lna2 | 365.5 x 188.2 (was 363.8 x 169.2: ms50 load lines, Ym 95) | 0 (44-100 s) | match | Xlcp/n 90/90 (ms70, bent), Xlp/n 250/250 (ms50) | 36 pieces OK |
+
+Pin edges kept (FP's floor plan): lna1 in west, c1/pcold/vdd north, vb1 east; lna2 inp/inn west, outp north, outn
+south, vcasc north, vcc east; positions along them moved. `tests/test_frontend_layout.tcl` (top with these blocks,
+floor plan v1): 12 passed, area 0.617 mm2. Flow changes (shared files, small hunks): `netlist.tcl` (wiring rows are
+DC shorts in every LVS reference, plates left out; `net::ref_name`), `pex.tcl` (line ends attach by the reference
+net name; kpex's "inf" R between an npn's Metal2 E pin shape and a Metal2 plate drawn over it taken as a short),
+`geom.tcl` (calls the wiring check), `models/stack.tcl` (Metal3/4 and the Metal2..5 / substrate heights),
+`models/gen_models.tcl` (sources wiring.tcl). Block extraction 53-129 s at 2 threads.
+
 ## lna1 / lna2 RF floor plans (issue #7, 2026-12-16)
 
 ![lna1](img/layout_lna1.png)  ![lna2](img/layout_lna2.png)

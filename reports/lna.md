@@ -22,7 +22,124 @@ schematic view, typ/fast/slow = cornerHBT/RES/CAP/MOSlv typ|bcs|wcs.
 `vdd` is an addition to the issue's pin list: the sensor is a 1.2 V LV-MOS cell and the stage-1 collector needs
 only ~1.1 V, so feeding it from 1.2 V instead of dropping 2.2 V saves 2.4 mW.
 
-## Table at 75 GHz (worst over -40/27/125 C where the bench runs three temperatures)
+## Post-layout closure, block level (issue #7, 2026-12-16): one circuit in both views
+
+**Result.** The schematic now carries every drawn wiring piece of lna1/lna2 as an own geometric model, and the
+extracted blocks agree with it: block loss (block R+C netlist substituted into the front-end, rest schematic, 27 C)
+is 0.4-1.0 dB gain at typ/fast/slow (budget 1.5) and -0.5..+0.5 GHz peak shift. **But the honest schematic no
+longer passes the whole table:** with the ~2 dB of wiring R and C the old schematic left out (and the extraction
+found), gain at slow 125 C is 19.50 dB (FAIL -0.50) and OP1dB at slow 1.67 dBm (FAIL -0.33); both are listed in
+`spec/known_open.txt` with this reason. NF block delta of lna1 is +0.61..+0.65 dB (budget +0.5), lna2 shows an
+unexplained +1.4 dB NF at the fast corner only (below). The 1.5 dB slow-gain margin target is not reached.
+
+### Wiring models (step 1)
+
+`models/wiring.tbl` (rows `lna1_*`, `lna2_*`; the switch helper adds its own rows) + `models/wiring.tcl` (generated
+into the model library by `models/gen_models.tcl`): `strip LAYER w l gnd` (a drawn strip between two nodes),
+`stack FROM-TO w l gnd ?margin?` (a via stack: cut field w x l, metals `margin` beyond), `plate LAYER w l gnd` (a pad
+on one node). gnd = Metal1 (plane under it) / sub (a plane hole) / `-`.
+- R: strip sheet R at 75 GHz (skin depth, `stack::rs_ac`) x l / (w + 2t), DC sheet R at DC (fitted like the
+  lines); stack RPV/cuts per via level from the ITF (Via1..4 9, TopVia1 2.2, TopVia2 1.1 ohm per cut), the cuts
+  from the kit's Magic squares-grid rules (the geometry check counted exactly the model's cuts in every stack).
+- C: the kit's own extraction coefficients (`$PDK_ROOT/.../magic/ihp-sg13g2-extract.tech`: area and fringe of each
+  metal over the substrate, over Metal1), i.e. the numbers klayout-pex's 2.5D engine uses; every metal of a
+  stack contributes its fringe. Sakurai-Tamaru (a stack as one thick conductor, as pex_top.tcl) was tried first:
+  10.4 fF on lna2's output node against 18.9 fF extracted; with the kit coefficients 18.2 fF.
+- L: Hammerstad microstrip L' of the strip's width (strips only).
+- Not modelled: coupling between pieces of different nets, kpex's MIM top-plate R (below), shielding between
+  stacked plates (the extraction's upper plates are ~25 % below the unshielded sum; couplings make up the rest).
+
+Drawn from the rows (`flow/layout/wiring_lib.tcl`: `wire::strip/stack/plate INST ...`, each logged), held by
+`flow/layout/geom_wiring.tcl` (run by `geom.tcl`): strip width +-0.05 um and length +-0.5 um, stack metals over
+the field + margin and cuts per level +-15 %, plate size, and ground (plane >= 40 % / hole <= 20 %: a model over
+the plane that sits on a hole, or the reverse, fails -- it caught a widened lna2 input stack shorting the plane).
+Schematic instances are DC shorts in every LVS reference (`netlist.tcl`; plates left out) and line ends attach by
+the reference's net name (`pex.tcl`, `net::ref_name`). Planted fault `layout_lna1_wiring_wide` (c1 strip 6 um
+wide against its 3 um model): the geometry check fails (caught).
+
+Node C, model (sum of the node's rows) vs extraction (net total incl. coupling), fF:
+
+| lna2 op | cp | cpx | inp | outp | lna1 in | b1 | e1 | c1 |
+|---|---|---|---|---|---|---|---|---|
+| 18.2 / 19.9 | 13.4 / 13.2 | 8.1 / 10.0 | 10.9 / 14.0 | 5.5 / 6.5 | 1.8 / 2.8 | 12.4 / 13.5 | 11.1 / 11.2 | 12.7 / 13.1 |
+
+### Layout changes (step 2) -- DRC 0, LVS match, geometry (lines + wiring) OK for both blocks
+
+| change | extracted before | extracted after (effective R, pin to line/pin) |
+|---|---|---|
+| lna2 Q2 emitter straight to the plane (Metal2 strap + 4x4 um via1 field; the 5 um ms70 strap le2 and its two TopMetal2 stacks removed from netlist and layout) | 1.2 ohm in series with re 5.4 ohm | 0.31 ohm (to the plane node) |
+| lna2 collectors: Metal1 over the C strip, via1 field 1.5 um above it, stack 20 x 2.5 um (7 -> 10 TopVia2) | 0.65 / 0.66 ohm (cp / op) | 0.47 / 0.75 ohm (op: the Metal2 link east) |
+| lna2 Q3 emitter: stripe widened (Metal2), via2 field 9.2 x 2.6 um, Metal3..TopMetal2 stack from the line end | 0.71 ohm | 0.44 ohm |
+| lna2 Q3 base bar 3 -> 6 um, via1 fields 4.6 x 5 um | 1.9 ohm per side | model 1.1 ohm (ac) per side |
+| lna2 Cop: TopVia2 field 2 x 2 -> 6 x 6 um, TopMetal1 strap; output stack 6 x 6 um | 3.7 ohm (1.4 of it kpex's MIM plate R) | 2.1 ohm (same 1.4) |
+| lna2 input stack 6.4 x 3.8 -> 10.4 x 5 um (2 rows of TopVia2) | 1.45 ohm | 0.88 ohm (stack 0.29 + the base bus) |
+| lna2 Q3 collector stack moved east of the Q3 emitter stack; Q2 collector stack east of the input stack | op-cpx 3.4 fF, cp-inp 0.7 fF: extracted K 0.59 at fast -40 C | 2.3 fF / gone: K 1.16 |
+| lna2 load lines ms70 -> ms50 (Q 10.7 -> 13.1), 250 um; box 364 x 169 -> 365 x 188 um (Ym 86 -> 95) | - | +0.3 dB at slow 125 C |
+| lna1 second emitter via2 field on a Metal2 plate east of the stripe; collector stack 9 x 4 um (2 rows); base stack 7.5 x 5 um split at Metal5 (Cdc lands there) | emitter 0.88, base 1.28, collector 1.4 ohm | 0.65 / 0.35 / 0.55 ohm |
+| lna1 input field 4 x 4 um (1 -> 4 TopVia2) | - | 1.29 ohm in -> Cdc (about 1.0 of it kpex's MIM plate R) |
+
+Pin edges unchanged (lna1: in west, c1/pcold/vdd north, vb1 east; lna2: inp/inn west, outp north, outn south,
+vcasc north, vcc east); positions along the edges moved with the new line lengths and lna2's taller box.
+lna1 226 x 96 um (lb 186 um, was 276 x 96), lna2 365 x 188 um (was 364 x 169).
+
+### Retune (step 3) and the schematic table (one circuit)
+
+lna1: le 35 -> 45 um, walk end point weighted to gain (F_rest 8.4 -> 12.5 dB: stage-1 GA +0.45 dB for +0.3 dB
+stage-1 NF), walk re-run with the wiring in the device and the input/stub paths (`cells/lna1/walk.tcl` now builds
+both from lna1's rows): Cdc 5.8 um, lb 186 um. lna2: lload 250 um ms50, lcas 90 um, cout 3.1 um. Bias: Rf1 44 ->
+24 um, Rf2 46 -> 33 um, Mp2 62 -> 52 um, Rd1 26 -> 20 um, sink Mp3 l 12 -> 10 um with Rqs 2 -> 3 um (cold current
+up, hot trimmed: the cold gain had fallen most). vcc 2.3 -> 2.4 V (Q3 headroom for OP1dB, Q2 VCE). The frontend
+benches set `.option rshunt=1e12` (1 Tohm to ground at every node): without it ngspice printed "singular matrix"
+at a kit-device internal node in about 1 of 10 variants; results unchanged to the printed digits.
+
+| row (schematic, worst over -40/27/125 C) | brief | typ | fast | slow | margin | before (wiring ignored) | paper |
+|---|---|---|---|---|---|---|---|
+| gain, dB | >= 20 | 24.53 | 27.59 | **19.50** | **-0.50 FAIL** | +0.36 | 26 |
+| NF, dB (27 C) | <= 8 | 5.98 | 5.31 | 6.83 | +1.17 | +1.09 | 6.9 |
+| OP1dB, dBm (27 C) | >= 2 | 3.17 | 3.42 | **1.67** | **-0.33 FAIL** | +0.54 | +5.5 |
+| power, mW | <= 50 | 42.4 | 48.9 | 35.5 | +1.12 | +1.7 | 45.5 |
+| max VCE, V | < 1.5 | 1.32 | 1.31 | 1.34 | +0.16 | +0.14 | - |
+| gain drift, dB | <= 2 | 1.44 | 1.75 | 1.61 | +0.25 | +0.10 | - |
+| K min 1-150 GHz | >= 1 | 3.80 | 2.03 | 7.83 | +1.03 | +0.29 | > 1 |
+
+Gain -40 / 27 / 125 C: typ 25.18 / 25.96 / 24.53, fast 27.59 / 29.33 / 28.55, slow 20.69 / 21.11 / 19.50 dB (peak
+73-79 GHz); fixed bias: slow 23.24 / 21.14 / 17.95. Stage-2 current 2.2-7.6 mA per side, stage 1 1.5-4.5 mA.
+
+Why slow 125 C stays at 19.5 (measured, schematic): wiring R costs 1.1 dB there (all R of the rows set to zero:
++1.1), wiring C ~0.8 dB after retune; the lever sweeps all saturate: lload/cout (optimum 250 um/3.1 um; centring
+slow at 75 GHz lowers it), lcas 50-140 um (flat at slow, K at fast < 1 above ~120 um), stage-1 Nx 5 (K better,
+gain same), Q3 Nx 5, walk F_rest 15 (+0.1 dB), Rd1 14 (+0.1 dB, OP1dB at fast fails), hot current (Mp2 +4 um: +0.16
+dB for +2.2 mW at fast 125 C, the power row), vcc 2.5 V (power 51.3 mW FAIL). What would close it: (1) a bias
+whose current rises at the slow corner (the power row is set at fast/125 C while slow/125 C draws 35.5 mW; a
+weak-inversion NMOS sink at fixed Vgs was tried and starves fast -40 C instead), (2) higher-Q passives: the ms50/ms70
+return loss in the thin slotted Metal1 plane is ~40 % of the line R (a Metal1+Metal2 ground or TopMetal1 ground
+line type), (3) the remaining access R (~1 dB): more TopVia2 area on the collector/emitter stacks costs C one for one.
+
+### Block substitution (step 1-3 result; `cells/frontend/blkpex.tcl`, block R+C, rest schematic)
+
+Gain at 75 GHz, dB (delta to the schematic), 27 C:
+
+| view | typ | fast | slow | NF typ / fast / slow | K min fast |
+|---|---|---|---|---|---|
+| schematic | 25.96 | 29.33 | 21.11 | 5.98 / 5.31 / 6.83 | 2.15 |
+| lna1 R+C | 25.14 (-0.83) | 28.52 (-0.81) | 20.39 (-0.72) | +0.63 / +0.65 / +0.61 | 2.43 |
+| lna2 R+C | 25.57 (-0.39) | 28.90 (-0.43) | 20.62 (-0.49) | +0.03 / **+1.42** / 0.00 | 1.49 |
+| lna1 + lna2 R+C | 24.42 (-1.54) | 29.97 (+0.64) | 19.89 (-1.22) | +0.67 / +2.31 / +0.61 | 0.89 |
+
+At -40 / 125 C the block gain deltas are lna1 -0.32..-0.99, lna2 -0.04..-1.18 dB; K of the lna2 R+C view at
+fast 1.16 / 1.49 / 1.99 (-40 / 27 / 125 C), both blocks 0.93 / 0.89 / 1.27 (schematic 2.03 / 2.15 / 3.79).
+Before this work: lna1 -2.39 / -2.59 / -2.02 dB, NF +0.62; lna2 -3.49 / -0.80 / -4.61 dB (peak at 66-69 GHz).
+
+Open in the extracted view:
+- lna1 NF delta +0.61..+0.65 dB (> 0.5): 0.12 dB of it is klayout-pex's MIM top-plate R (13.36 ohm/sq in its IHP
+  tech; the kit's cap_cmim has its own 55 mohm series R: likely a double count, as the npn pin metal was; shorting
+  it gives +0.38/+0.41/+0.35 dB); the rest is unmodelled input coupling/R.
+- lna2 at the fast corner: NF +1.4 dB with the gain within 0.4 dB; the noise is Q2p's alone (24 % of the output
+  noise against 2.6 % for Q2n, DC identical): an asymmetric AC path in the extracted layout, not found yet.
+- Coupling between nets is not in the schematic: the remaining Q3 C-E coupling (2.3 fF) lowers K of both blocks
+  together to 0.89 at fast 27 C. Next: a `couple` row (kit sidewall coefficients) and/or more separation.
+
+## Table at 75 GHz before issue #7 (schematic without wiring; superseded above)
 
 Rows re-measured after the switch re-layout (5 devices, 240 um stubs, reports/swt.md), the walk re-run on it
 (cdc 5.1 um, lb 238 um) and the p1db bench's knee bisection; the generated per-corner table is reports/corners.md.

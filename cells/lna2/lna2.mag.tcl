@@ -145,7 +145,7 @@ proc draw_side {s} {
     wstack Wc3v$sfx $s [expr {$cx1 + 0.1}] $y3 $ycv1 [expr {$ycv1 + $vl}]
     # the collector stack east of the device: no TopMetal1..Metal3 over the emitter stack (their coupling, ~1 fF,
     # fed the output back to the cascode node); Metal2 from the via1 field east to it
-    set xc0 [expr {$sx2 + 2.5}]
+    set xc0 [expr {$sx2 + 1.5}]
     rect metal2 $cx1 [yof $s $y3 [expr {$ycv1 - 0.1}]] [expr {$xc0 + 0.5}] [yof $s $y3 [expr {$ycv1 + $vl + 0.1}]]
     lassign [wire::row_of Wc3s$sfx] - - - kw kl
     wstack Wc3s$sfx $s $xc0 $y3 $yk1 $yk2

@@ -11,15 +11,15 @@ npn13G2, two-stage LNA (CE + balun + differential cascode) and a delta-VBE PTAT 
 | Switch insertion loss | dB | <= 2.5 | <= 2.5 | 1.78 | 1.88 | 2.06 | slow | - | 0.44 | PASS |
 | Switch isolation | dB | >= 22 | >= 22 | 23.8 | 25.4 | 27.1 | slow | - | 1.78 | PASS |
 | Switch return loss, all ports | dB | >= 12 | >= 12 | 18.1 | 22.3 | 22.3 | fast | - | 6.08 | PASS |
-| Front-end gain | dB | >= 20 | >= 20 | 20.4 | 25.5 | 29.3 | slow | - | 0.363 | PASS |
-| Front-end noise figure | dB | <= 8 | <= 8 | 4.98 | 5.83 | 6.91 | slow | - | 1.09 | PASS |
-| Front-end output P1dB | dBm | >= 2 | >= 2 | 2.54 | 3.83 | 3.83 | slow | - | 0.538 | PASS |
-| Rollett K, min 1-150 GHz | - | - | >= 1 | 1.29 | 3.47 | 7.98 | fast | - | 0.294 | PASS |
-| Stability measure B1, min | - | - | >= 0 | 4.04e-6 | 4.95e-06 | 5.95e-6 | fast | - | 4.04e-06 | PASS |
-| Total DC power | mW | <= 50 | <= 50 | 34.2 | 41.3 | 48.3 | fast | - | 1.72 | PASS |
-| Area without pads | mm2 | <= 0.5 | <= 0.5 | 0.632 | 0.632 | 0.632 | nom | - | -0.132 | FAIL |
-| Max HBT VCE | V | < 1.5 | < 1.5 | 1.34 | 1.35 | 1.36 | slow | - | 0.142 | PASS |
-| Gain drift -40..125 C | dB | <= 2 | <= 2 | 1.8 | 1.9 | 1.9 | typ | - | 0.101 | PASS |
+| Front-end gain | dB | >= 20 | >= 20 | 19.5 | 24.5 | 27.6 | slow | - | -0.497 | FAIL |
+| Front-end noise figure | dB | <= 8 | <= 8 | 5.31 | 5.98 | 6.83 | slow | - | 1.17 | PASS |
+| Front-end output P1dB | dBm | >= 2 | >= 2 | 1.67 | 3.17 | 3.42 | slow | - | -0.326 | FAIL |
+| Rollett K, min 1-150 GHz | - | - | >= 1 | 2.03 | 3.8 | 7.83 | fast | - | 1.03 | PASS |
+| Stability measure B1, min | - | - | >= 0 | 0.000985 | 0.000985 | 0.000986 | fast | - | 0.000985 | PASS |
+| Total DC power | mW | <= 50 | <= 50 | 35.5 | 42.4 | 48.9 | fast | - | 1.12 | PASS |
+| Area without pads | mm2 | <= 0.5 | <= 0.5 | 0.617 | 0.617 | 0.617 | nom | - | -0.117 | FAIL |
+| Max HBT VCE | V | < 1.5 | < 1.5 | 1.31 | 1.32 | 1.34 | slow | - | 0.162 | PASS |
+| Gain drift -40..125 C | dB | <= 2 | <= 2 | 1.44 | 1.44 | 1.75 | fast | - | 0.255 | PASS |
 | Sensor nonlinearity, 2-pt trim | C | <= 1 | <= 1 | 0.423 | 0.476 | 0.517 | fast | - | 0.483 | PASS |
 | Sensor current | uA | <= 100 | <= 100 | 20 | 22.1 | 24.7 | fast | - | 75.3 | PASS |
 | Sensor PTAT slope | mV/C | - | >= 1.4 | 1.88 | 1.89 | 1.9 | slow | - | 0.475 | PASS |
@@ -55,13 +55,13 @@ Front-end (frontend/op bench):
 
 | quantity | typ | fast | slow |
 |---|---|---|---|
-| ic1_ma | 2.21 | 2.85 | 1.67 |
-| ic2_ma | 4.76 | 5.54 | 3.75 |
-| p_total_mw | 28.3 | 33.4 | 22.4 |
-| p_vcc_mw | 23.8 | 27.6 | 19 |
-| p_vdd_mw | 4.22 | 5.49 | 3.13 |
+| ic1_ma | 2.82 | 3.49 | 2.23 |
+| ic2_ma | 4.61 | 5.21 | 3.76 |
+| p_total_mw | 30.4 | 34.9 | 25 |
+| p_vcc_mw | 25.3 | 28.5 | 20.9 |
+| p_vdd_mw | 4.83 | 6.1 | 3.72 |
 | p_ctrl_mw | 0.315 | 0.332 | 0.3 |
-| vce_max_v | 1.32 | 1.3 | 1.34 |
+| vce_max_v | 1.29 | 1.27 | 1.31 |
 
 Switch control pins (swt/op bench, receive state):
 

@@ -86,7 +86,10 @@ lna1 226 x 96 um (lb 186 um, was 276 x 96), lna2 365 x 188 um (was 364 x 169).
 
 lna1: le 35 -> 45 um, walk end point weighted to gain (F_rest 8.4 -> 12.5 dB: stage-1 GA +0.45 dB for +0.3 dB
 stage-1 NF), walk re-run with the wiring in the device and the input/stub paths (`cells/lna1/walk.tcl` now builds
-both from lna1's rows): Cdc 5.8 um, lb 186 um. lna2: lload 250 um ms50, lcas 90 um, cout 3.1 um. Bias: Rf1 44 ->
+both from lna1's rows): Cdc 5.8 um, lb 186 um. Walk (typ, reports/img/lna_smith.png regenerated): stage 1 with its
+wiring NFmin 2.06 dB, Gamma_opt 0.38 + 0.45j, Rn 42.8 ohm, K 0.90, MSG 11.5 dB; B 44.6 + j2.3 ohm (pad + switch +
+input field), C 44.7 - j39.0 ohm (Cdc 51 fF), D 40.9 + j31.4 ohm: stage-1 NF 2.73 dB, GA 9.92 dB, |Gamma_out| 0.59.
+(The walk table further down is the pre-issue-#7 walk.) lna2: lload 250 um ms50, lcas 90 um, cout 3.1 um. Bias: Rf1 44 ->
 24 um, Rf2 46 -> 33 um, Mp2 62 -> 52 um, Rd1 26 -> 20 um, sink Mp3 l 12 -> 10 um with Rqs 2 -> 3 um (cold current
 up, hot trimmed: the cold gain had fallen most). vcc 2.3 -> 2.4 V (Q3 headroom for OP1dB, Q2 VCE). The frontend
 benches set `.option rshunt=1e12` (1 Tohm to ground at every node): without it ngspice printed "singular matrix"
@@ -123,11 +126,12 @@ Gain at 75 GHz, dB (delta to the schematic), 27 C:
 |---|---|---|---|---|---|
 | schematic | 25.96 | 29.33 | 21.11 | 5.98 / 5.31 / 6.83 | 2.15 |
 | lna1 R+C | 25.14 (-0.83) | 28.52 (-0.81) | 20.39 (-0.72) | +0.63 / +0.65 / +0.61 | 2.43 |
-| lna2 R+C | 25.57 (-0.39) | 28.90 (-0.43) | 20.62 (-0.49) | +0.03 / **+1.42** / 0.00 | 1.49 |
-| lna1 + lna2 R+C | 24.42 (-1.54) | 29.97 (+0.64) | 19.89 (-1.22) | +0.67 / +2.31 / +0.61 | 0.89 |
+| lna2 R+C | 25.56 (-0.41) | 28.81 (-0.53) | 20.63 (-0.48) | +0.04 / **+1.46** / 0.00 | 1.49 |
+| lna1 + lna2 R+C | 24.63 (-1.34) | 27.94 (-1.39) | 19.85 (-1.26) | +0.68 / +2.35 / +0.61 | 1.66 |
 
-At -40 / 125 C the block gain deltas are lna1 -0.32..-0.99, lna2 -0.04..-1.18 dB; K of the lna2 R+C view at
-fast 1.16 / 1.49 / 1.99 (-40 / 27 / 125 C), both blocks 0.93 / 0.89 / 1.27 (schematic 2.03 / 2.15 / 3.79).
+At -40 / 125 C the block gain deltas are lna1 -0.32..-0.99 dB, lna2 -0.07..-0.97 dB, both -0.85..-1.97 dB (typ
+125 C); peak frequencies within 0..2 GHz of the schematic's. K of the lna2 R+C view at fast 1.16 / 1.49 / 1.99
+(-40 / 27 / 125 C), both blocks 1.72 / 1.66 / 2.05 (schematic 2.03 / 2.15 / 3.79).
 Before this work: lna1 -2.39 / -2.59 / -2.02 dB, NF +0.62; lna2 -3.49 / -0.80 / -4.61 dB (peak at 66-69 GHz).
 
 Open in the extracted view:
@@ -136,8 +140,9 @@ Open in the extracted view:
   it gives +0.38/+0.41/+0.35 dB); the rest is unmodelled input coupling/R.
 - lna2 at the fast corner: NF +1.4 dB with the gain within 0.4 dB; the noise is Q2p's alone (24 % of the output
   noise against 2.6 % for Q2n, DC identical): an asymmetric AC path in the extracted layout, not found yet.
-- Coupling between nets is not in the schematic: the remaining Q3 C-E coupling (2.3 fF) lowers K of both blocks
-  together to 0.89 at fast 27 C. Next: a `couple` row (kit sidewall coefficients) and/or more separation.
+- Coupling between nets is not in the schematic: the remaining Q3 C-E coupling (2.3 fF, 1 fF of it the PCell's own
+  C strip against its emitter straps) lowers K at fast from 2.0 to 1.2 (lna2 R+C, -40 C); at 3.4 fF it was 0.59.
+  Next: a `couple` row (kit sidewall coefficients) and/or more separation.
 
 ## Table at 75 GHz before issue #7 (schematic without wiring; superseded above)
 

@@ -45,6 +45,10 @@ proc models::library_text {} {
         source [file join $dir bank.tcl]
         append s [bank::library_text $f_fit]
     }
+    if {[file exists [file join $dir wiring.tcl]]} {
+        source [file join $dir wiring.tcl]
+        append s [wiring::library_text]
+    }
     return $s
 }
 proc models::ensure {} {

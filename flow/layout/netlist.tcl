@@ -68,44 +68,27 @@ proc net::balun_types {} {
     }
     return $out
 }
-# switch-bank wiring models of models/bank.tbl (the drawn pad, stacks and tab around a bank: ".subckt <name> a s t
-# q1..qN vss"). They describe metal that IS in the layout: the LVS reference joins all their signal nodes into one
-# net (in both modes: the extraction does not cut them, it extracts them), and pex.tcl leaves them out of its
-# netlist (kpex has extracted the same metal).
-proc net::bank_types {} {
+# first column (model names) of a models/ table, {} when the table does not exist
+proc net::table_names {tbl} {
+    set path [root models $tbl]
+    if {![file exists $path]} { return {} }
     set out {}
-    set f [root models bank.tbl]
-    if {![file exists $f]} { return {} }
-    foreach l [split [read_file $f] \n] {
+    foreach l [split [read_file $path] 
+] {
         set t [string trim $l]
         if {$t eq "" || [string index $t 0] eq "#"} continue
         lappend out [lindex $t 0]
     }
     return $out
 }
-# node -> the name of its bank-wiring DC net (dict; the nodes a bank model joins take a pin name when one of them
-# is a pin, else the first node): the names the extraction's labels and the LVS reference use
-proc net::bank_alias {d} {
-    set banks [bank_types]
-    array set p {}
-    foreach i [dict get $d insts] {
-        lassign $i name model nodes
-        if {$model ni $banks} continue
-        foreach n [lrange $nodes 0 end-1] { if {![info exists p($n)]} { set p($n) $n } }
-        set a [lindex $nodes 0]
-        foreach b [lrange $nodes 1 end-1] {
-            set ra [find p $a]; set rb [find p $b]
-            if {$ra ne $rb} { set p($rb) $ra }
-        }
-    }
-    set pins [dict get $d pins]
-    array set rep {}
-    foreach n [array names p] { set r [find p $n]; if {![info exists rep($r)]} { set rep($r) $r } }
-    foreach n [array names p] { if {$n in $pins} { set rep([find p $n]) $n } }
-    set out [dict create]
-    foreach n [array names p] { dict set out $n $rep([find p $n]) }
-    return $out
-}
+# switch-bank wiring models of models/bank.tbl (the drawn pad, stacks and tab around a bank: ".subckt <name> a s t
+# q1..qN vss"). They describe metal that IS in the layout: the LVS reference joins all their signal nodes into one
+# net (in both modes: the extraction does not cut them, it extracts them), and pex.tcl leaves them out of its
+# netlist (kpex has extracted the same metal).
+proc net::bank_types {} { return [table_names bank.tbl] }
+# drawn wiring pieces of models/wiring.tbl (models/wiring.tcl): metal the layout draws and the extraction sees, so
+# their instances are DC shorts in every LVS reference (also the "open" one of the extraction run)
+proc net::wiring_types {} { return [table_names wiring.tbl] }
 # engineering value "10e-6" / "10u" -> number
 proc net::value {v} {
     set v [string trim $v {'"}]
@@ -133,6 +116,7 @@ proc net::lvs_reference {path cell {lines_as short}} {
     set lines [line_types]
     array set p {}
     set baluns [balun_types]
+    set wiring [wiring_types]
     # hierarchy: an instance of a project cell (the front-end top) refers to that cell's own reference. Its pins
     # that are one DC net inside it ("rf1,rf2,rfc,vss") join the nets they connect here; a cell without devices
     # (the RF pad: a line section outside the block) leaves only those joins.
@@ -183,6 +167,14 @@ proc net::lvs_reference {path cell {lines_as short}} {
             }
             continue
         }
+        if {$model in $wiring} {
+            # a strip or stack (a b gnd) joins a and b; a plate (a gnd) sits on one node
+            if {[llength $nodes] < 3} continue
+            lassign $nodes a b
+            set ra [find p $a]; set rb [find p $b]
+            if {$ra ne $rb} { set p($rb) $ra }
+            continue
+        }
         if {$model ni $lines || $lines_as eq "open"} continue
         lassign $nodes a b g
         set ra [find p $a]; set rb [find p $b]
@@ -219,6 +211,7 @@ proc net::lvs_reference {path cell {lines_as short}} {
         }
         if {$model in $banks} { append out "* $name ($model) drawn bank wiring: one net (extracted, not cut)\n"; continue }
         if {$model in $baluns} { append out "* $name ($model) reduced to DC connectivity: one net per winding with its centre tap\n"; continue }
+        if {$model in $wiring} { append out "* $name ($model, drawn wiring) [expr {[llength $nodes] < 3 ? "left out (a pad at one node)" : "reduced to a DC short"}]\n"; continue }
         if {$model in $lines} { append out "* $name ($model l=[dict get $params l]) [expr {$lines_as eq "open" ? "left out (cut from the layout)" : "reduced to a DC short"}]\n"; continue }
         set n {}
         foreach x $nodes {
@@ -243,5 +236,20 @@ proc net::lvs_reference {path cell {lines_as short}} {
         }
     }
     append out ".ends $cell\n"
+    # the reference's name of every schematic node of this cell (net::ref_name): nodes joined by wiring pieces
+    # (and, in "short" mode, by lines) carry one name, the one the extraction run sees
+    variable ref_names [dict create]
+    foreach i [dict get $d insts] {
+        foreach x [lindex $i 2] {
+            set r [find p $x]
+            dict set ref_names $x [expr {[dict exists $map $r] ? [dict get $map $r] : $r}]
+        }
+    }
     return $out
+}
+# name of schematic node $node in the last reference net::lvs_reference wrote (the node itself if unknown)
+proc net::ref_name {node} {
+    variable ref_names
+    if {[info exists ref_names] && [dict exists $ref_names $node]} { return [dict get $ref_names $node] }
+    return $node
 }

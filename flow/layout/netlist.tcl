@@ -73,8 +73,7 @@ proc net::table_names {tbl} {
     set path [root models $tbl]
     if {![file exists $path]} { return {} }
     set out {}
-    foreach l [split [read_file $path] 
-] {
+    foreach l [split [read_file $path] \n] {
         set t [string trim $l]
         if {$t eq "" || [string index $t 0] eq "#"} continue
         lappend out [lindex $t 0]

@@ -33,11 +33,12 @@ proc fel_wires {{build ""}} {
     set f [expr {$build eq "" ? [build_dir layout frontend frontend.wires] : [file join $build layout frontend frontend.wires]}]
     return [split [read_file $f] \n]
 }
-# Floor plan v2 (reports/signoff.md): every RF connection an abutment. The boxes: no two overlap (touching is
-# abutment); lna1 abuts the switch; the balun stands on lna1 (its primary joins are the only gap) and lna2 on the
-# balun. The wiring log: the RF nets between the blocks are only the rf2 join and the two primary joins, all
-# TopMetal2 (no RF net in the DC wiring), s1/s2 have no wire at all (the secondary pads abut lna2's inputs). Every RF
-# port's corridor to the block edge (ms50 half width + 2 h either side) crosses no block.
+# Floor plan v3 (reports/signoff.md): the RF chain switch | lna1 | balun | lna2 in one band, every RF connection an
+# abutment. The boxes: no two overlap (touching is abutment); lna1 abuts the switch's east edge, the balun stands
+# east of lna1 (its primary joins are the only gap), lna2 abuts the balun's east edge. The wiring log: the RF nets
+# between the blocks are only the rf2 join and the two primary joins, all TopMetal2 (no RF net in the DC wiring),
+# s1/s2 have no wire at all (the secondary pads abut lna2's inputs). Every RF port's corridor to the block edge (ms50
+# half width + 2 h either side; logged as a box grown to the edge on one side) crosses no block.
 proc fel_boxes {} {
     set boxes [dict create]
     foreach l [fel_wires] { if {[lindex $l 0] eq "block"} { dict set boxes [lindex $l 1] [lrange $l 2 5] } }
@@ -47,18 +48,18 @@ proc fel_overlap {a b} {
     lassign $a ax1 ay1 ax2 ay2; lassign $b bx1 by1 bx2 by2
     expr {min($ax2,$bx2) - max($ax1,$bx1) > 0.01 && min($ay2,$by2) - max($ay1,$by1) > 0.01}
 }
-test fel-floorplan "floor plan v2: no box overlaps; lna1 abuts the switch, the balun stands on lna1, lna2 abuts the balun" -body {
+test fel-floorplan "floor plan v3: no box overlaps; switch | lna1 | balun | lna2 west to east, abutted (the balun's joins the only gap)" -body {
     set boxes [fel_boxes]
     set overlaps 0
     dict for {a ba} $boxes { dict for {b bb} $boxes { if {$a < $b && [fel_overlap $ba $bb]} { incr overlaps } } }
     lassign [dict get $boxes swt] - - sx2 -
-    lassign [dict get $boxes lna1] lx1 - - ly2
+    lassign [dict get $boxes lna1] lx1 - lx2 -
     lassign [dict get $boxes balun] bx1 by1 bx2 by2
-    lassign [dict get $boxes lna2] - qy1 - -
+    lassign [dict get $boxes lna2] qx1 - - -
     list [lsort [dict keys $boxes]] $overlaps [expr {abs($lx1 - $sx2) < 0.01}] \
-        [expr {$by1 - $ly2 > 0 && $by1 - $ly2 <= 10.0}] [expr {abs($qy1 - $by2) < 0.01}]
+        [expr {$bx1 - $lx2 > 0 && $bx1 - $lx2 <= 10.0}] [expr {abs($qx1 - $bx2) < 0.01}]
 } -result {{balun bias lna1 lna2 sensor swt} 0 1 1 1}
-test fel-rf-abutment "floor plan v2: RF nets between blocks only as TopMetal2 joins (rf2, c1, pcold), none for s1/s2" -body {
+test fel-rf-abutment "floor plan v3: RF nets between blocks only as TopMetal2 joins (rf2, c1, pcold), none for s1/s2" -body {
     set rf {}
     foreach l [fel_wires] {
         if {[lindex $l 0] ne "wire" || [lindex $l 1] ni {rf2 c1 pcold s1 s2 ant rf1 outp outn}} continue
@@ -66,21 +67,24 @@ test fel-rf-abutment "floor plan v2: RF nets between blocks only as TopMetal2 jo
     }
     lsort $rf
 } -result {c1:metal7 pcold:metal7 rf2:metal7}
-test fel-rf-ports "floor plan v2: every RF port (rf1, outp, outn) looks along a corridor to the block edge that crosses no block" -body {
+test fel-rf-ports "floor plan v3: every RF port (rf1, outp, outn) looks along a corridor to the block edge that crosses no block" -body {
     set boxes [fel_boxes]
-    set xmin [tcl::mathfunc::min {*}[lmap b [dict values $boxes] {lindex $b 0}]]
-    set xmax [tcl::mathfunc::max {*}[lmap b [dict values $boxes] {lindex $b 2}]]
+    foreach k {0 1 2 3} f {min min max max} { set e$k [tcl::mathfunc::$f {*}[lmap b [dict values $boxes] {lindex $b $k}]] }
     set out {}
     foreach l [fel_wires] {
         if {[lindex $l 0] ne "corridor"} continue
-        lassign $l - net x y1 side y2
-        set c [expr {$side eq "E" ? [list $x $y1 $xmax $y2] : [list $xmin $y1 $x $y2]}]
+        lassign $l - net x1 y1 x2 y2 side
+        switch -- $side { N { set y2 $e3 } S { set y1 $e1 } E { set x2 $e2 } W { set x1 $e0 } }
         set hit {}
-        dict for {b bb} $boxes { if {[fel_overlap $c $bb]} { lappend hit $b } }
+        dict for {b bb} $boxes { if {[fel_overlap [list $x1 $y1 $x2 $y2] $bb]} { lappend hit $b } }
         lappend out "$net:[expr {[llength $hit] ? $hit : "free"}]"
     }
     lsort $out
 } -result {outn:free outp:free rf1:free}
+test fel-area-target "floor plan v3: the top's box (pads excluded) within the brief's 0.42 mm2 target, from the GDS" -body {
+    set r [read_results [result_file frontend/layout sch nom 27]]
+    expr {[dict get $r area_mm2] <= 0.42}
+} -result 1
 
 # the balun as placed: its leads (the cell's part plus the top's TopMetal2 joins) measured up to lna1's c1/pcold and
 # lna2's inputs must be the model's lead lengths (models/balun.tbl), the rings as in the cell

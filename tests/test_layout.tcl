@@ -59,14 +59,19 @@ proc lna_labels {cell} {
     return $d
 }
 # box limits: the generated blocks' boxes of issue #7 (reports/signoff.md), which the RF floor plans must not exceed
-test layout-lna1-floorplan "lna1 RF floor plan: box <= 286 x 136 um; c1 and pcold on TopMetal2 at the north edge, <= 40 um apart; in on TopMetal2 at the west edge" -body {
+# lna1 v3 (front-end floor plan v3): one link of the RF chain, input west, c1/pcold east at the balun's primary
+# lead pitch (width + spacing of models/balun.tbl bal1: 14 um, pcold south), DC pins north
+test layout-lna1-floorplan "lna1 RF floor plan: box <= 80 x 200 um; in on TopMetal2 at the west edge; c1 and pcold on TopMetal2 at the east edge, pcold 14 um south of c1; vdd/vb1 on the north edge" -body {
     set d [lna_labels lna1]
     lassign [dict get $d bbox] x1 y1 x2 y2
     lassign [dict get $d c1] cl - cx cy
     lassign [dict get $d pcold] pl - px py
     lassign [dict get $d in] il - ix iy
-    list [expr {$x2 - $x1 <= 286 && $y2 - $y1 <= 136}] $cl $pl [expr {$y2 - $cy < 2.0 && $y2 - $py < 2.0 && abs($cx - $px) <= 40}] $il [expr {$ix - $x1 < 3.0}]
-} -result {1 134 134 1 134 1}
+    lassign [dict get $d vdd] - - vx vy
+    lassign [dict get $d vb1] - - bx by
+    list [expr {$x2 - $x1 <= 80 && $y2 - $y1 <= 200}] $il [expr {$ix - $x1 < 3.0}] $cl $pl \
+        [expr {$x2 - $cx < 2.0 && $x2 - $px < 2.0 && abs(($cy - $py) - 14.0) < 0.01}] [expr {$y2 - $vy < 2.0 && $y2 - $by < 2.0}]
+} -result {1 134 1 134 134 1 1}
 
 test layout-lna2-floorplan "lna2 RF floor plan: box <= 365 x 205 um; inp/inn on TopMetal2 at the west edge, mirror images about one row; outp north edge, outn south edge" -body {
     set d [lna_labels lna2]

@@ -4,34 +4,35 @@
 # No block size or pin position is typed here: every box and pin comes from the block's GDS (labels.py,
 # pin_boxes.py, edge_metal1.py), so the floor plan re-flows when a block is re-drawn. Coordinates in um.
 #
-# Floor plan v2 (reports/signoff.md): every RF connection is an abutment, no RF net in the DC wiring.
+# Floor plan v3 (reports/signoff.md): the RF chain switch | lna1 | balun | lna2 runs east in one band, every RF
+# connection an abutment (or a join of the balun's modelled lead), no RF net in the DC wiring.
 #
-#        +-------------------------------- top bus (Metal5: vcc, vdd, vb1) ---------------------+
-#        | [sensor]          |s|  +--------------+                                              |
-#        |                   |p|  |  lna2 (R90)  |                                              |
-#   outp corridor  <======== |i| outp          outn =========> outn corridor                  |
-#        |                   |n|  |   (inputs    |   |vdd                                     |vb1
-#        | [bias]            |e|  |    south)    |   |                                        |
-#        |                   | | [Cct Rct]-sct[balun]    (vdd run)                              |
-#        +---- v2 ------------------------+ leads p1 p2 |                                        |
-#        |                                |  +--------------------------+                      |
-#        |   switch (mirrored: rf2 north) rf2=in  lna1  c1 pcold vdd   vb1 ----------------------+
-#   ant  |                                |  +--------------------------+
-#        |                               rf1 =====> rf1 corridor (free to the east edge)
-#        +--------------------------------+ v1
+#    +--[bias (mirrored)]-|spine|==== top bus (Metal5: vcasc vb2 vb1 vptat vdd vcc) ===================|e|
+#    |  ^ above the strap |     |     |vb1 |vdd        |vb2          |vcasc     ^ outp corridor       |a|
+#    +==v2=== ground strap =======+  +----+      [Cct Rct]      +---------------------------+     |s|
+#    |                            |  |lna1|  c1 +-------+  s1    |                           |     |t|
+#    |  switch (mirrored:   rf2 = in   |  =====|balun  |========| lna2 (inputs west)  outp N |     | |
+#    |   rf2 north)                |  |    | pcold |(p W,s E)| s2 |                   outn S  |==vcc|s|
+#  ant                              |  +----+     +-------+     +---------------------------+     |p|
+#    |                     rf1 ==+  |                                 | outn       [sensor (mirrored)]==|i|
+#    |                            |  | rf1 corridor (east, then south)  | corridor                  |n|
+#    +-------------------------v1-+--+ .................................v.........................+e+
 #
-#   - the switch at the origin, mirrored top-bottom when its rf2 (receive) throw is in its lower half, so lna1 sits
-#     at the switch's top; its rfc pad is the top's `ant` pin (the RF pad is outside the block and the area);
-#   - lna1 abuts the switch, its `in` on the rf2 pad (a 9 um TopMetal2 join inside both boxes, as v1);
-#   - the balun (cells/balun: primary opened south, secondary north) stands on lna1's north edge: its primary leads
-#     land on c1 and pcold (TopMetal2 joins of the length models/balun.tbl gives them: lead_p_um in all);
-#   - lna2, rotated 90 degrees counter-clockwise (its west edge, inp/inn, faces south), abuts the balun's top: the
-#     secondary leads' pads meet inp/inn; its outp (west) and outn (east) look along free corridors to the block
-#     edge, rf1 (the switch's TX pad) along a free corridor east under lna1;
-#   - DC: bias and sensor (mirrored: pins east) west of lna2, one vertical Metal4 "spine" track per net between
-#     them and lna2; a Metal5 "top bus" over lna2 for the nets east of it (vcc: lna2's top pin; vdd: lna1's north
-#     pin; vb1: lna1's east pin). Supply/ground tracks 5 um (IR drop of mA stage currents), bias tracks 1 um;
-#   - one ground plane along the RF chain: Metal1 bridges between facing vss Metal1 of neighbouring blocks.
+#   - the switch at the origin, mirrored top-bottom when its rf2 (receive) throw is in its lower half, so that rf1
+#     (TX) is below and lna1 stands above rf1's corridor; its rfc pad is the top's `ant` pin (the RF pad is outside
+#     the block and the area);
+#   - lna1 abuts the switch, its `in` on the rf2 pad (a 9 um TopMetal2 join inside both boxes, as v1/v2);
+#   - the balun (cells/balun: primary opened south, secondary north) turned 90 degrees clockwise (Magic "90":
+#     primary leads west, secondary east), its p1 lead on lna1's c1 (east edge), p2 on pcold, the gap bridged by
+#     TopMetal2 joins of the lead width (the drawn lead is models/balun.tbl's lead_p_um in all);
+#   - lna2 unturned east of the balun, abutting it: the secondary leads' pads meet inp/inn; outp looks north and
+#     outn south along free corridors to the block edge; rf1's corridor runs east then south, under lna1;
+#   - DC: bias (mirrored: pins east) above the switch and the ground strap, one vertical Metal4 "spine" track per
+#     net east of it, a Metal5 "top bus" over lna1, the balun and lna2 (drops on Metal4 to lna1's north pins,
+#     Rct, lna2's vcasc), an "east spine" beyond lna2 down to lna2's vcc pin and the sensor (mirrored: pins
+#     east) under lna2 east of the outn corridor. Supply tracks 5 um (IR drop of mA stage currents), bias 1 um;
+#   - one ground along the RF chain: Metal1 bridges between facing vss Metal1 of neighbouring blocks, a Metal1
+#     strap over the switch's top edge into lna1's plane (the switch has no vss Metal1 on its east edge).
 # Every top-level wire is logged (net, layer, rectangle) with the block pins and the top ports to <cell>.wires:
 # flow/layout/pex_top.tcl turns it into the top-level R+C of the post-layout view; the balun's placement goes to
 # <cell>.winding for its geometry check in place (flow/layout/geom_balun.tcl frontend).
@@ -42,7 +43,7 @@ set ::wires {}            ;# {net layer x1 y1 x2 y2}: every top-level wire, for 
 set ::wpins {}            ;# {net inst pin x y}: block pins reached by the top's wiring
 set ::wports {}           ;# {net x y}: top ports
 set ::wblocks {}          ;# {block x1 y1 x2 y2}: placed block boxes (the floor plan test reads them)
-set ::corridors {}        ;# {port x1 y1 x2 y2}: the free corridor of each RF port to the block edge
+set ::corridors {}        ;# {port x1 y1 x2 y2 SIDE}: each RF port's corridor, the box grown to the block edge on SIDE
 
 set power_w 5.0           ;# supply/ground track width (5 um: 1 um tracks lost 20 dB through IR drop, v1)
 set sig_w 1.0             ;# bias track width (uA currents)
@@ -190,20 +191,27 @@ set ib [inst_of bias]; set isn [inst_of sensor]
 set vss [net_of $sw vss]
 foreach n [list vcc vdd] { if {$n ni $tpins} { error "frontend: the top has no $n pin (supply tracks are sized by name)" } }
 
-# ============================== RF chain: switch, lna1, balun, lna2 ==========================================
-# the switch at the origin, mirrored when rf2 is in its lower half (lna1 then sits at the switch's top)
+
+# ============================== RF chain: switch, lna1, balun, lna2 (one band, west to east) ====================
+# the switch at the origin, mirrored when rf2 is in its lower half (rf2 north, rf1 south)
 lassign [box_of swt 0] - sy1 - sy2
 lassign [pin_of swt 0 rf2] - - ry1 - ry2
 set sw_o [expr {($ry1 + $ry2) / 2.0 < ($sy1 + $sy2) / 2.0 ? "v" : "0"}]
 lassign [place_child swt $sw_o 0 0] sbox
 lassign $sbox sx1 sy1 sx2 sy2
 lassign [pmid swt rf2] rx ry
-if {$sx2 - $rx > 3.0} { error "frontend: the switch's rf2 pin is not on its east edge" }
+lassign [pmid swt rf1] r1x r1y
+if {$sx2 - $rx > 3.0 || $sx2 - $r1x > 3.0} { error "frontend: the switch's rf1/rf2 pins are not on its east edge" }
+if {$r1y > $ry} { error "frontend: the switch's rf1 is above rf2 after the mirror" }
 
-# lna1 abuts the switch, its `in` on rf2
+# lna1 abuts the switch, its `in` on rf2; c1 and pcold on its east edge, the DC pins on its north edge
 lassign [box_of lna1 0] lx1 ly1 lx2 ly2
 lassign [pin_of lna1 0 in] - ix1 iy1 ix2 iy2
 if {($ix1 + $ix2) / 2.0 - $lx1 > 3.0} { error "frontend: lna1's in pin is not on its west edge" }
+foreach p {c1 pcold} {
+    lassign [pin_of lna1 0 $p] - px1 - px2 -
+    if {$lx2 - ($px1 + $px2) / 2.0 > 3.0} { error "frontend: lna1's $p pin is not on its east edge (floor plan v3)" }
+}
 place_child lna1 0 [expr {$sx2 - $lx1}] [expr {$ry - ($iy1 + $iy2) / 2.0}]
 lassign [bx lna1] l1x1 l1y1 l1x2 l1y2
 lassign [pmid lna1 in] px py
@@ -212,54 +220,62 @@ set net [net_of $s1 in]
 wire $net metal7 $rx [expr {$ry-4.5}] $px [expr {$ry+4.5}]
 pin_rec $net $s1 in $px $ry
 pin_rec $net $sw rf2 $rx $ry
+# rf1's corridor (east out of the switch, then south to the block edge) must pass under lna1
+set rf1_top [expr {$r1y + $corridor_half}]
+if {$l1y1 < $rf1_top + 0.5} {
+    error "frontend: lna1's bottom ([format %.1f $l1y1]) reaches into rf1's corridor (top [format %.1f $rf1_top]): lna1 too tall below its input"
+}
 
-# the balun on lna1's north edge: its p1 lead centred on c1, the cell's bottom edge lead_p_um - (the leads drawn in
-# the cell) above lna1, TopMetal2 joins of the leads' width down to c1 and pcold
+# the balun turned 90 degrees (primary leads west, secondary east): its p1 lead centred on lna1's c1, its west edge
+# join_um east of lna1 (the join completes the lead: lead_p_um in all), TopMetal2 joins of the lead width
 set brow [lsearch -inline -index 0 [split [read_file [root models balun.tbl]] \n] bal1]
 lassign $brow - b_outer b_w b_gap - - - - b_po b_so b_leadp b_leads
-if {$b_po ne "S" || $b_so ne "N"} { error "frontend: the floor plan needs the balun's primary opened south, secondary north" }
+if {$b_po ne "S" || $b_so ne "N"} { error "frontend: the floor plan needs the balun cell's primary opened south, secondary north" }
+set bo 90
+set b_popen W; set b_sopen E                          ;# the openings after the turn (the geometry check's sides)
 set bwf [file join [file dirname $::env(LAYOUT_DIR)] balun balun.winding]
 child_info balun
 lassign [read_file $bwf] - - - - - b_leadp_cell
 set join_um [expr {$b_leadp - $b_leadp_cell}]
-lassign [box_of balun 0] bbx1 bby1 bbx2 bby2
-lassign [pin_of balun 0 p1] - a1 - a2 -
-lassign [pmid lna1 c1] c1x -
-set bX [expr {$c1x - ($a1 + $a2) / 2.0}]
-set b0 [expr {$l1y2 + $join_um}]
-# the balun's box must clear the switch's; a switch pin on its top edge under the balun needs the control run
-if {$bX + $bbx1 < $sx2 && $b0 < $sy2 + $v2_clear + 0.5} {
-    error "frontend: balun bottom $b0 um leaves no room above the switch (top $sy2 um): raise bal1 lead_p_um"
-}
-place_child balun 0 $bX [expr {$b0 - $bby1}]
+lassign [box_of balun $bo] bbx1 bby1 bbx2 bby2
+lassign [pin_of balun $bo p1] - - a1 - a2
+lassign [pin_of balun $bo p2] - - a3 - a4
+if {($a1 + $a2) < ($a3 + $a4)} { error "frontend: the turned balun puts p1 south of p2 (lna1's c1 is north of pcold)" }
+lassign [pmid lna1 c1] - c1y
+set bX [expr {$l1x2 + $join_um - $bbx1}]
+set bY [expr {$c1y - ($a1 + $a2) / 2.0}]
+place_child balun $bo $bX $bY
 lassign [bx balun] bx1 by1 bx2 by2
-set xb $bX            ;# winding centre x (the balun cell's origin is the octagon's centre)
-set yb [expr {$b0 - $bby1}]
+set xb $bX; set yb $bY            ;# winding centre (the balun cell's origin is the octagon's centre)
 foreach {p lp} [list p1 c1 p2 pcold] {
-    lassign [pbox balun $p] jx1 - jx2 -
+    lassign [pbox balun $p] - jy1 - jy2
     set net [net_of $bi $p]
     if {$net ne [net_of $s1 $lp]} { error "frontend: balun $p and lna1 $lp are different nets" }
-    wire $net metal7 $jx1 $l1y2 $jx2 $b0
-    pin_rec $net $s1 $lp [expr {($jx1+$jx2)/2.0}] $l1y2
-    pin_rec $net $bi $p [expr {($jx1+$jx2)/2.0}] $b0
+    lassign [pbox lna1 $lp] - ly1p - ly2p
+    # p2 lands on pcold's TopMetal2 (wider than the lead: the lead ends at the block edge); p1 on the narrower c1
+    if {$lp eq "pcold" && ($jy1 < $ly1p - 0.01 || $jy2 > $ly2p + 0.01)} {
+        error "frontend: the balun's p2 lead ([format %.2f $jy1]..[format %.2f $jy2]) does not land on lna1's pcold pin"
+    }
+    wire $net metal7 $l1x2 $jy1 $bx1 $jy2
+    pin_rec $net $s1 $lp $l1x2 [expr {($jy1+$jy2)/2.0}]
+    pin_rec $net $bi $p $bx1 [expr {($jy1+$jy2)/2.0}]
 }
-# where the winding is, for its geometry check in the top (geom_balun.tcl frontend): centre only (full leads)
-set f [open [file join $::env(LAYOUT_DIR) frontend.winding] w]; puts $f "bal1 $xb $yb"; close $f
+# where the winding is and how it is turned, for its geometry check in the top (geom_balun.tcl frontend)
+set f [open [file join $::env(LAYOUT_DIR) frontend.winding] w]; puts $f "bal1 $xb $yb - - - $b_popen $b_sopen"; close $f
 
-# lna2 rotated 90 degrees counter-clockwise (Magic 270: its west edge south): inp/inn straddle the winding's axis,
-# its box on the balun's top edge, abutting (the secondary pads meet the input pins)
-set l2o 270
-lassign [box_of lna2 $l2o] qx1 qy1 qx2 qy2
-lassign [pin_of lna2 $l2o inp] - ipx1 ipy1 ipx2 ipy2
-lassign [pin_of lna2 $l2o inn] - inx1 iny1 inx2 iny2
-set xin [expr {($ipx1 + $ipx2 + $inx1 + $inx2) / 4.0}]
-if {($ipx1 + $ipx2) / 2.0 > $xin} { error "frontend: rotated lna2 puts inp east of inn (the balun's s1 lead is west)" }
-if {($ipy1 + $ipy2) / 2.0 - $qy1 > 3.0} { error "frontend: rotated lna2's inputs are not on its bottom edge" }
-place_child lna2 $l2o [expr {$xb - $xin}] [expr {$by2 - $qy1}]
+# lna2 unturned east of the balun, abutting it: inp/inn (west edge) on the secondary pads s1/s2
+lassign [box_of lna2 0] qx1 qy1 qx2 qy2
+lassign [pin_of lna2 0 inp] - ipx1 ipy1 ipx2 ipy2
+lassign [pin_of lna2 0 inn] - inx1 iny1 inx2 iny2
+if {($ipx1 + $ipx2) / 2.0 - $qx1 > 3.0} { error "frontend: lna2's inputs are not on its west edge" }
+lassign [pin_of balun $bo s1] - - s1a - s1b
+if {($ipy1 + $ipy2) < ($iny1 + $iny2) || ($s1a + $s1b) < 0} { error "frontend: lna2's inp and the balun's s1 are not both north" }
+set yin2 [expr {($ipy1 + $ipy2 + $iny1 + $iny2) / 4.0}]
+place_child lna2 0 [expr {$bx2 - $qx1}] [expr {$yb - $yin2}]
 lassign [bx lna2] q2x1 q2y1 q2x2 q2y2
 
 # ---- RF ports: ant (the switch's rfc pad), rf1 (its TX pad), outp/outn (lna2's output pins), each with its
-# corridor to the block edge (kept free of blocks; the floor-plan test checks it) ----
+# corridor (ms50 half width + 2 h either side) to the block edge, kept free of blocks (the floor-plan test) ----
 set padmap [dict create]
 foreach i [dict get $top insts] { if {[lindex $i 1] eq "rfpad"} { dict set padmap [lindex $i 2 1] [lindex $i 2 0] } }
 proc rf_port {c inst p} {
@@ -271,20 +287,18 @@ proc rf_port {c inst p} {
     return [list $n $x $y]
 }
 rf_port swt $sw rfc
+# rf1: out of the switch's east edge, then south: the corridor is the line's box east of the switch, grown south
 lassign [rf_port swt $sw rf1] n x y
-lappend ::corridors [list $n $sx2 [expr {$y - $corridor_half}] E [expr {$y + $corridor_half}]]
-lassign [rf_port lna2 $s2 outp] n x y
-set side [expr {$x < ($q2x1 + $q2x2) / 2.0 ? "W" : "E"}]
-lappend ::corridors [list $n [expr {$side eq "W" ? $q2x1 : $q2x2}] [expr {$y - $corridor_half}] $side [expr {$y + $corridor_half}]]
-lassign [rf_port lna2 $s2 outn] n x y
-set side [expr {$x < ($q2x1 + $q2x2) / 2.0 ? "W" : "E"}]
-lappend ::corridors [list $n [expr {$side eq "W" ? $q2x1 : $q2x2}] [expr {$y - $corridor_half}] $side [expr {$y + $corridor_half}]]
-set y_corr_lo 1e9; set y_corr_hi -1e9
-foreach c $::corridors {
-    if {[lindex $c 0] in [list [net_of $s2 outp] [net_of $s2 outn]]} {
-        set y_corr_lo [expr {min($y_corr_lo, [lindex $c 2])}]; set y_corr_hi [expr {max($y_corr_hi, [lindex $c 4])}]
-    }
+lappend ::corridors [list $n $sx2 [expr {$y - $corridor_half}] [expr {$sx2 + 2 * $corridor_half}] [expr {$y + $corridor_half}] S]
+foreach p {outp outn} {
+    lassign [rf_port lna2 $s2 $p] n x y
+    set side [expr {abs($y - $q2y2) < 3.0 ? "N" : (abs($y - $q2y1) < 3.0 ? "S" : "")}]
+    if {$side eq ""} { error "frontend: lna2's $p is on neither its north nor its south edge" }
+    set ye [expr {$side eq "N" ? $q2y2 : $q2y1}]
+    lappend ::corridors [list $n [expr {$x - $corridor_half}] $ye [expr {$x + $corridor_half}] $ye $side]
 }
+set outn_x1 1e9
+foreach c $::corridors { if {[lindex $c 0] eq [net_of $s2 outn]} { set outn_x1 [lindex $c 1]; set outn_x2 [lindex $c 3] } }
 # the switch's control pins: one on its bottom edge is a top port as it is; one on its top edge runs west on Metal2
 # just above the switch to the block's west edge
 foreach p {v1 v2} {
@@ -301,7 +315,6 @@ foreach p {v1 v2} {
         top_port $n metal2 $sx1 $yv [expr {$sx1 + 2.0}] [expr {$yv + 0.6}]
     } else { error "frontend: switch pin $p on neither its top nor its bottom edge" }
 }
-
 # ============================== one ground: Metal1 bridges between facing planes =============================
 # Where two placed blocks face each other across a gap of at most 30 um (Slt.c.M1: no slits needed below 30 um),
 # every stretch where both blocks' vss Metal1 meets the facing sides (edge_metal1.py, top coordinates) gets Metal1
@@ -379,101 +392,154 @@ proc ground_link {a ia b ib} {
     puts "frontend: ground link $a-$b at x [format %.1f $xa]..[format %.1f $xb]"
     return 1
 }
-# the switch's plane has no vss Metal1 on its east edge (its device banks sit there): its ground meets the RF
-# chain's through a Metal1 strap over the switch's top edge, from the east end of its top-edge plane into the
-# balun's shield on the balun's west edge (then the bridges down to lna1's plane). 18 um tall (< 30 um: no
-# slits), about 0.1 ohm; a 0.8 um link in the 1.8 um gap under the balun measured 3 ohm of common ground between
-# the switch and lna1 and cost 2.7 dB of gain (typ, 27 C, blocks schematic: pex_top.tcl -ground wired vs ideal).
+# the switch's plane has no vss Metal1 on its east edge (its throw pads and device banks are there): its ground meets
+# the RF chain's through a Metal1 strap over the switch's top edge, from the east end of its top-edge plane into
+# lna1's plane on lna1's west edge (lna1 stands above the switch's top edge there). 18 um tall (< 30 um: no slits),
+# about 0.3 ohm; floor plan v2 measured why it must be a strap: a 0.8 um link (3 ohm of common ground between the
+# switch and lna1) cost 2.7 dB of gain (typ, 27 C, blocks schematic: pex_top.tcl -ground wired vs ideal).
 set strap_h 18.0
 proc ground_strap {} {
-    global sw bi sy2 strap_h vss
-    lassign [bx balun] bx1 by1
+    global sw s1 sy2 strap_h vss
+    lassign [bx lna1] l1x1 l1y1 l1x2 l1y2
     set best {}
     foreach st [edge_m1 swt N] {
         lassign $st em lo hi
-        if {$hi > $bx1 - 2.0 || $hi - $lo < 20.0} continue
+        if {$hi - $lo < 20.0} continue
         if {$best eq "" || $hi > [lindex $best 2]} { set best $st }
     }
-    set wb {}
-    foreach st [edge_m1 balun W] { lassign $st em lo hi; if {$lo < $by1 + 1.0 && $hi > $sy2 + $strap_h} { set wb $st } }
-    if {$best eq "" || $wb eq ""} { return 0 }
+    set wl {}
+    foreach st [edge_m1 lna1 W] { lassign $st em lo hi; if {$lo < $sy2 + 1.0 && $hi > $sy2 + $strap_h} { set wl $st } }
+    if {$best eq "" || $wl eq ""} { error "frontend: no switch top-edge plane or no lna1 west-edge plane above it for the ground strap" }
     lassign $best em lo hi
-    lassign $wb emb
+    lassign $wl eml
     set xa [expr {$hi - 18.0}]
     wire $vss metal1 $xa [expr {$em - 1.0}] [expr {$hi - 2.0}] [expr {$sy2 + 0.3}]
-    wire $vss metal1 $xa [expr {$sy2 + 0.3}] [expr {$emb + 1.0}] [expr {$sy2 + $strap_h}]
+    wire $vss metal1 $xa [expr {$sy2 + 0.3}] [expr {$eml + 1.0}] [expr {$sy2 + $strap_h}]
     pin_rec $vss $sw vss [expr {$xa + 8.0}] [expr {$em - 0.5}]
-    pin_rec $vss $bi vss [expr {$emb + 0.5}] [expr {($by1 + $sy2 + $strap_h) / 2.0}]
-    puts "frontend: ground strap swt-balun x [format %.1f $xa]..[format %.1f [expr {$emb + 1.0}]]"
-    return 1
+    pin_rec $vss $s1 vss [expr {$eml + 0.5}] [expr {$sy2 + $strap_h / 2.0}]
+    puts "frontend: ground strap swt-lna1 x [format %.1f $xa]..[format %.1f [expr {$eml + 1.0}]]"
+    return [list $xa [expr {$eml + 1.0}]]
 }
+set strap_x [ground_strap]
 set nbr 0
-incr nbr [ground_bridges swt $sw lna1 $s1 H]
-if {![ground_bridges swt $sw balun $bi V] && ![ground_strap]} { ground_link swt $sw balun $bi }
-incr nbr [ground_bridges lna1 $s1 balun $bi V]
-incr nbr [ground_bridges balun $bi lna2 $s2 V]
+incr nbr [ground_bridges lna1 $s1 balun $bi H]
+incr nbr [ground_bridges balun $bi lna2 $s2 H]
 if {$nbr == 0} { error "frontend: no ground bridge along the RF chain" }
 
-# ============================== DC: spine, bias, sensor, Cct/Rct, top bus ====================================
-# spine: one vertical Metal4 track per net west of lna2, from east: vcasc vcc vdd vb1 vb2 vptat vss
-set spine_nets [list [net_of $s2 vcasc] vcc vdd [net_of $s1 vb1] [net_of $ib vb2] [net_of $isn vptat] $vss]
+# ============================== DC: bias + spine, top bus, drops, Cct/Rct, east spine + sensor ===============
+# vertical Metal4 track banks ("spines") and horizontal Metal5 bus rows, one track per net; a track's extent is the
+# span of its taps (each tap a via stack onto it, or a Metal3 run ending in one)
 proc trk_w {net} { return [expr {$net in [list vcc vdd $::vss] ? $::power_w : $::sig_w}] }
-array set ::sx {}
-set x [expr {$q2x1 - 2.0}]
-foreach n $spine_nets {
-    set w [trk_w $n]
-    set ::sx($n) [expr {$x - $w / 2.0}]
-    set x [expr {$x - $w - $track_space}]
+array set ::TX {}         ;# TX(bank,net) = x of the net's vertical track in that bank
+array set ::TY {}         ;# TY(bank,net) = {ymin ymax} of its taps
+array set ::RY {}         ;# RY(net) = y of the net's bus row
+array set ::RX {}         ;# RX(net) = {xmin xmax} of its taps
+proc bank {name nets x0 dir} {
+    # tracks from x0 outwards (dir -1: westwards, +1: eastwards), in list order; returns the far edge
+    set x $x0
+    foreach n $nets {
+        set w [trk_w $n]
+        set ::TX($name,$n) [expr {$x + $dir * $w / 2.0}]
+        set x [expr {$x + $dir * ($w + $::track_space)}]
+    }
+    return [expr {$x - $dir * $::track_space}]
 }
-set spine_x1 [expr {$x + $track_space}]
-array set ::sy {}     ;# sy(net) = {ymin ymax} of the track's connections
-proc spine_tap {net y} {
-    if {![info exists ::sy($net)]} { set ::sy($net) [list $y $y] }
-    lassign $::sy($net) a b
-    set ::sy($net) [list [expr {min($a,$y)}] [expr {max($b,$y)}]]
+proc vtap {b net y} {
+    if {![info exists ::TY($b,$net)]} { set ::TY($b,$net) [list $y $y] }
+    lassign $::TY($b,$net) a c
+    set ::TY($b,$net) [list [expr {min($a,$y)}] [expr {max($c,$y)}]]
 }
-# a Metal3 (or Metal2) run from a point to the spine track of its net, stacked onto the track
-proc to_spine {net x y {w 0.6} {lv 3}} {
-    set xt $::sx($net)
+proc htap {net x} {
+    if {![info exists ::RX($net)]} { set ::RX($net) [list $x $x] }
+    lassign $::RX($net) a c
+    set ::RX($net) [list [expr {min($a,$x)}] [expr {max($c,$x)}]]
+}
+# a Metal3 (or Metal2) run from a point to the net's track in bank b, stacked onto the track
+proc to_track {b net x y {w 0.6} {lv 3}} {
+    set xt $::TX($b,$net)
     wire $net [lay::metal $lv] [expr {min($x, $xt) - 0.3}] [expr {$y - $w/2}] [expr {max($x, $xt) + 0.3}] [expr {$y + $w/2}]
     stack $net -margin 0.1 $lv 4 [expr {$xt-0.3}] [expr {$y-0.3}] [expr {$xt+0.3}] [expr {$y+0.3}]
-    spine_tap $net $y
+    vtap $b $net $y
+}
+# a vertical track meets its bus row: via4 there
+proc track_to_row {b net} {
+    set h [expr {[trk_w $net] / 2.0 - 0.3}]
+    set x $::TX($b,$net); set y $::RY($net)
+    stack $net -margin 0.1 4 5 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    vtap $b $net $y
+    htap $net $x
+}
+# a block's DC pin on its north edge: stack Metal3 -> Metal4 at the pin, a Metal4 column up to the net's bus row
+proc drop {net c inst p {w 1.0} {ytop ""}} {
+    lassign [pbox $c $p] x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2.0}]
+    set h [expr {max(0.3, min($w, $x2 - $x1) / 2.0 - 0.2)}]
+    stack $net -margin 0.1 3 4 [expr {$x - $h}] [expr {$y2 - 1.5}] [expr {$x + $h}] [expr {$y2 - 0.5}]
+    set yt [expr {$ytop eq "" ? $::RY($net) + [trk_w $net] / 2.0 : $ytop}]
+    wire $net metal4 [expr {$x - $w/2}] [expr {$y2 - 1.6}] [expr {$x + $w/2}] $yt
+    set hh [expr {min($w, [trk_w $net]) / 2.0 - 0.3}]
+    stack $net -margin 0.1 4 5 [expr {$x - $hh}] [expr {$::RY($net) - $hh}] [expr {$x + $hh}] [expr {$::RY($net) + $hh}]
+    pin_rec $net $inst $p $x [expr {$y2 - 1.0}]
+    htap $net $x
+    return $x
 }
 
-# bias (mirrored: its pins at its east end) west of the spine, just above the switch and its control run
-proc place_dc {c inst xe ybot} {
-    lassign [box_of $c h] x1 y1 x2 y2
-    place_child $c h [expr {$xe - $x2}] [expr {$ybot - $y1}]
+# ---- the bias above the ground strap, mirrored (pins east), its spine east of it and west of lna1 ----
+set bias_nets [list $vss vcc vdd [net_of $isn vptat] [net_of $s1 vb1] [net_of $ib vb2] [net_of $s2 vcasc]]
+set spine_x2 [expr {$l1x1 - 2.0}]
+set spine_x1 [bank W [lreverse $bias_nets] $spine_x2 -1]
+proc place_dc {c inst o xe ybot b} {
+    # a DC block mirrored (pins on its east side), its east edge at xe, bottom at ybot; each pin by Metal3 to bank b
+    lassign [box_of $c $o] x1 y1 x2 y2
+    place_child $c $o [expr {$xe - $x2}] [expr {$ybot - $y1}]
     lassign $::placed($c) - - - - tp
     foreach p [dict keys $tp] {
         if {![dict exists [lindex [dict get $::conn $inst] 1] $p]} continue    ;# internal net labels
         set net [net_of $inst $p]
         lassign [pbox $c $p] px1 py1 px2 py2
-        if {![info exists ::sx($net)]} { error "frontend: $c pin $p (net $net) has no spine track" }
+        if {![info exists ::TX($b,$net)]} { error "frontend: $c pin $p (net $net) has no track in bank $b" }
         set y [expr {($py1+$py2)/2.0}]
-        to_spine $net [expr {$px1 + 0.2}] $y
+        to_track $b $net [expr {$px1 + 0.2}] $y
         pin_rec $net $inst $p [expr {$px1 + 0.5}] $y
     }
 }
-set dc_xe [expr {$spine_x1 - 3.0}]
-place_dc bias $ib $dc_xe [expr {$sy2 + 4.0}]
+lassign $strap_x strap_x1
+place_dc bias $ib h [expr {$spine_x1 - 3.0}] [expr {$sy2 + $strap_h + 2.0}] W
 lassign [bx bias] bix1 biy1 bix2 biy2
-if {$biy2 > $y_corr_lo} { error "frontend: the bias reaches into lna2's output corridor" }
-# sensor above the output corridor
-place_dc sensor $isn $dc_xe [expr {$y_corr_hi + 2.0}]
-lassign [bx sensor] snx1 sny1 snx2 sny2
-if {$sny2 > $q2y2} { error "frontend: the sensor does not fit beside lna2" }
+if {$bix1 < $sx1} { error "frontend: the bias is wider than the switch ([format %.1f $bix1] < [format %.1f $sx1])" }
 
-# vcasc: lna2's pin on its west edge, straight west on Metal3 to the spine
-lassign [pmid lna2 vcasc] x y
-if {abs([lindex [pbox lna2 vcasc] 0] - $q2x1) > 3.0} { error "frontend: rotated lna2's vcasc is not on its west edge" }
-to_spine [net_of $s2 vcasc] [expr {$x + 0.5}] $y 1.0
-pin_rec [net_of $s2 vcasc] $s2 vcasc $x $y
+# ---- the switch's ground on the spine's vss track: a Metal1 tab on its top-edge plane, a stack to Metal4 ----
+set best {}
+foreach st [edge_m1 swt N] {
+    lassign $st em lo hi
+    if {$hi - $lo < 6.0} continue
+    set xc [expr {max($lo + 3.0, min($hi - 3.0, $::TX(W,$vss)))}]
+    set d [expr {abs($xc - $::TX(W,$vss))}]
+    if {$best eq "" || $d < [lindex $best 2]} { set best [list $em $xc $d] }
+}
+if {$best eq ""} { error "frontend: the switch has no vss Metal1 >= 6 um on its top edge to tie the spine's ground to" }
+lassign $best em xg
+set yg [expr {$sy2 + $v2_clear + 2.2}]
+wire $vss metal1 [expr {$xg - 2.5}] [expr {$em - 1.0}] [expr {$xg + 2.5}] [expr {$yg + 1.5}]
+stack $vss 1 4 [expr {$xg - 1.5}] [expr {$yg - 1.0}] [expr {$xg + 1.5}] [expr {$yg + 1.0}]
+pin_rec $vss $sw vss $xg [expr {$em - 0.5}]
+wire $vss metal4 [expr {min($xg, $::TX(W,$vss)) - 1.5}] [expr {$yg - 1.5}] [expr {max($xg, $::TX(W,$vss)) + 1.5}] [expr {$yg + 1.5}]
+vtap W $vss $yg
+# the top's ground pin: on the switch's plane at its west edge (the RF ground of the antenna pad)
+set wst [lindex [lsort -real -index 1 [edge_m1 swt W]] 0]
+if {$wst eq ""} { error "frontend: the switch has no vss Metal1 on its west edge for the ground pin" }
+lassign $wst em lo hi
+set yp [expr {($lo + $hi) / 2.0}]
+wire $vss metal1 $sx1 [expr {$yp - 2.0}] [expr {$em + 1.0}] [expr {$yp + 2.0}]
+pin_rec $vss $sw vss [expr {$em + 0.5}] $yp
+top_port $vss metal1 $sx1 [expr {$yp - 2.0}] [expr {$sx1 + 2.0}] [expr {$yp + 2.0}]
 
-# the top's own devices (Cct, Rct) between the spine and the balun, under lna2: Cct's top plate and Rct's head 1 on
-# sct (the balun's sct pin on its west edge), Cct's bottom plate on the vss track, Rct's head 2 on the vb2 track
+# ---- the top's own devices (Cct, Rct) above the balun, between lna1 and lna2: Cct's top plate and Rct's head on
+# sct (the turned balun's sct pin on its north edge), Cct's bottom plate on lna1's plane (its east edge), Rct's
+# other head (vb2) up to the bus ----
 set sctnet [net_of $bi sct]
 lassign [pmid balun sct] sctx scty
+if {abs($scty - $by2) > 1.5} { error "frontend: the turned balun's sct pin is not on its north edge" }
 foreach i [gen::instances $top_spice frontend] {
     lassign $i name model nodes params
     switch -- $model {
@@ -486,29 +552,36 @@ lassign $cct cname cnodes cparams
 if {[lindex $cnodes 0] ne $sctnet} { error "frontend: Cct's top plate is not on sct" }
 set cw [gen::um [dict get $cparams w]]; set cl [gen::um [dict get $cparams l]]
 lassign [rf::cmim_box $cw $cl] mx1 my1 mx2 my2
-set cx0 [expr {$::sx($vss) + 0.0}]
-set cxo [expr {$q2x1 + 2.0 - $mx1}]
-set cyo [expr {$sy2 + $strap_h + 3.0 - $my1}]
-if {$cxo + $mx2 + 8.0 > $bx1} { error "frontend: no room for Cct between the spine and the balun" }
+set cxo [expr {$l1x2 + 6.0 - $mx1}]                 ;# 6 um east of lna1: room for the vss tab and its stack
+set cyo [expr {$by2 + 3.5 - $my1}]
+if {$cxo + $mx2 + 6.0 > $q2x1} { error "frontend: no room for Cct between lna1 and lna2" }
 rf::cmim X$cname $cw $cl $cxo $cyo
 lassign [rf::mim_top_tm2 X$cname] tx1 ty1 tx2 ty2
 lappend ::wires [list $sctnet stack $tx1 $ty1 $tx2 $ty2]
 set xs [expr {$cxo + $mx2 + 2.0}]      ;# sct stack east of the MIM
 wire $sctnet metal7 $tx1 $ty1 [expr {$xs + 3.0}] $ty2
-stack $sctnet 2 7 $xs [expr {($ty1+$ty2)/2 - 1.5}] [expr {$xs + 3.0}] [expr {($ty1+$ty2)/2 + 1.5}]
 set ysc [expr {($ty1+$ty2)/2}]
-wire $sctnet metal2 [expr {$xs + 1.0}] [expr {min($ysc, $scty) - 0.5}] [expr {$xs + 2.0}] [expr {max($ysc, $scty) + 0.5}]
-wire $sctnet metal2 [expr {$xs + 1.0}] [expr {$scty - 0.5}] $sctx [expr {$scty + 0.5}]
+stack $sctnet 2 7 $xs [expr {$ysc - 1.5}] [expr {$xs + 3.0}] [expr {$ysc + 1.5}]
+# the sct riser: Metal2 from the stack down to just above the balun, west to over the sct pin, down onto it
+set ysr [expr {$by2 + 1.5}]
+wire $sctnet metal2 [expr {$xs + 1.0}] [expr {min($ysc, $ysr) - 0.5}] [expr {$xs + 2.0}] [expr {max($ysc, $ysr) + 0.5}]
+wire $sctnet metal2 [expr {min($sctx, $xs + 1.0) - 0.5}] [expr {$ysr - 0.5}] [expr {$xs + 2.0}] [expr {$ysr + 0.5}]
+wire $sctnet metal2 [expr {$sctx - 0.5}] [expr {$scty - 0.5}] [expr {$sctx + 0.5}] [expr {$ysr + 0.5}]
 pin_rec $sctnet $bi sct $sctx $scty
 pin_rec $sctnet dev $sctnet [expr {$xs + 1.5}] $ysc
-# bottom plate (MINUS, Metal5) west tab, stacked down to Metal3, west to the vss track
+# bottom plate (MINUS, Metal5): west tab, stacked down to Metal1, Metal1 west 1 um into lna1's plane
 lassign [pin X$cname MINUS] - bx1m by1m bx2m by2m
 set ym [expr {($by1m + $by2m) / 2}]
+set estr [lsearch -inline -all -index 0 [edge_m1 lna1 E] *]
+set ok 0
+foreach st $estr { lassign $st eml lo hi; if {$lo < $ym - 3.0 && $hi > $ym + 3.0} { set ok 1; set eml1 $eml } }
+if {!$ok} { error "frontend: lna1 has no plane on its east edge beside Cct's tab" }
 rect metal5 [expr {$bx1m - 4.0}] [expr {$ym - 2.5}] [expr {$bx1m + 0.5}] [expr {$ym + 2.5}]
-stack $vss -margin 0.2 3 5 [expr {$bx1m - 3.5}] [expr {$ym - 2.0}] [expr {$bx1m - 1.0}] [expr {$ym + 2.0}]
-to_spine $vss [expr {$bx1m - 2.2}] $ym 3.0
+stack $vss -margin 0.2 1 5 [expr {$bx1m - 3.5}] [expr {$ym - 2.0}] [expr {$bx1m - 1.0}] [expr {$ym + 2.0}]
+wire $vss metal1 [expr {$eml1 - 1.0}] [expr {$ym - 2.5}] [expr {$bx1m - 1.0}] [expr {$ym + 2.5}]
+pin_rec $vss $s1 vss [expr {$eml1 - 0.5}] $ym
 pin_rec $vss dev $vss [expr {$bx1m - 2.2}] $ym
-# Rct above Cct: head 1 (sct) down to the sct stack's Metal2, head 2 (vb2) west on Metal3 to the vb2 track
+# Rct above Cct: head on sct to the sct stack's Metal2; head on vb2: a stack to Metal4, a column up to the bus
 lassign $rct rname rnodes rparams
 set rw [gen::um [dict get $rparams w]]; set rl [gen::um [dict get $rparams l]]
 set rxo [expr {$cxo + $mx1 + 4.0}]
@@ -522,137 +595,91 @@ foreach hp {1 2} hn [lrange $rnodes 0 1] {
         stack $sctnet -margin 0.1 1 2 [expr {$xs + 1.2}] [expr {$hy - 0.3}] [expr {$xs + 1.8}] [expr {$hy + 0.3}]
         wire $sctnet metal2 [expr {$xs + 1.0}] [expr {$ysc}] [expr {$xs + 2.0}] [expr {$hy + 0.5}]
     } else {
-        # on Metal2, down beside Cct and west just under it: the bias's pin runs to the spine are Metal3 at the
-        # bias's own track heights, which Rct's head shares
-        rect metal1 [expr {$hx1 - 2.0}] $hy1 $hx2 $hy2
-        stack $hn -margin 0.1 1 2 [expr {$hx1 - 1.8}] [expr {$hy - 0.3}] [expr {$hx1 - 1.2}] [expr {$hy + 0.3}]
-        set yv [expr {$cyo + $my1 - 1.5}]
-        set xr [expr {$cxo + $mx1 - 1.0}]
-        wire $hn metal2 [expr {$xr - 0.3}] [expr {$hy - 0.3}] [expr {$hx1 - 1.2}] [expr {$hy + 0.3}]
-        wire $hn metal2 [expr {$xr - 0.3}] [expr {$yv - 0.3}] [expr {$xr + 0.3}] [expr {$hy + 0.3}]
-        to_spine $hn $xr $yv 0.6 2
-        pin_rec $hn dev $hn [expr {$hx1 - 1.5}] $hy
+        set rct_vb2 [list $hn [expr {($hx1 + $hx2) / 2.0}] $hy $hx1 $hx2 $hy1 $hy2]
     }
 }
-# a substrate tap beside the MIM's bottom-plate tab (the devices' substrate terminal): a p+ tap on Metal1 tied to
-# the vss stack's Metal1 would need a Metal1 route; the MIM's substrate is the block's (tapped in every block)
 
-# ---- the switch's ground (its plane at its top edge) on the vss track: a Metal1 tab out of the box under the
-# control run, a stack to Metal4 above it ----
-set best {}
-foreach st [edge_m1 swt N] {
-    lassign $st em lo hi
-    if {$hi - $lo < 6.0} continue
-    # the stretch nearest the vss track
-    set xc [expr {max($lo + 3.0, min($hi - 3.0, $::sx($vss)))}]
-    set d [expr {abs($xc - $::sx($vss))}]
-    if {$best eq "" || $d < [lindex $best 2]} { set best [list $em $xc $d] }
-}
-if {$best eq ""} { error "frontend: the switch has no vss Metal1 >= 6 um on its top edge to tie the spine's ground to" }
-lassign $best em xg
-set yg [expr {$sy2 + $v2_clear + 2.2}]
-wire $vss metal1 [expr {$xg - 2.5}] [expr {$em - 1.0}] [expr {$xg + 2.5}] [expr {$yg + 1.5}]
-stack $vss 1 4 [expr {$xg - 1.5}] [expr {$yg - 1.0}] [expr {$xg + 1.5}] [expr {$yg + 1.0}]
-pin_rec $vss $sw vss $xg [expr {$em - 0.5}]
-wire $vss metal4 [expr {min($xg, $::sx($vss)) - 1.5}] [expr {$yg - 1.5}] [expr {max($xg, $::sx($vss)) + 1.5}] [expr {$yg + 1.5}]
-spine_tap $vss $yg
-# the top's ground pin: on the switch's plane at its west edge (the RF ground of the antenna pad)
-set wst [lindex [lsort -real -index 1 [edge_m1 swt W]] 0]
-if {$wst eq ""} { error "frontend: the switch has no vss Metal1 on its west edge for the ground pin" }
-lassign $wst em lo hi
-set yp [expr {($lo + $hi) / 2.0}]
-wire $vss metal1 $sx1 [expr {$yp - 2.0}] [expr {$em + 1.0}] [expr {$yp + 2.0}]
-pin_rec $vss $sw vss [expr {$em + 0.5}] $yp
-top_port $vss metal1 $sx1 [expr {$yp - 2.0}] [expr {$sx1 + 2.0}] [expr {$yp + 2.0}]
-
-# ---- top bus over lna2 (Metal5): vcc (lowest: lna2's vcc pin stacks up into it), vdd, vb1 ----
-set bus_nets [list vcc vdd [net_of $s1 vb1]]
-array set ::by {}
-set y [expr {$q2y2 + 2.0}]
+# ---- top bus rows (Metal5) over lna1, the balun, Cct/Rct and lna2 ----
+set bus_nets [list [net_of $s2 vcasc] [net_of $ib vb2] [net_of $s1 vb1] [net_of $isn vptat] vdd vcc]
+set ybus0 [expr {max($l1y2, $q2y2, $biy2 - 20.0, $ryo + 4.0) + 2.0}]
+set y $ybus0
 foreach n $bus_nets {
     set w [trk_w $n]
-    set ::by($n) [expr {$y + $w / 2.0}]
+    set ::RY($n) [expr {$y + $w / 2.0}]
     set y [expr {$y + $w + $track_space}]
 }
 set bus_top [expr {$y - $track_space}]
-array set ::bx {}     ;# bx(net) = {xmin xmax}
-proc bus_tap {net x} {
-    if {![info exists ::bx($net)]} { set ::bx($net) [list $x $x] }
-    lassign $::bx($net) a b
-    set ::bx($net) [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
-}
-# each bus net's spine track rises to its bus track (via4 there)
-foreach n $bus_nets {
-    set h [expr {[trk_w $n] / 2.0 - 0.3}]
-    stack $n -margin 0.1 4 5 [expr {$::sx($n) - $h}] [expr {$::by($n) - $h}] [expr {$::sx($n) + $h}] [expr {$::by($n) + $h}]
-    spine_tap $n $::by($n)
-    bus_tap $n $::sx($n)
-}
-# vcc: lna2's pin on its top edge, Metal3 up into the vcc bus track and stacked to Metal5
-lassign [pbox lna2 vcc] vx1 vy1 vx2 vy2
-if {abs($vy2 - $q2y2) > 3.0} { error "frontend: rotated lna2's vcc is not on its top edge" }
-set vxm [expr {($vx1+$vx2)/2.0}]
-set h [expr {min(1.5, ($vx2-$vx1)/2.0 - 0.2)}]
-wire vcc metal3 [expr {$vxm - $h - 0.3}] [expr {$vy2 - 1.0}] [expr {$vxm + $h + 0.3}] [expr {$::by(vcc) + 2.0}]
-stack vcc -margin 0.1 3 5 [expr {$vxm - $h}] [expr {$::by(vcc) - 2.0}] [expr {$vxm + $h}] [expr {$::by(vcc) + 2.0}]
-pin_rec vcc $s2 vcc $vxm [expr {$vy2 - 0.5}]
-bus_tap vcc $vxm
-# vdd: lna1's north pin east of the balun: Metal3 up out of lna1, a stack to Metal5, a 5 um Metal5 run east past
-# lna2, a 5 um Metal4 column up to the vdd bus track
-lassign [pbox lna1 vdd] dx1 dy1 dx2 dy2
-set dxa [expr {max($dx1, $bx2 + 1.5)}]
-if {$dx2 - $dxa < 3.0} { error "frontend: lna1's vdd pin is under the balun (no 3 um of it east of the balun's box)" }
-set yd [expr {$l1y2 + 1.0 + $power_w / 2.0}]
-wire vdd metal3 $dxa [expr {$dy2 - 1.0}] $dx2 [expr {$yd + $power_w / 2.0}]
-stack vdd -margin 0.1 3 5 [expr {$dxa + 0.4}] [expr {$yd - $power_w/2 + 0.4}] [expr {$dx2 - 0.4}] [expr {$yd + $power_w/2 - 0.4}]
-pin_rec vdd $s1 vdd [expr {($dxa+$dx2)/2.0}] [expr {$dy2 - 0.5}]
-set xvd [expr {$q2x2 + 2.0 + $power_w / 2.0}]
-# the supply comes in at the block's east edge on this strap (lna1's collector current: 2.2 mA typ): 2 x the
-# track width up to the block edge (1.0 ohm from the edge to the pin); the bias and sensor take theirs through the
-# column and the top bus
-set xve [expr {$l1x2 + 1.3}]
-wire vdd metal5 $dxa [expr {$yd - $power_w/2}] $xve [expr {$yd + 1.5 * $power_w}]
-top_port vdd metal5 [expr {$xve - 2.0}] [expr {$yd - $power_w/2}] $xve [expr {$yd + 1.5 * $power_w}]
-stack vdd -margin 0.1 4 5 [expr {$xvd - $power_w/2 + 0.4}] [expr {$yd - $power_w/2 + 0.4}] [expr {$xvd + $power_w/2 - 0.4}] [expr {$yd + $power_w/2 - 0.4}]
-wire vdd metal4 [expr {$xvd - $power_w/2}] [expr {$yd - $power_w/2}] [expr {$xvd + $power_w/2}] [expr {$::by(vdd) + $power_w/2}]
-stack vdd -margin 0.1 4 5 [expr {$xvd - $power_w/2 + 0.4}] [expr {$::by(vdd) - $power_w/2 + 0.4}] [expr {$xvd + $power_w/2 - 0.4}] [expr {$::by(vdd) + $power_w/2 - 0.4}]
-bus_tap vdd $xvd
-# vb1: lna1's east pin, Metal3 out of lna1, a Metal4 column up the block's east side to the vb1 bus track
-set nvb1 [net_of $s1 vb1]
-lassign [pmid lna1 vb1] x y
-lassign [pbox lna1 vb1] - - vbx2 -
-if {abs($vbx2 - $l1x2) > 3.0} { error "frontend: lna1's vb1 is not on its east edge" }
-set xv [expr {$l1x2 + 0.8}]
-wire $nvb1 metal3 [expr {$x}] [expr {$y - 0.3}] [expr {$xv + 0.4}] [expr {$y + 0.3}]
-stack $nvb1 -margin 0.1 3 4 [expr {$xv - 0.3}] [expr {$y - 0.3}] [expr {$xv + 0.3}] [expr {$y + 0.3}]
-wire $nvb1 metal4 [expr {$xv - 0.5}] [expr {$y - 0.4}] [expr {$xv + 0.5}] [expr {$::by($nvb1) + 0.5}]
-stack $nvb1 -margin 0.1 4 5 [expr {$xv - 0.3}] [expr {$::by($nvb1) - 0.3}] [expr {$xv + 0.3}] [expr {$::by($nvb1) + 0.3}]
-pin_rec $nvb1 $s1 vb1 $x $y
-bus_tap $nvb1 $xv
+foreach n $bus_nets { track_to_row W $n }
+# drops: lna1's vb1 and vdd (north edge), the vdd column on to the block's top edge (the vdd port), Rct's vb2, lna2's
+# vcasc (north edge)
+drop [net_of $s1 vb1] lna1 $s1 vb1
+set xvdd [drop vdd lna1 $s1 vdd $power_w $bus_top]
+top_port vdd metal4 [expr {$xvdd - $power_w/2}] [expr {$bus_top - 2.0}] [expr {$xvdd + $power_w/2}] $bus_top
+lassign $rct_vb2 hn hxm hy hx1 hx2 hy1 hy2
+rect metal1 $hx1 $hy1 $hx2 [expr {$hy2 + 1.5}]
+stack $hn -margin 0.2 1 4 [expr {$hx1 + 0.1}] [expr {$hy2 + 0.5}] [expr {$hx2 - 0.1}] [expr {$hy2 + 1.3}]
+wire $hn metal4 [expr {$hxm - 0.5}] [expr {$hy2 + 0.3}] [expr {$hxm + 0.5}] [expr {$::RY($hn) + 0.5}]
+stack $hn -margin 0.1 4 5 [expr {$hxm - 0.2}] [expr {$::RY($hn) - 0.2}] [expr {$hxm + 0.2}] [expr {$::RY($hn) + 0.2}]
+pin_rec $hn dev $hn $hxm $hy
+htap $hn $hxm
+lassign [pbox lna2 vcasc] vx1 vy1 vx2 vy2
+if {abs($vy2 - $q2y2) > 3.0} { error "frontend: lna2's vcasc is not on its north edge" }
+drop [net_of $s2 vcasc] lna2 $s2 vcasc
 
-# ---- draw the spine tracks and the bus tracks; supply ports at the bus's west end ----
-foreach n $spine_nets {
-    if {![info exists ::sy($n)]} { error "frontend: net $n reaches the spine nowhere" }
-    lassign $::sy($n) a b
+# ---- east spine beyond lna2: vss (to lna2's plane), vptat, vdd, vcc (eastmost: the vcc port) ----
+set east_nets [list $vss [net_of $isn vptat] vdd vcc]
+set ex2 [bank E $east_nets [expr {$q2x2 + 2.0}] 1]
+foreach n [list [net_of $isn vptat] vdd vcc] { track_to_row E $n }
+# lna2's vcc (east edge): Metal3 east to the vcc track; the vcc port on the track there (lna2's 10 mA come in here)
+lassign [pmid lna2 vcc] x y
+if {abs([lindex [pbox lna2 vcc] 2] - $q2x2) > 3.0} { error "frontend: lna2's vcc is not on its east edge" }
+to_track E vcc [expr {$x - 0.5}] $y 1.5
+pin_rec vcc $s2 vcc $x $y
+set hv [expr {$power_w / 2.0}]
+top_port vcc metal4 [expr {$::TX(E,vcc) - $hv}] [expr {$y - 2.0}] [expr {$::TX(E,vcc) + $hv}] [expr {$y + 2.0}]
+# the sensor under lna2, east of outn's corridor, mirrored (pins east), its pins on the east spine
+lassign [box_of sensor h] snx1 sny1 snx2 sny2
+if {$q2x2 - ($snx2 - $snx1) < $outn_x2 + 1.0} { error "frontend: the sensor does not fit under lna2 east of outn's corridor" }
+place_dc sensor $isn h $q2x2 [expr {$q2y1 - 2.0 - ($sny2 - $sny1)}] E
+lassign [bx sensor] snx1 sny1 snx2 sny2
+# the east spine's vss on lna2's plane: a Metal1 tab from lna2's east-edge plane, a stack to Metal4 on the track
+set best {}
+foreach st [edge_m1 lna2 E] {
+    lassign $st em lo hi
+    if {$hi - $lo < 8.0} continue
+    set best $st
+}
+if {$best eq ""} { error "frontend: lna2 has no vss Metal1 on its east edge for the east spine's ground" }
+lassign $best em lo hi
+set yt [expr {$lo + 4.0}]
+set xt $::TX(E,$vss)
+wire $vss metal1 [expr {$em - 1.0}] [expr {$yt - 2.0}] [expr {$xt + 1.5}] [expr {$yt + 2.0}]
+stack $vss 1 4 [expr {$xt - 1.5}] [expr {$yt - 1.5}] [expr {$xt + 1.5}] [expr {$yt + 1.5}]
+pin_rec $vss $s2 vss [expr {$em - 0.5}] $yt
+vtap E $vss $yt
+
+# ---- draw the tracks and the rows ----
+foreach key [array names ::TY] {
+    lassign [split $key ,] b n
+    lassign $::TY($key) a c
     set h [expr {[trk_w $n] / 2.0}]
-    wire $n metal4 [expr {$::sx($n) - $h}] [expr {$a - $h - 0.5}] [expr {$::sx($n) + $h}] [expr {$b + $h + 0.5}]
+    wire $n metal4 [expr {$::TX($b,$n) - $h}] [expr {$a - $h - 0.5}] [expr {$::TX($b,$n) + $h}] [expr {$c + $h + 0.5}]
 }
 foreach n $bus_nets {
-    lassign $::bx($n) a b
+    if {![info exists ::RX($n)]} { error "frontend: bus row $n has no tap" }
+    lassign $::RX($n) a c
     set h [expr {[trk_w $n] / 2.0}]
-    wire $n metal5 [expr {$a - $h}] [expr {$::by($n) - $h}] [expr {$b + $h}] [expr {$::by($n) + $h}]
+    wire $n metal5 [expr {$a - $h}] [expr {$::RY($n) - $h}] [expr {$c + $h}] [expr {$::RY($n) + $h}]
 }
-# vcc comes in right over lna2's vcc pin (its cascode current: about 10 mA), on the bus track there
-top_port vcc metal5 [expr {$vxm - 1.0}] [expr {$::by(vcc) - $power_w/2}] [expr {$vxm + 1.0}] [expr {$::by(vcc) + $power_w/2}]
 
 # ---- the wiring log for the top-level R+C (flow/layout/pex_top.tcl) and the floor plan test ----
 set f [open [file join $::env(LAYOUT_DIR) frontend.wires] w]
-puts $f "# frontend top-level wiring (cells/frontend/frontend.mag.tcl): wire NET LAYER x1 y1 x2 y2 | pin NET INST PIN x y | port NET x y | block CELL x1 y1 x2 y2 | corridor NET x1 y1 SIDE y2 (um)"
+puts $f "# frontend top-level wiring (cells/frontend/frontend.mag.tcl): wire NET LAYER x1 y1 x2 y2 | pin NET INST PIN x y | port NET x y | block CELL x1 y1 x2 y2 | corridor NET x1 y1 x2 y2 SIDE (um)"
 foreach w $::wires { puts $f "wire $w" }
 foreach p $::wpins { puts $f "pin $p" }
 foreach p $::wports { puts $f "port $p" }
 foreach b $::wblocks { puts $f "block $b" }
 foreach c $::corridors { puts $f "corridor $c" }
-puts $f "plan v2"
+puts $f "plan v3"
 close $f
 layout_end

@@ -23,9 +23,12 @@ set row {}
 foreach l [split [read_file [root models balun.tbl]] \n] { if {[lindex $l 0] eq $model} { set row $l } }
 if {$row eq ""} { puts "GEOM FAIL $cell: no row $model in models/balun.tbl"; exit 1 }
 lassign $row - outer_um width_um spacing_um turns_n - - - p_open s_open lead_p_um lead_s_um
-# <cell>.winding: "bal1 cx cy ybot ytop lead_p_cell_um" (the balun cell) or "bal1 cx cy" (the top: full leads)
-lassign [read_file $wf] - cx cy - - lead_p_cell
+# <cell>.winding: "bal1 cx cy ybot ytop lead_p_cell_um" (the balun cell) or "bal1 cx cy - - - POPEN SOPEN" (the
+# top: full leads; the openings' sides as the balun is turned there, floor plan v3: W E)
+lassign [read_file $wf] - cx cy - - lead_p_cell po_top so_top
+if {$lead_p_cell eq "-"} { set lead_p_cell "" }
 set want_p [expr {$lead_p_cell ne "" ? $lead_p_cell : $lead_p_um}]
+if {$po_top ne ""} { set p_open $po_top; set s_open $so_top }
 set gd [file join $out geom]
 file mkdir $gd
 set res [file join $gd balun_measured.txt]

@@ -394,10 +394,10 @@ proc ground_link {a ia b ib} {
 }
 # the switch's plane has no vss Metal1 on its east edge (its throw pads and device banks are there): its ground meets
 # the RF chain's through a Metal1 strap over the switch's top edge, from the east end of its top-edge plane into
-# lna1's plane on lna1's west edge (lna1 stands above the switch's top edge there). 18 um tall (< 30 um: no slits),
-# about 0.3 ohm; floor plan v2 measured why it must be a strap: a 0.8 um link (3 ohm of common ground between the
+# lna1's plane on lna1's west edge (lna1 stands above the switch's top edge there). 28 um tall (< 30 um: no slits),
+# about 0.2 ohm; floor plan v2 measured why it must be a strap: a 0.8 um link (3 ohm of common ground between the
 # switch and lna1) cost 2.7 dB of gain (typ, 27 C, blocks schematic: pex_top.tcl -ground wired vs ideal).
-set strap_h 18.0
+set strap_h 28.0
 proc ground_strap {} {
     global sw s1 sy2 strap_h vss
     lassign [bx lna1] l1x1 l1y1 l1x2 l1y2
@@ -412,7 +412,7 @@ proc ground_strap {} {
     if {$best eq "" || $wl eq ""} { error "frontend: no switch top-edge plane or no lna1 west-edge plane above it for the ground strap" }
     lassign $best em lo hi
     lassign $wl eml
-    set xa [expr {$hi - 18.0}]
+    set xa [expr {$hi - $strap_h}]
     wire $vss metal1 $xa [expr {$em - 1.0}] [expr {$hi - 2.0}] [expr {$sy2 + 0.3}]
     wire $vss metal1 $xa [expr {$sy2 + 0.3}] [expr {$eml + 1.0}] [expr {$sy2 + $strap_h}]
     pin_rec $vss $sw vss [expr {$xa + 8.0}] [expr {$em - 0.5}]
@@ -425,6 +425,23 @@ set nbr 0
 incr nbr [ground_bridges lna1 $s1 balun $bi H]
 incr nbr [ground_bridges balun $bi lna2 $s2 H]
 if {$nbr == 0} { error "frontend: no ground bridge along the RF chain" }
+# the output's ground: lna2's plane carried down outn's corridor to the block's bottom edge (the Metal1 ground the
+# outn line runs over, two 26 um strips with a 4.5 um slit: Slt.c.M1), a second vss port there (the differential
+# output pad's ground). Without it the whole LNA's ground met the top's only vss pin through the strap: pex_top
+# measured +0.12 dB NF (wired against ideal ground, blocks schematic, typ 27 C).
+set gstr {}
+foreach st [edge_m1 lna2 S] {
+    lassign $st em lo hi
+    if {$lo <= $outn_x1 + 0.01 && $hi >= $outn_x2 - 0.01} { set gstr $st }
+}
+if {$gstr eq ""} { error "frontend: lna2 has no plane along its south edge across outn's corridor" }
+lassign $gstr gem
+set gw [expr {($outn_x2 - $outn_x1 - 4.5) / 2.0}]
+foreach gx [list $outn_x1 [expr {$outn_x2 - $gw}]] {
+    wire $vss metal1 $gx $sy1 [expr {$gx + $gw}] [expr {$gem + 1.0}]
+    pin_rec $vss $s2 vss [expr {$gx + $gw / 2.0}] [expr {$gem + 0.5}]
+}
+top_port $vss metal1 $outn_x1 $sy1 [expr {$outn_x1 + $gw}] [expr {$sy1 + 2.0}]
 
 # ============================== DC: bias + spine, top bus, drops, Cct/Rct, east spine + sensor ===============
 # vertical Metal4 track banks ("spines") and horizontal Metal5 bus rows, one track per net; a track's extent is the

@@ -144,7 +144,7 @@ foreach p $ports {
     for {set i 0} {$i < $n} {incr i} {
         set r [lindex $rects $i]
         if {[lindex $r 0] eq $net && [inside $r $x $y 0.6]} {
-            set pa [along $r $x $y]; lappend pts($i) $pa; dict set portkey $net "$i:$pa"; break
+            set pa [along $r $x $y]; lappend pts($i) $pa; dict lappend portkey $net "$i:$pa"; break
         }
     }
 }
@@ -187,7 +187,8 @@ for {set i 0} {$i < $n} {incr i} {
 set d [net::parse $spice $cell]
 set tpins [dict get $d pins]
 array set name {}
-dict for {net k} $portkey { if {$net in $tpins} { set name([uf_find $k]) $net } }
+# (a net may have several ports, e.g. vss at the antenna's and at the output's side: each is that pin)
+dict for {net ks} $portkey { if {$net in $tpins} { foreach k $ks { set name([uf_find $k]) $net } } }
 array set cnt {}
 proc node {k} {
     set root [uf_find $k]

@@ -138,6 +138,17 @@ have no array of that size (5 x 6 um ground stacks). New in pex.tcl for every ce
 (two nodes of one piece of metal) is taken as a 1 mohm short and counted in the netlist header (merged rule of
 the SW and LNA passes), where ngspice used to stop with "unknown parameter (inf)".
 
+## lna1 re-drawn for the front-end floor plan v3 (issue #7, 2026-12-16 12:00 UTC)
+
+`cells/lna1/lna1.mag.tcl` now draws lna1 as one link of the RF chain: input west, c1/pcold east (14 um apart, the
+balun's lead pitch), vb1/vdd north; Q1 turned 90 degrees with its v2 wiring pieces (same models/wiring.tbl rows,
+-rot), Xle south, Xlb bent N-E-S (ms_path), Cbb above c1, Cpc/Rpc south-east, vdd up the east strip under pcold and
+c1. **72.3 x 195.7 um** (was 226 x 96.2), DRC 0, LVS match, Xlb 179.00 um / spacing 19.55 / ground 87.0 %, Xle
+45.00 / 89.4 %, 14 wiring pieces OK. Row change: lna1_c1d 31.713 -> 35.245 um. Block loss and the comparison with
+v2 at one netlist: reports/signoff.md ("lna1 re-drawn"). Lesson: a via stack under a modelled line is cut away with
+the strip in the extraction (pex_cut.py), so the stack's lower metals float there (Rbb floated: -20 dB); a feed off
+a line's end node goes through a TopMetal2 tab beside the line.
+
 ## lna1 / lna2: wiring models and post-layout closure (issue #7, second pass, 2026-12-16)
 
 Every RF piece between a device pin and a line, pin or cap is now an own model row (`models/wiring.tbl`,

@@ -1,142 +1,143 @@
-# CUSPRX front-end layout sign-off (issue #7) -- floor plan v2, state at 2026-12-16 09:00 UTC
+# CUSPRX front-end layout sign-off (issue #7) -- floor plan v3, state at 2026-12-16 12:00 UTC
 
 Measured on the 8-core machine shared with two other helpers (Magic 8.3, KLayout 0.30.8, ihp-sg13g2 0.3.0).
-**Status: top cell re-drawn as floor plan v2: every RF connection between blocks is an abutment (no RF net in
-the DC wiring), DRC 0 on the full deck, hierarchical LVS match, balun geometry checked in place, top-level
-post-layout view with no open net. Area 765.3 x 692.6 um = 0.530 mm2 (v1 0.632): the row `area` <= 0.5 still
-FAILS by 0.030 mm2; below, why no plan with today's block pins reaches 0.5 and which block change does.**
-The blocks (switch, lna1, lna2) are read from their GDS at build time (no size typed): these figures are for the
-blocks of 08:30 UTC.
+**Status: floor plan v3: the RF chain switch | lna1 | balun | lna2 runs east in one band, every RF connection an
+abutment (or a join of the balun's modelled lead), DRC 0 on the full deck, hierarchical LVS match, balun geometry
+checked in place, top-level post-layout view with no open net. Area 1001.8 x 337.4 um = 0.338 mm2 (v2 0.530, v1
+0.632): the row `area` <= 0.5 PASSES with 0.162 mm2 margin and the brief's 0.42 mm2 target is met (removed from
+spec/known_open.txt).** What made it possible: lna1 re-drawn with c1/pcold on its east edge (Q1 turned 90
+degrees, Xlb bent), so the balun and an unturned lna2 follow it in the switch's band. Every block box and pin is
+read from the block GDS at build time.
 
-![top](img/layout_frontend.png)  ![balun](img/layout_balun.png)
+![top](img/layout_frontend.png)  ![lna1](img/layout_lna1.png)  ![balun](img/layout_balun.png)
 
 ## What is drawn, and how
 
 | cell | source | how |
 |---|---|---|
-| bias | `cells/bias/bias.mag.tcl` -> `gen::block` | generated from the netlist (every size read at layout time), device gap 1.5 um instead of 4 um: 394.6 x 71.6 um (was 437 x 72); DRC 0, LVS match |
-| sensor | `cells/sensor/sensor.mag.tcl` | R2 (rppd 0.5 x 200 um) **lies along the row above the Metal3 track bank** instead of standing: 250.5 x 45.1 um (was 260 x 204). Netlist unchanged (one 200 um rppd: its value, TC and R2/R1 ratio as before); DRC 0, LVS match, post-layout rows pass (below) |
-| balun | `cells/balun/balun.mag.tcl` + `balun_oct.py` | drawn from `models/balun.tbl` row bal1 (outer 64, width 8, spacing 6, 1 turn), now with its openings and leads in the table: **primary (TopMetal2) opened south, secondary (TopMetal1) opened north**, straight leads (primary 1 um in the cell + 4.5 um TopMetal2 join in the top = 5.5 um; secondary 5.5 um ending in TopMetal2 pads over TopVia2), sct tapped on the secondary's south side by a stack to Metal2 under the primary's opening, 10 um Metal1 shield margin (>= h(TM2, M1) = 9.73 um). 84 x 70.5 um (was 104 x 142) |
-| frontend (top) | `cells/frontend/frontend.mag.tcl` (+ `edge_metal1.py`, `pin_boxes.py`) | floor plan v2, every box and pin (label and pin shape) read from the block GDS; logs every top-level wire, block pin, top port, block box and RF-port corridor to `frontend.wires` (pex_top.tcl, the floor-plan tests) and the balun's placement to `frontend.winding` (its geometry check in place) |
+| lna1 (re-drawn) | `cells/lna1/lna1.mag.tcl` | **72.3 x 195.7 um = 0.014 mm2** (v2 226 x 96 = 0.022): input west, c1/pcold east at the balun's lead pitch (14 um, pcold south), vb1/vdd north. Q1 placed turned (Magic "90": collector strip east, base west, emitter stripe north-south), every wiring piece around it the v2 piece turned with it (same models/wiring.tbl rows, stacks/plates drawn -rot); Xle (45 um) south to its ground pad; Xlb (179 um) bent N 82.1 / E 28.6 / S 68.4 um (legs w + 2 h + 0.1 apart), its far end on Cbb just above c1; Cpc south-east under c1, Rpc below it, vdd (Metal3, 3 um) up the east strip crossing under pcold and c1 at right angles; Rbb east of the stub's south leg, its bb feed by Metal2 from a stack on a TopMetal2 tab out of Cbb's field (a stack under the line itself is cut away with the strip in the extraction: Rbb floated and the block lost 20 dB, caught by the block substitution) |
+| bias, sensor | unchanged (`gen::block` gap 1.5 um; sensor R2 lying) | bias above the switch (mirrored, pins east), sensor under lna2 east of outn's corridor (mirrored, pins east) |
+| balun | unchanged (`cells/balun`, primary opened S, secondary N) | placed turned 90 degrees clockwise (primary leads W onto lna1, secondary E onto lna2); its in-place geometry check takes the turned openings from `frontend.winding` (`geom_balun.tcl`: "bal1 cx cy - - - W E") |
+| frontend (top) | `cells/frontend/frontend.mag.tcl` (+ `edge_metal1.py`, `pin_boxes.py`) | floor plan v3; logs every top-level wire, block pin, top port, block box and RF-port corridor (now a box grown to the block edge on one side, N/S/E/W) to `frontend.wires` |
 
-## Floor plan v2
+## Floor plan v3
 
 ```
-  +------------------- top bus (Metal5: vcc 5 um, vdd 5 um, vb1 1 um) -------------------------+
-  | [sensor]            |s|  +--------------+                                                   |
-  |                     |p|  | lna2 (R90:   |                                                   |
-  | <===== outp ======  |i| outp  inputs   outn ======> (outn corridor)                         |
-  |                     |n|  |  south)      |  |vdd                                            |vb1
-  | [bias]              |e|  +--------------+  |                                               |
-  |                     | | [Cct Rct]-sct-[balun] vdd strap ==> (vdd in at the east edge)      |
-  +==v2=====ground strap=====================+ p1 p2 joins                                     |
-  |                                          [lna1: in  c1 pcold vdd ................... vb1]--+
-  |  switch, mirrored (rf2 north)     rf2=in +------------------------------------------+
-  ant                                    rf1 =====> (rf1 corridor, free to the east edge)
-  +------------------------------------------+ v1
+ +--[bias (mirrored)]-|spine|==== top bus (Metal5: vcasc vb2 vb1 vptat vdd vcc) ====================|e|
+ |  ^ above the strap |     |     |vb1 |vdd        |vb2          |vcasc     ^ outp corridor        |a|
+ +==v2=== ground strap ======+  +----+      [Cct Rct]      +---------------------------+      |s|
+ |                           |  |lna1|  c1 +-------+  s1    |                           |      |t|
+ |  switch (mirrored:   rf2 = in   |  =====|balun  |========| lna2 (inputs west)  outp N |      | |
+ |   rf2 north)              |  |    | pcold |(p W,s E)| s2 |                   outn S  |==vcc |s|
+ant                          |  +----+     +-------+     +---------------------------+      |p|
+ |                    rf1 ==+  |                              ||outn corridor [sensor (mirrored)]=|i|
+ |                           |  | rf1 corridor (E, then S)     ||(Metal1 ground, 2nd vss port)     |n|
+ +------------------------v1-+--+..............................vv.............................+e+
 ```
 
-- **switch** at the origin, mirrored top-bottom when its receive throw (rf2) is in its lower half, so that lna1
-  sits at the switch's top; its rfc pad is the top's `ant` (the pad is outside the block and the area, its model
-  `rfpad` stays in the netlist, as v1).
-- **lna1** abuts the switch, `in` on the rf2 pad (9 um TopMetal2 join inside both boxes, as v1).
-- **balun on lna1's north edge**: its p1 lead centred on lna1's `c1`, p2 lands on the `pcold` plate; the cell's
-  bottom edge sits `lead_p_um - 1 um` = 4.5 um above lna1 (room for the switch's top-edge control run v2), the
-  gap bridged by two TopMetal2 joins of the lead width: the drawn primary lead, ring to lna1's pin, is the
-  model's 5.5 um (geometry check in place).
-- **lna2 rotated 90 degrees counter-clockwise** (Magic 270: its west edge, inp/inn, faces south) abutting the
-  balun's top: the secondary pads meet inp/inn directly (no wire); its outp looks west and outn east along free
-  corridors (ms50 half width + 2 h either side) to the block edge; rf1 looks east under lna1 along its own.
-- **DC**: bias and sensor mirrored (pins east) west of lna2, one vertical Metal4 "spine" track per net between
-  them and lna2 (supplies/ground 5 um, bias nets 1 um), a Metal5 bus over lna2 for the nets east of it (vcc from
-  lna2's top pin, vdd to lna1's north pin, vb1 to lna1's east pin). vdd comes in at the block's east edge on a
-  10 um strap straight to lna1's vdd (2.2 mA, 1 ohm), vcc right over lna2's vcc pin (10 mA); the bias and sensor
-  take theirs through the bus and spine. v2 (switch control, top edge after the mirror) runs west on Metal2 just
-  above the switch; v1 is a pin on the bottom edge. DC tracks cross the outp/outn corridors at right angles on
-  Metal4/Metal5 (AC-grounded nets); no block sits in a corridor.
-- **one ground along the RF chain**: Metal1 bridges between facing vss planes (lna1-balun 5, balun-lna2 6) and
-  an 18 um Metal1 strap from the switch's top-edge plane into the balun's shield (the switch has no vss Metal1 on
-  its east edge: its device banks are there). A first version joined them by a 0.8 um link in the 1.8 um gap
-  under the balun: 3 ohm of common ground between switch and lna1 cost 2.7 dB (typ, blocks schematic, pex_top
-  `-ground wired` 23.9 dB vs `ideal` 26.6 dB); with the strap: wired 26.70 dB, ideal 26.59 dB.
-- Every top-level wire and stack is checked as it is drawn: any metal of one net within 0.3 um of another net's
-  on the same layer is an error before LVS (added after LVS caught Rct's vb2 run on the bias's vcc pin run).
-
-Why lna2 is rotated (the constraint that sets the area): lna1's c1/pcold sit at its **input end** (Q1 next to
-`in`), 20-42 um from the switch, and lna1 runs 278 um east. The balun must therefore stand at lna1's west end, and
-an unrotated lna2 (inputs on its west edge) east of the balun overlaps lna1 in x and must sit above it: its outn
-(south edge, 54.6 um from its input edge) then faces lna1's top and cannot be reached (every lna1/lna2 mirror
-combination puts one output on lna1 or on the switch). Compared plans (today's blocks, abutted RF chain):
-
-| plan | RF connections | outputs | area (est.) |
-|---|---|---|---|
-| lna2 unrotated over lna1 (the compact one) | primary leads 52 um (lna2's inputs are 85 um above its edge) | **outn blocked by lna1** | 0.37 |
-| same + a channel for an outn line | primary leads about 90 um, outn/outp lines about 300 um each | reachable | 0.40-0.44 |
-| lna2 east of lna1 | secondary (or primary) leads about 200 um | reachable | 0.45 |
-| **v2: lna2 rotated over the balun** | **leads 5.5 / 5.5 um, all abutments** | reachable (corridors) | **0.530 drawn** (0.508 without DC overhead) |
-
-The first three fail the brief on the RF side (a blocked port, or leads that add 30-100 % to the 95 pH winding);
-v2 keeps the RF chain clean and misses the area row. **What closes 0.5 (and 0.42)**: lna1's c1/pcold at its east
-end, so that the balun stands on lna1's east end and an unrotated lna2 follows it (no x overlap with lna1):
-switch | lna1 | balun | lna2 in the 240 um band, bias and sensor over lna1 in the band's free 144 um: estimated
-about 1.13 x 0.26 = 0.30 mm2 with short leads; or outp/outn on lna2's east edge (the unrotated plan over lna1:
-0.37 mm2, but with 52 um primary leads). Both are lna1/lna2 internal changes (their owner's); the floor plan code
-reads every pin from the GDS, but the v2 assembly's lna2 orientation and DC bus would have to follow.
+- **switch** at the origin, mirrored top-bottom (its receive throw rf2 north, TX throw rf1 south); its rfc pad is the
+  top's `ant` (outside the block and the area, its model `rfpad` in the netlist, as v1/v2).
+- **lna1** abuts the switch, `in` on the rf2 pad (9 um TopMetal2 join inside both boxes, as v1/v2); its bottom edge
+  stays 108.5 um or less below its input (checked in both cell scripts), so **rf1's corridor** runs east out of the
+  switch and then south under lna1 to the block's bottom edge.
+- **balun turned 90 degrees** east of lna1: p1 centred on c1, p2 on pcold, the 4.5 um gap bridged by TopMetal2
+  joins of the lead width (the drawn lead ring-to-pin is the model's 5.5 um; geometry check in place).
+- **lna2 unturned**, abutting the balun: the secondary pads meet inp/inn (no wire); outp looks north, outn south along
+  free corridors to the block edge.
+- **DC**: the bias above the switch and the ground strap, a Metal4 spine east of it (one track per net: vss 5 um to
+  the switch's plane, vcc/vdd 5 um, bias nets 1 um), a Metal5 **top bus** over lna1, the balun, Cct/Rct and lna2 with
+  Metal4 drops to lna1's vb1/vdd (north edge), Rct's vb2 and lna2's vcasc; an **east spine** beyond lna2 to lna2's vcc
+  pin (the vcc port there: its 10 mA enter right at the pin), the sensor's pins and lna2's plane (the sensor's vss).
+  The vdd port is the top of lna1's vdd drop (its 2.2 mA 30 um from the port). The bus crosses outp's corridor at a
+  right angle (Metal5, AC-grounded nets); no block sits in a corridor.
+- **Cct/Rct** (the top's own devices) above the balun between lna1 and lna2: Cct's top plate and Rct on the balun's
+  sct pin (now on the turned balun's north edge) by a Metal2 riser, Cct's bottom plate on lna1's east-edge plane.
+- **one ground along the RF chain**: Metal1 bridges lna1-balun (6) and balun-lna2 (6); a 28 um Metal1 strap over
+  the switch's top edge from its top-edge plane into lna1's west-edge plane (the switch has no vss Metal1 on its
+  east edge: throw pads and device banks); and the output's ground: lna2's plane carried down outn's corridor
+  to the block's bottom edge (two 26 um strips, a 4.5 um slit) with a **second vss port** there (the output pad's
+  ground; `pex_top.tcl` now takes several ports per net). Without it the whole LNA met the top's only vss pin through
+  the strap: +0.12 dB NF (wired vs ideal ground, blocks schematic, typ 27 C); with it +0.06 dB.
+- Every top-level wire and stack is checked as it is drawn (any metal of one net within 0.3 um of another net's on
+  the same layer is an error before LVS), as v2.
 
 ## DRC / LVS / geometry (kit KLayout decks; full deck, recommended + extra rules; density off)
 
-| cell | DRC errors | DRC s (mp 2-3) | LVS | LVS s | geometry |
+| cell | DRC errors | DRC s | LVS | LVS s | geometry |
 |---|---|---|---|---|---|
-| frontend (top, v2) | **0** (09:00 UTC) | 132-139 | **match** (hierarchical: pins, Nx/w/l) | 10-16 | 0 top-level lines (every RF connection an abutment); **balun in place**: rings w 8.000 / outer 64.000 / openings 6.000 / lead gaps 6.000, leads 5.500 / 5.500 um (joins included), one piece per winding, no TopVia2 on the primary ring (6-8 s) |
-| balun | 0 | 60 | no devices (see v1 note) | - | both windings 1 turn, w 8.000, outer 64.000, openings 6.000, lead gaps 6.000, leads 1.000 (cell part) / 5.500 um |
-| sensor (R2 lying) | 0 | 90 | match | 8 | no lines |
-| bias (gap 1.5 um) | 0 | 67 | match | 6 | no lines |
-| lna1, lna2, swt | their owners' blocks as they are; covered by the top's full-deck DRC (flattened) and hierarchical LVS | | | | |
-
-Density: the top is a block, not the tile (no pads, no seal ring): density/fill off as for every block.
-LVS reference: `flow/layout/netlist.tcl`, hierarchical, unchanged (the rotated and mirrored instances need nothing).
-The balun has no devices; its connectivity is held by `geom_balun.tcl` (now run on the balun cell **and** on the
-top, `make geom-frontend`) and by the top's LVS.
+| frontend (top, v3) | **0** | 105-107 (mp 2) | **match** (hierarchical: pins, Nx/w/l) | 9-12 | 0 top-level lines; **balun in place** (turned): rings w 8.000 / outer 64.000 / openings 6.000 / lead gaps 6.000, leads 5.500 / 5.500 um (joins included), one piece per winding, no TopVia2 on the primary (2.4-3 s) |
+| lna1 (re-drawn) | **0** | 57-74 (mp 3) | **match** | 5-9 | Xlb 179.00/179.00 um (bent, 3 legs), spacing 19.55 um (>= 2 h), ground 87.0 %; Xle 45.00/45.00, ground 89.4 %; 14 wiring pieces OK, cuts = model in every stack (3 s) |
+| balun, bias, sensor, lna2, swt | unchanged blocks; covered by the top's full-deck DRC (flattened) and hierarchical LVS | | | | |
 
 ## Area (spec row `area`, bench frontend/layout, measured from the GDS)
 
 | row | brief | ours | measured | margin |
 |---|---|---|---|---|
-| area (mm2, no pads) | <= 0.5 (target 0.42) | <= 0.5 | 765.3 x 692.6 um = **0.530** | **-0.030 FAIL** (v1: 0.632) |
+| area (mm2, no pads) | <= 0.5 (target 0.42) | <= 0.5 | 1001.8 x 337.4 um = **0.338** | **+0.162 PASS** (v2 0.530, v1 0.632) |
 
-Block boxes (um): swt 486 x 240 = 0.117; lna2 169.2 x 363.8 (rotated) = 0.062; bias 394.6 x 71.6 = 0.028;
-lna1 278.0 x 96.2 = 0.027; sensor 250.5 x 45.1 = 0.011; balun 84 x 70.5 = 0.006: **sum 0.250 mm2, utilisation
-47 %**. The box is switch + lna1 wide (764 um) and switch bottom to lna2's top high (676 um): 0.516 mm2 before
-any DC wiring; the DC overhead is the top bus (17 um over lna2) and 1.3 um for vb1/vdd east of lna1.
+Block boxes (um): swt 467.5 x 240 = 0.112; lna2 364.5 x 188.2 = 0.069; bias 392.6 x 58.6 = 0.023; lna1 72.3 x 195.7 =
+0.014; sensor 250.5 x 45.1 = 0.011; balun 70.5 x 84 = 0.006: **sum 0.235 mm2, utilisation 70 %** (v2 47 %). The
+height is the switch (240) + lna2's drop below it (lna2's inputs sit 95 um above its bottom, the balun centre 7 um
+under c1) + the bus over lna1 (lna1's top is its bent stub: 195.7 um block height); the width is the chain plus the
+east spine. (`tests/test_frontend_layout.tcl` fel-area-target holds the top <= 0.42 mm2.)
+
+## lna1 re-drawn: what changed electrically, and the block loss
+
+Every RF piece is still a models/wiring.tbl row; the rows are v2's except **lna1_c1d 31.713 -> 35.245 um** (the
+plane east of the bent stub's south leg must reach 17 um for the stub's 85 % ground coverage, and the c1 strip runs
+from the collector stack to that edge: +2 pH, +0.26 fF; schematic effect +0.03 dB). The b1 drop lna1_bd keeps v2's
+14.637 um although the bent stub no longer needs it: the input walk sizes lb without the drop, and the schematic's
+match was tuned with it (a 2 um drop cost 0.26 dB of NF at typ in the schematic view; lb 192 um would have
+recovered it -- a netlist value, not changed here). Line lengths and device sizes are the netlist's (cdc 7.1, lb
+179, le 45 um).
+
+Block substitution (`cells/frontend/blkpex.tcl -blocks lna1`: lna1 R+C, everything else schematic), gain / NF:
+
+| netlist | lna1 layout | schematic typ / fast / slow (dB) | lna1 R+C | loss | NF delta |
+|---|---|---|---|---|---|
+| today's (cdc 7.1, lb 179), 27 C | v3 | 25.21 / 28.59 / 20.51, NF 6.05 / 5.31 / 6.93 | 24.17 / 27.43 / 19.69 | -1.04 / -1.15 / -0.82 | +0.55 / +0.56 / +0.51 |
+| same, -40 C / 125 C | v3 | | | -0.81 / -0.70 / -0.65; -1.08 / -1.27 / -0.85 | +0.55..+0.56; +0.51..+0.56 |
+| 7f188ec's (cdc 5.8, lb 186; v2 drawable), 27 C | v2 | 25.01 / 28.45 / 20.21, NF 6.08 / 5.35 / 6.96 | 23.97 / 27.25 / 19.42 | -1.04 / -1.20 / -0.78 | +0.69 / +0.71 / +0.65 |
+| same | **v3** | 25.04 / 28.48 / 20.23, NF 6.09 / 5.36 / 6.98 | 23.92 / 27.17 / 19.39 | -1.12 / -1.30 / -0.84 | +0.66 / +0.68 / +0.62 |
+
+(The v2 layout cannot draw today's Cdc 7.1 um: the apples-to-apples row uses the netlist both can draw, in scratch
+copies of the tree with today's flow.) **Against v2 the extracted block is 0.03-0.08 dB lower in gain and 0.02 dB
+better in NF; its loss against its own schematic grew by 0.05-0.10 dB** (the brief asked for no growth): the longer
+c1 strip (in both views) and the vdd crossing under c1 (0.28 fF c1-vdd, not in the schematic: 0.03 dB measured by
+removing it from the extracted netlist) account for it; a Metal2 crossing (1.2 um) did not measurably help. What would
+close it: c1 back to 31.7 um needs 3.5 um less plane east of the stub (coverage then 83 % < 85 %), i.e. a stub of
+two legs with more room (a taller band) or Cbb moved off the south leg's end.
 
 ## Post-layout view of the top (`make pex-frontend`: blocks' own R+C + `pex_top.tcl`)
 
-Same route as v1 (each block its own klayout-pex R+C netlist, top-level wiring as R+C ladders from the logged
-rectangles, no inductance, no coupling between top wires). Top-level wiring now (ground wired):
+Top-level wiring (ground wired), `build/pex/frontend/wiring.txt`:
 
-| net | R series sum (ohm) | C total (fF) | v1 | note |
+| net | R series sum (ohm) | C total (fF) | v2 | note |
 |---|---|---|---|---|
-| rf2 (switch -> lna1) | 0.03 | 0.8 | 0.03 / 0.8 | 9 um TopMetal2 join, as v1 |
-| c1 / pcold (lna1 -> balun) | 0.02 / 0.02 | 0.74 / 0.74 | 58 / 56 ohm, 37 / 36 fF | 4.5 um TopMetal2 joins (the rest of the 5.5 um leads is in the balun model) |
-| s1 / s2 (balun -> lna2) | - | - | 23 / 21 ohm, 20 / 18 fF | abutment: no wire |
-| vcc / vdd / vss | 12.8 / 26.6 / 12.8 | 57 / 151 / 85 | 52 / 86 / 113 ohm | series sums over all branches; main loads fed next to their port |
-| vb1, vb2, vcasc, vptat, sct, v2 | 5-113 | 9-92 | 119-177 | bias nets, 1 um (uA) |
+| rf2 (switch -> lna1) | 0.03 | 0.8 | 0.03 / 0.8 | 9 um TopMetal2 join |
+| c1 / pcold (lna1 -> balun) | 0.02 / 0.02 | 0.74 / 0.74 | same | 4.5 um TopMetal2 joins (the rest of the 5.5 um leads is in the balun model) |
+| s1 / s2 (balun -> lna2) | - | - | - | abutment: no wire |
+| vcc / vdd / vss | 16.4 / 20.4 / 12.7 | 81 / 93 / 316 | 12.8 / 26.6 / 12.8 | sums over all branches; lna2's vcc and lna1's vdd fed 30 um or less from their ports; vss includes the output ground strips |
+| vb1, vb2, vcasc, vptat, sct, v2 | 6.7-75 | 8-58 | 5-113 | bias nets, 1 um (uA) |
 
-Figures, sp and noise benches, view pex, 27 C. **The switch is its schematic** in every row (its kpex run takes
-18-50 min and is the SW helper's; not run here); lna1/lna2/bias/sensor R+C extracted 08:20 UTC (klayout-pex
-0.6.12, 38-127 s each):
+Front-end gain / NF at 75 GHz, sp and noise benches, 27 C. **The switch is its schematic** in every row (its kpex run
+is the SW helper's); lna1, lna2, bias, sensor extracted 12:00 UTC (klayout-pex 0.6.12, 20-121 s each):
 
-| case | gain typ / fast / slow (dB) | f_peak typ (GHz) | NF typ (dB) |
+| case | gain typ / fast / slow (dB) | vs all schematic | NF typ / fast / slow (dB) |
 |---|---|---|---|
-| all schematic (through the pex path) | 26.91 / 30.38 / 22.01 | 75 | 5.64 |
-| **top wiring R+C**, blocks schematic | **26.70 / 30.11 / 21.85** (-0.21 / -0.27 / -0.16) | 75 | 5.68 |
-| blocks R+C, top schematic | 22.83 / 28.72 / 16.98 | 67 | - |
-| blocks R+C + top wiring R+C | **22.67 / 28.62 / 16.81** | 67 | 6.29 |
-| v1 top (for reference, its blocks of 05:20 UTC): blocks R+C + top R+C | 3.5 (typ) | - | 16.6 |
+| all schematic | 25.21 / 28.59 / 20.51 | - | 6.05 / 5.31 / 6.93 |
+| **top wiring R+C**, blocks schematic, ground wired | 25.47 / 29.04 / 20.66 | +0.26 / +0.45 / +0.15 | 6.11 / 5.38 / 6.98 (+0.06 / +0.07 / +0.05) |
+| top wiring R+C, blocks schematic, ground ideal | 25.03 / 28.39 / 20.32 | -0.18 / -0.20 / -0.19 | 6.06 / 5.32 / 6.95 |
+| lna2 R+C | 24.75 / 28.24 / 20.03 | -0.47 / -0.35 / -0.48 | +0.01 / +0.01 / +0.02 |
+| lna1 + lna2 R+C | 23.62 / 26.93 / 19.18 | -1.59 / -1.65 / -1.33 | +0.56 / +0.57 / +0.53 |
+| lna1 + lna2 + bias + sensor R+C | 25.26 / 29.43 / 20.55 | +0.05 / +0.85 / +0.04 | +0.53 / +0.54 / +0.49 |
+| **blocks R+C + top wiring R+C** (switch schematic) | **25.29 / 29.54 / 20.55** | +0.07 / +0.95 / +0.04 | 6.62 / 5.89 / 7.46 |
 
-The floor plan now costs 0.2 dB of gain and 0.04 dB of NF; the remaining loss (4.1 dB typ, 5.0 dB slow, peak at
-67 GHz) is inside lna1/lna2 (reports/layout.md: lna2's extracted output-tank C, the lload retune) and is their
-owner's. The corner table in view pex (`make postlayout-frontend`) still waits for the switch's R+C netlist.
+The top wiring costs 0.06 dB of NF; its ground path (the strap and the bridges: R only, no L, each block's plane one
+node) raises the gain 0.15-0.45 dB against an ideal ground (v2: +0.11 dB at typ), i.e. some common-ground feedback
+between the switch's ground and the LNA's; say so with any figure of this view. The bias's extraction raises the gain
+by 1.6-2.5 dB (its DC currents move; the bias block is unchanged here). The corner table in view pex
+(`make postlayout-frontend`) still waits for the switch's R+C netlist.
 
 ## The balun model follows the drawn balun (models/balun.tcl)
 
@@ -165,36 +166,43 @@ matrix" warnings in the temp/mc benches (the r3_cmc internal nodes at the zero-b
 extracts a bent rppd's l differently from the PCell's l (19.345 um drawn -> 20.4 um extracted), so a bent R2
 cannot match a netlist that simulates the kit model right. Laying R2 down needs neither.)
 
-## Planted faults (tests/faults/fel_*.tcl, run by tests/test_faults.tcl)
+## Planted faults (tests/faults/, run by tests/test_faults.tcl)
 
 | fault | check | result |
 |---|---|---|
-| fel_balun_space: ring openings and lead gaps drawn 1.0 um (model 6.0) | DRC + balun geometry | DRC FAIL (TM1.b/TM2.b), GEOM FAIL (spacing 6.000): caught (2 min) |
-| fel_top_sct_open: the Metal2 riser from the balun's sct pin to Cct/Rct left out (recipe updated to v2) | top LVS + post-layout view | LVS FAIL frontend, PEX FAIL: top-level wiring open on net sct: caught (6 min: the copy lays out every block) |
+| fel_balun_space: ring openings and lead gaps drawn 1.0 um (model 6.0) | DRC + balun geometry | DRC FAIL (TM1.b/TM2.b), GEOM FAIL (spacing 6.000): caught (unchanged) |
+| fel_top_sct_open: the Metal2 riser from the sct stack beside Cct towards the balun's sct pin left out (recipe updated to v3) | top LVS + post-layout view | LVS FAIL frontend, PEX FAIL: top-level wiring open on net sct: caught (5 min 18 s: the copy lays out every block) |
+| layout_lna1_wiring_wide: the c1 strip drawn 6 um wide against its 3 um model (recipe updated to the east-running strip) | lna1 wiring geometry | GEOM FAIL XWc1d width 6.000: caught (27 s) |
 
-tests/test_frontend_layout.tcl (no copy of the tree, seconds each): fel-floorplan (no box overlap; lna1 abuts the
-switch, the balun stands on lna1 within 10 um, lna2 abuts the balun), fel-rf-abutment (the only RF wires are the
-rf2, c1, pcold TopMetal2 joins; none for s1/s2), fel-rf-ports (rf1/outp/outn corridors free of blocks),
-fel-balun-geom-top (the balun in place), fel-pex-top-open (a missing sct wire is a PEX FAIL).
+tests/test_frontend_layout.tcl (16 tests, no copy of the tree): fel-floorplan (no box overlap; switch | lna1 | balun |
+lna2 west to east, lna1 abutting the switch, the balun within 10 um east of lna1, lna2 abutting the balun),
+fel-rf-abutment (the only RF wires are the rf2, c1, pcold TopMetal2 joins; none for s1/s2), fel-rf-ports (rf1 /
+outp / outn corridors, grown to the block edge on their side, free of blocks), fel-area-target (<= 0.42 mm2),
+fel-balun-geom-top (the turned balun in place), fel-pex-top / fel-pex-top-open. tests/test_layout.tcl's
+layout-lna1-floorplan now holds v3's pins: box <= 80 x 200 um, in west, c1/pcold east 14 um apart (pcold south),
+vb1/vdd north.
 
 ## Time budget
 
-Top layout 80-100 s with the blocks up to date (each block's pins read by two KLayout runs); DRC 132-139 s
-(mp 3), LVS 10-16 s, balun geometry in place 6-8 s, pex_top 0.2 s, area bench 1 s. test_frontend_layout.tcl:
-15 tests.
+Top layout 70-79 s with the blocks up to date; DRC 105-107 s (mp 2), LVS 9-12 s, balun geometry in place 2.4-3 s,
+pex_top 0.2 s, area bench 1 s. lna1: layout 17-21 s, DRC 57-74 s (mp 3), LVS 5-9 s, geometry 3 s, kpex 45-52 s
+(2-3 threads), block substitution 10 s. test_frontend_layout.tcl: 16 tests, 2 min.
 
 ## What is not done
 
-- **Area 0.530 > 0.5** (target 0.42): needs the block change above (lna1's c1/pcold at its east end, or lna2's
-  outputs on its east edge); not a placement problem any more.
-- **fe_k at the fast corner** (0.69 at 65 GHz, -40 C) once the balun model is honest: LNA owner.
-- **Post-layout corner table** with the switch's R+C (18-50 min kpex, SW helper's block) not run; figures above
-  use the switch's schematic.
-- RF ports outp/outn/rf1 are reached along free corridors to the block edge, not by lines to the boundary;
-  DC tracks cross the output corridors at right angles (Metal4/5, AC-grounded nets).
+- **lna1's block loss grew 0.05-0.10 dB** against v2 at the same netlist (c1 strip +3.5 um, the vdd crossing under
+  c1); see the lna1 section for what would close it.
+- **fe_k at the fast corner** (LNA owner), **post-layout corner table** with the switch's R+C (SW helper's kpex run)
+  not run here; figures above use the switch's schematic.
+- The top's ground model is R-only (no L), each block's plane one node: the wired-ground gain (+0.15..+0.45 dB vs
+  ideal) is not a measured benefit. The switch joins the LNA's ground only through the 28 um strap over its top
+  edge (its east edge has no vss Metal1).
+- RF ports outp/outn/rf1 are reached along free corridors to the block edge, not by lines to the boundary; the top
+  bus crosses outp's corridor at a right angle (Metal5, AC-grounded nets). rf1's corridor bends (east, then south).
+- lna1's bent stub Xlb runs 17.8 um from lna1's west edge, i.e. about as far from the switch's rf2 throw pad
+  (TopMetal2, across the block boundary): that coupling is not modelled (the top's parasitics are C to substrate).
 - The balun's primary join (4.5 um of the 5.5 um lead) is a top wire: in the pex view it is R+C only, its L is in
   the balun model through lead_p_um (the geometry check holds the drawn total to it).
-- Inter-block parasitics of the top are C to substrate only (no coupling between crossing wires), as v1.
 
 ## Extraction fidelity: how much of the block-level loss is real (2026-12-16, H5 measurements)
 

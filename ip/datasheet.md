@@ -8,18 +8,18 @@ npn13G2, two-stage LNA (CE + balun + differential cascode) and a delta-VBE PTAT 
 
 | figure | unit | brief | our limit | min | typ | max | worst corner | post-layout worst | margin | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Switch insertion loss | dB | <= 2.5 | <= 2.5 | 1.78 | 1.88 | 2.06 | slow | - | 0.44 | PASS |
-| Switch isolation | dB | >= 22 | >= 22 | 23.8 | 25.4 | 27.1 | slow | - | 1.78 | PASS |
-| Switch return loss, all ports | dB | >= 12 | >= 12 | 18.1 | 22.3 | 22.3 | fast | - | 6.08 | PASS |
-| Front-end gain | dB | >= 20 | >= 20 | 19.5 | 24.5 | 27.6 | slow | - | -0.497 | FAIL |
-| Front-end noise figure | dB | <= 8 | <= 8 | 5.31 | 5.98 | 6.83 | slow | - | 1.17 | PASS |
-| Front-end output P1dB | dBm | >= 2 | >= 2 | 1.67 | 3.17 | 3.42 | slow | - | -0.326 | FAIL |
-| Rollett K, min 1-150 GHz | - | - | >= 1 | 2.03 | 3.8 | 7.83 | fast | - | 1.03 | PASS |
-| Stability measure B1, min | - | - | >= 0 | 0.000985 | 0.000985 | 0.000986 | fast | - | 0.000985 | PASS |
-| Total DC power | mW | <= 50 | <= 50 | 35.5 | 42.4 | 48.9 | fast | - | 1.12 | PASS |
-| Area without pads | mm2 | <= 0.5 | <= 0.5 | 0.617 | 0.617 | 0.617 | nom | - | -0.117 | FAIL |
+| Switch insertion loss | dB | <= 2.5 | <= 2.5 | 1.96 | 2.18 | 2.46 | slow | - | 0.0376 | PASS |
+| Switch isolation | dB | >= 22 | >= 22 | 22.9 | 24.5 | 26 | slow | - | 0.934 | PASS |
+| Switch return loss, all ports | dB | >= 12 | >= 12 | 12.8 | 15.3 | 18.9 | slow | - | 0.799 | PASS |
+| Front-end gain | dB | >= 20 | >= 20 | 19 | 23.9 | 26.5 | slow | - | -0.966 | FAIL |
+| Front-end noise figure | dB | <= 8 | <= 8 | 5.51 | 6.29 | 7.24 | slow | - | 0.763 | PASS |
+| Front-end output P1dB | dBm | >= 2 | >= 2 | 1.71 | 3.37 | 4.21 | slow | - | -0.29 | FAIL |
+| Rollett K, min 1-150 GHz | - | - | >= 1 | 2.05 | 4.02 | 8.41 | fast | - | 1.05 | PASS |
+| Stability measure B1, min | - | - | >= 0 | 0.000989 | 0.00099 | 0.00099 | fast | - | 0.000989 | PASS |
+| Total DC power | mW | <= 50 | <= 50 | 35.6 | 42.4 | 48.9 | fast | - | 1.11 | PASS |
+| Area without pads | mm2 | <= 0.5 | <= 0.5 | 0.338 | 0.338 | 0.338 | nom | - | 0.162 | PASS |
 | Max HBT VCE | V | < 1.5 | < 1.5 | 1.31 | 1.32 | 1.34 | slow | - | 0.162 | PASS |
-| Gain drift -40..125 C | dB | <= 2 | <= 2 | 1.44 | 1.44 | 1.75 | fast | - | 0.255 | PASS |
+| Gain drift -40..125 C | dB | <= 2 | <= 2 | 1.33 | 1.33 | 2.08 | fast | - | -0.0846 | FAIL |
 | Sensor nonlinearity, 2-pt trim | C | <= 1 | <= 1 | 0.423 | 0.476 | 0.517 | fast | - | 0.483 | PASS |
 | Sensor current | uA | <= 100 | <= 100 | 20 | 22.1 | 24.7 | fast | - | 75.3 | PASS |
 | Sensor PTAT slope | mV/C | - | >= 1.4 | 1.88 | 1.89 | 1.9 | slow | - | 0.475 | PASS |
@@ -55,11 +55,11 @@ Front-end (frontend/op bench):
 
 | quantity | typ | fast | slow |
 |---|---|---|---|
-| ic1_ma | 2.82 | 3.49 | 2.23 |
+| ic1_ma | 2.82 | 3.5 | 2.23 |
 | ic2_ma | 4.61 | 5.21 | 3.76 |
-| p_total_mw | 30.4 | 34.9 | 25 |
+| p_total_mw | 30.5 | 34.9 | 25 |
 | p_vcc_mw | 25.3 | 28.5 | 20.9 |
-| p_vdd_mw | 4.83 | 6.1 | 3.72 |
+| p_vdd_mw | 4.84 | 6.11 | 3.73 |
 | p_ctrl_mw | 0.315 | 0.332 | 0.3 |
 | vce_max_v | 1.29 | 1.27 | 1.31 |
 
@@ -68,7 +68,7 @@ Switch control pins (swt/op bench, receive state):
 | quantity | typ | fast | slow |
 |---|---|---|---|
 | control current, mA | 0.315 | 0.332 | 0.3 |
-| shunt-bank VBE, V | 0.876 | 0.882 | 0.87 |
+| shunt-bank VBE, V | 0.875 | 0.882 | 0.87 |
 
 Sensor (sensor/temp bench, sensor rail):
 

@@ -188,6 +188,12 @@ Top layout 70-79 s with the blocks up to date; DRC 105-107 s (mp 2), LVS 9-12 s,
 pex_top 0.2 s, area bench 1 s. lna1: layout 17-21 s, DRC 57-74 s (mp 3), LVS 5-9 s, geometry 3 s, kpex 45-52 s
 (2-3 threads), block substitution 10 s. test_frontend_layout.tcl: 16 tests, 2 min.
 
+## make test (quick tier, 12:45 UTC, this branch)
+
+213 tests: 212 pass after `make datasheet` (ip/datasheet.md was stale from before the last merge: switch rows,
+area 0.617). **lna-retarget-flattens fails**, as on the branch's base commit (71f78f1: fast corner drift 2.03 dB > 2.0,
+the `gain_drift` row listed open for the LNA owner); with v3's 3.5 um longer c1 strip it is 2.08 dB (+0.05 dB).
+
 ## What is not done
 
 - **lna1's block loss grew 0.05-0.10 dB** against v2 at the same netlist (c1 strip +3.5 um, the vdd crossing under

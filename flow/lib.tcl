@@ -39,7 +39,7 @@ proc all_benches {} {
 proc bench_header {id} {
     set h [dict create corners [pdk::corners] temps 27 models nominal timeout 300 views sch]
     foreach line [split [read_file [bench_file $id]] \n] {
-        if {[regexp {^\*\s*(corners|temps|models|timeout|views)\s*:\s*(.*)$} $line -> k v]} {
+        if {[regexp {^\*\s*(corners|temps|models|timeout|views|generator)\s*:\s*(.*)$} $line -> k v]} {
             dict set h $k [string trim $v]
         }
     }

@@ -19,8 +19,22 @@ proc cell_netlist {cell view} {
     return $p
 }
 
+# A bench whose text depends on the view's netlists (e.g. frontend/op: one VCE line per HBT terminal pair, named as
+# in that view) declares "* generator: <script>"; for a view other than sch the body is that script's output for
+# the view (the committed .sp file is the sch view, held equal to its generator by a test).
+proc bench_body {id view header} {
+    if {$view ne "sch" && [dict exists $header generator]} {
+        set gen [root {*}[split [dict get $header generator] /]]
+        if {[catch {exec [info nameofexecutable] $gen -view $view -print} body]} {
+            error "bench $id: generator $gen failed for view $view: $body"
+        }
+        return $body
+    }
+    return [read_file [bench_file $id]]
+}
+
 proc make_deck {id corner temp view header} {
-    set body [read_file [bench_file $id]]
+    set body [bench_body $id $view $header]
     set body [string map [list @ROOT@ [root] @MODELS@ [models::ensure]] $body]
     while {[regexp {@CELL:([a-z0-9_]+)@} $body -> c]} {
         set body [string map [list @CELL:$c@ [cell_netlist $c $view]] $body]

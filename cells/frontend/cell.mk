@@ -1,6 +1,6 @@
 # cells/frontend/cell.mk -- the front-end top layout (issue #7): the top is assembled from its blocks' GDS
 # (cells/frontend/frontend.mag.tcl lays out a missing or stale block itself); area-frontend writes the area row
-# (cells/frontend/bench/layout.tcl -> build/results/frontend/layout/sch_nom_T27.res).
+# (cells/frontend/bench/layout.tcl -> build/results/frontend/layout/{sch,pex}_nom_T27.res).
 .PHONY: area-frontend
 layout-frontend: layout-swt layout-sensor layout-lna1 layout-lna2 layout-bias layout-balun
 area-frontend: layout-frontend
@@ -18,3 +18,5 @@ pex-frontend: layout-frontend pex-swt pex-sensor pex-lna1 pex-lna2 pex-bias
 geom-frontend: layout-frontend
 	$(TCLSH) flow/layout/geom.tcl frontend
 	$(TCLSH) flow/layout/geom_balun.tcl frontend
+# the area row is held in both views (the drawn box is view-independent): measured before the post-layout check
+postlayout-frontend: area-frontend

@@ -22,7 +22,7 @@
 *   schematic and the extracted layout describe one circuit. Wiring instances are written line/pin side first.
 * Q2 emitter: straight to the plane through a Metal2 strap and a via1 field (the 5 um ms70 strap and its two
 *   TopMetal2 stacks measured 1.2 ohm in series with a 5.4 ohm re: gone).
-.subckt lna2 inp inn outp outn vcasc vcc vss lload=250u cout_w=3.1u cout_l=3.1u nx2=6 lcas=90u
+.subckt lna2 inp inn outp outn vcasc vcc vss lload=250u cout_w=3.1u cout_l=3.1u nx2=6 lcas=105u
 * input: edge strip and base stack (balun secondary -> Q2 base)
 XWinp inp bip vss lna2_in
 XWibsp bip b2p vss lna2_ibs

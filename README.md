@@ -75,13 +75,15 @@ The whole table per corner is printed by `make test` (and `tclsh flow/check.tcl`
   degeneration; input match computed by `cells/lna1/walk.tcl` from simulated noise, gain and stability circles,
   points A–D in `reports/img/lna_smith.png`) → bal1 (own stacked TopMetal2/TopMetal1 centre-tapped balun, k 0.64,
   Q about 20) → lna2 (differential cascode) → 100 Ω differential output. The bias (`cells/bias`) uses npn mirrors
-  retargeted by the sensor's PTAT voltage through a MOS transconductor (gain drift about 1.7 dB over −40..125 °C,
+  retargeted by the sensor's PTAT voltage through a MOS transconductor (gain drift about 1.9 dB over −40..125 °C,
   about 4.8 dB with a fixed bias). Supplies vcc 2.4 V, vdd 1.2 V; switch control v1 = 1 V, v2 = 0 V for receive.
   The drawn wiring of lna1/lna2 (via stacks, straps, pads) is in the schematic as own geometric models
   (`models/wiring.tbl`, `models/wiring.tcl`: R from sheet R and via cuts, C from the kit's extraction coefficients),
   drawn from those rows and held by the wiring geometry check (`flow/layout/geom_wiring.tcl`), so the schematic and
-  the extracted blocks are one circuit (block loss 0.4-1.0 dB). **Open:** with that wiring in, gain at slow 125 °C
-  is 19.5 dB and OP1dB at slow 1.67 dBm (both in `spec/known_open.txt`; reports/lna.md says what would close them).
+  the extracted blocks are one circuit (block loss 0.4-1.0 dB). **Issue #7 retune:** a weak-inversion PMOS (Mp4, gate on vb1) drives the bias cell's beta sink, so the sink
+  takes current at the fast corner when hot (where the power row binds) and almost none at slow; all front-end rows
+  pass in the schematic (slow gain 20.2 dB, OP1dB slow 2.4 dBm, drift <= 1.9 dB, 48.9 mW), but without the margin
+  for the ~1.3 dB post-layout block loss (reports/lna.md: the stage-2 load lines' loss is the open lever).
 - **Sensor** (`cells/sensor`): npn13G2 1:8, rppd R2/R1 = 10, LV PMOS mirror, current-sensing start-up, MIM output
   filter, 1.2 V rail. vptat 547 mV at 27 °C, 1.89 mV/C; two-point trim at −15 °C and 100 °C (the kit model's ΔVBE
   bow leaves 1.1 °C with an end-point trim, 0.5 °C with these points).

@@ -22,6 +22,71 @@ schematic view, typ/fast/slow = cornerHBT/RES/CAP/MOSlv typ|bcs|wcs.
 `vdd` is an addition to the issue's pin list: the sensor is a 1.2 V LV-MOS cell and the stage-1 collector needs
 only ~1.1 V, so feeding it from 1.2 V instead of dropping 2.2 V saves 2.4 mW.
 
+## Gain / OP1dB / drift retune (issue #7, helper GAIN): process-compensated bias -- schematic rows pass
+
+**Result (schematic, real benches, worst over -40/27/125 C):** every front-end row passes at typ/fast/slow. The
+brief's *margin* targets are only partly met: slow gain 20.20 dB (target 21.5, **not met**), OP1dB slow 2.42 dBm
+(target 2.5, **not met by 0.08**), drift 1.78..1.90 dB (target 1.7, **not met**), fast 125 C power 48.9 mW (<= 49 met),
+K at fast -40 C 1.56 (>= 1.3 met). With the ~1.3 dB post-layout block loss the slow gain would be ~18.9 dB
+extracted: the lead's re-extraction will fail fe_gain at slow unless the load-line loss below is attacked.
+
+| row (schematic) | brief | typ | fast | slow | margin | before (main) | paper |
+|---|---|---|---|---|---|---|---|
+| gain, dB (min over T) | >= 20 | 25.00 | 28.35 | **20.20** | +0.20 | 23.9 / 26.5 / 19.0 | 26 |
+| NF, dB (27 C) | <= 8 | 6.01 | 5.27 | 6.88 | +1.12 | 6.05 / 5.31 / 6.93 | 6.9 |
+| OP1dB, dBm (27 C) | >= 2 | 3.77 | 3.89 | 2.42 | +0.42 | 3.37 / 4.21 / 1.71 | +5.5 |
+| power, mW (max over T) | <= 50 | 48.3 | 48.9 | 42.4 | +1.05 | 42.4 / 48.9 / 35.6 | 45.5 |
+| max VCE, V | < 1.5 | 1.25 | 1.24 | 1.26 | +0.24 | 1.32 / 1.31 / 1.34 | - |
+| gain drift, dB | <= 2 | 1.89 | 1.90 | 1.78 | +0.10 | 1.33 / 2.08 / 1.47 | - |
+| K min 1-150 GHz | >= 1 | 3.48 | 1.56 | 7.74 | +0.56 | 4.02 / 2.05 / 8.41 | > 1 |
+
+Gain -40 / 27 / 125 C: typ 26.03 / 26.89 / 25.00, fast 28.46 / 30.25 / 28.35, slow 21.28 / 21.98 / 20.20 dB; fixed
+vptat (sp_fixed): typ 28.65 / 26.89 / 23.32, fast 32.17 / 30.21 / 25.60, slow 24.08 / 22.01 / 18.63 (the retarget
+still cuts the drift by > 65 %). Stage currents (op, -40 / 27 / 125 C) stage 1 / stage 2 per side, mA: typ
+3.17/2.79, 4.10/5.32, 4.96/7.27; fast 3.84/2.75, 4.94/5.62, 5.90/6.97; slow 2.61/2.24, 3.33/4.25, 4.10/6.43.
+
+**Quantified first (scratch harness: the front-end netlists with edits, op + sp 1-150 GHz, 9 corner/temperature
+points, ~4 s per variant).** Extra current injected into the references, at slow 125 C: stage 1 +1.3 mA -> +0.48 dB
+for +2.1 mW (0.22 dB/mW; saturates near 5 mA: +0.7 dB at most), stage 2 +1.4 mA/side -> +0.69 dB for +6.9 mW
+(0.10 dB/mW). Forcing the fast-corner currents into the slow corner gives only 20.3 dB at slow 125 C: **bias alone
+cannot reach 21.5.** Loss budget at slow 125 C (each own model made lossless in turn, diagnostic only): stage-2
+load lines lload (ms50, Q 13) **4.6 dB**, all lines incl. the switch arms 6.8 dB, wiring R 1.0, lb stub 0.9,
+balun 0.7, switch bank/pad 0.7, lcas 0.36, le 0.1. The output is a current source into load-line loss || 50 ohm
+through cout: cout 3.1 um already puts R_par (~480 ohm) near the line's loss R (~550 ohm), so cout/lload cannot
+buy it back; ms36 (Q 14.7) for lload gave 19.00 vs 19.03 dB (its extra C). Only a higher-Q load line (a ground
+on Metal1+Metal2 or TopMetal1, a new line type and drawing: not done here) can add the missing ~1.3-2 dB.
+
+**Design: a hot/fast sink drive (process term).** Source of the spread: at 125 C the old bias gave stage 2 7.62
+(fast) vs 5.50 mA (slow), and the old beta sink (Mp3 off the retarget mirror) took most when cold (fast 295 /
+203 uA at -40 / 125 C), which starved fast -40 C (fast drift 2.08). New: `XMp4 qsb vb1 vdd vdd sg13_lv_pmos
+w=2u l=2u` also drives QS's base. Its VSG = vdd - VBE(QR1) = 0.3..0.4 V is weak inversion: the current grows
+steeply with temperature (VBE falls, |Vth,p| falls) and is larger at mos_ff; multiplied by QS's beta (1.9x /
+0.56x) the sink is now fast 323 / 422 / 739 uA, typ 91 / 139 / 298, slow 19 / 43 / 98 uA (-40 / 27 / 125 C).
+That takes current where the power row binds (fast, hot) and almost nothing at slow, so the retarget and fixed
+parts could rise: Mp2 52 -> 80 um, Rf1 24 -> 14 um, Mp1 40 um ng 2 -> 39 um ng 3 (ng 3: 13 um fingers keep every
+P+ within LU.a's 20 um of a well tie; ng changes the PSP current ~12 %, re-trimmed), Rd1 20 -> 16 um. Stage-2
+current at 125 C is now fast 6.97 / slow 6.43 mA (ratio 1.08 instead of 1.39); slow 125 C power 35.6 -> 42.4 mW.
+RF: lcas 90 -> 105 um and le 45 -> 40 um (K at fast was 2.05, now 1.56), walk re-run: Cdc 7.4 um, lb 182 um
+(point D 42.3 + j29.0 ohm, stage-1 NF 2.78 dB, GA 10.28 dB). Device count: bias +1 (Mp4); lna1/lna2 unchanged.
+Layouts regenerated: bias, lna1, lna2 DRC 0 / LVS match / geometry OK (lna1 lb 182 um, lna2 lcas 105 um: the
+frontend top must be re-placed by the lead; not checked here).
+
+Log (harness, slow = min over T at slow; drift = worst corner; P = fast 125 C):
+| variant | slow min | drift | P, mW | K min | note |
+|---|---|---|---|---|---|
+| main | 19.03 | 2.08 | 48.9 | 2.05 | |
+| Mp3 gate on vb1 only (no cold sink) | 19.09-19.43 | 1.9-2.3 | 38-48 | 0.6-0.9 | fast -40 C stage-2 current rises: K < 1 |
+| + Mp4 (both sinks), Rf1 14, Mp2 80 | 19.86 | 1.82 | 47.8 | 2.62 | |
+| + lcas 110, le 35 | 20.15 | 1.92 | 47.8 | 0.97 | K |
+| + lcas 110, le 40, Rd1 16 | 20.12 | 1.91 | 48.4 | 1.37 | near the release point |
+| vcc 2.5 V variants | 20.21-20.23 | 1.98-2.03 | 49.6-51.2 | 1.3 | power/drift |
+| Mt 10-12 um (steeper retarget) + re-trim | 19.5-20.0 | 1.65-2.3 | 44-48 | 1.2-1.9 | drift down, gain down |
+| release point (this commit) | 20.20 | 1.90 | 48.9 | 1.56 | |
+
+What would close the margins: (1) load-line Q (4.6 dB of loss at slow 125 C; +1 dB needs Q ~ 18-20); (2) drift
+is now set by the 27 C peak (27 C is the highest gain at every corner): a more convex current(T) (Mt 10 um, shorter
+retarget threshold) cut drift to 1.1-1.6 dB but lost 0.3-1 dB at slow 125 C.
+
 ## Post-layout closure, block level (issue #7, 2026-12-16): one circuit in both views
 
 **Result.** The schematic now carries every drawn wiring piece of lna1/lna2 as an own geometric model, and the

@@ -82,7 +82,7 @@ The whole table per corner is printed by `make test` (and `tclsh flow/check.tcl`
   drawn from those rows and held by the wiring geometry check (`flow/layout/geom_wiring.tcl`), so the schematic and
   the extracted blocks are one circuit (block loss 0.4-1.0 dB). **Issue #7 retune:** a weak-inversion PMOS (Mp4, gate on vb1) drives the bias cell's beta sink, so the sink
   takes current at the fast corner when hot (where the power row binds) and almost none at slow; all front-end rows
-  pass in the schematic (slow gain 20.2 dB, OP1dB slow 2.4 dBm, drift <= 1.9 dB, 48.9 mW), but without the margin
+  pass in the schematic (slow gain 20.2 dB, OP1dB slow 2.6 dBm, drift <= 1.9 dB, 48.9 mW), but without the margin
   for the ~1.3 dB post-layout block loss (reports/lna.md: the stage-2 load lines' loss is the open lever).
 - **Sensor** (`cells/sensor`): npn13G2 1:8, rppd R2/R1 = 10, LV PMOS mirror, current-sensing start-up, MIM output
   filter, 1.2 V rail. vptat 547 mV at 27 °C, 1.89 mV/C; two-point trim at −15 °C and 100 °C (the kit model's ΔVBE

@@ -11,15 +11,15 @@ npn13G2, two-stage LNA (CE + balun + differential cascode) and a delta-VBE PTAT 
 | Switch insertion loss | dB | <= 2.5 | <= 2.5 | 1.96 | 2.18 | 2.46 | slow | - | 0.0376 | PASS |
 | Switch isolation | dB | >= 22 | >= 22 | 22.9 | 24.5 | 26 | slow | - | 0.934 | PASS |
 | Switch return loss, all ports | dB | >= 12 | >= 12 | 12.8 | 15.3 | 18.9 | slow | - | 0.799 | PASS |
-| Front-end gain | dB | >= 20 | >= 20 | 19 | 23.9 | 26.5 | slow | - | -0.966 | FAIL |
-| Front-end noise figure | dB | <= 8 | <= 8 | 5.51 | 6.29 | 7.24 | slow | - | 0.763 | PASS |
-| Front-end output P1dB | dBm | >= 2 | >= 2 | 1.71 | 3.37 | 4.21 | slow | - | -0.29 | FAIL |
-| Rollett K, min 1-150 GHz | - | - | >= 1 | 2.05 | 4.02 | 8.41 | fast | - | 1.05 | PASS |
+| Front-end gain | dB | >= 20 | >= 20 | 20.2 | 24.9 | 27.9 | slow | - | 0.158 | PASS |
+| Front-end noise figure | dB | <= 8 | <= 8 | 5.27 | 6.01 | 6.88 | slow | - | 1.12 | PASS |
+| Front-end output P1dB | dBm | >= 2 | >= 2 | 2.59 | 3.93 | 4.16 | slow | - | 0.594 | PASS |
+| Rollett K, min 1-150 GHz | - | - | >= 1 | 2.22 | 4.09 | 8.35 | fast | - | 1.22 | PASS |
 | Stability measure B1, min | - | - | >= 0 | 0.000989 | 0.00099 | 0.00099 | fast | - | 0.000989 | PASS |
-| Total DC power | mW | <= 50 | <= 50 | 35.6 | 42.4 | 48.9 | fast | - | 1.11 | PASS |
-| Area without pads | mm2 | <= 0.5 | <= 0.5 | 0.338 | 0.338 | 0.338 | nom | - | 0.162 | PASS |
-| Max HBT VCE | V | < 1.5 | < 1.5 | 1.31 | 1.32 | 1.34 | slow | - | 0.162 | PASS |
-| Gain drift -40..125 C | dB | <= 2 | <= 2 | 1.33 | 1.33 | 2.08 | fast | - | -0.0846 | FAIL |
+| Total DC power | mW | <= 50 | <= 50 | 42.4 | 48.3 | 48.9 | fast | - | 1.05 | PASS |
+| Area without pads | mm2 | <= 0.5 | <= 0.5 | 0.345 | 0.345 | 0.345 | nom | - | 0.155 | PASS |
+| Max HBT VCE | V | < 1.5 | < 1.5 | 1.24 | 1.25 | 1.26 | slow | - | 0.238 | PASS |
+| Gain drift -40..125 C | dB | <= 2 | <= 2 | 1.71 | 1.79 | 1.87 | fast | - | 0.133 | PASS |
 | Sensor nonlinearity, 2-pt trim | C | <= 1 | <= 1 | 0.423 | 0.476 | 0.517 | fast | - | 0.483 | PASS |
 | Sensor current | uA | <= 100 | <= 100 | 20 | 22.1 | 24.7 | fast | - | 75.3 | PASS |
 | Sensor PTAT slope | mV/C | - | >= 1.4 | 1.88 | 1.89 | 1.9 | slow | - | 0.475 | PASS |
@@ -55,13 +55,13 @@ Front-end (frontend/op bench):
 
 | quantity | typ | fast | slow |
 |---|---|---|---|
-| ic1_ma | 2.82 | 3.5 | 2.23 |
-| ic2_ma | 4.61 | 5.21 | 3.76 |
-| p_total_mw | 30.5 | 34.9 | 25 |
-| p_vcc_mw | 25.3 | 28.5 | 20.9 |
-| p_vdd_mw | 4.84 | 6.11 | 3.73 |
+| ic1_ma | 4.1 | 4.94 | 3.33 |
+| ic2_ma | 5.32 | 5.62 | 4.25 |
+| p_total_mw | 36.5 | 39.9 | 29.6 |
+| p_vcc_mw | 29.5 | 31.4 | 24 |
+| p_vdd_mw | 6.62 | 8.19 | 5.23 |
 | p_ctrl_mw | 0.315 | 0.332 | 0.3 |
-| vce_max_v | 1.29 | 1.27 | 1.31 |
+| vce_max_v | 1.22 | 1.19 | 1.24 |
 
 Switch control pins (swt/op bench, receive state):
 

@@ -25,23 +25,23 @@ only ~1.1 V, so feeding it from 1.2 V instead of dropping 2.2 V saves 2.4 mW.
 ## Gain / OP1dB / drift retune (issue #7, helper GAIN): process-compensated bias -- schematic rows pass
 
 **Result (schematic, real benches, worst over -40/27/125 C):** every front-end row passes at typ/fast/slow. The
-brief's *margin* targets are only partly met: slow gain 20.20 dB (target 21.5, **not met**), OP1dB slow 2.42 dBm
-(target 2.5, **not met by 0.08**), drift 1.78..1.90 dB (target 1.7, **not met**), fast 125 C power 48.9 mW (<= 49 met),
-K at fast -40 C 1.56 (>= 1.3 met). With the ~1.3 dB post-layout block loss the slow gain would be ~18.9 dB
+brief's *margin* targets are only partly met: slow gain 20.16 dB (target 21.5, **not met**), OP1dB slow 2.59 dBm
+(target 2.5, met), drift 1.71..1.87 dB (target 1.7, **not met**), fast 125 C power 48.9 mW (<= 49 met),
+K at fast -40 C 2.22 (>= 1.3 met). With the ~1.3 dB post-layout block loss the slow gain would be ~18.9 dB
 extracted: the lead's re-extraction will fail fe_gain at slow unless the load-line loss below is attacked.
 
 | row (schematic) | brief | typ | fast | slow | margin | before (main) | paper |
 |---|---|---|---|---|---|---|---|
-| gain, dB (min over T) | >= 20 | 25.00 | 28.35 | **20.20** | +0.20 | 23.9 / 26.5 / 19.0 | 26 |
+| gain, dB (min over T) | >= 20 | 24.87 | 27.93 | **20.16** | +0.16 | 23.9 / 26.5 / 19.0 | 26 |
 | NF, dB (27 C) | <= 8 | 6.01 | 5.27 | 6.88 | +1.12 | 6.05 / 5.31 / 6.93 | 6.9 |
-| OP1dB, dBm (27 C) | >= 2 | 3.77 | 3.89 | 2.42 | +0.42 | 3.37 / 4.21 / 1.71 | +5.5 |
+| OP1dB, dBm (27 C) | >= 2 | 3.93 | 4.16 | 2.59 | +0.59 | 3.37 / 4.21 / 1.71 | +5.5 |
 | power, mW (max over T) | <= 50 | 48.3 | 48.9 | 42.4 | +1.05 | 42.4 / 48.9 / 35.6 | 45.5 |
 | max VCE, V | < 1.5 | 1.25 | 1.24 | 1.26 | +0.24 | 1.32 / 1.31 / 1.34 | - |
-| gain drift, dB | <= 2 | 1.89 | 1.90 | 1.78 | +0.10 | 1.33 / 2.08 / 1.47 | - |
-| K min 1-150 GHz | >= 1 | 3.48 | 1.56 | 7.74 | +0.56 | 4.02 / 2.05 / 8.41 | > 1 |
+| gain drift, dB | <= 2 | 1.79 | 1.87 | 1.71 | +0.13 | 1.33 / 2.08 / 1.47 | - |
+| K min 1-150 GHz | >= 1 | 4.09 | 2.22 | 8.35 | +1.22 | 4.02 / 2.05 / 8.41 | > 1 |
 
-Gain -40 / 27 / 125 C: typ 26.03 / 26.89 / 25.00, fast 28.46 / 30.25 / 28.35, slow 21.28 / 21.98 / 20.20 dB; fixed
-vptat (sp_fixed): typ 28.65 / 26.89 / 23.32, fast 32.17 / 30.21 / 25.60, slow 24.08 / 22.01 / 18.63 (the retarget
+Gain -40 / 27 / 125 C: typ 25.68 / 26.66 / 24.87, fast 27.93 / 29.79 / 28.00, slow 21.09 / 21.87 / 20.16 dB; fixed
+vptat (sp_fixed): typ 28.32 / 26.65 / 23.13, fast 31.61 / 29.75 / 25.21, slow 23.92 / 21.90 / 18.55 (the retarget
 still cuts the drift by > 65 %). Stage currents (op, -40 / 27 / 125 C) stage 1 / stage 2 per side, mA: typ
 3.17/2.79, 4.10/5.32, 4.96/7.27; fast 3.84/2.75, 4.94/5.62, 5.90/6.97; slow 2.61/2.24, 3.33/4.25, 4.10/6.43.
 
@@ -66,10 +66,11 @@ That takes current where the power row binds (fast, hot) and almost nothing at s
 parts could rise: Mp2 52 -> 80 um, Rf1 24 -> 14 um, Mp1 40 um ng 2 -> 39 um ng 3 (ng 3: 13 um fingers keep every
 P+ within LU.a's 20 um of a well tie; ng changes the PSP current ~12 %, re-trimmed), Rd1 20 -> 16 um. Stage-2
 current at 125 C is now fast 6.97 / slow 6.43 mA (ratio 1.08 instead of 1.39); slow 125 C power 35.6 -> 42.4 mW.
-RF: lcas 90 -> 105 um and le 45 -> 40 um (K at fast was 2.05, now 1.56), walk re-run: Cdc 7.4 um, lb 182 um
+RF: le 45 -> 40 um (K at fast 2.05 -> 2.22 with the new bias), lna2 unchanged (lcas 105 um gave +0.04 dB at slow,
+K 1.56, and outgrew the lna2 floor-plan box 365 x 205 um: kept at 90), walk re-run: Cdc 7.4 um, lb 182 um
 (point D 42.3 + j29.0 ohm, stage-1 NF 2.78 dB, GA 10.28 dB). Device count: bias +1 (Mp4); lna1/lna2 unchanged.
-Layouts regenerated: bias, lna1, lna2 DRC 0 / LVS match / geometry OK (lna1 lb 182 um, lna2 lcas 105 um: the
-frontend top must be re-placed by the lead; not checked here).
+Layouts regenerated: bias, lna1, lna2 DRC 0 / LVS match / geometry OK (lna1 lb 182 um vs 179; the front-end
+top layout test passed with it in make test).
 
 Log (harness, slow = min over T at slow; drift = worst corner; P = fast 125 C):
 | variant | slow min | drift | P, mW | K min | note |
@@ -81,7 +82,8 @@ Log (harness, slow = min over T at slow; drift = worst corner; P = fast 125 C):
 | + lcas 110, le 40, Rd1 16 | 20.12 | 1.91 | 48.4 | 1.37 | near the release point |
 | vcc 2.5 V variants | 20.21-20.23 | 1.98-2.03 | 49.6-51.2 | 1.3 | power/drift |
 | Mt 10-12 um (steeper retarget) + re-trim | 19.5-20.0 | 1.65-2.3 | 44-48 | 1.2-1.9 | drift down, gain down |
-| release point (this commit) | 20.20 | 1.90 | 48.9 | 1.56 | |
+| same, lcas 105 | 20.20 | 1.90 | 48.9 | 1.56 | lna2 box > 365 x 205 um |
+| release point (this commit, lcas 90) | 20.16 | 1.87 | 48.9 | 2.22 | |
 
 What would close the margins: (1) load-line Q (4.6 dB of loss at slow 125 C; +1 dB needs Q ~ 18-20); (2) drift
 is now set by the 27 C peak (27 C is the highest gain at every corner): a more convex current(T) (Mt 10 um, shorter

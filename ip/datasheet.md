@@ -17,7 +17,7 @@ npn13G2, two-stage LNA (CE + balun + differential cascode) and a delta-VBE PTAT 
 | Rollett K, min 1-150 GHz | - | - | >= 1 | 2.22 | 4.09 | 8.35 | fast | - | 1.22 | PASS |
 | Stability measure B1, min | - | - | >= 0 | 0.000989 | 0.00099 | 0.00099 | fast | - | 0.000989 | PASS |
 | Total DC power | mW | <= 50 | <= 50 | 42.4 | 48.3 | 48.9 | fast | - | 1.05 | PASS |
-| Area without pads | mm2 | <= 0.5 | <= 0.5 | 0.345 | 0.345 | 0.345 | nom | - | 0.155 | PASS |
+| Area without pads | mm2 | <= 0.5 | <= 0.5 | 0.34 | 0.34 | 0.34 | nom | - | 0.16 | PASS |
 | Max HBT VCE | V | < 1.5 | < 1.5 | 1.24 | 1.25 | 1.26 | slow | - | 0.238 | PASS |
 | Gain drift -40..125 C | dB | <= 2 | <= 2 | 1.71 | 1.79 | 1.87 | fast | - | 0.133 | PASS |
 | Sensor nonlinearity, 2-pt trim | C | <= 1 | <= 1 | 0.423 | 0.476 | 0.517 | fast | - | 0.483 | PASS |

@@ -83,3 +83,60 @@ proc stack::h_um {sig gnd} {
     if {![dict exists $height_um $sig,$gnd]} { error "stack: no dielectric height for $sig over $gnd" }
     return [dict get $height_um $sig,$gnd]
 }
+# ---- ground conductors made of several via-stitched layers (issue #7 QLOAD) ----
+# name -> {top_layer gap_um next_layer gap_um ...}: the layers top (facing the line) to bottom and the oxide gap
+# under each (ITF: Metal2 bottom 0.50 um above the Metal1 top). A single layer name is its own ground.
+namespace eval stack {
+    variable ground_stack { M2M1 {Metal2 0.50 Metal1 0.0} }
+    # single-layer grounds: "approx" = rs_ac (current confined to one skin depth, cut at t: the formula every
+    # line model was sized and signed off with) or "exact" = rs_layered. For Metal1 (t = 1.07 delta) rs_ac gives
+    # 0.179 ohm/sq, the layered solution 0.122: the approximation overstates the ground loss by 46 % (ms50 Q 13.1
+    # vs 15.3). Kept at approx pending the lead's decision (reports/lna.md, issue #7 QLOAD): switching it moves
+    # every line model (switch IL -0.2 dB, front-end gain +0.9 dB at slow 125 C, K at fast 2.22 -> 1.29).
+    variable gnd_rs_method approx
+    dict set height_um TopMetal2,M2M1 8.74
+}
+proc stack::ground_layers {gnd} {
+    variable ground_stack
+    if {[dict exists $ground_stack $gnd]} { return [dict get $ground_stack $gnd] }
+    return [list $gnd 0.0]
+}
+# complex arithmetic on {re im} pairs
+proc stack::_cmul {a b} { lassign $a ar ai; lassign $b br bi; list [expr {$ar*$br-$ai*$bi}] [expr {$ar*$bi+$ai*$br}] }
+proc stack::_cadd {a b} { lassign $a ar ai; lassign $b br bi; list [expr {$ar+$br}] [expr {$ai+$bi}] }
+proc stack::_cdiv {a b} { lassign $a ar ai; lassign $b br bi; set d [expr {$br*$br+$bi*$bi}]; list [expr {($ar*$br+$ai*$bi)/$d}] [expr {($ai*$br-$ar*$bi)/$d}] }
+proc stack::_ctanh {z} { lassign $z x y; set d [expr {cosh(2*$x)+cos(2*$y)}]; list [expr {sinh(2*$x)/$d}] [expr {sin(2*$y)/$d}] }
+# surface impedance of a layered ground seen by a field on its top side only (the line's return current), 1-D
+# (lateral scale h >> skin depth): each metal is a good-conductor section Zc = (1+j)/(sigma delta), gamma =
+# (1+j)/delta, thickness t: Z_in = Zc (Z_L + Zc tanh(gamma t)) / (Zc + Z_L tanh(gamma t)); each oxide gap g below a
+# metal adds j w mu0 g in series; under the bottom metal the oxide's wave impedance eta0/sqrt(er) (~ open).
+# Returns Re(Z_s), ohm/sq. For one thick layer it tends to 1/(sigma delta), for a thin one to the DC sheet R.
+proc stack::rs_layered {gnd f_hz} {
+    variable mu0; variable er_ox
+    set om [expr {2.0 * 3.14159265358979 * $f_hz}]
+    set zl [list [expr {376.730313 / sqrt($er_ox)}] 0.0]
+    set ls [ground_layers $gnd]
+    for {set i [expr {[llength $ls] - 2}]} {$i >= 0} {incr i -2} {
+        set lay [lindex $ls $i]; set gap [lindex $ls [expr {$i + 1}]]
+        set zl [_cadd $zl [list 0.0 [expr {$om * $mu0 * $gap * 1e-6}]]]
+        set d [skin_depth_m $lay $f_hz]
+        set r [expr {1.0 / ([sigma $lay] * $d)}]
+        set zc [list $r $r]
+        set th [_ctanh [list [expr {[thickness_um $lay] * 1e-6 / $d}] [expr {[thickness_um $lay] * 1e-6 / $d}]]]
+        set zl [_cmul $zc [_cdiv [_cadd $zl [_cmul $zc $th]] [_cadd $zc [_cmul $zl $th]]]]
+    }
+    return [lindex $zl 0]
+}
+# ground surface R at f (ohm/sq): a single layer by rs_ac (method approx, the models' historical formula) or the
+# layered solution (method exact); a stacked ground always by the layered solution
+proc stack::rs_ground {gnd f_hz} {
+    variable gnd_rs_method
+    if {[llength [ground_layers $gnd]] == 2 && $gnd_rs_method eq "approx"} { return [rs_ac $gnd $f_hz] }
+    return [rs_layered $gnd $f_hz]
+}
+# DC sheet R of a ground: its layers in parallel
+proc stack::rsheet_ground {gnd} {
+    set g 0.0
+    foreach {lay gap} [ground_layers $gnd] { set g [expr {$g + 1.0 / [rsheet $lay]}] }
+    return [expr {1.0 / $g}]
+}

@@ -22,6 +22,66 @@ schematic view, typ/fast/slow = cornerHBT/RES/CAP/MOSlv typ|bcs|wcs.
 `vdd` is an addition to the issue's pin list: the sensor is a 1.2 V LV-MOS cell and the stage-1 collector needs
 only ~1.1 V, so feeding it from 1.2 V instead of dropping 2.2 V saves 2.4 mW.
 
+## Stage-2 load Q (issue #7, helper QLOAD): quantified -- no physical option in the stack beats ms50; a model finding
+
+**Result.** No drawn change was made: every physical option for a higher-Q collector tank was quantified first
+and none gains at slow 125 C once compared like with like, so lna2's netlist, layout and sign-off are unchanged
+(DRC/LVS/geometry not re-run). The one large lever found is in the **model**: the ground surface resistance.
+Scratch harness: front-end `frontend/sp` (schematic, 9 corner/temperature points, ~2 s per variant);
+hand analysis: `flow/sizing/tank_q.tcl`.
+
+What tank Q buys (load lines lload only, their R scaled, everything else as signed off; dB at 75 GHz):
+
+| lload Q (ms50 R x) | slow 125 C | slow -40 / 27 C | typ 125 C | fast 27 C | K min fast (-40/27/125 C) |
+|---|---|---|---|---|---|
+| 13.1 (x1, signed off) | 20.16 | 21.09 / 21.87 | 24.87 | 29.79 | 2.22 / 2.25 / 4.37 |
+| 15.3 (x0.855) | 20.62 | 21.54 / 22.33 | 25.31 | 30.04 | 1.90 / 1.92 / 3.82 |
+| 17.5 (x0.75) | 20.99 | 21.90 / 22.70 | 25.67 | 30.23 | 1.65 / 1.66 / 3.38 |
+| 20.0 (x0.655) | 21.36 | 22.25 / 23.07 | 26.02 | 30.42 | 1.40 / 1.40 / 2.94 |
+| 26.2 (x0.5) | 22.02 | 22.88 / 23.73 | 26.64 | 30.74 | **0.95** / 0.94 / 2.17 |
+
++1 dB at slow 125 C needs Q ~ 19, +1.5 dB Q ~ 22; the load loss is also what keeps the fast corner stable (K < 1
+near Q 25): a Q raise must come with the stability check, not alone.
+
+Physical options (hand, `tank_q.tcl`: R_p = 2 Q Z0 sin^2(bl)/(bl) at the node's X = 41.8 ohm, the drawn ms50 250 um):
+
+| option | Z0 | h, um | Rs_gnd, ohm/sq | Q | l for X, um | R_p, ohm |
+|---|---|---|---|---|---|---|
+| ms50 TM2 17.5 / Metal1 (signed off, rs_ac) | 50.0 | 9.73 | 0.179 | 13.1 | 250 | 774 |
+| same, layered (exact) ground R | 50.0 | 9.73 | 0.122 | 15.3 | 250 | 906 |
+| ms70 9.0 / ms36 30.0 / 40.0 um over Metal1 (exact) | 68.5 / 36.2 / 29.8 | 9.73 | 0.122 | 12.1 / 17.6 / 18.7 | 201 / 301 / 330 | 820 / 850 / 775 |
+| TM2 17.5 / stitched Metal2+Metal1 plane (exact) | 46.8 | 8.74 | 0.115 | 14.5 | 260 | 824 |
+| TM2 15.7 / Metal2+Metal1 (50 ohm) | 49.7 | 8.74 | 0.115 | 14.0 | 251 | 825 |
+
+- **Stacked M2+M1 ground: worse, not better.** Its surface R (1-D layered solution, `stack::rs_layered`: each metal a
+  good-conductor section, the 0.50 um oxide gap a series j w mu0 g = 0.30 ohm, far above Metal1's sheet R, so
+  Metal2 shields Metal1 and Metal1 carries little) is 0.115 ohm/sq against 0.122 for Metal1 alone, while h falls
+  9.73 -> 8.74 um: Q 15.3 -> 14.5. It only looks better (13.1 -> 14.5, and 20.12 dB at slow 125 C in the harness,
+  still below 20.16) if the new ground's layered R is set against the old single-layer formula: a trap, not a gain.
+- **Wider / narrower line:** Q rises with width but Z0 falls; R_p = 2 Q Z0 sin^2/bl peaks at ~50 ohm (flat within
+  5 %); harness: ms36 -0.03 dB (helper GAIN). TopMetal1 ground (h 2.8 um) or a TM2+TM1 signal stack lower h further.
+- **Less node C:** -5 fF per side (diagnostic ideal C, scratch only) with lload retuned 250 -> 270 um: slow 125 C
+  20.39 dB (+0.23), K fast 1.97. Worth ~0.05 dB/fF; 18 fF of op's C is wiring (stacks, drop, plate): the next lever
+  on the design side, with the coupling caveats of the post-layout section below.
+- **Coupled differential load** (mutual adding): the two load lines' differential currents are antiparallel, so a
+  side-by-side pair lowers L (odd mode); a crossed/folded loop would be needed: not drawable and modellable in time.
+
+**Model finding (for the lead).** `stack::rs_ac` (current confined to one skin depth, cut at t) gives Metal1
+(t = 0.42 um = 1.07 delta at 75 GHz) 0.179 ohm/sq; the exact one-sided solution for a conductor of thickness t,
+Re[Zc coth(gamma t)], gives 0.122 (it tends to the DC sheet R 0.110 for thin layers and to 1/(sigma delta) for
+thick ones; for TopMetal2 both agree to 0.1 %). The signed-off models therefore overstate every line's ground loss
+by 46 % (ms50 0.922 -> 0.789 dB/mm, Q 13.1 -> 15.3; ms70 Q 10.7 -> 12.1). Switching `stack::gnd_rs_method` to
+`exact` (one variable, `models/stack.tcl`) gives, schematic, worst over T: fe_gain 25.8 / 28.7 / **21.0** dB
+(typ/fast/slow; +0.88 at slow), NF 5.73 / 4.99 / 6.60, OP1dB 4.13 / 4.38 / 2.95 dBm, K fast **1.29** (was 2.22),
+drift 1.78 / **1.95** / 1.74 dB, switch IL 1.98 / 1.76 / 2.26 dB (-0.2). Not switched on this branch: it moves
+every line model and every report (switch, datasheet) and narrows the K and drift margins; it is a model
+correction, not a design gain, and needs the lead's decision (then re-run the post-layout rows).
+
+Code: `models/stack.tcl` (ground stacks, `rs_layered`, `rs_ground`, `rsheet_ground`, method switch, default
+`approx`: the generated library is unchanged except one comment line per line model stating its ground Rs),
+`models/microstrip.tcl` (uses `rs_ground`), `flow/sizing/tank_q.tcl`, `tests/test_models.tcl` (limits of the layered
+solution, default unchanged, stacked ground not better).
+
 ## Gain / OP1dB / drift retune (issue #7, helper GAIN): process-compensated bias -- schematic rows pass
 
 **Result (schematic, real benches, worst over -40/27/125 C):** every front-end row passes at typ/fast/slow. The

@@ -88,12 +88,14 @@ proc stack::h_um {sig gnd} {
 # under each (ITF: Metal2 bottom 0.50 um above the Metal1 top). A single layer name is its own ground.
 namespace eval stack {
     variable ground_stack { M2M1 {Metal2 0.50 Metal1 0.0} }
-    # single-layer grounds: "approx" = rs_ac (current confined to one skin depth, cut at t: the formula every
-    # line model was sized and signed off with) or "exact" = rs_layered. For Metal1 (t = 1.07 delta) rs_ac gives
-    # 0.179 ohm/sq, the layered solution 0.122: the approximation overstates the ground loss by 46 % (ms50 Q 13.1
-    # vs 15.3). Kept at approx pending the lead's decision (reports/lna.md, issue #7 QLOAD): switching it moves
-    # every line model (switch IL -0.2 dB, front-end gain +0.9 dB at slow 125 C, K at fast 2.22 -> 1.29).
-    variable gnd_rs_method approx
+    # single-layer grounds: "exact" = rs_layered (the surface impedance of a finite-thickness conductor with the
+    # field on one side, Z = Zc coth(gamma t): textbook; it tends to the DC sheet R for t << delta) or "approx" =
+    # rs_ac (current confined to one skin depth and cut at t). For Metal1 (t = 1.07 delta at 75 GHz) rs_ac gives
+    # 0.179 ohm/sq, 63 % above the DC sheet R of a conductor only one skin depth thick, where the current is
+    # nearly uniform; the layered solution gives 0.122. Lead's decision 2026-12-16 (issue #7): exact, as a model
+    # correction (approx overstated every line's ground loss by 46 %: ms50 Q 13.1 -> 15.3), not a design change;
+    # every line model, the switch and the front-end were re-run on it (reports/lna.md, reports/swt.md).
+    variable gnd_rs_method exact
     dict set height_um TopMetal2,M2M1 8.74
 }
 proc stack::ground_layers {gnd} {

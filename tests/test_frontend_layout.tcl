@@ -117,9 +117,10 @@ test fel-pex-top-open "post-layout view: a top-level wire missing from the log i
     list $rc [string match "*PEX FAIL frontend:*sct*" $out] $made
 } -result {1 1 0}
 # op stays schematic-only: it probes block-internal nodes (xfe.xs2.cn ...) whose names the kpex netlists do not keep
-test fel-bench-views "frontend benches sp, noise, p1db run in both views (sch, pex); op in sch only" -body {
-    lmap b {sp noise p1db op} { regexp -line {^\* views: sch pex$} [read_file [root cells frontend bench $b.sp]] }
-} -result {1 1 1 0}
+test fel-bench-views "frontend benches sp, noise, p1db, op run in both views (sch, pex); op's pex body from its generator" -body {
+    set v [lmap b {sp noise p1db op} { regexp -line {^\* views: sch pex$} [read_file [root cells frontend bench $b.sp]] }]
+    lappend v [regexp -line {^\* generator: cells/frontend/gen_op.tcl$} [read_file [root cells frontend bench op.sp]]]
+} -result {1 1 1 1 1}
 
 test fel-top-ref-hier "top LVS reference: blocks as subcircuits, pad and balun reduced to DC joins" -body {
     set t [net::lvs_reference [root cells frontend frontend.spice] frontend]

@@ -13,10 +13,10 @@ test models-rs-thin {a thin layer (Metal1 at 1 MHz, t << delta) gives its DC she
 test models-rs-stack-dc {the stitched M2+M1 ground at 1 MHz gives the two sheets in parallel within 1 %} -body {
     expr {[rel_err [stack::rs_layered M2M1 1e6] [stack::rsheet_ground M2M1]] < 0.01}
 } -result 1
-test models-rs-default {default method: a single-layer ground keeps the signed-off rs_ac (ms50 Q 13.1)} -body {
+test models-rs-default {default method: a single-layer ground by the layered (coth) solution, ms50 Q 15.3 (approx gave 13.1)} -body {
     set p [ms::rlgc 17.5 TopMetal2 Metal1 75e9]
-    list $stack::gnd_rs_method [expr {[stack::rs_ground Metal1 75e9] == [stack::rs_ac Metal1 75e9]}] [format %.1f [ms::q_factor $p 75e9]]
-} -result {approx 1 13.1}
+    list $stack::gnd_rs_method [expr {[stack::rs_ground Metal1 75e9] == [stack::rs_layered Metal1 75e9]}] [format %.1f [ms::q_factor $p 75e9]]
+} -result {exact 1 15.3}
 test models-stack-gnd-no-gain {like for like (layered R for both), the M2+M1 ground lowers the ms50 Q (h 9.73 -> 8.74 um)} -body {
     set old $stack::gnd_rs_method
     set stack::gnd_rs_method exact

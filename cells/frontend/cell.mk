@@ -19,4 +19,7 @@ geom-frontend: layout-frontend
 	$(TCLSH) flow/layout/geom.tcl frontend
 	$(TCLSH) flow/layout/geom_balun.tcl frontend
 # the area row is held in both views (the drawn box is view-independent): measured before the post-layout check
-postlayout-frontend: area-frontend
+.PHONY: area-frontend-pex
+postlayout-frontend: area-frontend-pex
+area-frontend-pex: layout-frontend
+	$(TCLSH) cells/frontend/bench/layout.tcl -view pex

@@ -4,17 +4,18 @@
 # Area = bounding box of the top cell. The RF pad is not part of the top cell (the top's `ant` pin is the pad
 # side of the block, the pad model stays in the netlist), so the box is the block without pads.
 # Writes build/results/frontend/layout/sch_nom_T27.res: area_mm2, w_um, h_um, _status. No layout -> FAIL.
-# The same figure is the post-layout view's (pex_nom_T27.res): the area is the drawn box, whatever the view.
+# usage: tclsh cells/frontend/bench/layout.tcl ?-view sch|pex?  -- the same figure is the post-layout view's
+# (pex_nom_T27.res with -view pex, written by make postlayout-frontend): the area is the drawn box, whatever the view.
 source [file join [file dirname [info script]] .. .. .. flow layout common.tcl]
 set cell frontend
 set gds [build_dir layout $cell $cell.gds]
 set resd [build_dir results frontend layout]
 file mkdir $resd
-set res [file join $resd sch_nom_T27.res]
-set res_pex [file join $resd pex_nom_T27.res]
+set view [expr {[lindex $argv 0] eq "-view" ? [lindex $argv 1] : "sch"}]
+if {$view ni {sch pex}} { puts stderr "layout.tcl: unknown view '$view' (sch|pex)"; exit 2 }
+set res [file join $resd ${view}_nom_T27.res]
 proc fail {why} {
     write_file $::res "# area of the front-end block from its layout\n_status = FAIL: $why\n"
-    write_file $::res_pex "# area of the front-end block from its layout\n_status = FAIL: $why\n"
     puts "AREA FAIL: $why"
     exit 1
 }
@@ -29,5 +30,4 @@ set h_um [expr {$y2 - $y1}]
 set area_mm2 [expr {$w_um * $h_um * 1e-6}]
 set text [format "# area of the front-end block from %s (bounding box, pads excluded)\nw_um = %.2f\nh_um = %.2f\narea_mm2 = %.5f\n_status = OK\n" $gds $w_um $h_um $area_mm2]
 write_file $res $text
-write_file $res_pex $text
 puts [format "AREA OK %s: %.1f x %.1f um = %.4f mm2" $cell $w_um $h_um $area_mm2]

@@ -472,10 +472,13 @@ proc htap {net x} {
     set ::RX($net) [list [expr {min($a,$x)}] [expr {max($c,$x)}]]
 }
 # a Metal3 (or Metal2) run from a point to the net's track in bank b, stacked onto the track
+# (a run wider than 0.6 um lands on a via array as wide as the run and the track allow: a supply pin's run carries mA)
 proc to_track {b net x y {w 0.6} {lv 3}} {
     set xt $::TX($b,$net)
     wire $net [lay::metal $lv] [expr {min($x, $xt) - 0.3}] [expr {$y - $w/2}] [expr {max($x, $xt) + 0.3}] [expr {$y + $w/2}]
-    stack $net -margin 0.1 $lv 4 [expr {$xt-0.3}] [expr {$y-0.3}] [expr {$xt+0.3}] [expr {$y+0.3}]
+    set hx [expr {$w > 0.6 ? max(0.3, [trk_w $net]/2.0 - 0.3) : 0.3}]
+    set hy [expr {max(0.3, $w/2.0 - 0.1)}]
+    stack $net -margin 0.1 $lv 4 [expr {$xt-$hx}] [expr {$y-$hy}] [expr {$xt+$hx}] [expr {$y+$hy}]
     vtap $b $net $y
 }
 # a vertical track meets its bus row: via4 there
@@ -516,7 +519,9 @@ proc place_dc {c inst o xe ybot b} {
         lassign [pbox $c $p] px1 py1 px2 py2
         if {![info exists ::TX($b,$net)]} { error "frontend: $c pin $p (net $net) has no track in bank $b" }
         set y [expr {($py1+$py2)/2.0}]
-        to_track $b $net [expr {$px1 + 0.2}] $y
+        # the run as wide as the pin and the net's track (a supply/ground pin of the bias is 4-8 um: its mA)
+        set w [expr {max(0.6, min($py2 - $py1, [trk_w $net]))}]
+        to_track $b $net [expr {$px1 + 0.2}] $y $w
         pin_rec $net $inst $p [expr {$px1 + 0.5}] $y
     }
 }

@@ -12,12 +12,12 @@ npn13G2, two-stage LNA (CE + balun + differential cascode) and a delta-VBE PTAT 
 | Switch isolation | dB | >= 22 | >= 22 | 22.9 | 24.5 | 26 | slow | - | 0.934 | PASS |
 | Switch return loss, all ports | dB | >= 12 | >= 12 | 12.8 | 15.3 | 18.9 | slow | - | 0.799 | PASS |
 | Front-end gain | dB | >= 20 | >= 20 | 19 | 23.9 | 26.5 | slow | - | -0.966 | FAIL |
-| Front-end noise figure | dB | <= 8 | <= 8 | 5.51 | 6.29 | 7.24 | slow | - | 0.763 | PASS |
+| Front-end noise figure | dB | <= 8 | <= 8 | 5.31 | 6.05 | 6.93 | slow | - | 1.07 | PASS |
 | Front-end output P1dB | dBm | >= 2 | >= 2 | 1.71 | 3.37 | 4.21 | slow | - | -0.29 | FAIL |
 | Rollett K, min 1-150 GHz | - | - | >= 1 | 2.05 | 4.02 | 8.41 | fast | - | 1.05 | PASS |
 | Stability measure B1, min | - | - | >= 0 | 0.000989 | 0.00099 | 0.00099 | fast | - | 0.000989 | PASS |
 | Total DC power | mW | <= 50 | <= 50 | 35.6 | 42.4 | 48.9 | fast | - | 1.11 | PASS |
-| Area without pads | mm2 | <= 0.5 | <= 0.5 | 0.338 | 0.338 | 0.338 | nom | - | 0.162 | PASS |
+| Area without pads | mm2 | <= 0.5 | <= 0.5 | 0.363 | 0.363 | 0.363 | nom | - | 0.137 | PASS |
 | Max HBT VCE | V | < 1.5 | < 1.5 | 1.31 | 1.32 | 1.34 | slow | - | 0.162 | PASS |
 | Gain drift -40..125 C | dB | <= 2 | <= 2 | 1.33 | 1.33 | 2.08 | fast | - | -0.0846 | FAIL |
 | Sensor nonlinearity, 2-pt trim | C | <= 1 | <= 1 | 0.423 | 0.476 | 0.517 | fast | - | 0.483 | PASS |

@@ -232,3 +232,87 @@ emitter pin and the ideal vss port (emitter stack and ground stack bypassed: opt
 top-plate terminal (2.8 ohm of MIM terminal R in series with the load line: pessimistic). The "ends" rows attach
 each line at a TopMetal2 node of its end net (`build/scratch/h2/attach.py`: the net's TopMetal2 node with the most
 coupling to the line's other net); pex.tcl should attach by position.
+
+## Bias DC distribution (issue #7 BGND, 2026-12-16)
+
+**Finding (lead):** with the first-pass `gen::block` bias extracted, the front-end op at fast 125 C gave ic1 6.05 mA
+/ ic2 11.32 mA / P 67.6 mW against the schematic's 4.50 / 7.62 / 48.9 (+34 / +49 / +38 %). Shorting the extracted R
+of one net at a time (fast 125 C) located it: vss (QR1/QR2 emitters 20-35 mV, other vss nodes up to 49 mV above the
+pin: every terminal reached its 0.6 um Metal3 track through a 0.5 um Metal2 column and **one 9 ohm via1 + one 9 ohm
+via2 cut**), vb1/vb2 (the reference current reached the diodes through the same track the pin sits on: the pin
+sat at VBE + I R), vdd (56 mV: the PMOS retarget mirror's sources), ts (Mt's 260 ohm degeneration Rs saw ~20 ohm
+of wiring). A 3 % current error at 125 C is 1 mV of VBE (VT 34 mV); 1 mV between PMOS mirror sources is ~1 %.
+
+**What the generator draws now** (`flow/layout/gen.tcl`, options set in `cells/bias/bias.mag.tcl`; defaults keep
+the plain scheme, nothing of the bias's sizes is typed, it still works for any netlist values):
+- `gen::rail_net vss`: ground as an 8 um Metal2 rail under the device row, Metal3-doubled (via2 blocks every 5 um
+  near the pin, 20 um beyond), the pin at its west end. npn emitters drop on a Metal2 strap of the E pin's width,
+  rppd heads (the rail head is made the lower one: the resistor is symmetric in LVS) on a Metal1 strap with a via1
+  array, taps by via1: a few um of metal per terminal, no via chain.
+- `gen::kelvin 1`: a diode-connected npn on a pin net is a mirror reference: it goes first in the row (at the
+  rail's pin), its C and B are joined by Metal1 at the device, the pin's track reaches only its base strip (carries
+  only the LNA base current), and everything that feeds it (Rf, Mp1/Mp2 drains, QS collector) lands on a separate
+  unlabelled feed track `<net>.f` that reaches its collector. The feeders and their mirror mates (Mp0..Mp3) are
+  placed right after the diodes: Mp2 runs at VSD ~0.4 V and loses ~0.15 % of its current per mV of feed drop.
+- `gen::net_width_um {vcc 4 vdd 6 ts 3 pd 1.6}` (+ 3 um for the feeds and the vb pins): fat Metal3 tracks, 1.5 um
+  columns with 3 x 3 via cuts at both ends; a fat MOS source/drain gets a Metal1 plate along the whole finger with
+  a via1 array (the PCell's 0.16 um strip is 14 ohm end to end on a 20 um finger).
+- a Metal3 strap ties the sources of neighbouring MOS on one fat net just above the fingers (the PMOS mirror spans
+  ~120 um); `gen::double_nets {vdd vcc vb1.f vb2.f}`: those tracks doubled on Metal4 + Metal5 (via3/via4 blocks
+  every 20 um).
+- the top (`frontend.mag.tcl` `place_dc`): a block pin's Metal3 run to its spine track is as wide as the pin and the
+  track (vss/vcc/vdd 5 um instead of 0.6 um) and lands on a via array of that width.
+
+Block box 392.6 x 58.6 -> **418.6 x 88.2 um**; top box 1001.8 x 362.2 um, **area 0.363 mm2** (was 0.338; limit 0.5).
+bias DRC full deck 0 (54-71 s), LVS match; frontend DRC 0 (57 s), LVS match. Extraction of the bias: 8223 R /
+13027 C, **683 s** at 3 threads (was 2617 R / 39 s: the via arrays are what lowers the R; `pex.tcl`'s via-array
+consolidation does not apply, every array is < 50 um2).
+
+**Result** (`tclsh cells/bias/refcheck.tcl`: front-end op, extracted bias + every other block schematic, vs the
+all-schematic op; ic1 = stage-1 Ic, ic2 = stage-2 Ic per side):
+
+| corner | T (C) | ic1 sch / before / after (mA) | ic2 sch / after (mA) | P sch / after (mW) | after: dic1 / dic2 / dP |
+|---|---|---|---|---|---|
+| typ | -40 | 1.927 / - / 1.915 | 2.657 / 2.641 | 18.91 / 18.78 | -0.61 / -0.62 / -0.66 % |
+| typ | 27 | 2.823 / - / 2.794 | 4.614 / 4.556 | 30.46 / 30.08 | -1.03 / -1.26 / -1.22 % |
+| typ | 125 | 3.764 / - / 3.714 | 6.615 / 6.497 | 42.40 / 41.69 | -1.32 / -1.78 / -1.69 % |
+| fast | -40 | 2.425 / - / 2.406 | 2.535 / 2.559 | 19.57 / 19.61 | -0.81 / +0.95 / +0.22 % |
+| fast | 27 | 3.499 / - / 3.457 | 5.207 / 5.163 | 34.90 / 34.56 | -1.18 / -0.85 / -0.99 % |
+| fast | 125 | 4.501 / **6.053** / 4.437 | 7.622 / 7.488 (before **11.320**) | 48.89 / 48.06 (before **67.59**) | -1.42 / -1.76 / -1.71 % |
+| slow | -40 | 1.538 / - / 1.531 | 2.226 / 2.214 | 15.87 / 15.78 | -0.47 / -0.54 / -0.55 % |
+| slow | 27 | 2.232 / - / 2.213 | 3.759 / 3.716 | 24.97 / 24.70 | -0.88 / -1.14 / -1.08 % |
+| slow | 125 | 3.092 / - / 3.054 | 5.495 / 5.402 | 35.55 / 34.99 | -1.22 / -1.70 / -1.58 % |
+
+Worst 1.78 % (limit 3 %). Drops at fast 125 C after: QR1 / QR2 emitters 0.57 / 0.72 mV above the vss pin (were 20 /
+35 mV); vb1 / vb2 pin 0.1 / 0.24 mV below the diode base (the LNA base current through the sense path); vdd
+sources within the mirror 1.2 mV apart (vdd was 56 mV down); vcc down 6 mV at the Rf heads. The residual (all
+negative, growing with T = with the retarget current) is the vdd mirror's source spread and the feed runs; the
+next step, if wanted: Mp0 (the mirror's input) between Mp1 and Mp2, or a wider vdd strap.
+
+Tests: `tests/test_layout_bias.tcl` -- quick tier: refcheck of the schematic against itself (0.00 %) and of a
+planted 2 ohm under QR2's emitter (must FAIL: ic2 fast 125 C); post-layout tier (CUSPRX_LAYOUT_PEX=1, or a current
+`build/pex/bias/bias.pex.spice`): the extracted bias within 3 % at all 9 corner/temperature points.
+`make postlayout-bias` (`cells/bias/cell.mk`, part of `make postlayout` / `make signoff`) runs the same check.
+
+**Whole front-end extracted** (`pex_top.tcl frontend` + every block's pex, `run_all -only frontend/op -view pex`):
+
+| corner | T (C) | ic1 sch / pex (mA) | ic2 sch / pex (mA) | P sch / pex (mW) | d ic1 / ic2 / P |
+|---|---|---|---|---|---|
+| typ | -40 | 1.927 / 2.073 | 2.657 / 2.783 | 18.91 / 19.36 | +7.6 / +4.7 / +2.4 % |
+| typ | 27 | 2.823 / 2.934 | 4.614 / 4.647 | 30.45 / 30.36 | +3.9 / +0.7 / -0.3 % |
+| typ | 125 | 3.764 / 3.807 | 6.615 / 6.483 | 42.40 / 41.38 | +1.2 / -2.0 / -2.4 % |
+| fast | -40 | 2.425 / 2.603 | 2.535 / 2.729 | 19.57 / 20.35 | +7.3 / +7.7 / +4.0 % |
+| fast | 27 | 3.499 / 3.627 | 5.207 / 5.280 | 34.90 / 34.98 | +3.7 / +1.4 / +0.2 % |
+| fast | 125 | 4.501 / 4.543 (was 6.27) | 7.622 / 7.469 (was 11.27) | 48.89 / 47.71 (was 67.2) | +0.9 / -2.0 / -2.4 % |
+| slow | -40 | 1.538 / 1.667 | 2.226 / 2.338 | 15.87 / 16.25 | +8.4 / +5.0 / +2.4 % |
+| slow | 27 | 2.232 / 2.331 | 3.759 / 3.796 | 24.97 / 24.91 | +4.4 / +1.0 / -0.2 % |
+| slow | 125 | 3.092 / 3.136 | 5.495 / 5.395 | 35.55 / 34.73 | +1.4 / -1.8 / -2.3 % |
+
+**Not closed: the cold end of the whole extraction (+4 to +8 % at -40 C), and it is not the bias block.** Same pex
+decks with the bias replaced by its schematic: typ -40 ic1 2.084 / ic2 2.794 mA (+8.1 / +5.1 %), fast -40 2.622 /
+2.701, fast 125 4.605 / 7.588; with the top's ground ideal (`pex_top.tcl -ground ideal`, bias extracted): typ -40
+2.042 / 2.738 (+6.0 / +3.0 %), fast 125 4.478 / 7.366. So the top's ground wiring is worth ~1.6 % and ~6 % comes
+from the extracted lna1/lna2/switch/sensor (sensor alone: -0.5 %) against their schematics, a fixed VBE-like offset
+that matters most where VT is smallest. Next step (LNA owners): the stage-1/stage-2 emitter and base return of the
+extracted blocks against their wiring models (`blkpex` cannot run op on an extracted lna: its ic probes use the
+schematic instance names).

@@ -22,6 +22,32 @@ schematic view, typ/fast/slow = cornerHBT/RES/CAP/MOSlv typ|bcs|wcs.
 `vdd` is an addition to the issue's pin list: the sensor is a 1.2 V LV-MOS cell and the stage-1 collector needs
 only ~1.1 V, so feeding it from 1.2 V instead of dropping 2.2 V saves 2.4 mW.
 
+## Line-model correction: ground surface R (issue #7, lead's decision 2026-12-16)
+
+`models/stack.tcl` now takes a single-layer ground's surface R from the layered solution Re[Zc coth(gamma t)]
+(`stack::gnd_rs_method exact`), not from `rs_ac` (current in one skin depth, cut at t). Reason, physics only: for
+Metal1 at 75 GHz t = 1.07 delta, where the current is nearly uniform over the thickness; `rs_ac` gave 0.179 ohm/sq,
+63 % above the DC sheet R, the coth solution 0.122 (it tends to the sheet R for thin conductors and to
+1/(sigma delta) for thick ones; TopMetal2 strips are unchanged to 0.1 %). The old formula overstated every line's
+ground loss by 46 % (ms50 0.922 -> 0.789 dB/mm, Q 13.1 -> 15.3). This is a model correction, not a design change,
+and it is stated as such beside every figure it moves. What stays first-order in the model: the return current's
+spread (w + 2h) and the slotted plane's fill; a +-20 % ground-R error is +-0.3 dB of slow-corner gain (table below).
+
+Every line model, the switch, the walk (lb 182 -> 183 um) and the front-end were re-run on it (schematic, worst
+over -40/27/125 C, typ / fast / slow; before = approx on the same commit):
+
+| row | limit | before (approx) | after (exact) |
+|---|---|---|---|
+| sw_il, dB | <= 2.5 | 2.18 / 1.96 / 2.46 | 1.98 / 1.76 / 2.26 |
+| fe_gain, dB | >= 20 | 24.87 / 27.93 / 20.16 | 25.8 / 28.7 / 21.0 |
+| fe_nf, dB | <= 8 | 6.01 / 5.27 / 6.88 | 5.72 / 4.98 / 6.59 |
+| fe_op1db, dBm | >= 2 | 3.93 / 4.16 / 2.59 | 4.12 / 4.38 / 2.95 |
+| fe_k min | >= 1 | 4.09 / 2.22 / 8.35 | 3.01 / 1.31 / 6.53 |
+| gain_drift, dB | <= 2 | 1.79 / 1.87 / 1.71 | 1.78 / 1.95 / 1.74 |
+
+The lower line loss also lowers the stability margin (K at fast -40 C 1.31) and raises the fast-corner drift to
+1.95 dB (0.05 dB margin): both are stated, not tuned away.
+
 ## Stage-2 load Q (issue #7, helper QLOAD): quantified -- no physical option in the stack beats ms50; a model finding
 
 **Result.** No drawn change was made: every physical option for a higher-Q collector tank was quantified first

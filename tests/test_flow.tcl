@@ -63,10 +63,10 @@ test runner-unknown-corner {an unknown corner is refused with its name} -body {
     list $rc [regexp {unknown corner 'hot'} $out]
 } -result {1 1}
 
-test line-model-quarter-wave {ms50 quarter wave: S21 matches hand loss 0.52 dB (+-0.05) and -90 deg (+-2) at every corner} -body {
+test line-model-quarter-wave {ms50 quarter wave: S21 matches hand loss 0.445 dB (+-0.05) and -90 deg (+-2) at every corner} -body {
     set ok {}
     foreach c {typ fast slow} {
-        lappend ok [within [res lines/qwave $c s21_db] -0.520 0.05] [within [res lines/qwave $c s21_deg] -90 2] \
+        lappend ok [within [res lines/qwave $c s21_db] -0.445 0.05] [within [res lines/qwave $c s21_deg] -90 2] \
                    [expr {[res lines/qwave $c s11_db] < -25}]
     }
     set ok

@@ -528,7 +528,11 @@ proc place_dc {c inst o xe ybot b} {
 lassign $strap_x strap_x1
 place_dc bias $ib h [expr {$spine_x1 - 3.0}] [expr {$sy2 + $strap_h + 2.0}] W
 lassign [bx bias] bix1 biy1 bix2 biy2
-if {$bix1 < $sx1} { error "frontend: the bias is wider than the switch ([format %.1f $bix1] < [format %.1f $sx1])" }
+# the bias with its DC distribution (ground rail, Kelvin reference diodes, wide supply tracks: issue #7 BGND) is
+# longer than the switch: it may overhang the switch's west edge (the top's box grows with it; the ant pad sits
+# at the switch's mid-height, below the strap), but not by more than bias_overhang_max_um
+set bias_overhang_max_um 60.0
+if {$bix1 < $sx1 - $bias_overhang_max_um} { error "frontend: the bias overhangs the switch by more than $bias_overhang_max_um um ([format %.1f $bix1] < [format %.1f $sx1])" }
 
 # ---- the switch's ground on the spine's vss track: a Metal1 tab on its top-edge plane, a stack to Metal4 ----
 set best {}

@@ -1,5 +1,6 @@
 * Line-model check: a quarter wave (at 75 GHz) of ms50 between 50 ohm ports.
-* Hand figures (models/microstrip.tcl): Z0 49.95 ohm, lambda/4 563.8 um, loss 0.922 dB/mm -> S21 -0.52 dB, -90 deg.
+* Hand figures (models/microstrip.tcl): Z0 49.95 ohm, lambda/4 563.8 um, loss 0.789 dB/mm -> S21 -0.445 dB
+* (0.922 dB/mm, -0.52 dB before the ground-R model correction of 2026-12-16, reports/lna.md), -90 deg.
 * corners: typ fast slow
 .include @MODELS@
 X1 p1 p2 0 ms50 l=563.8u

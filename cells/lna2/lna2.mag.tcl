@@ -278,14 +278,19 @@ set xr [expr {$xo + $mx1 - 4.0 - $rbx2}]
 rf::rppd Rvf $rw $rl $xr [expr {$Ym + 1.0}]
 lassign [pin Rvf 1] - ax1 ay1 ax2 ay2
 lassign [pin Rvf 2] - hx1 hy1 hx2 hy2
-# vf head (1): east end down to a Metal2 strap (3 um: 10 mA), east under Cvf to a stack on the vf bar
-rect metal1 [expr {$ax2 - 4.0}] [expr {$Ym - 2.6}] [expr {$ax2 + 1.0}] $ay2
-via_stack -margin 0.1 1 2 [expr {$ax2 - 3.8}] [expr {$Ym - 2.4}] [expr {$ax2 + 0.8}] [expr {$Ym - 0.4}]
-rect metal2 [expr {$ax2 - 3.9}] [expr {$Ym - 3.0}] [expr {$xe + 4.5}] [expr {$Ym - 0.3}]
+# vf head (1): the whole head down to a Metal2 strap (3 um: 10 mA), east under Cvf to a stack on the vf bar.
+# The head is the resistor's full width (Rvf w = 100 um): strapped along all of it (Metal1 widened to the strap,
+# a via1 row along the head), not fed from one end -- fed from its east end only, the PCell's head Metal1 put
+# 18 ohm in series with each head (kpex, issue #7 post-layout: vf 0.54 V low at slow 125 C, Q3 saturated)
+rect metal1 [expr {$ax1 + 0.2}] [expr {$Ym - 2.6}] [expr {$ax2 + 1.0}] $ay2
+via_stack -margin 0.1 1 2 [expr {$ax1 + 0.4}] [expr {$Ym - 2.4}] [expr {$ax2 + 0.8}] [expr {$Ym - 0.4}]
+rect metal2 [expr {$ax1 + 0.2}] [expr {$Ym - 3.0}] [expr {$xe + 4.5}] [expr {$Ym - 0.3}]
 via_stack 2 7 [expr {$xe + 0.5}] [expr {$Ym - 3.0}] [expr {$xe + 4.5}] [expr {$Ym - 0.5}]
 # vcc head (2): west end up to Metal3, 3.5 um wide east over the resistor, under Cvf and the bar, to the east edge
-rect metal1 $hx1 $hy1 [expr {$hx1 + 6.5}] [expr {$hy2 + 2.5}]
-via_stack 1 3 [expr {$hx1 + 0.5}] [expr {$hy2 + 0.8}] [expr {$hx1 + 6.0}] [expr {$hy2 + 1.8}]
+# (strapped along the whole head as the vf head: Metal1 widened north of it, a via stack to the Metal3 bar over
+# all of its length)
+rect metal1 $hx1 $hy1 [expr {$hx2 - 0.2}] [expr {$hy2 + 2.5}]
+via_stack 1 3 [expr {$hx1 + 0.5}] [expr {$hy2 + 0.8}] [expr {$hx2 - 0.4}] [expr {$hy2 + 1.8}]
 set xend [expr {$xe + 8.0}]
 rect metal3 $hx1 [expr {$hy2 + 0.3}] $xend [expr {$hy2 + 3.8}]
 set pin_vcc [list [expr {$xend - 2.0}] [expr {$hy2 + 0.3}] $xend [expr {$hy2 + 3.8}]]

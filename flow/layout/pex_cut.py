@@ -129,9 +129,29 @@ if cluster_um2 > 0:
         for cl in cuts.sized(join_dbu).merged().each():
             members = cuts & pya.Region(cl)
             if cl.area() * dbu * dbu >= cluster_um2 and members.count() > 1:
-                half = int(round(members.area() ** 0.5 / 2))
-                c = members.bbox().center()
-                keep.insert(pya.Box(c.x - half, c.y - half, c.x + half, c.y + half))
+                # an elongated array (a via row along a strap or a resistor head) is cut into square-ish tiles along
+                # its long side, each tile's cuts becoming one square cut at the tile's centre: one square for the
+                # whole row would feed the strap at its middle only and, being wider than the row, could reach a
+                # neighbouring net (it shorted lna2's strapped Rvf head to the ground plane, issue #7)
+                bb = members.bbox()
+                long_x = bb.width() >= bb.height()
+                short = max(1, min(bb.width(), bb.height()))
+                n_tiles = max(1, int(round((bb.width() if long_x else bb.height()) / short)))
+                for k in range(n_tiles):
+                    if long_x:
+                        x1 = bb.left + k * bb.width() // n_tiles
+                        x2 = bb.left + (k + 1) * bb.width() // n_tiles
+                        tile = pya.Box(x1, bb.bottom, x2, bb.top)
+                    else:
+                        y1 = bb.bottom + k * bb.height() // n_tiles
+                        y2 = bb.bottom + (k + 1) * bb.height() // n_tiles
+                        tile = pya.Box(bb.left, y1, bb.right, y2)
+                    part = members & pya.Region(tile)
+                    if part.is_empty():
+                        continue
+                    half = min(int(round(part.area() ** 0.5 / 2)), min(tile.width(), tile.height()) // 2)
+                    c = part.bbox().center()
+                    keep.insert(pya.Box(c.x - half, c.y - half, c.x + half, c.y + half))
                 n_arrays += 1
                 n_cuts += members.count()
             else:

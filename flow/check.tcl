@@ -19,6 +19,14 @@ proc row_at_corner {row corner view} {
     if {[llength $files] == 0} {
         return [list FAIL "" "no results file [build_dir results $cell $name ${view}_${corner}_T*.res]: bench [dict get $row bench] not run"]
     }
+    # every temperature the bench names must have its result: a missing one (a run still going, a killed job) is a
+    # FAIL, never a worst-of over the temperatures that happen to be there
+    if {[file exists [bench_file [dict get $row bench]]]} {
+        foreach t [dict get [bench_header [dict get $row bench]] temps] {
+            set f [result_file [dict get $row bench] $view $corner $t]
+            if {$f ni $files} { return [list FAIL "" "no results file $f: bench [dict get $row bench] not run at $t C"] }
+        }
+    }
     set vals {}
     foreach f $files {
         if {[catch {read_results $f} r]} { return [list FAIL "" $r] }

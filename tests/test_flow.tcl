@@ -32,6 +32,17 @@ test check-missing-results {a bench that exists but did not run is a FAIL naming
     list $rc [regexp {no results file .*bench lines/qwave not run} $out] [regexp {FAIL} $out]
 } -result {1 1 1}
 
+test check-missing-temperature {a bench result missing at one of the bench's temperatures is a FAIL naming it} -body {
+    set ::env(CUSPRX_BUILD) [build_dir tests partial_temps]
+    file delete -force $::env(CUSPRX_BUILD)
+    foreach c {typ fast slow} {
+        foreach t {-40 27} { write_file [result_file frontend/sp sch $c $t] "gain_db = 25.0\n_status = OK\n" }
+    }
+    lassign [tclsh_run [root flow check.tcl] -spec [root tests cases fe_gain_only.spec]] rc out
+    unset ::env(CUSPRX_BUILD)
+    list $rc [regexp {no results file .*sch_typ_T125.res: bench frontend/sp not run at 125 C} $out]
+} -result {1 1}
+
 test runner-ngspice-error {a bench whose netlist is broken gives a FAIL results file and exit 1} -body {
     set ::env(CUSPRX_BUILD) [build_dir tests broken]
     file delete -force $::env(CUSPRX_BUILD)

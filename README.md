@@ -82,8 +82,10 @@ The whole table per corner is printed by `make test` (and `tclsh flow/check.tcl`
   drawn from those rows and held by the wiring geometry check (`flow/layout/geom_wiring.tcl`), so the schematic and
   the extracted blocks are one circuit (block loss 0.4-1.0 dB). **Issue #7 retune:** a weak-inversion PMOS (Mp4, gate on vb1) drives the bias cell's beta sink, so the sink
   takes current at the fast corner when hot (where the power row binds) and almost none at slow; all front-end rows
-  pass in the schematic (slow gain 20.2 dB, OP1dB slow 2.6 dBm, drift <= 1.9 dB, 48.9 mW), but without the margin
-  for the ~1.3 dB post-layout block loss (reports/lna.md: the stage-2 load lines' loss is the open lever).
+  pass in the schematic: with the corrected ground-R line model slow gain 21.0 dB, OP1dB slow 2.95 dBm, drift
+  <= 1.95 dB, 48.9 mW, K >= 1.31 (reports/lna.md). The bias block's layout carries its mA (ground rail under the row,
+  Kelvin reference diodes next to the ground pin, wide supply tracks): the extracted bias gives the schematic's
+  currents within 3 % (`cells/bias/refcheck.tcl`; before, 30 mV of ground drop raised stage 2's current 49 %).
 - **Sensor** (`cells/sensor`): npn13G2 1:8, rppd R2/R1 = 10, LV PMOS mirror, current-sensing start-up, MIM output
   filter, 1.2 V rail. vptat 547 mV at 27 °C, 1.89 mV/C; two-point trim at −15 °C and 100 °C (the kit model's ΔVBE
   bow leaves 1.1 °C with an end-point trim, 0.5 °C with these points).

@@ -100,13 +100,15 @@ proc balun::params {row f_hz} {
         Q1 [expr {$om*$L1/$R1ac}] Q2 [expr {$om*$L2/$R2ac}] Cps $Cps Csg $Csg Cpg $Cpg len_um $len_um]
 }
 # one winding half: Rdc + (Rx||Lx) + Ls between a and b, skin-fit as models/microstrip.tcl (x = 3 at f_fit)
-proc balun::half {tag a b L Rdc Rac om} {
+# (tcx: the skin branch's tc1/tc2, models/stack.tcl; Rdc carries the kit's metal TC1)
+proc balun::half {tag a b L Rdc Rac om tcx} {
     set x 3.0
     set Rx [expr {($Rac - $Rdc) * (1.0 + $x*$x) / ($x*$x)}]
     set Lx [expr {$x * $Rx / $om}]
     set Ls [expr {$L - $Rx * $x / (1.0 + $x*$x) / $om}]
-    return [format "R%s %s r%s %.5g\nRX%s r%s x%s %.5g\nLX%s r%s x%s %.5g\nL%s x%s %s %.5g\n" \
-        $tag $a $tag $Rdc $tag $tag $tag $Rx $tag $tag $tag $Lx $tag $tag $b $Ls]
+    set tcdc [stack::tc_dc]
+    return [format "R%s %s r%s %.5g %s\nRX%s r%s x%s %.5g %s\nLX%s r%s x%s %.5g %s\nL%s x%s %s %.5g\n" \
+        $tag $a $tag $Rdc $tcdc $tag $tag $tag $Rx $tcx $tag $tag $tag $Lx $tcx $tag $tag $b $Ls]
 }
 # one lead: port a -> ring end b, Rdc + L (microstrip of width w_um on layer over gnd, len_um), C/2 each end
 proc balun::lead {tag a b w_um layer gnd len_um f_hz} {
@@ -116,8 +118,8 @@ proc balun::lead {tag a b w_um layer gnd len_um f_hz} {
     set R [expr {[stack::rsheet $layer] * $len_um / $w_um}]
     set L [expr {[dict get $p L] * $l}]
     set C [expr {[dict get $p C] * $l / 2.0}]
-    return [format "R%s %s l%s %.5g\nL%s l%s %s %.5g\nC%sa %s gnd %.4g\nC%sb %s gnd %.4g\n" \
-        $tag $a $tag $R $tag $tag $b $L $tag $a $C $tag $b $C]
+    return [format "R%s %s l%s %.5g %s\nL%s l%s %s %.5g\nC%sa %s gnd %.4g\nC%sb %s gnd %.4g\n" \
+        $tag $a $tag $R [stack::tc_dc] $tag $tag $b $L $tag $a $C $tag $b $C]
 }
 # coupling factor of a lead pair: M'/L' (image method, see the header)
 proc balun::lead_k {w_um sp_um layer gnd f_hz} {
@@ -149,10 +151,13 @@ proc balun::subckt {row f_hz} {
     set sp [lindex $row 3]
     if {$leadp > 0} { append s [format "Klp Llp1 Llp2 %.4f\n" [lead_k $w $sp $lp $lg $f_hz]] }
     if {$leads > 0} { append s [format "Kls Lls1 Lls2 %.4f\n" [lead_k $w $sp $ls $lg $f_hz]] }
-    append s [half pa r1 pct [expr {$L1/2}] [expr {$R1dc/2}] [expr {$R1ac/2}] $om]
-    append s [half pb pct r2 [expr {$L1/2}] [expr {$R1dc/2}] [expr {$R1ac/2}] $om]
-    append s [half sa q1 sct [expr {$L2/2}] [expr {$R2dc/2}] [expr {$R2ac/2}] $om]
-    append s [half sb sct q2 [expr {$L2/2}] [expr {$R2dc/2}] [expr {$R2ac/2}] $om]
+    set tc1x [stack::tc_fit {set q [params $row $f_hz]; expr {[dict get $q R1ac] - [dict get $q R1dc]}}]
+    set tc2x [stack::tc_fit {set q [params $row $f_hz]; expr {[dict get $q R2ac] - [dict get $q R2dc]}}]
+    append s "* metal TCR: R [stack::tc_dc], skin branch primary $tc1x, secondary $tc2x\n"
+    append s [half pa r1 pct [expr {$L1/2}] [expr {$R1dc/2}] [expr {$R1ac/2}] $om $tc1x]
+    append s [half pb pct r2 [expr {$L1/2}] [expr {$R1dc/2}] [expr {$R1ac/2}] $om $tc1x]
+    append s [half sa q1 sct [expr {$L2/2}] [expr {$R2dc/2}] [expr {$R2ac/2}] $om $tc2x]
+    append s [half sb sct q2 [expr {$L2/2}] [expr {$R2dc/2}] [expr {$R2ac/2}] $om $tc2x]
     # couple the series L of each half to the half stacked over it (Lx skin branches left uncoupled); openings
     # on opposite sides: the stacked halves run the other way round
     set kk [expr {$rot == 180 ? -$k : $k}]

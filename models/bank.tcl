@@ -133,12 +133,12 @@ proc ::bank::subckt {r f_hz} {
     for {set i 1} {$i <= $ndev} {incr i} {
         set di [dict get $node d$i]
         append s [{*}$shunt sd$i $di [expr {$cs/2.0}] $w $td]
-        append s [format "Rs%d %s q%d %.6g\n" $i $di $i [dict get $p r_stack]]
+        append s [format "Rs%d %s q%d %.6g %s\n" $i $di $i [dict get $p r_stack] [stack::tc_dc]]
         append s [{*}$shunt sq$i q$i $cq $w $td]
     }
     set ct [dict get $p c_tab]
     append s [{*}$shunt ta a [expr {$ct/2.0}] $w $td]
-    append s [format "Rtab a t %.6g\n" [dict get $p r_tab]]
+    append s [format "Rtab a t %.6g %s\n" [dict get $p r_tab] [stack::tc_fit {dict get [params $r $f_hz] r_tab}]]
     append s [{*}$shunt tt t [expr {$ct/2.0}] $w $td]
     append s ".ends $name\n"
     return $s

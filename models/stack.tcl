@@ -65,7 +65,48 @@ proc stack::st_c_per_m {w_um t_um h_um} {
     return [expr {$er_ox * $eps0 * (1.15 * $w_um / $h_um + 2.80 * pow($t_um / $h_um, 0.222))}]
 }
 proc stack::thickness_um {layer} { variable metal; return [lindex [dict get $metal $layer] 0] }
-proc stack::rsheet {layer}       { variable metal; return [lindex [dict get $metal $layer] 1] }
+# ---- metal temperature coefficient ----
+# The ITF gives sheet R at one temperature. The kit's own model of extracted metal R (libs.tech/ngspice/models/
+# resistors_mod.lib, subckt Rparasitic: "aluminum ... value is taken from extraction routine") carries TC1 =
+# 3.53e-3 /K, TC2 = 0 about tnom 27 C: at 125 C a metal's DC R is 1.35 x, at -40 C 0.76 x. Every own model is
+# generated at tnom and carries ngspice tc1/tc2 on its R (and on the L of its skin-effect branch): DC pieces the
+# kit's TC1, skin-effect pieces a fit of the model itself re-evaluated at -40 / 125 C (stack::tc_fit), since a
+# skin-limited R goes as sqrt(rho). Lead's decision 2026-12-16 (issue #7): a model correction (no model had any
+# temperature dependence of metal loss), not a design change.
+namespace eval stack {
+    variable tc1_metal 3.53e-3   ;# /K, kit Rparasitic TC1
+    variable tnom_c 27.0         ;# C, kit tnom of that TC1 (ngspice's default tnom)
+    variable temp_c 27.0         ;# C, the temperature rsheet (and so sigma, rs_ac, rs_layered) is evaluated at
+    variable tc_fit_temps {-40 125}  ;# C, the fit points of tc_fit (the brief's range; the benches run -40/27/125)
+}
+proc stack::rsheet {layer} {
+    variable metal; variable tc1_metal; variable tnom_c; variable temp_c
+    return [expr {[lindex [dict get $metal $layer] 1] * (1.0 + $tc1_metal * ($temp_c - $tnom_c))}]
+}
+# ngspice "tc1=.. tc2=.." of a DC metal R (the kit's TC1)
+proc stack::tc_dc {} { variable tc1_metal; return [format "tc1=%.4g" $tc1_metal] }
+# ngspice "tc1=.. tc2=.." that make an element scale like the value of `script` (evaluated in the caller with
+# stack::temp_c set to tnom and to each fit temperature): exact at tnom and at the two fit temperatures.
+proc stack::tc_fit {script} {
+    variable temp_c; variable tnom_c; variable tc_fit_temps
+    set keep $temp_c
+    set temp_c $tnom_c
+    set v0 [uplevel 1 $script]
+    set r {}
+    foreach t $tc_fit_temps {
+        set temp_c $t
+        lappend r [expr {[uplevel 1 $script] / double($v0) - 1.0}]
+    }
+    set temp_c $keep
+    lassign $tc_fit_temps ta tb
+    set da [expr {$ta - $tnom_c}]; set db [expr {$tb - $tnom_c}]
+    lassign $r ra rb
+    # ra = tc1 da + tc2 da^2, rb = tc1 db + tc2 db^2
+    set det [expr {$da * $db * $db - $db * $da * $da}]
+    set tc1 [expr {($ra * $db * $db - $rb * $da * $da) / $det}]
+    set tc2 [expr {($da * $rb - $db * $ra) / $det}]
+    return [format "tc1=%.5g tc2=%.5g" $tc1 $tc2]
+}
 # bulk conductivity back-computed from sheet resistance and thickness, S/m
 proc stack::sigma {layer} { return [expr {1.0 / ([rsheet $layer] * [thickness_um $layer] * 1e-6)}] }
 proc stack::skin_depth_m {layer f_hz} {

@@ -27,6 +27,8 @@
 #     9 ohm, TopVia1 2.2, TopVia2 1.1 ohm per cut), cuts from the squares-grid rules Magic uses to cut the field
 #     (kit ihp-sg13g2-cifout.tech: Via1..4 0.19 um squares 0.22 um apart, 0.29 um in fields >= 1.43 um square,
 #     border 0.005; TopVia1 0.42 / 0.42, border 0.1; TopVia2 0.9 / 1.06, border 0.5); plate: none (one node).
+#   Temperature: every R carries the kit's metal TC1 and a strip's skin branch a fit of R_ac - R_dc at
+#     temperature (models/stack.tcl, metal TCR); generated at tnom 27 C.
 #   L: strip: microstrip L' of its width over the Metal1 plane (models/microstrip.tcl, Hammerstad-Jensen) times l;
 #     stack and plate: none (< 10 um tall or one node: < 5 pH).
 #   G: dielectric loss of the C with models/stack.tcl's tan_d.
@@ -200,18 +202,20 @@ proc wiring::subckt {row} {
     }
     append s ".subckt $name a b gnd\n"
     set rdc [expr {max([dict get $p R_dc], 1e-3)}]
+    set tcdc [stack::tc_dc]   ;# metal and via R: the kit's parasitic-R TC1 (models/stack.tcl)
     set x 3.0
     set dr [expr {[dict get $p R_ac] - [dict get $p R_dc]}]
     if {$dr > 1e-6} {
         set Rx [expr {$dr * (1.0 + $x*$x) / ($x*$x)}]
         set Lx [expr {$x * $Rx / $om}]
         set Ls [expr {max([dict get $p L] - $Rx * $x / (1.0 + $x*$x) / $om, 0.0)}]
-        append s [format "R1 a r %.6g\nRX r x %.6g\nLX r x %.6g\n" $rdc $Rx $Lx]
+        set tcx [stack::tc_fit {set q [params $row]; expr {[dict get $q R_ac] - [dict get $q R_dc]}}]
+        append s [format "R1 a r %.6g %s\nRX r x %.6g %s\nLX r x %.6g %s\n" $rdc $tcdc $Rx $tcx $Lx $tcx]
         if {$Ls > 0} { append s [format "L1 x b %.6g\n" $Ls] } else { append s "RL x b 1e-6\n" }
     } elseif {[dict get $p L] > 0} {
-        append s [format "R1 a r %.6g\nL1 r b %.6g\n" $rdc [dict get $p L]]
+        append s [format "R1 a r %.6g %s\nL1 r b %.6g\n" $rdc $tcdc [dict get $p L]]
     } else {
-        append s [format "R1 a b %.6g\n" $rdc]
+        append s [format "R1 a b %.6g %s\n" $rdc $tcdc]
     }
     if {[dict get $p C] > 0} {
         set ch [expr {[dict get $p C] / 2}]; set gh [expr {[dict get $p G] / 2}]

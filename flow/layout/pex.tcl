@@ -13,7 +13,8 @@
 #   3. kpex extract --2.5D --mode RC --blackbox true (MIM caps stay kit devices) against the schematic with the
 #      lines left out (its own LVS must match, or there is no netlist)
 #   4. this script: node names made SPICE-safe, m=1 dropped (the kit subckts declare no m), pins reordered to
-#      the schematic's, line instances appended.
+#      the schematic's, line instances appended; every R given the kit's metal TC1 (kpex writes DC values at
+#      tnom; the kit's own extracted-R model Rparasitic carries TC1 3.53e-3: models/stack.tcl).
 #   5. line ends by position (issue #7): kpex names a net's node after the net at one device terminal, so a line
 #      put back "between the end nets" hung on device pins, not where it is drawn. Each line end is re-attached
 #      to the extracted node of its net nearest the drawn strip end (pex_cut.py's <cut>.ends), TopMetal2 nodes
@@ -25,6 +26,7 @@
 #      device box (kpex's terminal polygons of that npn, grown by the C strip's half width) becomes a short.
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] netlist.tcl]
+source [file join [file dirname [info script]] .. .. models stack.tcl]
 proc tclsh_geom {a} {
     set args [list [dict get $a cell] -src [dict get $a src]]
     set rc [catch {exec [info nameofexecutable] [file join [file dirname [info script]] geom.tcl] {*}$args 2>@1} msg]
@@ -167,7 +169,8 @@ foreach l [split $text \n] {
             # device's terminal hung on that node alone)
             set rv [lindex $w 3]
             if {[string tolower $rv] eq "inf"} { incr ninf; set rv 1e-3 }
-            incr nr; lappend body "R[safe [string range [lindex $w 0] 1 end]] [safe [lindex $w 1]] [safe [lindex $w 2]] $rv"; continue
+            # every extracted metal/via R carries the kit's parasitic-R TC1 (models/stack.tcl, metal TCR)
+            incr nr; lappend body "R[safe [string range [lindex $w 0] 1 end]] [safe [lindex $w 1]] [safe [lindex $w 2]] $rv [stack::tc_dc]"; continue
         }
         C* { incr nc; lappend body "C[safe [string range [lindex $w 0] 1 end]] [safe [lindex $w 1]] [safe [lindex $w 2]] [lindex $w 3]"; continue }
         X* {

@@ -19,6 +19,7 @@
 # planes (each block's plane taken as one node where the bridges land: plane R inside a block is not modelled).
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] netlist.tcl]
+source [file join [file dirname [info script]] .. .. models stack.tcl]   ;# metal TCR (stack::tc_dc)
 
 # ---- the back-end stack (source: $PDK_ROOT/ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf, as models/stack.tcl):
 # layer -> {rsheet_ohm_sq thickness_um height_um}; height = conductor bottom above the substrate:
@@ -234,7 +235,7 @@ foreach e $elems {
     incr k
     if {$kind eq "R"} {
         if {$na eq $nb} continue
-        append o [format "Rw%d %s %s %.4g\n" $k $na $nb $v]
+        append o [format "Rw%d %s %s %.4g %s\n" $k $na $nb $v [stack::tc_dc]]
     } else {
         append o [format "Cw%da %s %s %.4g\nCw%db %s %s %.4g\n" $k $na $vss [expr {$v/2}] $k $nb $vss [expr {$v/2}]]
     }

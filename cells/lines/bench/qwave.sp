@@ -1,7 +1,9 @@
 * Line-model check: a quarter wave (at 75 GHz) of ms50 between 50 ohm ports.
 * Hand figures (models/microstrip.tcl): Z0 49.95 ohm, lambda/4 563.8 um, loss 0.789 dB/mm -> S21 -0.445 dB
 * (0.922 dB/mm, -0.52 dB before the ground-R model correction of 2026-12-16, reports/lna.md), -90 deg.
+* Metal TCR (models/stack.tcl): the hand loss at -40 / 125 C is the model re-evaluated there (tests/test_models.tcl).
 * corners: typ fast slow
+* temps: -40 27 125
 .include @MODELS@
 X1 p1 p2 0 ms50 l=563.8u
 V1 p1 0 dc 0 ac 1 portnum 1 z0 50

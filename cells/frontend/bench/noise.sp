@@ -3,7 +3,7 @@
 * Output: differential v(outp,outn) into 2 x 50 ohm (100 ohm differential). NF = (N_out - N_loads) / N_src with
 * the per-source noise densities of .noise (toolchain facts: matches sp's NF to 0.01 dB).
 * corners: typ fast slow
-* temps: 27
+* temps: -40 27 125
 * timeout: 300
 * views: sch pex
 * numerical conditioning: 1 Tohm from every node to ground (1e-12 S, below any conductance in the circuit by

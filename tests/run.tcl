@@ -56,7 +56,9 @@ proc test_order {files} {
 foreach f [test_order [glob -nocomplain [root tests test_*.tcl]]] {
     if {![string match $only [file tail $f]]} continue
     puts "== [file tail $f]"
+    set t0 [clock milliseconds]
     source $f
+    puts [format "   (%s: %.0f s)" [file tail $f] [expr {([clock milliseconds] - $t0) / 1000.0}]]
 }
 set p $::tcltest::numTests(Passed)
 set fl $::tcltest::numTests(Failed)

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# flow/layout/pex.tcl <cell> ?-src dir? ?-threads N? ?-via_cluster_um2 A? ?-via_cluster_min_cuts N? -- R+C extraction (no inductance) to
+# flow/layout/pex.tcl <cell> ?-src dir? ?-threads N? ?-via_cluster_um2 A? ?-via_cluster_min_cuts N? ?-force 1? -- R+C extraction (no inductance) to
 # build/pex/<cell>/<cell>.pex.spice: a subckt with the schematic's name and pins, kit devices with their drawn
 # sizes, wiring R and C from klayout-pex (2.5D engine, RC mode), and the modelled lines re-inserted as their own
 # RLGC subckts (ms50/ms70) between the extracted end nodes. Route:
@@ -38,7 +38,7 @@ set via_cluster_default_um2 50.0
 # ... and only when those arrays hold >= this many cuts in all (where it pays off: the C distribution is quadratic in
 # the nodes of a net; the switch has 17000 such cuts, lna1 1500 and extracts in about a minute either way)
 set via_cluster_min_cuts 5000
-set a [layout_args $argv [dict create -threads [ncores] -via_cluster_um2 $via_cluster_default_um2 -via_cluster_min_cuts $via_cluster_min_cuts]]
+set a [layout_args $argv [dict create -threads [ncores] -via_cluster_um2 $via_cluster_default_um2 -via_cluster_min_cuts $via_cluster_min_cuts -force 0]]
 set cell [dict get $a cell]
 set out [dict get $a out]
 set gds [cell_gds $a]
@@ -52,6 +52,9 @@ if {![file exists $meas] || ![file exists $meas.strips] || [file mtime $meas] < 
     if {![file exists $meas] || ![file exists $meas.strips] || [file mtime $meas] < [file mtime $gds]} { puts stderr "PEX FAIL $cell: no line measurement $meas: $msg"; exit 1 }
 }
 set pd [file join $out pex]
+# the last kpex run is kept in build/pex/<cell>/kpex_cache (build/layout/<cell> is wiped by every layout run) and
+# reused below when kpex would read exactly the same inputs again
+set cache [build_dir pex $cell kpex_cache]
 file delete -force $pd
 file mkdir $pd
 set d [net::parse [cell_spice $a] $cell]
@@ -77,7 +80,35 @@ write_file [file join $pd cuts.txt] $cuts
 set cutgds [file join $pd $cell.cut.gds]
 lassign [run_logged [file join $pd cut.log] "klayout -b -r '[file join [file dirname [info script]] pex_cut.py]' -rd gds='$gds' -rd cell=$cell -rd cuts='[file join $pd cuts.txt]' -rd out='$cutgds' -rd via_cluster_um2=[dict get $a -via_cluster_um2] -rd via_cluster_min_cuts=[dict get $a -via_cluster_min_cuts]"] rc -
 if {$rc} { puts "PEX FAIL $cell: pex_cut.py:\n[log_tail [file join $pd cut.log]]"; exit 1 }
-lassign [run_logged [file join $pd kpex.log] "'$kpex' extract --pdk ihp-sg13g2 --gds '$cutgds' --schematic '$ref' --cell $cell --2.5D --mode RC --blackbox true --threads [dict get $a -threads] --out-dir '[file join $pd run]'"] rc dt
+# kpex run cache: the key is what kpex reads (the cut GDS with its date fields masked, the reference, the
+# options, the patched kpex install); the same key as the kept run -> that run is reused ("-force 1" never reuses)
+proc gds_digest {path} {
+    # GDSII records: 2-byte length, 2-byte type; BGNLIB (0x0102) and BGNSTR (0x0502) carry 12 date words that
+    # change with every write: masked
+    set f [open $path rb]; set b [read $f]; close $f
+    set n [string length $b]; set i 0; set out {}
+    while {$i + 4 <= $n} {
+        binary scan $b @${i}Su len
+        binary scan $b @[expr {$i + 2}]Su typ
+        if {$len < 4} break
+        if {$typ == 0x0102 || $typ == 0x0502} { append out [string range $b $i [expr {$i + 3}]] } else { append out [string range $b $i [expr {$i + $len - 1}]] }
+        incr i $len
+    }
+    return "[zlib crc32 $out] [zlib adler32 $out] [string length $out]"
+}
+set kopts "--2.5D --mode RC --blackbox true"
+set stampf [file join [file dirname $kpex] .. .cusprx_patched]
+set key "kpex [file normalize $kpex] [expr {[file exists $stampf] ? [file mtime $stampf] : 0}] $kopts cell $cell gds [gds_digest $cutgds] ref [zlib crc32 [read_file $ref]]"
+set reuse 0
+if {![dict get $a -force] && [file exists [file join $cache run.key]] && [file isdirectory [file join $cache run]] && [read_file [file join $cache run.key]] eq $key} {
+    file copy [file join $cache run] [file join $pd run]
+    write_file [file join $pd kpex.log] "kpex run reused from $cache: same cut GDS, reference and options\n"
+    set rc 0; set dt 0.0; set reuse 1
+} else {
+    file delete -force $cache
+    lassign [run_logged [file join $pd kpex.log] "'$kpex' extract --pdk ihp-sg13g2 --gds '$cutgds' --schematic '$ref' --cell $cell $kopts --threads [dict get $a -threads] --out-dir '[file join $pd run]'"] rc dt
+    if {!$rc} { file mkdir $cache; file copy [file join $pd run] [file join $cache run]; write_file [file join $cache run.key] $key }
+}
 set raw [glob -nocomplain [file join $pd run * *_k25d_pex_netlist.spice]]
 if {$rc || ![llength $raw]} { puts "PEX FAIL $cell: kpex (exit $rc):\n[log_tail [file join $pd kpex.log] 25]"; exit 1 }
 # ---- post-process -----------------------------------------------------------------------------------------
@@ -255,4 +286,4 @@ append o ".ends $cell\n"
 set dst [build_dir pex $cell $cell.pex.spice]
 write_file $dst $o
 write_file [file join $pd summary.txt] "cell $cell R $nr C $nc devices $ndev lines [llength $line_insts] npn_pin_R_shorted $nclip runtime_s $dt\n[string trim [read_file [file join $pd cut.log]]]\n"
-puts "PEX OK $cell: $dst ($ndev devices, $nr R, $nc C, [llength $line_insts] lines; [format %.0f $dt] s)"
+puts "PEX OK $cell: $dst ($ndev devices, $nr R, $nc C, [llength $line_insts] lines; [expr {$reuse ? "kpex run reused" : "[format %.0f $dt] s"}])"

@@ -38,13 +38,15 @@ sizing: setup
 -include flow/*.mk
 
 # sign-off: every bench at every corner, the layout sign-off (DRC, LVS, geometry) of every laid-out cell, R+C
-# extraction and the post-layout benches, the tables (reports/corners.md, reports/corners_pex.md), the datasheet;
+# extraction and the post-layout benches, the tables (reports/corners.md, reports/corners_pex.md, and schematic
+# beside post-layout per corner in reports/signoff_table.md), the datasheet;
 # then the strict checks (a pending row is a FAIL here) decide the exit code.
 signoff: sim
 	$(MAKE) drc lvs geom
 	$(MAKE) postlayout
 	-$(TCLSH) flow/check.tcl -md reports/corners.md
 	-$(TCLSH) flow/check.tcl -view pex -md reports/corners_pex.md
+	$(TCLSH) flow/compare.tcl -md reports/signoff_table.md
 	$(TCLSH) flow/datasheet.tcl
 	$(TCLSH) flow/check.tcl -strict 1 -quiet 1
 	$(TCLSH) flow/check.tcl -view pex -quiet 1

@@ -4,7 +4,7 @@
 * the per-source noise densities of .noise (toolchain facts: matches sp's NF to 0.01 dB).
 * corners: typ fast slow
 * temps: -40 27 125
-* timeout: 300
+* timeout: 900
 * views: sch pex
 * numerical conditioning: 1 Tohm from every node to ground (1e-12 S, below any conductance in the circuit by
 * >= 1e6): without it ngspice reported "singular matrix" at a kit device internal node in ~1 of 10 variants

@@ -25,11 +25,14 @@ set ws_um [line_width_um ms36]  ;# stubs: 30 um ms36 (Q 14.7 vs 13.1 of ms50: th
 set pad_um 25.0           ;# rfc pad and stub ground pads (> 17.5 um strip: marks the line's end)
 set arm_um 460.0          ;# netlist Xarm1/Xarm2 l=460u (centreline, one 90-degree bend)
 set stub_um 180.0         ;# netlist Xstub1/Xstub2 l=180u (straight, ms36)
+set stub_gnd_um 25.0      ;# the stubs' shared ground pad, along the stubs (< 30 um: Slt.c on every metal of the stack)
 set n_dev 5               ;# devices per throw (netlist XQk_1..5)
 set y_arm_um 68.5         ;# arm's east-running leg at y = +-68.5 um: it lands on the throw pad at the bank's centre
 set y_stub_um 25.0        ;# stub at y = +-25 um: 43.5 um from the arm (19.75 um gap) and 20 um gap between the two stubs
                           ;#   (both >= 2 h = 19.46 um, the geometry check's spacing)
 set gnd_margin_um 30.0    ;# plane beyond a strip centre: 8.75 + 21.25 (>= 2 h)
+set dev_shift_um 5.0      ;# device column centre 5 um from the arm landing towards the stub (models/bank.tbl bk5 arm_at 18 =
+                          ;#   dev_at 3 + 2 pitches - 5): 5 um less pad between the stub and the bank (reports/swt.md "Metal TCR")
 set dev_pitch_um 10.0     ;# column pitch: npn13G2 Nx=10 is 7.1 um tall; rppd (8.7 um) beside each device
 set pad_ext_um 3.0        ;# throw pad beyond the strips' edges and beyond the outermost device's E-strip centre
 set tab_half_um 8.0       ;# TopMetal2 tab from the throw pad to the rf pin on the east edge: 16 um wide
@@ -48,7 +51,7 @@ proc tm2_pad {x y s} { rect metal7 [expr {$x-$s/2}] [expr {$y-$s/2}] [expr {$x+$
 # one throw: s = +1 (rf1, north) or -1 (rf2, south)
 proc throw {k rf v s} {
     global stack_half_um tab_half_um w_um ws_um pad_um arm_um stub_um n_dev y_arm_um y_stub_um dev_pitch_um pad_ext_um arm_v_um x_bank_um xd \
-        x_gnd_east x_cell_east y_cell_um
+        x_gnd_east x_cell_east y_cell_um dev_shift_um
     set h [expr {$w_um/2}]
     set hs [expr {$ws_um/2}]
     set dv [expr {$s > 0 ? "N" : "S"}]
@@ -59,7 +62,7 @@ proc throw {k rf v s} {
     # (centre-fed bank: the arm current reaches every device through at most 2 device pitches of pad; fed from
     # one end, the pad's inductance put about +2 ohm of reactance in series with r_on, models/bank.tcl)
     set ylo [expr {$y_stub_um - $hs - $pad_ext_um}]
-    set yhi [expr {max($y_arm_um + $h + $pad_ext_um, $y_arm_um + ($n_dev-1)*$dev_pitch_um/2.0 + $pad_ext_um)}]
+    set yhi [expr {max($y_arm_um + $h + $pad_ext_um, $y_arm_um - $dev_shift_um + ($n_dev-1)*$dev_pitch_um/2.0 + $pad_ext_um)}]
     set xp2 [expr {$xd + 11.5}]   ;# pad east face: just past the emitter stacks (TopMetal2 over the column is C to vss)
     rect metal7 $x_bank_um [expr {$s*$ylo}] $xp2 [expr {$s*$yhi}]
     rect metal7 $xp2 [expr {$s*($y_arm_um-$tab_half_um)}] $x_cell_east [expr {$s*($y_arm_um+$tab_half_um)}]
@@ -67,17 +70,19 @@ proc throw {k rf v s} {
     cell_port $rf metal7 [expr {$x_cell_east-4}] [expr {$s*$y_arm_um-2}] $x_cell_east [expr {$s*$y_arm_um+2}]
     # shorted stub: west from the throw pad, grounded end pad straight down to the plane
     ms_line Xstub$k ms36 $x_bank_um [expr {$s*$y_stub_um}] W $stub_um
-    set xs [expr {$x_bank_um - $stub_um - $pad_um/2}]
-    # the end pad (25 um along the stub; across it flush with the strip's arm-side edge and 5 um beyond the other
-    # edge, so it marks the line's end without coming closer to the arm than the strip) stacked down to the plane
-    set yp1 [expr {$y_stub_um - $hs - 5.0}]; set yp2 [expr {$y_stub_um + $hs}]
-    rect metal7 [expr {$xs-$pad_um/2}] [expr {min($s*$yp1, $s*$yp2)}] [expr {$xs+$pad_um/2}] [expr {max($s*$yp1, $s*$yp2)}]
-    set yv1 [expr {$yp1 + 0.5}]; set yv2 [expr {$yp2 - 0.5}]
-    via_stack 1 7 [expr {$xs-10}] [expr {min($s*$yv1, $s*$yv2)}] [expr {$xs+10}] [expr {max($s*$yv1, $s*$yv2)}]
+    # the stubs' shared ground pad: both stub ends land on one TopMetal2 pad, stub_gnd_um along the stubs and across
+    # from the one stub's arm-side edge to the other's (each throw draws its half, they abut at y = 0), stacked down
+    # to the plane over all of it: the short's R (stack + plane spreading to under the strip end) was 0.06 ohm
+    # per stub with a 25 um end pad per stub (kpex), worth 0.05 dB of IL at slow 125 C post-layout
+    set xe [expr {$x_bank_um - $stub_um}]
+    set yp2 [expr {$y_stub_um + $hs}]
+    rect metal7 [expr {$xe-$::stub_gnd_um}] [expr {min(0.0, $s*$yp2)}] $xe [expr {max(0.0, $s*$yp2)}]
+    set yv2 [expr {$yp2 - 0.5}]
+    via_stack 1 7 [expr {$xe-$::stub_gnd_um+2.5}] [expr {min(0.0, $s*$yv2)}] [expr {$xe-2.5}] [expr {max(0.0, $s*$yv2)}]
     # its Metal1 is painted again after the slotted plane (a slot row would cut under the Via1 cuts: V1.c)
-    lappend ::solid_m1 [list [expr {$xs-10.5}] [expr {min($s*$yv1, $s*$yv2)-0.5}] [expr {$xs+10.5}] [expr {max($s*$yv1, $s*$yv2)+0.5}]]
-    # device column centred on the pad
-    set ybot [expr {$s*$y_arm_um - ($n_dev-1)*$dev_pitch_um/2.0}]
+    lappend ::solid_m1 [list [expr {$xe-$::stub_gnd_um+2.0}] [expr {min(0.0, $s*$yv2)-0.5}] [expr {$xe-2.0}] [expr {max(0.0, $s*$yv2)+0.5}]]
+    # device column centred dev_shift_um from the arm landing towards the stub
+    set ybot [expr {$s*($y_arm_um - $dev_shift_um) - ($n_dev-1)*$dev_pitch_um/2.0}]
     set ytop [expr {$ybot + ($n_dev-1)*$dev_pitch_um}]
     for {set i 1} {$i <= $n_dev} {incr i} {
         set yd [expr {$ybot + ($i-1)*$dev_pitch_um}]
@@ -95,8 +100,13 @@ proc throw {k rf v s} {
         # stack 1.825 um west of the strip's middle: its TopMetal2 (TopVia2 enclosure) ends flush with the pad's
         # east face (centred, it stood 1.8 um out of the pad, 0.23 um from the tab: TM2.b)
         set xe [expr {($ex1+$ex2)/2.0 - 1.825}]
-        via_stack 2 6 [expr {$xe-$stack_half_um}] [expr {$ey1+0.2}] [expr {$xe+$stack_half_um}] [expr {$ey2-0.2}]
-        via_stack 6 7 [expr {$xe-$stack_half_um}] [expr {$ey1-0.5}] [expr {$xe+$stack_half_um}] [expr {$ey2+0.5}]
+        # Via2 over the E strip; Via3..TopVia1 over a 1 um wider band and TopVia2 over a 2.5 um wider one (Metal3..Metal5
+        # plates 3.555 um, TopMetal1 5.055 um across): twice the Via3/Via4 cuts, three times TopVia1, two TopVia2
+        # columns. With metal TCR the stacks' R in the off bank's tank cost 0.06 dB at slow 125 C (kpex); the wider
+        # plates add 1 fF per device (models/bank.tbl stk_w, tm1_w: -0.015 dB net, isolation +0.25 dB)
+        via_stack 2 3 [expr {$xe-$stack_half_um}] [expr {$ey1+0.2}] [expr {$xe+$stack_half_um}] [expr {$ey2-0.2}]
+        via_stack 3 6 [expr {$xe-$stack_half_um}] [expr {$ey1-0.5}] [expr {$xe+$stack_half_um}] [expr {$ey2+0.5}]
+        via_stack 6 7 [expr {$xe-$stack_half_um}] [expr {$ey1-1.25}] [expr {$xe+$stack_half_um}] [expr {$ey2+1.25}]
         # collector: the PCell strip widened into a solid band up to 0.35 um below the next device's base strip,
         # west into the ground bar (M1.e: a wide Metal1 needs >= 0.22 um space to the base strip; 0.2 failed)
         rect metal1 $x_gnd_east $cy1 $cx2 [expr {$yd + $dev_pitch_um - 1.26 - 0.35}]

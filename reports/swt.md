@@ -1,5 +1,109 @@
 # SPDT switch (cells/swt): schematic (issue #3), layout and post-layout R+C (issue #6)
 
+## Metal TCR (2026-12-16, branch wip-sw-tcr): the switch re-closed with the temperature coefficient of metal R
+
+With the metal TCR in every own model and on every extracted R (wip-tcr, 638019c), the switch failed sw_il at slow
+125 C in both views: sch 2.52 dB, pex 2.535 dB (limit 2.5; stubs 180 um, arms 460 um). A stub / arm retune alone
+cannot close it: the schematic wants shorter stubs (optimum about 150 um, 2.41 dB), the extraction longer ones
+(about 188 um, 2.525 dB), and at no common length do both pass. Three layout changes, each carried into the bank
+model `bk5` (models/bank.tbl) and held to the GDS by the geometry check, now pass sw_il / sw_iso / sw_rl in BOTH
+views at typ/fast/slow x -40/27/125 C, with the tuning unchanged (arms 460 um, stubs 180 um, one netlist):
+
+| row | limit | sch typ / fast / slow (worst T) | pex typ / fast / slow (worst T) | margin sch | margin pex |
+|---|---|---|---|---|---|
+| sw_il (dB) | <= 2.5 | 2.17 / 1.97 / **2.44** | 2.29 / 2.17 / **2.48** | +0.057 | +0.019 |
+| sw_iso (dB) | >= 22 | 24.3 / 25.8 / 22.8 | 24.8 / 26.4 / 23.2 | +0.77 | +1.22 |
+| sw_rl (dB) | >= 12 | 16.1 / 20.0 / 13.5 | 19.2 / 16.9 / 18.1 | +1.46 | +4.93 |
+
+**IL aim <= 2.45 dB at the worst point: met in the schematic (2.443 dB), NOT met post-layout (2.481 dB, 0.03 dB
+short).** Worst point in both views: slow, 125 C. TX state (mirror) within 0.001 dB.
+
+Per corner and temperature (bench swt/sp, 75 GHz; sch / pex; margin = distance to the limit):
+
+| corner | T (C) | IL (dB) | IL margin | iso (dB) | iso margin | RL worst (dB) | RL margin | IL min at (GHz) |
+|---|---|---|---|---|---|---|---|---|
+| typ | -40 | 1.68 / 1.77 | +0.82 / +0.73 | 25.6 / 26.2 | +3.6 / +4.2 | 17.8 / 19.7 | +5.8 / +7.7 | 72 / 77 |
+| typ | 27 | 1.88 / 1.98 | +0.62 / +0.52 | 25.1 / 25.7 | +3.1 / +3.7 | 17.1 / 19.6 | +5.1 / +7.6 | 72 / 77 |
+| typ | 125 | 2.17 / 2.29 | +0.33 / +0.21 | 24.3 / 24.8 | +2.3 / +2.8 | 16.1 / 19.2 | +4.1 / +7.2 | 72 / 77 |
+| fast | -40 | 1.50 / 1.68 | +1.00 / +0.82 | 27.1 / 27.8 | +5.1 / +5.8 | 22.5 / 16.9 | +10.5 / +4.9 | 75 / 80 |
+| fast | 27 | 1.69 / 1.88 | +0.81 / +0.62 | 26.6 / 27.3 | +4.6 / +5.3 | 21.5 / 17.2 | +9.5 / +5.2 | 75 / 80 |
+| fast | 125 | 1.97 / 2.17 | +0.53 / +0.33 | 25.8 / 26.4 | +3.8 / +4.4 | 20.0 / 17.6 | +8.0 / +5.6 | 75 / 79 |
+| slow | -40 | 1.91 / 1.92 | +0.59 / +0.58 | 24.2 / 24.8 | +2.2 / +2.8 | 14.7 / 20.0 | +2.7 / +8.0 | 70 / 75 |
+| slow | 27 | 2.12 / 2.15 | +0.38 / +0.35 | 23.7 / 24.2 | +1.7 / +2.2 | 14.2 / 19.3 | +2.2 / +7.3 | 70 / 75 |
+| slow | 125 | **2.44 / 2.48** | **+0.06 / +0.02** | 22.8 / 23.2 | +0.8 / +1.2 | 13.5 / 18.1 | +1.5 / +6.1 | 70 / 75 |
+
+(The 27 C rows of the older tables below were taken before the ground-R line-model correction (2deaebe) and are
+0.2 dB higher than today's model gives at 27 C for the same circuit; TCR itself does nothing at 27 C, tnom.)
+
+### What changed and why (cells/swt/swt.mag.tcl, models/bank.tbl; netlist and line lengths unchanged)
+
+Where the post-layout dB went at slow 125 C (ablation of the extracted netlists at stub 180-185 um: AC power in
+every extracted R, then each group's R / 1000 or its nodes tied to vss): all extracted R 0.15 dB, of which the passing bank's emitter stacks
+0.06 dB (its off-state tank current flows through them), ground 0.06 dB (0.047 dB of it the stubs' shorted ends),
+the blocked bank's stacks 0.02 dB. With TCR these R are 1.35 x at 125 C, which is why they now matter.
+
+| change | what | effect at slow 125 C (sch / pex IL) |
+|---|---|---|
+| 1. shared stub ground pad | the two stub end pads (25 x 35 um each, 20 x 34 um stack) replaced by one 25 x 80 um TopMetal2 pad spanning both stub ends (each throw draws its half, they abut at y = 0), stacked to the plane over 20 x 79 um; stays < 30 um along the stubs (Slt.c on every metal) | short R 0.062 -> 0.039 ohm per stub (kpex); 0 / about -0.02 dB (the schematic's stub short is ideal) |
+| 2. device column 5 um towards the stub | column centre 5 um from the arm landing towards the stub (`dev_shift_um`); the pad's outer end follows (pad_l 84.5 -> 79.5, arm_at 23 -> 18, stub_at 66.5 -> 61.5) | less pad (L and R) between stub and bank: -0.07 / 0.00 dB; isolation sch -0.25 dB (the arm lands 5 um off the column centre) |
+| 3. wider emitter stacks | Via2 stays over the E strip; Via3..TopVia1 over a band 1 um wider, TopVia2 2.5 um wider: Metal3..Metal5 plates 3.555 um, TopMetal1 5.055 um across; cuts per device 66 / 95 / 95 Via2..Via4, 30 TopVia1, 8 TopVia2 (were 66 / 66 / 66, 10, 4) | stack R 0.904 -> 0.537 ohm per device (27 C), C +0.29 fF per device: -0.015 / -0.027 dB, isolation +0.25 / +0.2 dB |
+
+Net at slow 125 C: sch 2.521 -> 2.443 dB, pex 2.535 -> 2.481 dB; isolation sch 22.80 -> 22.77, pex 22.94 -> 23.22.
+Throw seen at the pin (cells/swt/throw_y.tcl, 27 C), sch / pex: typ r_on 2.78 + j0.56 / 2.57 - j0.25 ohm, C_off
+101.7 / 104.8 fF, R_off 370 / 454 ohm; slow 3.31 + j0.45 / 3.11 - j0.37 ohm, 108.0 / 110.7 fF, 293 / 351 ohm.
+
+### Tried, not taken (one line each; slow 125 C, IL sch / pex unless stated)
+
+- Stub length alone (150-200 um): sch best 2.41 at 150 um, pex best 2.525 at 188 um; at 180 2.52 / 2.535: no common passing length.
+- Arm length 430-520 um (with 165-195 um stubs): pex prefers 430-445, sch 470-490; the common worst point moves < 0.01 dB; 460 kept (pins stay).
+- Stub landing 10-20 um nearer the bank (model only): sch -0.05..-0.12 dB at 180 um, but not drawable: a stub parallel to the arm needs 43.2 um centre to centre (8.75 + 2 h + 15).
+- Shared stub ground pad 40 um long: 0.035 ohm (vs 0.039), DRC Slt.c.M1..TM2 (solid metal > 30 um): 25 um taken.
+- Stacks one step wider still (Metal3..5 4.555 um, TopMetal1 6.055 um): sch +0.01 dB (the plate C wins over the cut R).
+- Device column 10 um towards the stub: sch 2.39 dB but isolation 22.37 dB (margin 0.37); pex does not move (no pad L in an R+C extraction): not taken.
+- Rb (rppd l 4.5 / 11 / 15 um) post-layout: +0.04 / -0.006 / +0.01 dB, isolation +0.6 / -0.6 / -1.2 dB.
+- Ground limits post-layout (not a change): every vss node ideal 2.435 dB (-0.046), the stub-end node alone -0.032, the 17 line-end ground pins of pex_cut (small Metal1 squares w/2 into each strip) alone -0.014 dB (their crowding R, 0.025-0.06 ohm each): a flow convention, left as is, flagged to the lead.
+
+**What would close the last 0.03 dB post-layout:** a lower-loss stub/arm cross-section (multi-layer ground, new line
+type and geometry rules), or an L-aware extraction of the throw pad (the schematic, which has the pad's L, is at
+2.44 dB; see "Why the views still differ").
+
+### Views: agreement (stated tolerances of this cell, re-measured)
+
+IL sch vs pex: within 0.04 dB at slow (the binding corner), 0.09-0.12 dB at typ, **0.18-0.20 dB at fast (above the
+0.15 dB stated below; it was already 0.23 dB on wip-tcr before these changes)**: the schematic's pad inductance
+(which the R+C extraction cannot see) puts its resonance at 70-75 GHz, the extraction's at 75-80 GHz. Isolation
+within 0.4 / 0.5 / 0.6 dB (slow / typ / fast; the fast point is 0.1 dB over the 0.5 dB tolerance); RL >= 12 dB in both.
+
+### Sign-off status (worktree /work/h-sw)
+
+- DRC (kit full deck, density off): **0 errors** (55 s, -mp 3). LVS: **match** (5 s). Geometry: **OK**, 4 lines + 2
+  banks, every bk5 field incl. the new stack widths and cut counts (2 s).
+- Extraction: `make pex-swt NPROC=3` 1 min 54 s wall (kpex 69 s): 22 devices, 4445 R, 5122 C, 4 lines.
+- Faults (tclsh flow/fault.tcl, OMP_NUM_THREADS=3): layout_swt_emitter_open (recipe re-pointed at the new
+  `via_stack 2 3` line: Via2 left out), layout_swt_stub_short, layout_swt_arm_short, layout_swt_bank_tab,
+  layout_swt_rppd_length, layout_swt_m1_space, swt_stub_short: **all 7 caught**. Stub/arm lengths unchanged, so
+  the length-encoding recipes are unchanged.
+- tests: `tclsh tests/run.tcl -nosim -only test_swt.tcl` 43 passed, 0 failed.
+
+### What the LNA's input match sees (for the lead's walk re-run, cells/lna1/walk.tcl)
+
+The cell's outline, pins and line lengths are unchanged (rf2 still at (437.5, -68.5), TopMetal2 tab 16 x 20.5 um).
+Changed: the bank wiring model bk5 (pad 79.5 um long, arm_at 18, stub_at 61.5, stacks as above) and the layout.
+rf2 port at 75 GHz, receive state (v1 = 1 V, v2 = 0 V), pad port and rf1 in 50 ohm (sp_rx.s3p), schematic:
+
+| corner (27 C) | S33 before (wip-tcr) | Z_rf2 before (ohm) | S33 now | Z_rf2 now (ohm) | S31 now |
+|---|---|---|---|---|---|
+| typ | -0.083 - j0.132 (-16.1 dB) | 41.0 - j11.1 | -0.076 - j0.117 (-17.1 dB) | 41.9 - j10.0 | -1.88 dB, -87.4 deg |
+| fast | -0.062 - j0.077 (-20.1 dB) | 43.7 - j6.8 | -0.057 - j0.062 (-21.5 dB) | 44.2 - j5.5 | -1.69 dB, -83.8 deg |
+| slow | -0.111 - j0.180 (-13.5 dB) | 37.7 - j14.2 | -0.102 - j0.165 (-14.2 dB) | 38.8 - j13.3 | -2.12 dB, -90.8 deg |
+
+Post-layout now (27 C): typ S33 -0.098 + j0.037 (41.0 + j3.1 ohm), fast -0.099 + j0.095 (40.3 + j7.8 ohm), slow
+-0.107 - j0.018 (40.3 - j1.5 ohm). The front-end schematic benches on the new switch (not re-walked; lna1/lna2/bias
+untouched): fe_gain slow 125 C 19.53 -> 19.62 dB (still below 20, spec/known_open.txt), s11 slow 125 C -14.5 ->
+-15.1 dB, NF slow 125 C 7.40 -> 7.35 dB, typ 27 C gain 27.60 -> 27.64 dB; K min fast -40 C 0.26 -> 0.29 (below 1
+already on wip-tcr before this change; flagged, not investigated here).
+
+
 Quarter-wave shunt SPDT built from reverse-saturated npn13G2 (collector to vss, emitter on the RF node, base
 fed at 0 V / 1 V through kit rppd), following Fig. 2 of the E-band paper. Figures come from
 `tclsh flow/run_all.tcl -only 'swt/*' [-view pex]`, then `tclsh flow/check.tcl [-view pex] -rows sw_il,sw_iso,sw_rl`.
@@ -45,8 +149,8 @@ types only). Port order of bench sp: 1 = pad (RFin), 2 = rf1 (TX), 3 = rf2 (RX);
 
 | part | geometry (row field, drawn) | model | per throw |
 |---|---|---|---|
-| throw pad | TopMetal2 13.0 x 84.5 um (pad_w, pad_l) over the collector bands / Metal1 | line sections of the own RLGC microstrip (w 13 um: Z0 58.2 ohm, Q 12.1), cut at the arm (arm_at 23.0 um), every device stack (dev_at 3.0, pitch 10.0) and the stub (stub_at 66.5); open ends beyond | C 8.5 fF, L and skin-effect R along the pad |
-| emitter stacks | Metal3..Metal5 2.155 x 10 um, TopMetal1 3.555 x 10 um; 66 / 66 / 66 Via2..Via4, 10 TopVia1, 4 TopVia2 cuts per device | R = sum RPV / cuts (0.904 ohm per device); C Sakurai-Tamaru per plate over the substrate (2.29 fF per device), half at each end | 11.5 fF, 0.18 ohm |
+| throw pad | TopMetal2 13.0 x 79.5 um (pad_w, pad_l; 84.5 before "Metal TCR") over the collector bands / Metal1 | line sections of the own RLGC microstrip (w 13 um: Z0 58.2 ohm, Q 12.1), cut at the arm (arm_at 18.0 um; 23.0 before), every device stack (dev_at 3.0, pitch 10.0) and the stub (stub_at 61.5; 66.5 before); open ends beyond | C 8.0 fF, L and skin-effect R along the pad |
+| emitter stacks | Metal3..Metal5 3.555 x 10 um, TopMetal1 5.055 x 10 um; 66 / 95 / 95 Via2..Via4, 30 TopVia1, 8 TopVia2 cuts per device (before "Metal TCR": 2.155 / 3.555 um, 66 / 66 / 66, 10, 4) | R = sum RPV / cuts (0.537 ohm per device at 27 C; was 0.904); C Sakurai-Tamaru per plate over the substrate (2.58 fF per device; was 2.29), half at each end | 12.9 fF, 0.11 ohm |
 | PCell E strip | Metal2 1.555 x 18.5 um (kit npn13G2 Nx=10 as generated) | Sakurai-Tamaru at the Metal2 height (1.98 fF per device) | 9.9 fF |
 | PCell E straps | 10 x Metal1 0.70 x 1.555 um, 0.25 / 0.235 um from the PCell's C / B strips | Sakurai-Tamaru at the Metal1 height + sidewall plate C to the C and B strips (2.58 fF per device) | 12.9 fF |
 | tab | TopMetal2 16 x 20.5 um to the rf pin, no plane under it | Sakurai-Tamaru over the substrate, R = Rs_ac l / w, pi | 2.8 fF, 0.13 ohm |

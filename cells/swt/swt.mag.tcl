@@ -10,7 +10,7 @@
 # Floor plan: rfc (antenna pad side) on the west edge, both throws on the east edge (rf1 = TX upper, rf2 = RX/LNA
 # lower), control pins v1 north / v2 south. Each arm leaves the rfc pad north/south, bends 90 degrees (50 % mitre,
 # ms_path) and runs east to its throw pad; each shorted stub leaves the throw pad's west face and runs back west
-# between the arms to its grounded end pad. Lines are TopMetal2 ms50 (17.5 um) over one slotted Metal1 plane (vss).
+# between the arms to one ground pad shared by both stub ends. Lines are TopMetal2 ms50 (17.5 um) over one slotted Metal1 plane (vss).
 #
 # Bank (one per throw, under the throw pad): 5 x npn13G2 Nx=10 in one column at 10 um pitch. Each device's
 # emitter (PCell Metal2 strip) goes straight up (via2..TopVia2 over the strip) into the throw pad (TopMetal2), its
@@ -68,7 +68,7 @@ proc throw {k rf v s} {
     rect metal7 $xp2 [expr {$s*($y_arm_um-$tab_half_um)}] $x_cell_east [expr {$s*($y_arm_um+$tab_half_um)}]
     model_mark Xbk$k bk5 [expr {($x_bank_um + $xp2)/2.0}] [expr {$s*$y_arm_um}] $dv
     cell_port $rf metal7 [expr {$x_cell_east-4}] [expr {$s*$y_arm_um-2}] $x_cell_east [expr {$s*$y_arm_um+2}]
-    # shorted stub: west from the throw pad, grounded end pad straight down to the plane
+    # shorted stub: west from the throw pad to the shared ground pad, stacked straight down to the plane
     ms_line Xstub$k ms36 $x_bank_um [expr {$s*$y_stub_um}] W $stub_um
     # the stubs' shared ground pad: both stub ends land on one TopMetal2 pad, stub_gnd_um along the stubs and across
     # from the one stub's arm-side edge to the other's (each throw draws its half, they abut at y = 0), stacked down

@@ -272,9 +272,11 @@ with that stub reactance); isolation 20 log(Z0 / r_on) + arm loss less the rfc m
   TopMetal2 tabs; v1 north / v2 south (Metal2, x = 430.5-433.5); vss Metal1 on the west edge, the floor is the slotted plane.
   **The rf pins moved** from (454, +-70) to (437.5, +-68.5): the front-end top reads them from the GDS.
 - **Arms:** 460 um, north/south from the rfc pad then east at y = +-68.5 um, landing on the throw pad at the bank
-  centre. **Stubs:** ms36 at y = +-25 um (19.75 um gap to the arms, 20 um between the stubs), 180 um west to a 25 um
-  end pad stacked to the plane (flush with the strip on the arm side, 5 um wider on the other).
-- **Bank:** 5 x npn13G2 Nx=10 in one column at 10 um pitch centred on the arm, under a 13 x 84.5 um throw pad; each
+  centre. **Stubs:** ms36 at y = +-25 um (19.75 um gap to the arms, 20 um between the stubs), 180 um west to one
+  shared 25 x 80 um ground pad under both stub ends, stacked to the plane over 20 x 79 um ("Metal TCR"; before: a
+  25 um end pad per stub, flush with the strip on the arm side, 5 um wider on the other).
+- **Bank:** 5 x npn13G2 Nx=10 in one column at 10 um pitch, centred 5 um from the arm towards the stub ("Metal TCR";
+  before: centred on the arm), under a 13 x 79.5 um throw pad (84.5 before); each
   emitter goes up a 10 um via2..TopVia2 stack (1.825 um west of the strip's middle so that its TopMetal2 ends flush
   with the pad's east face: centred, it stood 0.23 um from the tab, TM2.b); collector bands and ground bar as before.
   The plane's slots no longer cut under the stub and MIM ground stacks (their Metal1 is repainted after the slots:

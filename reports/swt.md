@@ -78,7 +78,7 @@ within 0.4 / 0.5 / 0.6 dB (slow / typ / fast; the fast point is 0.1 dB over the 
 
 - DRC (kit full deck, density off): **0 errors** (55 s, -mp 3). LVS: **match** (5 s). Geometry: **OK**, 4 lines + 2
   banks, every bk5 field incl. the new stack widths and cut counts (2 s).
-- Extraction: `make pex-swt NPROC=3` 1 min 54 s wall (kpex 69 s): 22 devices, 4445 R, 5122 C, 4 lines.
+- Extraction: `make pex-swt NPROC=3` about 2 min wall (kpex 69-73 s, two runs): 22 devices, 4445 R, 5122 C, 4 lines.
 - Faults (tclsh flow/fault.tcl, OMP_NUM_THREADS=3): layout_swt_emitter_open (recipe re-pointed at the new
   `via_stack 2 3` line: Via2 left out), layout_swt_stub_short, layout_swt_arm_short, layout_swt_bank_tab,
   layout_swt_rppd_length, layout_swt_m1_space, swt_stub_short: **all 7 caught**. Stub/arm lengths unchanged, so

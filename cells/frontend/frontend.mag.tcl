@@ -530,8 +530,10 @@ place_dc bias $ib h [expr {$spine_x1 - 3.0}] [expr {$sy2 + $strap_h + 2.0}] W
 lassign [bx bias] bix1 biy1 bix2 biy2
 # the bias with its DC distribution (ground rail, Kelvin reference diodes, wide supply tracks: issue #7 BGND) is
 # longer than the switch: it may overhang the switch's west edge (the top's box grows with it; the ant pad sits
-# at the switch's mid-height, below the strap), but not by more than bias_overhang_max_um
-set bias_overhang_max_um 60.0
+# at the switch's mid-height, below the strap), but not by more than bias_overhang_max_um. 60 -> 155 um with the
+# metal-TCR retune (reports/lna.md: the bias row gained the hot boost QB with its divider and emitter R and three
+# mirror fingers, ~90 um): the guard holds the area, and the top box is then 1083 x 392.5 um = 0.425 mm2 (row 0.5)
+set bias_overhang_max_um 155.0
 if {$bix1 < $sx1 - $bias_overhang_max_um} { error "frontend: the bias overhangs the switch by more than $bias_overhang_max_um um ([format %.1f $bix1] < [format %.1f $sx1])" }
 
 # ---- the switch's ground on the spine's vss track: a Metal1 tab on its top-edge plane, a stack to Metal4 ----

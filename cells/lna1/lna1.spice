@@ -10,7 +10,9 @@
 *   (1.95 vs 1.86 dB, cells/lna1/walk.tcl) but the available gain is 2 dB higher. Nx=8 (the sizing provisional
 *   pick, Zopt ~ 50 ohm) was tried first: its larger output capacitance detunes the balun and the front-end lost
 *   3 dB gain and 0.3 dB NF against Nx=4 with the same current (reports/lna.md).
-* Emitter line ms70 l=le: degeneration for stability and to pull Gamma_opt and the gain circles together. 40 um
+* Emitter line ms70 l=le: degeneration for stability and to pull Gamma_opt and the gain circles together. 35 um
+*   since the metal-TCR retune (reports/lna.md "Metal TCR retune": +0.14 dB at slow 125 C; the new bias starves the
+*   cold stage 2, so K at fast -40 C stays 1.75; walk re-run: Cdc 7.5 um, lb 180 um); 40 um
 *   since the issue-#7 gain retune (K at fast -40 C 1.56 with the new bias); 45 um
 *   with the wiring models (issue #7: the walk's end point now weighs gain more, F_rest 12.5 dB); 35 um (55 um
 *   before the slow-gain fix) earlier: stage-1 GA at D 9.5 -> 10.1 dB, NF at D 2.44 -> 2.48 dB; front-end K at
@@ -22,7 +24,7 @@
 *   its drawn dims (models/wiring.tbl rows lna1_*, models/wiring.tcl: R from sheet R / via cuts, C over the plane
 *   or the substrate); the layout draws each with the row's dims and the geometry check holds them to it, so the
 *   schematic and the extracted layout describe one circuit. Wiring instances are written line/pin side first.
-.subckt lna1 in c1 pcold vb1 vdd vss le=40u lb=183u cdc_w=7.4u cdc_l=7.4u nx1=4
+.subckt lna1 in c1 pcold vb1 vdd vss le=35u lb=180u cdc_w=7.5u cdc_l=7.5u nx1=4
 * input edge: TopMetal2/TopMetal1 field, TopMetal1 strap to the DC block
 XWiv in int vss lna1_iv
 XWit int cdct vss lna1_it

@@ -13,8 +13,10 @@
 *   series cmim to the output. cout 3.1 um lowers the collector load line a little (R_par = 50 (1 + (X_cout/50)^2)).
 *   The load line is ms50 (Q 13.1 against ms70's 10.7: +0.3 dB at slow 125 C), 250 um with the wiring models'
 *   output-node C (issue #7; 280 um ms70 before, when that C was not in the schematic).
-* Cascode-node peaking line lcas (ms70, 90 um per side, Q2 collector -> Q3 emitter): resonates the cascode-node
-*   capacitance, about +1.2 dB at slow 125 C. It also raises fast/cold gain (K 6 -> 1.5 at fast) -- the bias cell's
+* Cascode-node peaking line lcas (ms70, 80 um per side, Q2 collector -> Q3 emitter): resonates the cascode-node
+*   capacitance, about +1.1 dB at slow 125 C. 90 -> 80 um in the metal-TCR retune (reports/lna.md): the peaking
+*   raises the cold gain more than the hot gain; 80 um lowers the -40/27 C gain 0.3-0.4 dB for -0.05 dB at slow
+*   125 C (gain drift) and lifts K at fast -40 C. It also raises fast/cold gain (K 6 -> 1.5 at fast) -- the bias cell's
 *   beta sink takes that back at the fast corner (reports/lna.md, slow-gain fix).
 * Drawn wiring (issue #7): every RF piece between a device pin and a line, pin or cap is an own model generated from
 *   its drawn dims (models/wiring.tbl rows lna2_*, models/wiring.tcl: R from sheet R / via cuts, C over the plane
@@ -22,7 +24,7 @@
 *   schematic and the extracted layout describe one circuit. Wiring instances are written line/pin side first.
 * Q2 emitter: straight to the plane through a Metal2 strap and a via1 field (the 5 um ms70 strap and its two
 *   TopMetal2 stacks measured 1.2 ohm in series with a 5.4 ohm re: gone).
-.subckt lna2 inp inn outp outn vcasc vcc vss lload=250u cout_w=3.1u cout_l=3.1u nx2=6 lcas=90u
+.subckt lna2 inp inn outp outn vcasc vcc vss lload=250u cout_w=3.1u cout_l=3.1u nx2=6 lcas=80u
 * input: edge strip and base stack (balun secondary -> Q2 base)
 XWinp inp bip vss lna2_in
 XWibsp bip b2p vss lna2_ibs

@@ -5,6 +5,93 @@ Cells: `cells/lna1` (CE stage 1), `models/balun.tcl` + `models/balun.tbl` (bal1,
 LNA + bias + sensor). All numbers below are from `make test`'s benches (`build/results/frontend/*`),
 schematic view, typ/fast/slow = cornerHBT/RES/CAP/MOSlv typ|bcs|wcs.
 
+## Metal TCR retune (branch wip-lna-tcr, helper TCR-LNA, 2026-12-16): 7 of 8 front-end rows pass; OP1dB does not -- the rows conflict
+
+**Result (schematic, TCR models, real benches `tclsh flow/run_all.tcl -j 3 -only 'frontend/*'`, `flow/check.tcl`).**
+fe_gain, gain_drift, fe_k, pwr_total, fe_nf, vce_max, fe_b1 PASS at typ/fast/slow over -40/27/125 C.
+**fe_op1db FAILS: fast 27 C -0.79 dBm (-2.79 dB), slow 27 C 1.65 dBm (-0.35 dB)**, typ 2.99. The brief's margin aims
+are mostly **not** met: slow gain 20.12 dB (aim 20.4), drift 1.94 dB (aim 1.85; 1.88 slow, 0.98 fast), power
+49.2 mW (aim 49.5, met), K 1.75 (aim 1.2, met), NF 7.44 (aim 7.8, met), VCE 1.33 (met), OP1dB (aim 2.3, not met).
+This is a compromise, not a closure: see "Why the rows conflict" before using it.
+
+| corner | T, C | gain, dB | NF, dB | K min | power, mW | VCE max, V | ic1 / ic2 per side, mA | OP1dB (27 C), dBm |
+|---|---|---|---|---|---|---|---|---|
+| typ | -40 | 25.31 | 5.38 | 2.50 | 17.8 | 1.22 | 3.07 / 2.02 | - |
+| typ | 27 | 26.47 | 5.76 | 4.04 | 30.5 | 1.23 | 4.14 / 4.14 | 2.99 |
+| typ | 125 | 24.53 | 6.50 | 8.81 | 49.2 | 1.26 | 5.95 / 7.05 | - |
+| typ | drift | **1.94** (fixed bias 5.45) | | | | | | |
+| fast | -40 | 24.28 | 4.68 | 1.75 | 16.6 | 1.24 | 3.76 / 1.44 | - |
+| fast | 27 | 24.63 | 5.07 | 5.03 | 23.4 | 1.28 | 5.05 / 2.23 | **-0.79 FAIL** |
+| fast | 125 | 25.26 | 5.73 | 8.26 | 38.9 | 1.33 | 7.11 / 4.36 | - |
+| fast | drift | 0.98 (fixed bias 8.40) | | | | | | |
+| slow | -40 | 20.46 | 6.27 | 6.64 | 14.3 | 1.21 | 2.51 / 1.54 | - |
+| slow | 27 | 21.99 | 6.63 | 7.41 | 25.8 | 1.22 | 3.33 / 3.52 | **1.65 FAIL** |
+| slow | 125 | **20.12** | 7.44 | 13.35 | 46.2 | 1.21 | 4.86 / 6.90 | - |
+| slow | drift | 1.88 (fixed bias 5.39) | | | | | | |
+
+Before (wip-tcr): gain min 24.25 / 27.47 / 19.53, drift 3.35 / 3.14 / 3.55, K 1.70 / 0.26 / 4.6, OP1dB 4.12 / 4.38 / 2.95,
+power 48.0 / 48.5 / 42.2, NF worst 7.40 (typ / fast / slow).
+
+**What changed and why.**
+- Physics first (harness `build/scratch/h`, ideal reference currents forced into vb1/vb2, 35 points x 9 corner/T,
+  diagnostic only): with TCR, gain at fixed current falls ~2.7 dB from 27 to 125 C; at 125 C it buys only
+  ~0.3 dB/mA of stage 1 and ~0.4 dB/mA of stage 2 per side; at slow 125 C the gain at the 49.5 mW power cap
+  is **20.0-20.15 dB whatever the bias** (ic1 5.2, ic2 7.25 mA). K at fast -40 C >= 1.2 needs ic2 <= ~1.9 mA per
+  side there (K falls with the cold stage-2 current; the K dip at 57-60 GHz is at the output, |Sdd22| 0.98; it
+  also depends on the stage-1 collector cold-end RF ground Cpc: 2 ohm in series with Cpc lifts K at fast -40 C
+  0.26 -> 1.40 but costs 0.3 dB at slow 125 C, as much as the other dampers tried -- Q3 base R, Cbb/Cct series R,
+  Q2 base R, smaller Cpc -- so no damper was kept: the cold current cut that drift needs fixes K for free).
+- Bias (`cells/bias/bias.spice`): the retarget must rise faster than linearly with T (cold and room low, hot high).
+  New **hot boost QB**: an npn whose base sits at a fixed rppd-ratioed fraction of vcc (0.747 V) with a 0.25 sq
+  emitter R, its collector into the retarget mirror diode pd: its current grows about exponentially with T (nothing
+  at -40 C, ~0.2 mA at 125 C into pd). Fixed parts and the linear Mt part reduced (Rf2 33 -> 60 um, Rs 2 -> 3.76
+  um, Mt 20 -> 15 um, Rf1 14 -> 14.8 um), mirrors Mp1 60 um ng 4 / Mp2 85.5 um ng 6 (fingers <= 15 um: the PSP
+  current per um *falls* for fingers above ~20 um -- Mp2 100 um ng 4 gave less current than 80 um ng 4), the
+  beta x weak-inversion sink made ~2x stronger at hot/fast (Mp4 2 -> 7.5 um, Rqs 3 -> 1.1 um) so typ, not fast,
+  now sets the 125 C power (typ 49.2 / fast 38.9 / slow 46.2 mW), Mp3 l 10.2 um, Rd1 16 -> 12 um (vcasc +50 mV,
+  +0.08 dB at slow 125 C). Device count +4 (XRb1, XRb2, XQB, XRe); op.sp regenerated (QB).
+- RF: lna1 le 40 -> 35 um (+0.14 dB at slow 125 C; K at fast -40 C is kept by the low cold current), walk re-run:
+  Cdc 7.5 um (was 7.4), lb 180 um (was 183), point D 40.9 + j29.6 ohm, stage-1 NF 2.80 dB, GA 10.54 dB. lna2 lcas
+  90 -> 80 um (lowers the -40/27 C gain 0.3-0.4 dB for -0.05 dB at slow 125 C: drift).
+
+**Why the rows conflict (the OP1dB miss).** OP1dB is measured at 27 C only and is now set by the stage-2 current
+at 27 C: slow 3.52 mA -> 1.65 dBm, 4.25 -> 2.95 (wip-tcr); fast 2.23 -> -0.79, 3.64 -> 1.80, 3.88 -> 3.03 (harness
+variants). OP1dB >= 2 needs ic2(27 C) >= ~3.8 mA at slow and fast. At slow that puts the 27 C gain at ~22.3 dB, so
+drift <= 2 needs >= 20.3 dB at slow 125 C, above the ~20.15 dB that the 50 mW cap (set by typ 125 C) allows. Every
+variant measured either passed OP1dB and missed drift/K/power, or passed those and missed OP1dB, e.g. (real benches,
+le 35 / lcas 80): Mp4 4 um, Rf2 48 um: gain 20.28, drift 2.05, OP1dB 3.44 / 3.03 / 2.16, but K 0.47 (fast -40 C) and
+55 mW; Mp4 5.5 um, Rf2 54 um: drift 1.95, K 0.94, 52 mW, OP1dB 3.25 / 1.00 / 1.89. The committed point is the one
+that keeps stability, gain, drift and power (the rows TCR broke) and moves the miss to OP1dB; fast is over-sunk
+(its gain 24.3-25.3 dB is below typ's). Closing all rows needs more gain per mW at hot (load-line Q, the open
+item of the Stage-2 load Q section), or an OP1dB that does not scale with the stage-2 current (output load
+R_par / cout retune at the lower current), or a 27 C-only current bump -- none done here.
+
+**Tried, not kept (one line each).**
+- Bias alone with the old structure (coordinate search over Rf1, Rf2, Rs, Mp1, Mp2, Mt, Mp4, Mp3, surrogate of
+  the current map): stuck at drift 2.6-2.8 dB, slow 19.3-19.5 dB: the linear Mt retarget is too concave.
+- Steeper Mt (less Rs, smaller Mt): convex but MOS-threshold-sensitive: slow -40 C starved (19.1 dB), fast over.
+- A second beta sink on vb1 (Mp5 -> QS1): the search drove it to zero.
+- le 30 um: +0.27 dB at slow 125 C but K at fast -40 C 0.91.
+- lcas 105-120 um, lload 240/255/260 um, cout 2.9/3.3 um, Cpc 45 um: <= +0.05 dB at slow 125 C or worse.
+- Dampers for the 58-61 GHz dip (Cpc/Cbb/Cct series R, Q3/Q2 base R): each ~0.3-1 dB at slow 125 C per unit K.
+- rhigh/rsil temperature-dependent loss as a "cold damper": wrong trade (it costs hot gain first).
+
+**Layout (every touched block regenerated).** bias: DRC 0 (full deck), LVS match (pins and sizes). lna1 (le 35,
+lb 180, Cdc 7.5): DRC 0, LVS match, geometry OK (lines and 14 wiring pieces). lna2 (lcas 80): DRC 0, LVS match,
+geometry OK (lines and 36 wiring pieces). frontend top: the bias row grew (4 devices, Mp1 +1 and Mp2 +2 fingers) and
+overhangs the switch's west edge by 150 um: `bias_overhang_max_um` 60 -> 155 in `cells/frontend/frontend.mag.tcl`
+(the guard's purpose is area: the top box is now 1083.0 x 392.5 um = **0.425 mm2**, row <= 0.5), DRC 0, LVS match.
+Not re-run: pex/post-layout rows (blkpex, pex-bias refcheck).
+
+**Tests.** test_lna.tcl 9/9 (walk is the match, op bench current, retarget-flattens: fixed-bias drift 5.45 / 8.40 /
+5.39 dB, retargeted 1.94 / 0.98 / 1.88). test_layout_bias.tcl **bias-refcheck-fault FAILS**: its planted 2 ohm under
+QR2's emitter now moves ic2 by 1.7-2.8 % (< the 3 % tolerance; at fast 125 C 2.39 %) because the stage-2 reference
+current is lower (the same 2 ohm is a ~1.5 mV offset, not ~2.6 mV). Left failing for the lead: sizing the planted R
+to the same offset (about 4 ohm) keeps the test's intent, but it is a test change and not mine to make here.
+Planted fault lna_emitter_halved (recipe run by hand at -j 3): caught, gain slow 19.0 dB and NF slow 8.39 dB FAIL.
+Known weakness of the hot boost: vbb is a fraction of vcc, so a 5 % vcc error moves the hot boost ~2x (the benches
+hold vcc at 2.4 V); a bandgap- or VBE-referenced vbb would remove it.
+
 ## Front-end pins and supplies
 
 `.subckt frontend ant rf1 outp outn vcc vdd vss v1 v2`

@@ -24,7 +24,7 @@
 *   its drawn dims (models/wiring.tbl rows lna1_*, models/wiring.tcl: R from sheet R / via cuts, C over the plane
 *   or the substrate); the layout draws each with the row's dims and the geometry check holds them to it, so the
 *   schematic and the extracted layout describe one circuit. Wiring instances are written line/pin side first.
-.subckt lna1 in c1 pcold vb1 vdd vss le=35u lb=180u cdc_w=7.5u cdc_l=7.5u nx1=4
+.subckt lna1 in c1 pcold vb1 vdd vss le=35u lb=182u cdc_w=7.3u cdc_l=7.3u nx1=4
 * input edge: TopMetal2/TopMetal1 field, TopMetal1 strap to the DC block
 XWiv in int vss lna1_iv
 XWit int cdct vss lna1_it

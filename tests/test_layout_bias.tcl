@@ -11,13 +11,14 @@ test bias-refcheck-sch "refcheck: the schematic bias against itself passes with 
     list $rc [regexp {REFCHECK PASS: .*\(worst 0\.00 %} $out]
 } -result {0 1}
 
-# planted: 2 ohm of emitter wiring under the stage-2 reference diode QR2 (about 2.6 mV at 1.3 mA, fast 125 C): the
-# kind of ground offset the first-pass layout had (20-49 mV), an order of magnitude smaller
-test bias-refcheck-fault "refcheck: 2 ohm under QR2's emitter (a reference-ground offset of ~2.6 mV) fails" -body {
+# planted: 3.5 ohm of emitter wiring under the stage-2 reference diode QR2 (about 2.6 mV at the ~0.75 mA QR2 carries
+# at fast 125 C since the metal-TCR retune: stage 2 runs 4.4 mA per side there, was 7.6 mA with 1.3 mA in QR2 and a
+# 2 ohm plant): the kind of ground offset the first-pass layout had (20-49 mV), an order of magnitude smaller
+test bias-refcheck-fault "refcheck: 3.5 ohm under QR2's emitter (a reference-ground offset of ~2.6 mV) fails" -body {
     set tmp [file join [build_dir] scratch bias_refcheck]
     file mkdir $tmp
     set t [read_file [root cells bias bias.spice]]
-    set n [regsub -line {^(XQR2\s+\S+\s+\S+\s+)vss(\s+vss\s+npn13G2.*)$} $t "\\1qr2_e_planted\\2\nRplanted qr2_e_planted vss 2" t]
+    set n [regsub -line {^(XQR2\s+\S+\s+\S+\s+)vss(\s+vss\s+npn13G2.*)$} $t "\\1qr2_e_planted\\2\nRplanted qr2_e_planted vss 3.5" t]
     write_file [file join $tmp bias.spice] $t
     lassign [tclsh_run $refcheck -pex [file join $tmp bias.spice] -view refchk_fault -corners fast -temps 125] rc out
     list $n $rc [regexp {REFCHECK FAIL: .*ic2_ma fast 125C} $out]

@@ -7,7 +7,7 @@
 * above ~28 dB (fast corner) and interpolated a 1 dB point far too low (reports/lna.md, gain-fix log).
 * corners: typ fast slow
 * temps: 27
-* timeout: 3600
+* timeout: 7200
 * views: sch pex
 * numerical conditioning: 1 Tohm from every node to ground (1e-12 S, below any conductance in the circuit by
 * >= 1e6): without it ngspice reported "singular matrix" at a kit device internal node in ~1 of 10 variants

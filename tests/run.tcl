@@ -46,6 +46,7 @@ if {!$nosim} {
     puts $out
     test benches-all-ran {every bench at every corner produced its numbers} -body { set rc } -result 0
 }
+namespace eval run {}
 # order: alphabetical, except that tests which read another test's products run after it (test_ip checks its
 # symbols against the LVS netlists that test_layout / test_frontend_layout produce)
 proc test_order {files} {
@@ -53,12 +54,13 @@ proc test_order {files} {
     foreach f [lsort $files] { if {[file tail $f] in {test_ip.tcl test_zz_spec.tcl}} { lappend late $f } else { lappend early $f } }
     concat $early $late
 }
-foreach f [test_order [glob -nocomplain [root tests test_*.tcl]]] {
-    if {![string match $only [file tail $f]]} continue
-    puts "== [file tail $f]"
-    set t0 [clock milliseconds]
-    source $f
-    puts [format "   (%s: %.0f s)" [file tail $f] [expr {([clock milliseconds] - $t0) / 1000.0}]]
+# (the loop's names are namespaced: the test files set plain globals such as f and t0 of their own)
+foreach ::run::file [test_order [glob -nocomplain [root tests test_*.tcl]]] {
+    if {![string match $only [file tail $::run::file]]} continue
+    puts "== [file tail $::run::file]"
+    set ::run::t0 [clock milliseconds]
+    source $::run::file
+    puts [format "   (%s: %.0f s)" [file tail $::run::file] [expr {([clock milliseconds] - $::run::t0) / 1000.0}]]
 }
 set p $::tcltest::numTests(Passed)
 set fl $::tcltest::numTests(Failed)

@@ -36,6 +36,10 @@ netlist + corner -> flow/run_bench.tcl -> ngspice -> build/results/<cell>/<bench
 - **Own models** (`models/`): RLGC microstrip from the kit's ITF stack (`models/stack.tcl` cites
   `libs.tech/parasitics/itf/sg13g2_typ.itf`), Hammerstad–Jensen Z0/εeff, skin-effect conductor loss, stated Q;
   generated as lossy ladder subcircuits into `build/models/cusprx_models.lib` from `models/lines.tbl`.
+  **Metal TCR:** every own-model R carries ngspice `tc1/tc2` (DC metal and via R the kit's TC1 3.53e-3/K of its
+  extracted-R model `Rparasitic`; skin-effect branches a fit of the model re-evaluated at −40/125 °C), and so does
+  every R of the extracted netlists (`flow/layout/pex.tcl`, `pex_top.tcl`): a quarter wave of ms50 loses 0.38 /
+  0.44 / 0.53 dB at −40 / 27 / 125 °C (reports/signoff.md "Metal TCR").
 - **Failures are loud**: an ngspice error, an ignored netlist line, a missing model file, no `RESULT`, or a
   non-numeric value writes `_status = FAIL: <cause>` and exits non-zero; the checker turns a missing or failed
   figure into a FAIL naming the bench. A row whose bench is not written yet is PENDING in `make test` and a
@@ -67,7 +71,9 @@ The whole table per corner is printed by `make test` (and `tclsh flow/check.tcl`
   feeds, ms50 quarter-wave arms (460 µm) and shorted ms36 stubs (30 µm wide, 180 µm) that resonate C_off and ground
   every RF node. The schematic carries the bank's drawn wiring (throw pad, emitter stacks, the PCell's emitter
   metal, tab) as an own model (`models/bank.tbl`, `models/bank.tcl`, held to the GDS by the geometry check), so the
-  schematic and the extracted view are one circuit (reports/swt.md). RF pad at the
+  schematic and the extracted view are one circuit (reports/swt.md). With the metal TCR the worst point is slow
+  125 °C: IL 2.44 dB schematic / 2.48 dB post-layout (limit 2.5), isolation >= 22.8 / 23.2 dB, return loss >= 13.5 /
+  16.9 dB; one stub ground pad shared by both stubs and wider emitter stacks bought the TCR's 0.27 dB back. RF pad at the
   common port: a 60 µm TopMetal2 plate from the own line model (`pad60`), because the kit's `sg13g2_bondpad.lib`
   is an empty placeholder. Return loss is taken at each port in the state where it carries signal (the blocked
   throw is a short by design), as in the E-band paper.
@@ -104,7 +110,9 @@ The whole table per corner is printed by `make test` (and `tclsh flow/check.tcl`
   `make signoff`. The switch extracts in 80-110 s: in the extraction copy every via array of >= 50 µm² (the
   stub ground stacks, the MIM plate stacks) becomes one cut of the same area (same via R, far fewer R nodes;
   kpex's capacitance distribution is quadratic in the nodes of a net), validated against a full extraction
-  (reports/layout.md "Extraction speed"; the full run took about 2 h).
+  (reports/layout.md "Extraction speed"; the full run took about 2 h). A block whose cut GDS (date fields masked),
+  reference netlist and kpex options are unchanged reuses its last kpex run (`build/pex/<cell>/kpex_cache`;
+  `pex.tcl <cell> -force 1` always extracts): the bias block alone takes 10-15 min.
 - **IP** (`make ip`): Verilog-A models of the sensor and the control pins (`ip/va`, compiled by OpenVAF into
   `build/ip`, model cards per corner from the measured results, checked against the transistor level: `make va`);
   xschem symbols generated from the netlists (`ip/symbols`); LEF abstracts from the GDS (`make lef`); Touchstone

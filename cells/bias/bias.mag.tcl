@@ -25,4 +25,8 @@ set gen::kelvin 1
 set gen::feed_w_um 3.0
 set gen::net_width_um {vcc 4.0 vdd 6.0 ts 3.0 pd 1.6}
 set gen::double_nets {vdd vcc vb1.f vb2.f}
+# the hot boost (QB, its emitter R Re and the vbb divider Rb1/Rb2) sets an exponential current from a 0.75 V base
+# against ground: at the row's east end the rail sat 8 mV above the pin and the extracted hot currents came out up to
+# 20 % high (refcheck, fast 125 C). Placed at the rail's pin, after the references.
+set gen::near_pin {Rb1 Rb2 QB Re}
 gen::block bias

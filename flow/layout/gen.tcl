@@ -20,6 +20,7 @@
 #   gen::net_width_um {net w ..}  current-carrying nets: a Metal3 track w um wide, "fat" columns (fat_col_w_um)
 #                          with via arrays at both ends (a MOS source/drain gets a Metal1 plate along the whole
 #                          finger with a via1 array over it); gates, caps and taps stay thin (no DC current).
+#   gen::near_pin {names}  those instances right after the references (at the ground rail's pin)
 #   gen::kelvin 1          a diode-connected npn whose base is a pin (a mirror reference) is Kelvin-connected:
 #                          everything that feeds it (resistors, MOS drains, other collectors) lands on a second,
 #                          unlabelled "feed" track <net>.f that reaches the diode's collector; the pin's own track
@@ -43,6 +44,8 @@ namespace eval gen {
     variable rail_top_um -1.0      ;# rail's top edge: 0.9 um below the lowest device Metal2 (rppd head pads)
     variable rail_via_pitch_um 20.0 ;# via2 block (1.5 um long) every this many um along the rail
     variable kelvin 0
+    variable near_pin {}           ;# instance names (netlist, without X) placed right after the references, at
+                                   ;# the rail's pin: circuits whose ground reference must see no rail drop
     variable double_nets {}        ;# tracks doubled by Metal4 and Metal5 (via3/via4 blocks along them): R / 3
     variable double_pitch_um 20.0  ;# one 1.5 um via block every this many um
     variable straps {}             ;# {net x_list ytop}: MOS devices whose fat source net gets a local Metal3 strap
@@ -467,6 +470,14 @@ proc gen::block {cell} {
             if {$feeds || $mate} { lappend feeders $i } else { lappend others $i }
         }
         set rest [concat $feeders $others]
+    }
+    # gen::near_pin: those instances (in netlist order) go right after the references, before the feeders
+    variable near_pin
+    if {[llength $near_pin]} {
+        set np {}; set keep {}
+        foreach i $rest { if {[lindex $i 0] in $near_pin} { lappend np $i } else { lappend keep $i } }
+        foreach n $near_pin { if {$n ni [lmap i $np {lindex $i 0}]} { error "gen: near_pin instance $n is not in $cell" } }
+        set rest [concat $np $keep]
     }
     # a diode's pin (sense) carries the mirror's base current (tens of uA): a fat track and columns too
     variable net_width_um; variable feed_w_um

@@ -92,6 +92,16 @@ Planted fault lna_emitter_halved (recipe run by hand at -j 3): caught, gain slow
 Known weakness of the hot boost: vbb is a fraction of vcc, so a 5 % vcc error moves the hot boost ~2x (the benches
 hold vcc at 2.4 V); a bandgap- or VBE-referenced vbb would remove it.
 
+**Lead, after the merge with the switch's TCR closure (same day).** Walk re-run on the new switch bank: Cdc 7.3 um, lb
+182 um (lna1.spice follows). Bias compacted: Rf2 drawn 1 um wide (30.3 um, re-trimmed) instead of 2 x 60 um, and
+Rb1/Rb2 scaled to 30 / 13.42 um (re-trimmed for the rppd heads): the 61 um PCell set the bias row's height, so the top
+went back from 0.425 to **0.392 mm2** (frontend/op against the uncompacted cell: ic1 within 0.12 %, ic2 within 1.2 %,
+P within 0.2 % at every corner and temperature). The hot boost is steep in vbb: 1 % of Rb2 moves the hot stage-2
+current 2-4 %, so the rppd ratio's mismatch belongs in a Monte Carlo of the bias (not run). The refcheck fault is
+now 3.5 ohm (the same ~2.6 mV offset at QR2's ~0.75 mA): caught. Schematic rows after both: gain 24.6 / 24.2 /
+20.2 dB, drift 1.91 / 1.03 / 1.84 dB, K 2.63 / 1.97 / 6.77, OP1dB 2.96 / -0.82 / 1.61 dBm, P 49.2 / 38.9 / 46.3 mW,
+NF worst 7.39 dB; post-layout in reports/signoff.md.
+
 ## Front-end pins and supplies
 
 `.subckt frontend ant rf1 outp outn vcc vdd vss v1 v2`

@@ -23,7 +23,10 @@ set gen::gap_um 1.5
 set gen::rail_net vss
 set gen::kelvin 1
 set gen::feed_w_um 3.0
-set gen::net_width_um {vcc 4.0 vdd 6.0 ts 3.0 pd 1.6}
+# qse / qbe: the emitter nets of the beta sink QS and the hot boost QB run into 1.1 / 0.5 um rppd (about 150 / 90
+# ohm with heads): on 0.6 um tracks with single via cuts the extracted wiring added 80 ohm to Rqs (122 mV at the
+# fast 125 C sink current: ic2 +22 %), so they get fat tracks and 3 x 3 cut columns like ts
+set gen::net_width_um {vcc 4.0 vdd 6.0 ts 3.0 pd 1.6 qse 3.0 qbe 3.0}
 set gen::double_nets {vdd vcc vb1.f vb2.f}
 # the hot boost (QB, its emitter R Re and the vbb divider Rb1/Rb2) sets an exponential current from a 0.75 V base
 # against ground: at the row's east end the rail sat 8 mV above the pin and the extracted hot currents came out up to

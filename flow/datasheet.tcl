@@ -155,6 +155,9 @@ proc main {argv} {
     append s "E-band (75 GHz) receive front-end on IHP SG13G2: quarter-wave shunt SPDT switch of reverse-saturated\n"
     append s "npn13G2, two-stage LNA (CE + balun + differential cascode) and a delta-VBE PTAT sensor retargeting the bias.\n\n"
     append s "## Specification at 75 GHz (min/typ/max over the typ, fast and slow corners and the bench temperatures)\n\n"
+    append s "min / typ / max, margin and status are the schematic's; the post-layout (R+C extracted) worst carries its\n"
+    append s "own PASS / FAIL, and \"-\" there is a figure the extracted view has not produced: the sign-off is the\n"
+    append s "post-layout column (reports/signoff.md, reports/signoff_table.md).\n\n"
     append s [spec_table $sch $pex] "\n"
     append s "## Pins\n\nFront-end top (`.subckt frontend`, xschem symbol ip/symbols/cusprx_frontend.sym):\n\n"
     append s [pin_table frontend [root cells frontend frontend.spice]]

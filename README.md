@@ -14,7 +14,10 @@ make test       # quick tier: every bench (short form) at typ/fast/slow, checker
 
 Both need `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2` (default `/opt/pdk`); the Makefile sets
 `PDK=ihp-sg13g2` itself. `make setup` (run by both) installs Debian's `gnuplot-nox` when gnuplot is missing.
-CI (`.ci/run`) runs exactly `make test`; its last line is `N passed, N failed`.
+CI (`.ci/run`) runs exactly `make test`; its last line is `N passed, N failed`. `make` takes about 75 min on 8 cores
+(the bias extraction 17 min, the extracted P1dB transients 25 min) and today ends non-zero, as a sign-off must while
+the 75 GHz table does not hold post-layout (reports/signoff.md); `make test` passes with the open schematic rows
+listed, with issue and reason, in `spec/known_open.txt`.
 
 Other targets: `make sizing` (milestone-1 sweeps → `reports/sizing.md`), `make sim`, `make check`,
 `make faults`, `make refs` (copies `../shared/references/` into `docs/references/` by command),
@@ -81,17 +84,21 @@ The whole table per corner is printed by `make test` (and `tclsh flow/check.tcl`
   degeneration; input match computed by `cells/lna1/walk.tcl` from simulated noise, gain and stability circles,
   points A–D in `reports/img/lna_smith.png`) → bal1 (own stacked TopMetal2/TopMetal1 centre-tapped balun, k 0.64,
   Q about 20) → lna2 (differential cascode) → 100 Ω differential output. The bias (`cells/bias`) uses npn mirrors
-  retargeted by the sensor's PTAT voltage through a MOS transconductor (gain drift about 1.9 dB over −40..125 °C,
-  about 4.8 dB with a fixed bias). Supplies vcc 2.4 V, vdd 1.2 V; switch control v1 = 1 V, v2 = 0 V for receive.
+  retargeted by the sensor's PTAT voltage through a MOS transconductor and a hot-boost npn (gain drift 1.0-1.9 dB over −40..125 °C,
+  5.4-8.4 dB with a fixed bias). Supplies vcc 2.4 V, vdd 1.2 V; switch control v1 = 1 V, v2 = 0 V for receive.
   The drawn wiring of lna1/lna2 (via stacks, straps, pads) is in the schematic as own geometric models
   (`models/wiring.tbl`, `models/wiring.tcl`: R from sheet R and via cuts, C from the kit's extraction coefficients),
   drawn from those rows and held by the wiring geometry check (`flow/layout/geom_wiring.tcl`), so the schematic and
-  the extracted blocks are one circuit (block loss 0.4-1.0 dB). **Issue #7 retune:** a weak-inversion PMOS (Mp4, gate on vb1) drives the bias cell's beta sink, so the sink
-  takes current at the fast corner when hot (where the power row binds) and almost none at slow; all front-end rows
-  pass in the schematic: with the corrected ground-R line model slow gain 21.0 dB, OP1dB slow 2.95 dBm, drift
-  <= 1.95 dB, 48.9 mW, K >= 1.31 (reports/lna.md). The bias block's layout carries its mA (ground rail under the row,
-  Kelvin reference diodes next to the ground pin, wide supply tracks): the extracted bias gives the schematic's
-  currents within 3 % (`cells/bias/refcheck.tcl`; before, 30 mV of ground drop raised stage 2's current 49 %).
+  the extracted blocks are one circuit (block loss 0.4-1.0 dB). **Metal-TCR retune (issue #7):** with the metal TCR in
+  every model the gain falls faster with temperature and the cold LNA is less damped, so the PTAT retarget now has a
+  hot-boost npn (its current about exponential in T), lower fixed/linear parts and a stronger process-compensating
+  sink; lna1 le 35 um, lna2 lcas 80 um. Schematic, worst over -40/27/125 C (typ / fast / slow): gain 24.6 / 24.2 /
+  20.2 dB, drift 1.91 / 1.03 / 1.84 dB, K >= 1.97, NF <= 7.39 dB, 49.2 mW, VCE <= 1.33 V pass; **OP1dB at 27 C fails
+  at fast (-0.82 dBm) and slow (1.61 dBm)**: those rows conflict at the 50 mW cap (reports/lna.md "Metal TCR
+  retune"). Post-layout the table does not hold: see reports/signoff.md and reports/signoff_table.md. The bias
+  block's layout carries its mA (ground rail under the row, Kelvin reference diodes next to the ground pin, wide
+  supply tracks, fat emitter nets for the sink and the hot boost): `cells/bias/refcheck.tcl` holds the extracted
+  bias to the schematic's currents (3 %; reports/signoff.md for the last figure).
 - **Sensor** (`cells/sensor`): npn13G2 1:8, rppd R2/R1 = 10, LV PMOS mirror, current-sensing start-up, MIM output
   filter, 1.2 V rail. vptat 547 mV at 27 °C, 1.89 mV/C; two-point trim at −15 °C and 100 °C (the kit model's ΔVBE
   bow leaves 1.1 °C with an end-point trim, 0.5 °C with these points).

@@ -6,24 +6,28 @@ npn13G2, two-stage LNA (CE + balun + differential cascode) and a delta-VBE PTAT 
 
 ## Specification at 75 GHz (min/typ/max over the typ, fast and slow corners and the bench temperatures)
 
+min / typ / max, margin and status are the schematic's; the post-layout (R+C extracted) worst carries its
+own PASS / FAIL, and "-" there is a figure the extracted view has not produced: the sign-off is the
+post-layout column (reports/signoff.md, reports/signoff_table.md).
+
 | figure | unit | brief | our limit | min | typ | max | worst corner | post-layout worst | margin | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Switch insertion loss | dB | <= 2.5 | <= 2.5 | 1.96 | 2.18 | 2.46 | slow | - | 0.0376 | PASS |
-| Switch isolation | dB | >= 22 | >= 22 | 22.9 | 24.5 | 26 | slow | - | 0.934 | PASS |
-| Switch return loss, all ports | dB | >= 12 | >= 12 | 12.8 | 15.3 | 18.9 | slow | - | 0.799 | PASS |
-| Front-end gain | dB | >= 20 | >= 20 | 20.2 | 24.9 | 27.9 | slow | - | 0.158 | PASS |
-| Front-end noise figure | dB | <= 8 | <= 8 | 5.27 | 6.01 | 6.88 | slow | - | 1.12 | PASS |
-| Front-end output P1dB | dBm | >= 2 | >= 2 | 2.59 | 3.93 | 4.16 | slow | - | 0.594 | PASS |
-| Rollett K, min 1-150 GHz | - | - | >= 1 | 2.22 | 4.09 | 8.35 | fast | - | 1.22 | PASS |
-| Stability measure B1, min | - | - | >= 0 | 0.000989 | 0.00099 | 0.00099 | fast | - | 0.000989 | PASS |
-| Total DC power | mW | <= 50 | <= 50 | 42.4 | 48.3 | 48.9 | fast | - | 1.05 | PASS |
-| Area without pads | mm2 | <= 0.5 | <= 0.5 | 0.34 | 0.34 | 0.34 | nom | - | 0.16 | PASS |
-| Max HBT VCE | V | < 1.5 | < 1.5 | 1.24 | 1.25 | 1.26 | slow | - | 0.238 | PASS |
-| Gain drift -40..125 C | dB | <= 2 | <= 2 | 1.71 | 1.79 | 1.87 | fast | - | 0.133 | PASS |
-| Sensor nonlinearity, 2-pt trim | C | <= 1 | <= 1 | 0.423 | 0.476 | 0.517 | fast | - | 0.483 | PASS |
-| Sensor current | uA | <= 100 | <= 100 | 20 | 22.1 | 24.7 | fast | - | 75.3 | PASS |
-| Sensor PTAT slope | mV/C | - | >= 1.4 | 1.88 | 1.89 | 1.9 | slow | - | 0.475 | PASS |
-| Sensor error after trim, 30-run MC | C | <= 1 | <= 1 | 0.541 | 0.541 | 0.541 | typ | - | 0.459 | PASS |
+| Switch insertion loss | dB | <= 2.5 | <= 2.5 | 1.97 | 2.17 | 2.44 | slow | 2.48 (PASS) | 0.0567 | PASS |
+| Switch isolation | dB | >= 22 | >= 22 | 22.8 | 24.3 | 25.8 | slow | 23.2 (PASS) | 0.773 | PASS |
+| Switch return loss, all ports | dB | >= 12 | >= 12 | 13.5 | 16.1 | 20 | slow | 16.9 (PASS) | 1.46 | PASS |
+| Front-end gain | dB | >= 20 | >= 20 | 20.2 | 24.6 | 24.6 | slow | 18.2 (FAIL) | 0.164 | PASS |
+| Front-end noise figure | dB | <= 8 | <= 8 | 5.68 | 6.45 | 7.39 | slow | 8.2 (FAIL) | 0.613 | PASS |
+| Front-end output P1dB | dBm | >= 2 | >= 2 | -0.818 | 2.96 | 2.96 | fast | - | -2.82 | FAIL |
+| Rollett K, min 1-150 GHz | - | - | >= 1 | 1.97 | 2.63 | 6.77 | fast | 2.67 (PASS) | 0.968 | PASS |
+| Stability measure B1, min | - | - | >= 0 | 0.000975 | 0.000976 | 0.000977 | fast | 7.62e-06 (PASS) | 0.000975 | PASS |
+| Total DC power | mW | <= 50 | <= 50 | 38.9 | 49.2 | 49.2 | typ | 46.7 (PASS) | 0.759 | PASS |
+| Area without pads | mm2 | <= 0.5 | <= 0.5 | 0.397 | 0.397 | 0.397 | nom | 0.397 (PASS) | 0.103 | PASS |
+| Max HBT VCE | V | < 1.5 | < 1.5 | 1.22 | 1.26 | 1.33 | fast | 1.31 (PASS) | 0.172 | PASS |
+| Gain drift -40..125 C | dB | <= 2 | <= 2 | 1.03 | 1.91 | 1.91 | typ | 2.47 (FAIL) | 0.0908 | PASS |
+| Sensor nonlinearity, 2-pt trim | C | <= 1 | <= 1 | 0.423 | 0.476 | 0.517 | fast | 0.473 (PASS) | 0.483 | PASS |
+| Sensor current | uA | <= 100 | <= 100 | 20 | 22.1 | 24.7 | fast | 24.5 (PASS) | 75.3 | PASS |
+| Sensor PTAT slope | mV/C | - | >= 1.4 | 1.88 | 1.89 | 1.9 | slow | 1.86 (PASS) | 0.475 | PASS |
+| Sensor error after trim, 30-run MC | C | <= 1 | <= 1 | 0.541 | 0.541 | 0.541 | typ | 0.557 (PASS) | 0.459 | PASS |
 
 ## Pins
 
@@ -55,13 +59,13 @@ Front-end (frontend/op bench):
 
 | quantity | typ | fast | slow |
 |---|---|---|---|
-| ic1_ma | 4.1 | 4.94 | 3.33 |
-| ic2_ma | 5.32 | 5.62 | 4.25 |
-| p_total_mw | 36.5 | 39.9 | 29.6 |
-| p_vcc_mw | 29.5 | 31.4 | 24 |
-| p_vdd_mw | 6.62 | 8.19 | 5.23 |
+| ic1_ma | 4.13 | 5.04 | 3.33 |
+| ic2_ma | 4.12 | 2.2 | 3.51 |
+| p_total_mw | 30.5 | 23.3 | 25.8 |
+| p_vcc_mw | 23.6 | 14.8 | 20.3 |
+| p_vdd_mw | 6.62 | 8.24 | 5.2 |
 | p_ctrl_mw | 0.315 | 0.332 | 0.3 |
-| vce_max_v | 1.22 | 1.19 | 1.24 |
+| vce_max_v | 1.23 | 1.28 | 1.22 |
 
 Switch control pins (swt/op bench, receive state):
 

@@ -54,21 +54,27 @@ flag_missing_ports stays on.
 | vss bus moved to 0.125 um from the base strips | DRC | DRC FAIL, M1.b | 43 s |
 | base rppd drawn l=8u instead of 7.5u | LVS | LVS FAIL | 11 s |
 
-## Post-layout (R+C, `flow/check.tcl -view pex`), worst over -40/27/125 C
+## Post-layout (R+C, `flow/check.tcl -view pex`), worst over -40/27/125 C -- with the metal TCR (final, 2026-12-16)
+
+Every own model and every extracted R carry the metal temperature coefficient since the end of 2026-12-16 (the kit's
+Rparasitic TC1 3.53e-3/K; reports/signoff.md "Metal TCR"). The switch was re-closed for it (reports/swt.md "Metal
+TCR": shared stub ground pad, wider emitter stacks); the sensor needed nothing.
 
 | row | brief | ours | sch typ/fast/slow | pex typ/fast/slow | margin (pex) |
 |---|---|---|---|---|---|
-| sens_nl (C) | <= 1 | <= 1 | 0.48 / 0.52 / 0.42 | 0.48 / 0.52 / 0.43 | 0.48 PASS |
+| sens_nl (C) | <= 1 | <= 1 | 0.48 / 0.52 / 0.42 | 0.44 / 0.47 / 0.39 | 0.53 PASS |
 | sens_i (uA) | <= 100 | <= 100 | 22.1 / 24.7 / 20.0 | 22.0 / 24.5 / 19.9 | 75.5 PASS |
-| sens_slope (mV/C) | - | >= 1.4 | 1.89 / 1.90 / 1.88 | 1.88 / 1.89 / 1.87 | 0.47 PASS |
-| sens_mc err (C), typ | <= 1 | <= 1 | 0.54 | 0.59 | 0.41 (run by hand: mc.sp has no `views: sch pex`) |
-| sw_il (dB) | <= 2.5 | <= 2.5 | 2.18 / 1.96 / 2.46 | 2.29 / 2.18 / 2.47 | 0.03 PASS |
-| sw_iso (dB) | >= 22 | >= 22 | 24.5 / 26.0 / 22.9 | 24.6 / 26.2 / 23.1 | 1.1 PASS |
-| sw_rl (dB) | >= 12 | >= 12 | 15.3 / 18.9 / 12.8 | 18.0 / 16.0 / 18.3 | 4.0 PASS |
+| sens_slope (mV/C) | - | >= 1.4 | 1.89 / 1.90 / 1.88 | 1.87 / 1.88 / 1.86 | 0.46 PASS |
+| sens_mc err (C), typ | <= 1 | <= 1 | 0.54 | 0.56 | 0.44 PASS |
+| sw_il (dB) | <= 2.5 | <= 2.5 | 2.17 / 1.97 / 2.44 | 2.29 / 2.17 / 2.48 | 0.02 PASS |
+| sw_iso (dB) | >= 22 | >= 22 | 24.3 / 25.8 / 22.8 | 24.8 / 26.4 / 23.2 | 1.2 PASS |
+| sw_rl (dB) | >= 12 | >= 12 | 16.1 / 20.0 / 13.5 | 19.2 / 16.9 / 18.1 | 4.9 PASS |
 
-The switch rows (2026-12-16, issue #6): the schematic carries the bank's drawn wiring (models/bank.tbl), the bank is
-centre-fed, stubs ms36 180 um, arms 460 um; one tuning passes both views (reports/swt.md). History of the first
-layouts (end-fed bank, 6 devices, IL 4.3-4.7 dB post-layout) is in git (this file before commit 42fbfe1).
+Worst point of the switch: slow 125 C in both views (IL margin 0.06 dB sch, 0.02 dB pex: thin, stated). Before the
+metal TCR the same rows read IL 2.06 / 1.95 / 2.24 dB post-layout; with it and the old bank 2.35 / 2.24 / 2.54 (FAIL).
+Extraction (final run): swt 61 s, sensor 16 s (3 threads). The sensor's post-layout nonlinearity moved 0.48 -> 0.44 C (typ)
+with the TCR: its extracted wiring R, now temperature-dependent, sits in series with the ratioed rppd; not
+investigated further and not counted as margin.
 
 ## Setup and the one patch (README text)
 

@@ -1,17 +1,190 @@
-# CUSPRX front-end layout sign-off (issue #7) -- floor plan v3, state at 2026-12-16 12:00 UTC
+# CUSPRX front-end sign-off (issue #7) -- state at the end of 2026-12-16
 
-Measured on the 8-core machine shared with two other helpers (Magic 8.3, KLayout 0.30.8, ihp-sg13g2 0.3.0).
-**Status: floor plan v3: the RF chain switch | lna1 | balun | lna2 runs east in one band, every RF connection an
-abutment (or a join of the balun's modelled lead), DRC 0 on the full deck, hierarchical LVS match, balun geometry
-checked in place, top-level post-layout view with no open net. Area 1001.8 x 337.4 um = 0.338 mm2 (v2 0.530, v1
-0.632): the row `area` <= 0.5 PASSES with 0.162 mm2 margin and the brief's 0.42 mm2 target is met (removed from
-spec/known_open.txt).** What made it possible: lna1 re-drawn with c1/pcold on its east edge (Q1 turned 90
-degrees, Xlb bent), so the balun and an unturned lna2 follow it in the switch's band. Every block box and pin is
-read from the block GDS at build time.
+Measured on the 8-core machine (Magic 8.3, KLayout 0.30.8, klayout-pex 0.6.12, ihp-sg13g2 0.3.0), `make signoff`
+flow; the per-corner table is generated (`flow/compare.tcl` -> `reports/signoff_table.md`, schematic beside
+post-layout, brief beside ours).
 
-![top](img/layout_frontend.png)  ![lna1](img/layout_lna1.png)  ![balun](img/layout_balun.png)
+**Status: the whole front-end is laid out and signed off physically (every block and the top: DRC 0 on the kit's full
+deck, LVS match with pins and device sizes, geometry check of every line and the balun), area 0.397 mm2 (limit 0.5,
+paper 0.42). The 75 GHz table does NOT hold post-layout: fe_gain (slow 125 C 18.2 dB), fe_nf (slow 125 C 8.20 dB), gain_drift (typ 2.44, slow 2.47 dB) fail post-layout, and fe_op1db fails at fast and slow in both views (the extracted figure is a coarse hand run: the bench did not finish).** The switch and the sensor rows hold in both views.
+What moved the table since the 12:00 state (when the schematic passed every row): a model correction found at
+sign-off, the **metal TCR** (below): metal loss rises about 20 % from 27 to 125 C, which no model carried. With it
+the schematic first failed gain, drift and K; a retune (reports/lna.md "Metal TCR retune") holds gain, drift, K and
+power in the schematic at the cost of OP1dB, and the extraction then costs 2.0 dB of gain at the slow corner.
+No limit was revised (the one revision window closed at milestone 1).
 
-## What is drawn, and how
+![top](img/layout_frontend.png)
+
+## The table, schematic and post-layout (generated: reports/signoff_table.md)
+
+| row | unit | brief | ours | typ sch / pex | fast sch / pex | slow sch / pex | worst pex | margin pex | sch | pex |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sw_il Switch insertion loss | dB | <= 2.5 | <= 2.5 | 2.17 / 2.29 | 1.97 / 2.17 | 2.44 / 2.48 | 2.48 | 0.0194 | PASS | **PASS** |
+| sw_iso Switch isolation | dB | >= 22 | >= 22 | 24.3 / 24.8 | 25.8 / 26.4 | 22.8 / 23.2 | 23.2 | 1.22 | PASS | **PASS** |
+| sw_rl Switch return loss, all ports | dB | >= 12 | >= 12 | 16.1 / 19.2 | 20 / 16.9 | 13.5 / 18.1 | 16.9 | 4.93 | PASS | **PASS** |
+| fe_gain Front-end gain | dB | >= 20 | >= 20 | 24.6 / 22.3 | 24.2 / 23.9 | 20.2 / 18.2 | 18.2 | -1.84 | PASS | **FAIL** |
+| fe_nf Front-end noise figure | dB | <= 8 | <= 8 | 6.45 / 7.27 | 5.68 / 6.46 | 7.39 / 8.2 | 8.2 | -0.201 | PASS | **FAIL** |
+| fe_op1db Front-end output P1dB | dBm | >= 2 | >= 2 | 2.96 / - | -0.818 / - | 1.61 / - | - | - | FAIL | **FAIL** |
+| fe_k Rollett K, min 1-150 GHz | - | - | >= 1 | 2.63 / 3.06 | 1.97 / 2.67 | 6.77 / 6.17 | 2.67 | 1.67 | PASS | **PASS** |
+| fe_b1 Stability measure B1, min | - | - | >= 0 | 0.000976 / 9.26e-06 | 0.000975 / 7.62e-06 | 0.000977 / 1.11e-05 | 7.62e-06 | 7.62e-6 | PASS | **PASS** |
+| pwr_total Total DC power | mW | <= 50 | <= 50 | 49.2 / 46.7 | 38.9 / 39.4 | 46.3 / 43.1 | 46.7 | 3.3 | PASS | **PASS** |
+| area Area without pads | mm2 | <= 0.5 | <= 0.5 | 0.397 / 0.397 | (layout) | (layout) | 0.397 | 0.103 | PASS | **PASS** |
+| vce_max Max HBT VCE | V | < 1.5 | < 1.5 | 1.26 / 1.24 | 1.33 / 1.31 | 1.22 / 1.23 | 1.31 | 0.194 | PASS | **PASS** |
+| gain_drift Gain drift -40..125 C | dB | <= 2 | <= 2 | 1.91 / 2.44 | 1.03 / 0.905 | 1.84 / 2.47 | 2.47 | -0.472 | PASS | **FAIL** |
+| sens_nl Sensor nonlinearity, 2-pt trim | C | <= 1 | <= 1 | 0.476 / 0.436 | 0.517 / 0.473 | 0.423 / 0.386 | 0.473 | 0.527 | PASS | **PASS** |
+| sens_i Sensor current | uA | <= 100 | <= 100 | 22.1 / 22 | 24.7 / 24.5 | 20 / 19.9 | 24.5 | 75.5 | PASS | **PASS** |
+| sens_slope Sensor PTAT slope | mV/C | - | >= 1.4 | 1.89 / 1.87 | 1.9 / 1.88 | 1.88 / 1.86 | 1.86 | 0.459 | PASS | **PASS** |
+| sens_mc Sensor error after trim, 30-run MC | C | <= 1 | <= 1 | 0.541 / 0.557 | - / - | - / - | 0.557 | 0.443 | PASS | **PASS** |
+
+Worst points: slow 125 C for gain, NF and switch IL in both views; the drift spread is set by 27 C (highest) against 125 C (lowest) at typ and slow.
+
+## Metal TCR: a model correction found at sign-off
+
+**Finding.** No own model (lines, balun, switch bank and LNA wiring) and no extracted R had any temperature
+dependence: every metal loss was its 27 C value at -40 and at 125 C. The kit's own model of extracted metal R
+(`libs.tech/ngspice/models/resistors_mod.lib`, subckt `Rparasitic`: "aluminum ... value is taken from extraction
+routine") carries **TC1 = 3.53e-3 /K** about tnom 27 C: DC metal R is 1.35 x at 125 C and 0.76 x at -40 C. At 75 GHz a
+TopMetal2 strip is skin-limited (R_ac ~ sqrt(rho): about 1.16 x at 125 C), a Metal1 ground nearly uniform (close to
+1.35 x). A quarter wave of ms50 loses 0.377 / 0.441 / 0.529 dB at -40 / 27 / 125 C (`lines/qwave` in ngspice, held
+by `tests/test_models.tcl` to the hand loss of the model re-evaluated at each temperature within 0.02 dB).
+
+**What the flow does now** (`models/stack.tcl`): sheet R is evaluated at `stack::temp_c`; every own model is
+generated at tnom and carries ngspice `tc1/tc2` on its R: DC pieces (line R_dc, via stacks, leads, bank stacks) the
+kit's TC1; every skin-effect branch (Rx and Lx together, so the branch's phase stays put) a fit of the model's own
+R_ac - R_dc re-evaluated at -40 and 125 C (`stack::tc_fit`, exact at the three bench temperatures). Every R written
+by `flow/layout/pex.tcl` and `pex_top.tcl` carries the kit's TC1, as the kit's Rparasitic does. At 27 C every model is
+unchanged to the printed digit (the generated library with the tc terms removed is identical). NF is now held over
+-40/27/125 C too (the noise bench ran at 27 C only; the worst NF is at 125 C).
+
+**Effect on the design as it stood (same netlists; gain at 75 GHz, dB, at -40 / 27 / 125 C; before -> after):**
+
+| view | corner | -40 C | 27 C | 125 C | K min | drift |
+|---|---|---|---|---|---|---|
+| sch | typ | 26.57 -> 27.61 | 27.60 | 25.82 -> 24.25 | 3.01 -> 1.70 | 1.78 -> 3.35 |
+| sch | fast | 28.67 -> 29.48 | 30.62 | 28.87 -> 27.47 | 1.31 -> **0.26** | 1.95 -> 3.14 |
+| sch | slow | 21.98 -> 23.07 | 22.77 | 21.03 -> **19.53** | 6.53 -> 4.61 | 1.74 -> 3.55 |
+| pex | typ | 24.91 -> 26.09 | 25.40 | 23.78 -> 21.94 | 3.68 -> 2.24 | 1.62 -> 4.15 |
+| pex | fast | 27.35 -> 28.28 | 28.29 | 26.65 -> 25.10 | 2.16 -> 1.10 | 1.63 -> 3.19 |
+| pex | slow | 20.82 -> 22.14 | 21.20 | 19.53 -> **17.63** | 7.05 -> 4.71 | 1.68 -> 4.51 |
+
+Switch IL at slow 125 C: 2.26 -> 2.52 dB (sch), 2.24 -> 2.54 dB (pex). The cold LNA has less loss, so it is less
+stable (K 0.26 at fast -40 C, the dip at 58-61 GHz at the output); the hot LNA loses 1.5-1.9 dB.
+
+**What was done about it (two helpers in parallel, merged by the lead):**
+- Switch (reports/swt.md "Metal TCR"): one stub ground pad shared by both stubs, the device column 5 um towards the
+  stub, wider emitter stacks (Via3/4 95, TopVia1 30, TopVia2 8 cuts per device), each in the bank model and held
+  by the geometry check; IL at slow 125 C 2.44 dB (sch) / 2.48 dB (pex), every switch row passes in both views.
+- LNA/bias (reports/lna.md "Metal TCR retune"): a hot-boost npn in the PTAT retarget (current about exponential in
+  T), the fixed and linear parts lowered, a stronger process-compensating sink, lna1 le 35 um (walk re-run: Cdc 7.3,
+  lb 182 um), lna2 lcas 80 um. Schematic: gain, drift, K, power, NF, VCE pass; OP1dB at 27 C fails at fast and slow
+  (the rows conflict at the 50 mW cap: drift and cold stability want little cold/room current, OP1dB wants room
+  current in stage 2).
+- Lead: bias compaction (area 0.425 -> 0.392 mm2), and the bias layout's DC distribution for the new circuit (below).
+
+## What fails post-layout, and why
+
+Post-layout minus schematic, gain at 75 GHz (dB) at -40 / 27 / 125 C: typ -0.78 / -1.74 / -2.26, fast +0.40 / +0.22 /
+-1.39, slow -0.32 / -1.38 / -2.00; NF +0.66..+0.82 dB everywhere. The extraction costs most at 125 C, where every
+extracted R is 1.35 x its 27 C value and the extracted bias gives 2-3 % less hot current (below).
+
+| row | post-layout worst | limit | where | cause (measured) |
+|---|---|---|---|---|
+| fe_gain | 18.16 dB | >= 20 | slow 125 C (sch 20.16) | block loss of the extracted lna1 (about 1 dB: c1 strip, vdd crossing, input field; "Extraction fidelity" below) and lna2 (about 0.5 dB), more at 125 C with the metal TCR on every extracted R |
+| fe_nf | 8.20 dB | <= 8 | slow 125 C (sch 7.39) | lna1's extracted input wiring ahead of Q1 (+0.5..0.8 dB) on top of the hot HBT's noise; NF is held over temperature since this session |
+| gain_drift | 2.44 / 2.47 dB | <= 2 | typ / slow | the hot end loses 1.5-2 dB more than the cold end post-layout (typ 24.51 / 24.74 / 22.31 dB) |
+| fe_op1db | typ 2.31 / fast 0.82 / slow 1.02 dBm (coarse, see below) | >= 2 | 27 C, fast and slow | already short in the schematic at fast and slow (stage-2 current at 27 C, reports/lna.md) |
+
+**What would close it (levers with their measured size; none fits in this session):**
+- Gain per mW at hot: the stage-2 load lines lose 4.6 dB at slow 125 C (reports/lna.md "Stage-2 load Q": no line
+  of this stack beats ms50 like for like); a transformer or a different output network, not a retune.
+- lna1's block loss (about 1 dB, NF +0.5..0.8 dB): a shorter c1 strip and no vdd crossing under c1 (reports/layout.md
+  lna1 section), i.e. a re-drawn stage 1.
+- OP1dB: an output match sized for the lower stage-2 current, or a room-temperature current step that the drift row
+  tolerates; the hot boost's exponential law makes both hard (reports/lna.md).
+- Before any tape-out: the hot boost's base is a fixed fraction of vcc (5 % of vcc moves the hot current about 2x,
+  1 % of the Rb1/Rb2 ratio 2-4 %): it needs a VBE- or bandgap-referenced vbb and a Monte Carlo of the bias.
+
+## The extracted bias against its schematic (cells/bias/refcheck.tcl, 3 % tolerance)
+
+The retuned bias brought two circuits whose currents are exponential in a few mV: the beta sink's weak-inversion
+driver with its low-value emitter R (Rqs 1.1 um) and the hot boost (Re 0.5 um, base at 0.747 V). Worst deviation of
+the extracted bias (front-end op, extracted bias, every other block schematic) over 3 corners x 3 temperatures:
+
+| bias layout | worst ic2 | worst P_total | note |
+|---|---|---|---|
+| as retuned (hot boost at the row's east end, 0.6 um emitter tracks) | +22.1 % (fast 125 C) | +9.5 % | the qse net added 80 ohm beside Rqs (122 mV at the sink current); the rail at the east end sat 8 mV up |
+| hot boost at the rail's pin (`gen::near_pin`) | +22.1 % | +9.5 % | the rail was not the cause |
+| + fat qse / qbe nets (3 um tracks, 3 x 3 cut columns) | **-3.68 % (typ 125 C), +3.53 % (fast 125 C)** | -3.38 % | **REFCHECK FAIL by 0.7 points at 125 C only**; -40 / 27 C within 1.6 % |
+
+The residual grows with temperature (the extracted wiring's TCR; the schematic bias has no wiring models). Not taken
+further here: each bias extraction takes 17 min single-threaded. `make signoff` fails on it (postlayout-bias), as it
+must; the post-layout table above uses this extraction.
+
+## DRC / LVS / geometry (final run; kit KLayout decks, full deck with recommended and extra rules, density off)
+
+| cell | DRC errors (s) | LVS, pins and Nx/w/l (s) | geometry |
+|---|---|---|---|
+| frontend (top) | **0** (27) | **match** (5) | no top-level lines; the balun in place: rings, width, outer, spacing, leads within +-0.05 um of models/balun.tbl |
+| swt | 0 (25) | match (7) | 4 lines and 2 banks (models/bank.tbl fields, cuts exact) |
+| lna1 | 0 (53) | match (8) | 2 lines, 14 wiring pieces |
+| lna2 | 0 (54) | match (7) | 4 lines, 36 wiring pieces |
+| bias | 0 (21) | match (3) | no lines |
+| sensor | 0 (37) | match (8) | no lines |
+| balun | 0 (50) | (no devices) | both windings, leads, DC separate |
+
+DRC times with `--mp 4..8` on a loaded 8-core machine. Density and fill: the front-end is a block placed in the
+customer's test vehicle, not a finished tile, so density is off as the brief asks. A trial of the kit's `filler.py` on
+a copy of the top placed no fill shapes (not investigated); over the lines and the balun the fill would have to be
+blocked, and that keep-out belongs to the integration of the tile.
+
+## Area (row `area`, measured from the GDS)
+
+1081.3 x 367.5 um = **0.397 mm2** (limit 0.5, margin 0.103; the paper's 0.42 mm2 met). The retuned bias row is
+longer (four devices, wider PMOS mirrors) and overhangs the switch's west edge by up to 155 um; its Rf2 is drawn
+1 um wide (was 2 x 60 um) so the row stays 92 um tall (0.425 mm2 before that).
+
+## Extraction and post-layout run times (final run)
+
+kpex: bias 995-1079 s (single-threaded capacitance distribution; 11 k R / 17 k C), lna2 72 s, lna1 32 s, swt 61 s,
+sensor 16 s; an unchanged block reuses its last kpex run (`build/pex/<cell>/kpex_cache`, keyed on the cut GDS with its
+date fields masked, the reference and the options). Front-end post-layout benches: sp 3-4 min, noise 3 temperatures
+5-8 min, P1dB transient about 8 min per power point on the 28 k-element
+netlist, i.e. 70-80 min per corner for the bench's 9-10 sequential points: the bench did not finish in this session
+(the first sign-off attempt timed out at 3600 s; the timeout is now 7200 s).
+
+**Post-layout OP1dB, coarse (by hand, not the bench).** The extracted deck of each corner run at 5 input powers in
+parallel (-40 dBm reference, -25, -22, -19, -16 dBm; the bench's transient and Fourier sum), the 1 dB point
+interpolated linearly on the 3 dB grid (which reads up to ~0.35 dB low past the knee, reports/lna.md):
+
+| corner | small-signal gain (dB) | compression at -25 / -22 / -19 / -16 dBm (dB) | OP1dB (dBm) | schematic bench (dBm) |
+|---|---|---|---|---|
+| typ | 24.55 | 0.27 / 0.64 / 2.06 / 4.38 | 2.31 | 2.96 |
+| fast | 24.71 | 0.66 / 1.14 / 2.34 / 4.51 | 0.82 | -0.82 |
+| slow | 20.31 | 0.17 / 0.36 / 0.78 / 1.69 | 1.02 | 1.61 |
+
+So OP1dB fails post-layout at fast and slow as in the schematic (the fast corner's extracted bias carries 1.6 % more
+stage-2 current at 27 C than its schematic, and the extracted load is less peaked).
+
+## Planted faults (tests/faults/, every one run by `make test` on a copy of the tree; all caught on the final tree)
+
+| fault (brief / issue) | check that must fail | caught by |
+|---|---|---|
+| stage-1 emitter length halved (brief) | fe_gain or fe_nf | the schematic rows: slow gain 19.0 dB and NF 8.39 dB FAIL |
+| shunt HBT emitter opened in the layout (brief) | LVS | `layout_swt_emitter_open` (the new Via2 stack line): LVS FAIL swt |
+| sensor emitter ratio 1:1 (brief) | sens_slope | sens_slope FAIL |
+| stub shortened by a quarter (brief) | geometry check | `layout_swt_stub_short` (135 vs 180 um): GEOM FAIL; schematic `swt_stub_short`: sw_rl FAIL |
+| balun metal spacing cut (brief) | DRC | `fel_balun_space`: DRC FAIL (TM1.b/TM2.b) and GEOM FAIL (the modelled spacing) |
+| a metal spacing cut / a device mis-sized / a net opened (issues 6, 7) | DRC / LVS / LVS + post-layout view | `layout_swt_m1_space` (M1.b), `layout_swt_rppd_length`, `fel_top_sct_open` (LVS and pex_top) |
+| drawn geometry off its model | geometry check | `layout_swt_arm_short`, `layout_swt_bank_tab`, `layout_lna1_wiring_wide` |
+| 24 GHz variant: body short, one-device stack | its table | `swt24_body_short`, `swt24_stack_one` |
+| the bias's reference ground offset (3.5 ohm under QR2) | refcheck | `bias-refcheck-fault` (tests/test_layout_bias.tcl) |
+
+
+---
+
+## History: floor plan v3 and the block-level closure (12:00-16:30 UTC, before the metal TCR; figures superseded above)
+
+### What is drawn, and how
 
 | cell | source | how |
 |---|---|---|
@@ -20,7 +193,7 @@ read from the block GDS at build time.
 | balun | unchanged (`cells/balun`, primary opened S, secondary N) | placed turned 90 degrees clockwise (primary leads W onto lna1, secondary E onto lna2); its in-place geometry check takes the turned openings from `frontend.winding` (`geom_balun.tcl`: "bal1 cx cy - - - W E") |
 | frontend (top) | `cells/frontend/frontend.mag.tcl` (+ `edge_metal1.py`, `pin_boxes.py`) | floor plan v3; logs every top-level wire, block pin, top port, block box and RF-port corridor (now a box grown to the block edge on one side, N/S/E/W) to `frontend.wires` |
 
-## Floor plan v3
+### Floor plan v3
 
 ```
  +--[bias (mirrored)]-|spine|==== top bus (Metal5: vcasc vb2 vb1 vptat vdd vcc) ====================|e|
@@ -61,7 +234,7 @@ ant                          |  +----+     +-------+     +----------------------
 - Every top-level wire and stack is checked as it is drawn (any metal of one net within 0.3 um of another net's on
   the same layer is an error before LVS), as v2.
 
-## DRC / LVS / geometry (kit KLayout decks; full deck, recommended + extra rules; density off)
+### DRC / LVS / geometry (kit KLayout decks; full deck, recommended + extra rules; density off)
 
 | cell | DRC errors | DRC s | LVS | LVS s | geometry |
 |---|---|---|---|---|---|
@@ -69,7 +242,7 @@ ant                          |  +----+     +-------+     +----------------------
 | lna1 (re-drawn) | **0** | 57-74 (mp 3) | **match** | 5-9 | Xlb 179.00/179.00 um (bent, 3 legs), spacing 19.55 um (>= 2 h), ground 87.0 %; Xle 45.00/45.00, ground 89.4 %; 14 wiring pieces OK, cuts = model in every stack (3 s) |
 | balun, bias, sensor, lna2, swt | unchanged blocks; covered by the top's full-deck DRC (flattened) and hierarchical LVS | | | | |
 
-## Area (spec row `area`, bench frontend/layout, measured from the GDS)
+### Area (spec row `area`, bench frontend/layout, measured from the GDS)
 
 | row | brief | ours | measured | margin |
 |---|---|---|---|---|
@@ -81,7 +254,7 @@ height is the switch (240) + lna2's drop below it (lna2's inputs sit 95 um above
 under c1) + the bus over lna1 (lna1's top is its bent stub: 195.7 um block height); the width is the chain plus the
 east spine. (`tests/test_frontend_layout.tcl` fel-area-target holds the top <= 0.42 mm2.)
 
-## lna1 re-drawn: what changed electrically, and the block loss
+### lna1 re-drawn: what changed electrically, and the block loss
 
 Every RF piece is still a models/wiring.tbl row; the rows are v2's except **lna1_c1d 31.713 -> 35.245 um** (the
 plane east of the bent stub's south leg must reach 17 um for the stub's 85 % ground coverage, and the c1 strip runs
@@ -108,7 +281,7 @@ removing it from the extracted netlist) account for it; a Metal2 crossing (1.2 u
 close it: c1 back to 31.7 um needs 3.5 um less plane east of the stub (coverage then 83 % < 85 %), i.e. a stub of
 two legs with more room (a taller band) or Cbb moved off the south leg's end.
 
-## Post-layout view of the top (`make pex-frontend`: blocks' own R+C + `pex_top.tcl`)
+### Post-layout view of the top (`make pex-frontend`: blocks' own R+C + `pex_top.tcl`)
 
 Top-level wiring (ground wired), `build/pex/frontend/wiring.txt`:
 
@@ -139,7 +312,7 @@ between the switch's ground and the LNA's; say so with any figure of this view. 
 by 1.6-2.5 dB (its DC currents move; the bias block is unchanged here). The corner table in view pex
 (`make postlayout-frontend`) still waits for the switch's R+C netlist.
 
-## The balun model follows the drawn balun (models/balun.tcl)
+### The balun model follows the drawn balun (models/balun.tcl)
 
 `models/balun.tbl` now carries the openings (p_open S, s_open N) and lead lengths (5.5 / 5.5 um); the model:
 openings 180 degrees apart -> the stacked halves run the other way round (K < 0) and the inter-winding C joins
@@ -152,7 +325,7 @@ holds). **fe_k fails at the fast corner: K min 0.69 at 65 GHz, -40 C** (ideal v1
 geometry shows it; `fe_k` is listed in `spec/known_open.txt` for the LNA owner (stability margin at 60-70 GHz),
 not hidden by an idealised model.
 
-## Sensor post-layout (view pex, R2 lying along the row)
+### Sensor post-layout (view pex, R2 lying along the row)
 
 | row | limit | pex typ / fast / slow | margin | status |
 |---|---|---|---|---|
@@ -166,7 +339,7 @@ matrix" warnings in the temp/mc benches (the r3_cmc internal nodes at the zero-b
 extracts a bent rppd's l differently from the PCell's l (19.345 um drawn -> 20.4 um extracted), so a bent R2
 cannot match a netlist that simulates the kit model right. Laying R2 down needs neither.)
 
-## Planted faults (tests/faults/, run by tests/test_faults.tcl)
+### Planted faults (tests/faults/, run by tests/test_faults.tcl)
 
 | fault | check | result |
 |---|---|---|
@@ -182,35 +355,13 @@ fel-balun-geom-top (the turned balun in place), fel-pex-top / fel-pex-top-open. 
 layout-lna1-floorplan now holds v3's pins: box <= 80 x 200 um, in west, c1/pcold east 14 um apart (pcold south),
 vb1/vdd north.
 
-## Time budget
+### Time budget
 
 Top layout 70-79 s with the blocks up to date; DRC 105-107 s (mp 2), LVS 9-12 s, balun geometry in place 2.4-3 s,
 pex_top 0.2 s, area bench 1 s. lna1: layout 17-21 s, DRC 57-74 s (mp 3), LVS 5-9 s, geometry 3 s, kpex 45-52 s
 (2-3 threads), block substitution 10 s. test_frontend_layout.tcl: 16 tests, 2 min.
 
-## make test (quick tier, 12:45 UTC, this branch)
-
-213 tests: 212 pass after `make datasheet` (ip/datasheet.md was stale from before the last merge: switch rows,
-area 0.617). **lna-retarget-flattens fails**, as on the branch's base commit (71f78f1: fast corner drift 2.03 dB > 2.0,
-the `gain_drift` row listed open for the LNA owner); with v3's 3.5 um longer c1 strip it is 2.08 dB (+0.05 dB).
-
-## What is not done
-
-- **lna1's block loss grew 0.05-0.10 dB** against v2 at the same netlist (c1 strip +3.5 um, the vdd crossing under
-  c1); see the lna1 section for what would close it.
-- **fe_k at the fast corner** (LNA owner), **post-layout corner table** with the switch's R+C (SW helper's kpex run)
-  not run here; figures above use the switch's schematic.
-- The top's ground model is R-only (no L), each block's plane one node: the wired-ground gain (+0.15..+0.45 dB vs
-  ideal) is not a measured benefit. The switch joins the LNA's ground only through the 28 um strap over its top
-  edge (its east edge has no vss Metal1).
-- RF ports outp/outn/rf1 are reached along free corridors to the block edge, not by lines to the boundary; the top
-  bus crosses outp's corridor at a right angle (Metal5, AC-grounded nets). rf1's corridor bends (east, then south).
-- lna1's bent stub Xlb runs 17.8 um from lna1's west edge, i.e. about as far from the switch's rf2 throw pad
-  (TopMetal2, across the block boundary): that coupling is not modelled (the top's parasitics are C to substrate).
-- The balun's primary join (4.5 um of the 5.5 um lead) is a top wire: in the pex view it is R+C only, its L is in
-  the balun model through lead_p_um (the geometry check holds the drawn total to it).
-
-## Extraction fidelity: how much of the block-level loss is real (2026-12-16, H5 measurements)
+### Extraction fidelity: how much of the block-level loss is real (2026-12-16, H5 measurements)
 
 Two extraction errors were found and fixed in `flow/layout/pex.tcl` / `pex_cut.py`:
 - **Line re-insertion point.** kpex makes a node only where a label sits on a pin-purpose shape; the cut-line

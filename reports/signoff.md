@@ -38,6 +38,12 @@ No limit was revised (the one revision window closed at milestone 1).
 
 Worst points: slow 125 C for gain, NF and switch IL in both views; the drift spread is set by 27 C (highest) against 125 C (lowest) at typ and slow.
 
+Against the E-band paper (the goal beyond the brief; paper figures at room temperature, ours post-layout typ 27 C /
+worst): switch IL 2.1 vs 1.98 / 2.48 dB, isolation 26 vs 25.7 / 23.2 dB, RL 18 vs 19.6 / 16.9 dB, gain 26 vs 24.7 /
+18.2 dB, NF 6.9 vs 6.48 / 8.20 dB, OP1dB +5.5 vs 2.3 / 0.8 dBm, power 45.5 vs 30.5 / 46.7 mW, area 0.42 vs 0.397 mm2.
+At typ 27 C the switch, NF, power and area are at or beyond the paper; gain and OP1dB are not, and no worst-case
+figure is (the paper states no corners or temperatures).
+
 ## Metal TCR: a model correction found at sign-off
 
 **Finding.** No own model (lines, balun, switch bank and LNA wiring) and no extracted R had any temperature

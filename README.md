@@ -14,8 +14,9 @@ make test       # quick tier: every bench (short form) at typ/fast/slow, checker
 
 Both need `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2` (default `/opt/pdk`); the Makefile sets
 `PDK=ihp-sg13g2` itself. `make setup` (run by both) installs Debian's `gnuplot-nox` when gnuplot is missing.
-CI (`.ci/run`) runs exactly `make test`; its last line is `N passed, N failed`. `make` takes about 75 min on 8 cores
-(the bias extraction 17 min, the extracted P1dB transients 25 min) and today ends non-zero, as a sign-off must while
+CI (`.ci/run`) runs exactly `make test`; its last line is `N passed, N failed`. `make` takes about 2 h on 8 cores
+(the bias extraction 17 min; the extracted P1dB transient about 8 min per power point, 70-80 min per corner, the
+corners in parallel) and today ends non-zero, as a sign-off must while
 the 75 GHz table does not hold post-layout (reports/signoff.md); `make test` passes with the open schematic rows
 listed, with issue and reason, in `spec/known_open.txt`.
 

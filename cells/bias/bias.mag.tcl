@@ -29,7 +29,8 @@ set gen::feed_w_um 3.0
 set gen::net_width_um {vcc 4.0 vdd 6.0 ts 3.0 pd 1.6 qse 3.0 qbe 3.0}
 set gen::double_nets {vdd vcc vb1.f vb2.f}
 # the hot boost (QB, its emitter R Re and the vbb divider Rb1/Rb2) sets an exponential current from a 0.75 V base
-# against ground: at the row's east end the rail sat 8 mV above the pin and the extracted hot currents came out up to
-# 20 % high (refcheck, fast 125 C). Placed at the rail's pin, after the references.
+# against ground, so it sits at the rail's pin, after the references (at the row's east end the rail sat 8 mV above
+# the pin). Measured: moving it alone did not change the extracted hot currents (+22 % at fast 125 C); the cause was
+# the 0.6 um emitter nets below (reports/signoff.md, "The extracted bias against its schematic").
 set gen::near_pin {Rb1 Rb2 QB Re}
 gen::block bias

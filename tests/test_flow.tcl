@@ -82,3 +82,14 @@ test line-model-quarter-wave {ms50 quarter wave: S21 matches hand loss 0.445 dB 
     }
     set ok
 } -result {1 1 1 1 1 1 1 1 1}
+
+# flow/compare.tcl (the sign-off table) needs both checks' dumps: a missing one is a loud error, never an empty table
+test flow-compare-missing-dump {compare.tcl without build/check/pex.dict exits 2 naming the file} -body {
+    set tmp [file join [build_dir] scratch compare_empty]
+    file delete -force $tmp; file mkdir [file join $tmp check]
+    set old [expr {[info exists ::env(CUSPRX_BUILD)] ? $::env(CUSPRX_BUILD) : ""}]
+    set ::env(CUSPRX_BUILD) $tmp
+    lassign [tclsh_run [root flow compare.tcl]] rc out
+    if {$old eq ""} { unset ::env(CUSPRX_BUILD) } else { set ::env(CUSPRX_BUILD) $old }
+    list $rc [regexp {check/(sch|pex)\.dict missing} $out]
+} -result {1 1}
